@@ -53,13 +53,18 @@ class Deck:
         s.w, s.t, s.code, s.ntrim = fingers(a.cell)
         s.extracted = f".subckt {a.cell}_sim " in open(a.netlist).read().lower()
 
-    def head(s):
+    def head(s, trim_ramp=None):
+        """trim_ramp: {pin: t_ns}: that trim pin rises 0 -> VDD at t (pin capacitance); otherwise trims are DC."""
         v = s.vdd
         d = [f"* {s.cell}", f".lib cornerMOSlv.lib {s.lib}", f".include {s.netlist}", f".temp {s.temp}",
              ".options method=gear", f"VDD vdd 0 {v}", "VSS vss 0 0"]
         for side in "LR":
             for k in range(s.ntrim[side]):
-                d.append(f"VT{side}{k} T{side}_{k} 0 {v if (s.code[side] >> k) & 1 else 0}")
+                p = f"T{side}_{k}"
+                if trim_ramp and p in trim_ramp:
+                    d.append(Deck.pwl(p, p, s.waves([(trim_ramp[p], 1, DATA_SLEW)], 0)))
+                else:
+                    d.append(f"VT{side}{k} {p} 0 {v if (s.code[side] >> k) & 1 else 0}")
         trims = " ".join(f"T{side}_{k}" for side in "LR" for k in range(s.ntrim[side]))
         if s.extracted:  # the post-layout flow's subcircuit <cell>_sim also brings out N1 N2 (left open here)
             d.append(f"X1 A B C D E CLK {trims} Y vdd vss sense_n1 sense_n2 {s.cell}_sim")
@@ -100,10 +105,12 @@ def run(deck_text, workdir):
 
 
 def clk_deck(D, slew, load, clk_only=False):
-    """Cycle 1 (CLK rises at 1 ns) loads Y = f(m_off) = 0; cycle 2 loads f(m_on) = 1 (Y rises);
-    cycle 3 loads 0 again (Y falls). With clk_only, cycle 3 keeps m_on so Y stays: the clock-only energy."""
+    """Cycle 1 (CLK rises at 1 ns) loads Y = f(m_off) = 0; cycle 2 loads f(m_on) = 1 (Y rises); cycle 3 loads 0
+    again (Y falls). With clk_only, cycle 3 keeps m_on so Y stays: the energy of a clock cycle alone.
+    Energies are integrated over whole clock cycles (rising edge to rising edge), so the precharge at the falling
+    edge and a slow output transition at a large load are inside the window."""
     r = slew / 0.6
-    per = max(2.0, 2 * r + 1.0)
+    per = max(4.0, 2 * r + 3.0)
     e1, e2, e3 = 1.0, 1.0 + per, 1.0 + 2 * per
     off, on = {x: 0 for x in INPUTS}, {x: 1 for x in INPUTS}
     v = D.vdd
@@ -117,20 +124,52 @@ def clk_deck(D, slew, load, clk_only=False):
         lv = [(0.0, off[x]), (e1 + per / 2 + 0.3, on[x]), (e2 + per / 2 + 0.3, on[x] if clk_only else off[x])]
         d.append(Deck.pwl(x, x, D.waves([(t, l, DATA_SLEW) for t, l in lv[1:]], lv[0][1])))
     h = v / 2
-    w = per / 2  # energy window: from just before the edge to the falling clock edge
+    a0 = r / 2 + 0.01  # a window starts just before the clock ramp
     d += [f".tran 2p {e3 + per}n 0 10p",
-          f".meas tran dr trig v(CLK) val={h} rise=2 targ v(Y) val={h} rise=1 td={e2 - 0.2}n",
-          f".meas tran tr trig v(Y) val={0.2 * v} rise=1 td={e2 - 0.2}n targ v(Y) val={0.8 * v} rise=1 td={e2 - 0.2}n",
-          f".meas tran er integ i(VDD) from={e2 - r}n to={e2 + w}n",
           f".meas tran yend find v(Y) at={e3 + per - 0.05}n"]
     if not clk_only:
-        d += [f".meas tran df trig v(CLK) val={h} rise=3 targ v(Y) val={h} fall=1 td={e3 - 0.2}n",
+        d += [f".meas tran dr trig v(CLK) val={h} rise=2 targ v(Y) val={h} rise=1 td={e2 - 0.2}n",
+              f".meas tran tr trig v(Y) val={0.2 * v} rise=1 td={e2 - 0.2}n targ v(Y) val={0.8 * v} rise=1 td={e2 - 0.2}n",
+              f".meas tran er integ i(VDD) from={e2 - a0}n to={e3 - a0}n",
+              f".meas tran df trig v(CLK) val={h} rise=3 targ v(Y) val={h} fall=1 td={e3 - 0.2}n",
               f".meas tran tf trig v(Y) val={0.8 * v} fall=1 td={e3 - 0.2}n targ v(Y) val={0.2 * v} fall=1 td={e3 - 0.2}n",
-              f".meas tran ef integ i(VDD) from={e3 - r}n to={e3 + w}n"]
+              f".meas tran ef integ i(VDD) from={e3 - a0}n to={e3 + per - a0}n"]
     else:
-        d += [f".meas tran ecr integ i(VDD) from={e3 - r}n to={e3 + w}n",
-              f".meas tran ecf integ i(VDD) from={e3 + w - r}n to={e3 + per}n"]
+        d += [f".meas tran ecyc integ i(VDD) from={e3 - a0}n to={e3 + per - a0}n",
+              f".meas tran ecr integ i(VDD) from={e3 - a0}n to={e3 + per / 2 - a0}n",
+              f".meas tran ecf integ i(VDD) from={e3 + per / 2 - a0}n to={e3 + per - a0}n"]
     return "\n".join(d + [".end", ""])
+
+
+def function_deck(D, prev, m, clk_slew):
+    """Cycle 1 loads the minterm `prev`, cycle 2 evaluates m; Y is read before the end."""
+    per, e1 = 2.0, 1.0
+    e2 = e1 + per
+    d = D.head() + ["CL Y 0 0.005p"]
+    d.append(Deck.pwl("CLK", "CLK", D.waves([(e1, 1, clk_slew), (e1 + per / 2, 0, clk_slew), (e2, 1, clk_slew),
+                                               (e2 + per / 2, 0, clk_slew)], 0)))
+    for x in INPUTS:
+        d.append(Deck.pwl(x, x, D.waves([(e2 - 0.5, m[x], DATA_SLEW)], prev[x])))
+    d += [f".tran 2p {e2 + per}n 0 10p", f".meas tran yend find v(Y) at={e2 + per - 0.05}n"]
+    return "\n".join(d + [".end", ""])
+
+
+def function_check(ex, wd, D):
+    """Before any table is written: every minterm, after an all-0 and after an all-1 cycle (Y switching and Y
+    holding), at the fastest and the slowest CLK slew of the table, with ideal sources as the tables assume.
+    A Liberty model of a cell that computes the wrong function would be worse than none."""
+    jobs = []
+    for slew in (SLEW[0], SLEW[-1]):
+        for bits in itertools.product([0, 1], repeat=5):
+            m = dict(zip(INPUTS, bits))
+            for pv in (0, 1):
+                prev = {x: pv for x in INPUTS}
+                jobs.append((slew, bits, pv, fn(D.w, D.t, m), ex.submit(run, function_deck(D, prev, m, slew), wd)))
+    bad = [f"{''.join(map(str, b))} after {'1' * 5 if pv else '0' * 5} at CLK slew {s} ns"
+           for s, b, pv, f, j in jobs if (j.result()["yend"] > D.vdd / 2) != f]
+    if bad:
+        sys.exit(f"char.py: {D.cell} {D.lib}: wrong Y for {len(bad)} of {len(jobs)} cases, e.g. " + "; ".join(bad[:4]))
+    print(f"{D.cell} {D.lib}: function check {len(jobs)}/{len(jobs)} right", file=sys.stderr)
 
 
 def sens(D, i):
@@ -196,6 +235,8 @@ def main():
            "slew": SLEW, "load": LOAD, "netlist": a.netlist}
     pts = [(SLEW[1], LOAD[1])] if a.quick else [(s, c) for s in SLEW for c in LOAD]
     with cf.ThreadPoolExecutor(a.jobs) as ex:
+        if not a.quick:
+            function_check(ex, wd, D)
         done = 0
         tabs = {}
         futs = {ex.submit(run, clk_deck(D, s, c), wd): (s, c) for s, c in pts}
@@ -208,15 +249,19 @@ def main():
         for key in ("dr", "tr", "df", "tf"):
             res[key] = [[tabs[(s, c)][key] * 1e9 for c in LOAD] for s in SLEW] if not a.quick else tabs[pts[0]][key] * 1e9
         # energies (pJ): supply energy of the event; a rising output also charged its load with C*V^2
-        if not a.quick:
-            res["er"] = [[(-tabs[(s, c)]["er"] * v - c * 1e-12 * v * v) * 1e12 for c in LOAD] for s in SLEW]
-            res["ef"] = [[-tabs[(s, c)]["ef"] * v * 1e12 for c in LOAD] for s in SLEW]
         if a.quick:
             res["quick_point"] = pts[0]
             json.dump(res, open(a.out, "w"), indent=1)
             return
-        ck = run(clk_deck(D, SLEW[1], LOAD[0], clk_only=True), wd)
-        res["eclk_rise"], res["eclk_fall"] = -ck["ecr"] * v * 1e12, -ck["ecf"] * v * 1e12
+        # Internal energy of a CLK->Y arc (pJ): supply energy of the clock cycle in which Y switches, minus that of a
+        # cycle at the same CLK slew in which Y holds (the CLK pin's own internal power, counted by the tools on
+        # every clock edge), minus C*VDD^2 drawn to charge the load on a rising output.
+        ck = {s: f for s, f in zip(SLEW, ex.map(lambda s: run(clk_deck(D, s, LOAD[0], clk_only=True), wd), SLEW))}
+        eclk = {s: -ck[s]["ecyc"] * v * 1e12 for s in SLEW}
+        res["er"] = [[-tabs[(s, c)]["er"] * v * 1e12 - eclk[s] - c * v * v for c in LOAD] for s in SLEW]
+        res["ef"] = [[-tabs[(s, c)]["ef"] * v * 1e12 - eclk[s] for c in LOAD] for s in SLEW]
+        # the CLK pin: energy of a cycle without an output change, split at the falling edge (index_1 slew point)
+        res["eclk_rise"], res["eclk_fall"] = -ck[SLEW[1]]["ecr"] * v * 1e12, -ck[SLEW[1]]["ecf"] * v * 1e12
         # setup / hold by bisection, per input and direction, in parallel
         jobs = {}
         for i in INPUTS:
@@ -235,17 +280,23 @@ def main():
             print(f"\r{a.cell} {a.corner}: setup/hold {n + 1}/{len(jobs)}", end="", file=sys.stderr, flush=True)
         print(file=sys.stderr)
         res["constraints"] = cons
-    # input capacitance and leakage: one deck each
-    d = D.head() + ["CL Y 0 0.001p"]
+    # input capacitance (data, clock and trim pins) and leakage: one deck each
+    trims = [f"T{side}_{k}" for side in "LR" for k in range(D.ntrim[side])]
+    t0 = 1.0 + 2.0 * (len(INPUTS) + 1)
+    ramp = {p: t0 + 2.0 * n for n, p in enumerate(trims)}
+    d = D.head(trim_ramp=ramp) + ["CL Y 0 0.001p"]
     t = 1.0
     meas = []
     for p in list(INPUTS) + ["CLK"]:
         d.append(Deck.pwl(p, p, D.waves([(t, 1, DATA_SLEW)], 0)))
         meas.append(f".meas tran q{p} integ i(V{p}) from={t - 0.2}n to={t + 0.8}n")
         t += 2.0
+    for p in trims:
+        meas.append(f".meas tran q{p} integ i(V{p}) from={ramp[p] - 0.2}n to={ramp[p] + 0.8}n")
+        t += 2.0
     d += [f".tran 2p {t}n 0 10p"] + meas + [".end", ""]
     q = run("\n".join(d), wd)
-    res["cap"] = {p: abs(q[f"q{p.lower()}"]) / D.vdd * 1e12 for p in list(INPUTS) + ["CLK"]}  # pF
+    res["cap"] = {p: abs(q[f"q{p.lower()}"]) / D.vdd * 1e12 for p in list(INPUTS) + ["CLK"] + trims}  # pF
     leak = {}
     for clk, y in itertools.product((0, 1), (0, 1)):
         dd = D.head() + ["CL Y 0 0.001p"]

@@ -112,9 +112,12 @@ def main():
               '      related_ground_pin : "VSS";', "      internal_power () {",
               f'        rise_power (scalar) {{ values ("{r["eclk_rise"]:.5f}"); }}',
               f'        fall_power (scalar) {{ values ("{r["eclk_fall"]:.5f}"); }}', "      }", "    }"]
-        for side in "LR":
+        for side in "LR":  # trim configuration bits: static inputs (no timing arcs), measured pin capacitance
             o += [f"    bus (T{side}) {{", "      bus_type : bus3;", "      direction : input;",
-                  "      capacitance : 0.001;", '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";', "    }"]
+                  '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";']
+            for k in range(ntrim[side]):
+                o += [f"      pin (T{side}[{k}]) {{", f"        capacitance : {r['cap'][f'T{side}_{k}']:.5f};", "      }"]
+            o.append("    }")
         o += ["    pin (Y) {", "      direction : output;", '      function : "IQ";', "      max_capacitance : 0.3;",
               '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";', "      timing () {",
               '        related_pin : "CLK";', "        timing_type : rising_edge;", "        timing_sense : non_unate;",

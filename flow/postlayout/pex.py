@@ -6,7 +6,7 @@ PINS: the cell's pins in bench order, comma separated, ngspice form (TL_0 for TL
 Node names: Magic names labelled nets '<instance>.<label>' (e.g. scv_tlff5_seed4_1_0.A, scv_tapdbl_1_0.VSS); they
 become the bare label (TL<0> -> TL_0). The sense nodes N1, N2 carry no label in the GDS; they are found by topology
 (docs/postlayout.md): the cross-coupled PMOS pair whose nodes are both precharged by a CLK-gated PMOS; N1 is the one
-that gates a PMOS of the latch node Q, where QB gates the output inverter's PMOS (drain Y).
+that gates a PMOS of the latch node Q (precharged: by a PMOS gated by CLK or by its internal buffered clock), where QB gates the output inverter's PMOS (drain Y).
 Exits 1 (and writes nothing) if the netlist has no transistor, a pin is missing, or N1/N2 are not found uniquely.
 """
 import re
@@ -72,7 +72,11 @@ def main():
     if len(q) != 1:
         die(f"latch node Q not found ({q})")
     q = q.pop()
-    pre = {other(dv, "VDD") for dv in pm if dv[1] == "CLK" and other(dv, "VDD")}
+    # clock nets: CLK and the cell's internal clock buffer stages after it (CLK -> CKN -> CKI, two inverters)
+    clks = {"CLK"}
+    for _ in range(2):
+        clks |= {other(dv, "VDD") for dv in pm if dv[1] in clks and other(dv, "VDD")}
+    pre = {other(dv, "VDD") for dv in pm if dv[1] in clks and other(dv, "VDD")}
     pairs = set()
     for d1 in pm:
         a = other(d1, "VDD")

@@ -79,9 +79,11 @@ def main():
                  f"abc -liberty {klib}; opt_clean; stat -liberty {klib}; write_verilog -noattr {syn}"])
         kit_area = float(re.findall(r"Chip area for module .*: ([0-9.]+)", ys)[-1])
         ours_v = os.path.join(wd, f"ours_{cell}.v")
+        code = _trimcodes(cell)  # the trim pins tied to the trained codes, as the cell is used
         with open(ours_v, "w") as f:
             f.write(f"module ours_{cell} (input A, B, C, D, E, CLK, output Y);\n"
-                    f"  {cell} u (.A(A), .B(B), .C(C), .D(D), .E(E), .CLK(CLK), .TL(3'b000), .TR(3'b000), .Y(Y));\n"
+                    f"  {cell} u (.A(A), .B(B), .C(C), .D(D), .E(E), .CLK(CLK), .TL(3'd{code['L']}), "
+                    f".TR(3'd{code['R']}), .Y(Y));\n"
                     "endmodule\n")
         for corner, (kn, on) in CORNERS.items():
             ours_lib = f"lib/scv_{on}.lib"
@@ -112,6 +114,15 @@ def main():
             line("energy / cycle", k[3][0] * PERIOD * 1e-9 * 1e12, o[3][0] * PERIOD * 1e-9 * 1e12)
             line("leakage", k[3][1] * 1e9, o[3][1] * 1e9, "{:.3f}")
     print(f"PPA report: {out_md}")
+
+
+def _trimcodes(cell):
+    code = {"L": 0, "R": 0}
+    for line in open(f"cells/{cell}/fingers.txt"):
+        f = line.split("#")[0].split()
+        if f and f[0] == "trimcode":
+            code[f[1]] = int(f[2])
+    return code
 
 
 def _lib_cell_block(lib, cell):

@@ -299,7 +299,7 @@ int cmd_train(int argc, char** argv) {
     throw Error(
         "usage: scint-vote train CELL [--corners tt,ss] [--jobs N] [--init file|ones] [--max-iter N] [--table T]\n"
         "       [--robust] [--steps 0.1,0.2,...] [--sweep-max-iter N] [--write] [--report FILE] [--csv FILE]\n"
-        "       [--work DIR] [--quiet] [--fingers-out FILE] [--post]");
+        "       [--work DIR] [--quiet] [--fingers-out FILE] [--post] [--modes batch,single,trim]");
   auto wall0 = std::chrono::steady_clock::now();
   std::string cell = a.pos[0], dir = cell_dir(a, cell), ffile = dir + "/fingers.txt";
   Fingers f = read_fingers(ffile);
@@ -314,6 +314,19 @@ int cmd_train(int argc, char** argv) {
   bool quiet = a.has("quiet");
   TrainOptions opt;
   opt.max_iter = std::stoi(a.get("max-iter", "40"));
+  // --modes trim: only the trim codes move (the layout stays as it is; a finger change re-routes the cell and moves
+  // its parasitics, so on the extracted netlist weights and trims do not act independently).
+  std::vector<Mode> only;
+  if (a.has("modes")) {
+    std::stringstream ms(a.get("modes", ""));
+    for (std::string m; std::getline(ms, m, ',');) {
+      if (m == "batch") only.push_back(Mode::kBatch);
+      else if (m == "single") only.push_back(Mode::kSingle);
+      else if (m == "trim") only.push_back(Mode::kTrim);
+      else throw Error("--modes: unknown update mode '" + m + "' (batch, single, trim)");
+    }
+    opt.modes = only;
+  }
   opt.log = [&](const std::string& s) {
     if (!quiet) std::cerr << "  " << s << "\n";
   };
@@ -362,7 +375,7 @@ int cmd_train(int argc, char** argv) {
       TrainOptions o2 = opt;
       o2.handicap_fF = c;
       // Warm start: the fine trim step first, then the finger rules (docs/train.md, "Robustness").
-      o2.modes = {Mode::kTrim, Mode::kBatch, Mode::kSingle};
+      o2.modes = only.empty() ? std::vector<Mode>{Mode::kTrim, Mode::kBatch, Mode::kSingle} : only;
       o2.max_iter = std::stoi(a.get("sweep-max-iter", "12"));
       std::cerr << "handicap " << c << " fF ...\n";
       auto r = sv::train::train(best.f, ref, sim, o2);

@@ -129,6 +129,9 @@ bool meas(const std::string& log, const std::string& name, double& v) {
   return true;
 }
 
+// The minterm's result from its two evaluations: the value both gave, or the wrong value if they differ.
+int eval_and_hold(bool yeval, bool yhold, int expected) { return yeval == yhold ? int(yeval) : 1 - expected; }
+
 int init_minterm(const Table& expect, int m) {
   // A minterm of the opposite class, preferring all-zero / all-one, so Y must switch on the evaluating edge.
   int pref = expect[m] ? 0 : kMinterms - 1;
@@ -148,7 +151,9 @@ std::vector<std::vector<MintermRun>> NgspiceSim::run_all(const Fingers& f, const
   constexpr int kGroup = 1;
   // kGroup minterm benches share one deck (one ngspice start-up per group); every bench has its own drivers and
   // nodes (suffix _<m>). The grouping is fixed (never depends on --jobs), so results are reproducible.
-  const double tend = t1 + 2 * per;
+  // Three clock cycles: load the opposite class (init), evaluate the minterm (Y switches: yeval), evaluate it again
+  // (Y must hold: yhold). The hold cycle catches a sense amplifier biased by the latch's previous state.
+  const double tend = t1 + 3 * per;
   for (auto& c : corners_) {
     const double v = c.vdd;
     for (int g0 = 0; g0 < kMinterms; g0 += kGroup) {
@@ -184,7 +189,8 @@ std::vector<std::vector<MintermRun>> NgspiceSim::run_all(const Fingers& f, const
         if (handicap_fF > 0) d << "CH" << x << " " << (expect[m] ? "n1" : "n2") << x << " 0 " << handicap_fF << "f\n";
         d << "CLOAD" << x << " y" << x << " 0 2f\n";
         d << ".meas tran yinit" << x << " find v(y" << x << ") at=" << t1 + per - 50e-12 << "\n";
-        d << ".meas tran yeval" << x << " find v(y" << x << ") at=" << tend - 50e-12 << "\n";
+        d << ".meas tran yeval" << x << " find v(y" << x << ") at=" << t1 + 2 * per - 50e-12 << "\n";
+        d << ".meas tran yhold" << x << " find v(y" << x << ") at=" << tend - 50e-12 << "\n";
         d << ".meas tran tcq" << x << " trig v(clk" << x << ") val=" << v / 2 << " td=" << t1 + per / 2 + 200e-12
           << " rise=1 targ v(y" << x << ") val=" << v / 2 << " td=" << t1 + per - 10e-12 << " cross=1\n";
       }
@@ -204,9 +210,9 @@ std::vector<std::vector<MintermRun>> NgspiceSim::run_all(const Fingers& f, const
       const size_t di = c * per_corner + m / kGroup;
       const std::string& log = logs[di];
       const std::string x = "_" + std::to_string(m);
-      double yi, ye, tcq;
+      double yi, ye, yh, tcq;
       auto& r = res[c][m];
-      if (!meas(log, "yinit" + x, yi) || !meas(log, "yeval" + x, ye)) {
+      if (!meas(log, "yinit" + x, yi) || !meas(log, "yeval" + x, ye) || !meas(log, "yhold" + x, yh)) {
         if (log.find("#EXIT") != std::string::npos)
           throw Error(dir_ + "/d" + std::to_string(di) + ".log",
                       "ngspice failed (model library or deck problem): " + log.substr(0, 600));
@@ -215,7 +221,7 @@ std::vector<std::vector<MintermRun>> NgspiceSim::run_all(const Fingers& f, const
       double v = corners_[c].vdd;
       int m0 = init_minterm(expect, m);
       r.init_ok = (yi > v / 2) == bool(expect[m0]);
-      r.y = r.init_ok ? int(ye > v / 2) : -1;
+      r.y = r.init_ok ? eval_and_hold(ye > v / 2, yh > v / 2, expect[m]) : -1;
       if (meas(log, "tcq" + x, tcq)) r.delay_ps = tcq * 1e12;
     }
   return res;
@@ -271,7 +277,7 @@ McResult monte_carlo(const std::string& cell, const std::string& cell_sp, const 
   int jobs = o.jobs < 1 ? int(std::max(1u, std::thread::hardware_concurrency())) : o.jobs;
   if (o.copies < 1 || o.samples < 1) throw Error("monte carlo: samples and copies must be >= 1");
   const int groups = (o.samples + o.copies - 1) / o.copies;
-  const double t1 = 0.5e-9, per = kPeriod, tr = 30e-12, tend = t1 + 2 * per, v = o.corner.vdd;
+  const double t1 = 0.5e-9, per = kPeriod, tr = 30e-12, tend = t1 + 3 * per, v = o.corner.vdd;  // as run_all
   std::string pins;
   std::string trims;
   for (int s = 0; s < 2; ++s)
@@ -319,7 +325,8 @@ McResult monte_carlo(const std::string& cell, const std::string& cell_sp, const 
         d << "XC" << x << ins << " clk" << x << pins << " y" << x << " vdd 0 n1" << x << " n2" << x << " " << cell
           << "_sim\nCLOAD" << x << " y" << x << " 0 2f\n";
         d << ".meas tran yinit" << x << " find v(y" << x << ") at=" << t1 + per - 50e-12 << "\n";
-        d << ".meas tran yeval" << x << " find v(y" << x << ") at=" << tend - 50e-12 << "\n";
+        d << ".meas tran yeval" << x << " find v(y" << x << ") at=" << t1 + 2 * per - 50e-12 << "\n";
+        d << ".meas tran yhold" << x << " find v(y" << x << ") at=" << tend - 50e-12 << "\n";
         // sample identity: the time the sense node N1 or N2 first falls after the initialising edge
         d << ".meas tran tna" << x << " when v(n1" << x << ")=" << v / 2 << " fall=1 td=" << t1 << "\n";
         d << ".meas tran tnb" << x << " when v(n2" << x << ")=" << v / 2 << " fall=1 td=" << t1 << "\n";
@@ -344,14 +351,14 @@ McResult monte_carlo(const std::string& cell, const std::string& cell_sp, const 
         for (int k = 0; k < n; ++k) {
           const std::string x = "_" + std::to_string(k);
           auto& smp = res.samples[g * o.copies + k];
-          double yi, ye, t;
-          if (!meas(log, "yinit" + x, yi) || !meas(log, "yeval" + x, ye)) {
+          double yi, ye, yh, t;
+          if (!meas(log, "yinit" + x, yi) || !meas(log, "yeval" + x, ye) || !meas(log, "yhold" + x, yh)) {
             if (err.empty()) err = dir + "/" + base + ".log: ngspice failed (exit " + std::to_string(rc) + ")";
             smp.y[m] = -1;
             continue;
           }
           bool init_ok = (yi > v / 2) == bool(expect[m0]);
-          smp.y[m] = init_ok ? int(ye > v / 2) : -1;
+          smp.y[m] = init_ok ? eval_and_hold(ye > v / 2, yh > v / 2, expect[m]) : -1;
           smp.delay[m] = meas(log, "tcq" + x, t) ? t * 1e12 : -1;
           double ta = 1e9, tb = 1e9;
           if (meas(log, "tna" + x, t)) ta = t;

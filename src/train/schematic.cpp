@@ -12,6 +12,10 @@ namespace {
 // Per-finger widths obey the layout generator's limits (finger_width_ok): NMOS 0.30..0.87 um, PMOS 0.30..1.24 um.
 constexpr double kInvN = 0.74, kInvP = 1.12, kPre = 1.0, kFootW = 0.87, kDisW = 0.66;
 constexpr int kFootNf = 9, kDisNf = 3;
+// Internal clock buffer CLK -> CKN -> CKI (two inverters of sg13g2_inv_1 size): the buffer, not the block's clock
+// tree, sets the edge on the foot and the precharge gates, so the race between LIN and RIN does not depend on the CLK
+// slew. With the foot on the CLK pin, a 20 ps edge discharged N5B and N6B within 10 ps of each other and the sense
+// amplifier's own offset decided the closest minterms, while a 170 ps edge did not (docs/train.md, "Clock buffer").
 
 std::string tl(int k) { return "TL<" + std::to_string(k) + ">"; }
 std::string tr(int k) { return "TR<" + std::to_string(k) + ">"; }
@@ -70,15 +74,17 @@ std::vector<Device> cell_devices(const Fingers& f) {
   const double tw = f.finger_wt;
   for (size_t k = 0; k < f.trim[0].size(); ++k) n("MTRL" + std::to_string(k), "N5B", tl(int(k)), "NT", f.trim[0][k], tw, true);
   for (size_t k = 0; k < f.trim[1].size(); ++k) n("MTRR" + std::to_string(k), "N6B", tr(int(k)), "NT", f.trim[1][k], tw, true);
-  n("MFOOT", "NT", "CLK", "VSS", kFootNf, kFootW);
+  inv("CK1", "CKN", "CLK");
+  inv("CK2", "CKI", "CKN");
+  n("MFOOT", "NT", "CKI", "VSS", kFootNf, kFootW);
   // Precharge of the network tops on CLK low, and N5 = not N5B, N6 = not N6B.
-  p("MPC5", "N5B", "CLK", "VDD", 1, kPre);
-  p("MPC6", "N6B", "CLK", "VDD", 1, kPre);
+  p("MPC5", "N5B", "CKI", "VDD", 1, kPre);
+  p("MPC6", "N6B", "CKI", "VDD", 1, kPre);
   inv("N5", "N5", "N5B");
   inv("N6", "N6", "N6B");
   // Sense amplifier: precharge, cross-coupled pair, discharge devices M7/M8 driven by N5/N6.
-  p("MPC1", "N1", "CLK", "VDD", 1, kPre);
-  p("MPC2", "N2", "CLK", "VDD", 1, kPre);
+  p("MPC1", "N1", "CKI", "VDD", 1, kPre);
+  p("MPC2", "N2", "CKI", "VDD", 1, kPre);
   p("M1", "N1", "N2", "VDD", 1, kPre);
   p("M2", "N2", "N1", "VDD", 1, kPre);
   n("M5", "N1", "N2", "X1", 2, 0.5);

@@ -218,7 +218,7 @@ TEST(train_fingers_file_roundtrip_and_schematic) {
   CHECK(cdl.find(".SUBCKT scv_tlff5_seed4_1 A B C D E CLK TL<0> TL<1> TL<2> TR<0> TR<1> TR<2> Y VDD VSS") !=
         std::string::npos);
   CHECK(cdl.find("MWLA N5B LA NT VSS sg13_lv_nmos m=1 w=") != std::string::npos);
-  CHECK(cdl.find("MFOOT NT CLK VSS VSS sg13_lv_nmos m=1 w=7.83u l=130.00n ng=9") != std::string::npos);
+  CHECK(cdl.find("MFOOT NT CKI VSS VSS sg13_lv_nmos m=1 w=7.83u l=130.00n ng=9") != std::string::npos);
   // A finger width outside the layout limits is an error (0.99 um NMOS fingers were allowed before).
   {
     Fingers h = f;

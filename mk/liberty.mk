@@ -1,0 +1,37 @@
+# Liberty (issue 6): flow/liberty/char.py characterises each threshold flip-flop with ngspice at three corners on its
+# extracted netlist (Magic, tap context: the post-layout flow's robust variant = the committed fingers). Results are
+# small JSON files, committed in lib/char/ as the record the Liberty is written from; flow/liberty/write_lib.py turns
+# them (plus the areas of the regenerated layouts) into lib/scv_<corner>.lib.
+#   make liberty       re-characterise what is out of date and rewrite the three Liberty files
+#   make char-all      re-characterise everything (about 3-5 min per cell and corner on 8 idle cores)
+LIB_CORNERS   := typ slow fast
+LIB_NAME_typ  := typ_1p20V_25C
+LIB_NAME_slow := slow_1p08V_125C
+LIB_NAME_fast := fast_1p32V_m40C
+CHAR_NETLIST   = $(BUILD)/post/$(1)/robust/x/sim.spice
+CHAR_CELL      = $(shell echo $(1) | sed 's/_\(typ\|slow\|fast\)$$//')
+CHAR_CORNER    = $(shell echo $(1) | sed 's/.*_//')
+
+.SECONDEXPANSION:
+lib/char/%.json: $$(call CHAR_NETLIST,$$(call CHAR_CELL,$$*)) flow/liberty/char.py
+	@mkdir -p $(@D)
+	@$(PYTHON_EXE) flow/liberty/char.py $(call CHAR_CELL,$*) $< $(call CHAR_CORNER,$*) $@ --jobs $(NPROC)
+
+define LIB_RULE
+lib/scv_$(LIB_NAME_$(1)).lib: $(foreach c,$(TLFF_CELLS),lib/char/$(c)_$(1).json) flow/liberty/write_lib.py $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
+	@$(PYTHON_EXE) flow/liberty/write_lib.py $(1) $$@ cells $(BUILD)/gds $(foreach c,$(TLFF_CELLS),lib/char/$(c)_$(1).json)
+# the test's copy: written from the committed characterisation data, compared with the committed file
+$(BUILD)/views/scv_$(LIB_NAME_$(1)).lib: flow/liberty/write_lib.py $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds) FORCE
+	@mkdir -p $$(@D)
+	@$(PYTHON_EXE) flow/liberty/write_lib.py $(1) $$@ cells $(BUILD)/gds $(foreach c,$(TLFF_CELLS),lib/char/$(c)_$(1).json)
+endef
+$(foreach k,$(LIB_CORNERS),$(eval $(call LIB_RULE,$(k))))
+.PHONY: FORCE liberty char-all
+FORCE:
+
+LIB_FILES := $(foreach k,$(LIB_CORNERS),lib/scv_$(LIB_NAME_$(k)).lib)
+liberty: $(LIB_FILES)
+char-all:
+	@rm -f $(foreach c,$(TLFF_CELLS),$(foreach k,$(LIB_CORNERS),lib/char/$(c)_$(k).json))
+	@$(MAKE) --no-print-directory -j1 liberty
+ALL_TARGETS += liberty

@@ -156,9 +156,26 @@ Bus pins are `TL[k]`/`TR[k]` in LEF, Liberty and Verilog and `TL<k>`/`TR<k>` in 
 |---|---|---|
 | `lib/scv.lef` | `scint-vote lef` (`src/views/lef_writer.cpp`) | SITE `CoreSiteDbl` (CLASS CORE, 0.48 x 7.56), a MACRO per cell; pin ports are exactly the cell's pin-layer rectangles in its GDS, OBS the rest of its Metal1/Via1/Metal2 |
 | `lib/scv.v` | `flow/lib_verilog.sh` | Verilog models of every cell (`cells/<cell>/<cell>.v`; tap and fill are empty modules) |
+| `lib/scv_typ_1p20V_25C.lib`, `lib/scv_slow_1p08V_125C.lib`, `lib/scv_fast_1p32V_m40C.lib` | `flow/liberty/write_lib.py` from `lib/char/<cell>_<corner>.json` (`flow/liberty/char.py`) | Liberty at the kit's three 1.2 V corners (below) |
 
 `make` rewrites both; `make test` regenerates them under `build/` and fails if they differ from the committed
 files, and checks that every LEF port is a GDS pin shape and back (`flow/klayout/lef_vs_gds.py`).
+
+**Liberty.** `flow/liberty/char.py CELL NETLIST CORNER OUT.json` characterises a threshold flip-flop with ngspice
+on its extracted netlist (Magic, tap context, the committed fingers; `make liberty`, or `make char-all` to redo
+all six cell-corner runs, 4-6 min each on 8 idle cores). The kit's units (ns, pF, uA, pW, kOhm), thresholds
+(delay 50/50, slew 20/80) and 7x7 index sets (CLK slew x Y load); ideal ramps on the pins, as Liberty assumes:
+the cell's internal clock buffer and input inverters make its decision independent of the input drive
+(docs/train.md, "Clock buffer"). Per cell: an `ff (IQ,IQN)` group clocked on CLK whose `next_state` is the
+threshold function as a sum of products, CLK->Y `rising_edge` arcs (cell_rise/fall, transitions, internal energy
+of the switching cycle less that of a holding cycle and less C*VDD^2 on a rising output), setup and hold of every
+data input (bisection to 4 ps on a minterm where that input alone decides Y), the capacitance of every pin
+(trim bits included), leakage in the four CLK/Y states, CLK internal energy per cycle without an output change.
+Trim pins are static configuration bits without arcs; tap and fill cells carry area and zero leakage (no
+transistors). The characterisation data are committed in `lib/char/` (small JSON); `make test` rewrites the three
+Liberty files from them and the regenerated layouts and requires them equal to the committed files, reads each
+with OpenSTA (no warning) and Yosys `read_liberty -lib`, and re-simulates one CLK->Y arc per cell at typ on the
+cell re-extracted from source: it must lie within 10 % of the table (`flow/liberty/check_arc.py`).
 
 ## Verification
 

@@ -19,8 +19,8 @@ coupling capacitance, no wire resistance (`rthresh` not used): at these wire len
 capacitance dominates. klayout-pex (2.5D field solver) would be the choice for better coupling accuracy; not done.
 
 **N1 / N2.** The GDS labels only the pins. The handicap capacitor and MC need the sense nodes, so pex.py finds them
-by topology: the cross-coupled PMOS pair whose both nodes are precharged by a CLK-gated PMOS (this excludes the
-latch Q/QB pair); N1 is the one that gates a PMOS of latch node Q, where QB gates the output inverter's PMOS.
+by topology: the cross-coupled PMOS pair whose both nodes are precharged by a PMOS gated by the clock (CLK or a
+stage of the cell's internal clock buffer CLK -> CKN -> CKI; this excludes the latch Q/QB pair); N1 is the one that gates a PMOS of latch node Q, where QB gates the output inverter's PMOS.
 It fails rather than guesses if the match is not unique.
 
 Check: the extracted netlist with its capacitors removed gives 32/32 at tt and ss for seed4 (same as the schematic),
@@ -31,7 +31,12 @@ so the device/pin mapping is right; differences come from the parasitics.
 `scint-vote bench CELL --netlist OUTDIR/CELL_sim.spice` (or `--post`: extract the given fingers first) runs the
 bench of docs/train.md with the extracted subcircuit in place of the generated one (same drivers, load, clock,
 corners). `scint-vote train CELL --post` trains on the extracted netlist: every finger assignment is written to
-`WORK/pex/fingers.txt`, laid out and extracted again before its minterms are simulated.
+`WORK/pex/fingers.txt`, laid out and extracted again before its minterms are simulated. A finger change re-routes
+the cell and moves its parasitics, so on the extracted netlist the perceptron's weight steps are not the small,
+monotonic moves the rule assumes (maj3 after the clock-buffer change: all weights to 2 left 10 minterms wrong and
+the next step did not route). `--modes trim` restricts training to the trim codes, which change no layout: the
+maj3 cell was re-trained so (`scint-vote train scv_tlff5_maj3_1 --post --init file --modes trim --robust`), which
+is the after-fabrication tuning the trim banks exist for.
 
 ## Monte Carlo (`scint-vote bench CELL --mc N [--copies K] [--seed S] [--tstep PS] --csv F`)
 

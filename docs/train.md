@@ -34,6 +34,16 @@ cross-coupled PMOS 1 x 1.0 um, inverters 0.74/1.12 um. Node names follow the pap
   fingers: the V_L / V_R role) and a bank of 3 trim legs gated by `TL<k>` / `TR<k>` with 1, 2, 4 fingers of the narrower trim finger
   (`finger_w T`, 0.30 um vs 0.5 um leg fingers), so code c adds c trim fingers = 0.6 c leg fingers: the trim is
   the fine threshold step. A clocked foot `MFOOT` (9 x 0.87 um) connects NT to VSS on CLK high.
+* **Clock buffer.** CLK drives two inv_1-sized inverters (`MNCK1/MPCK1` -> CKN, `MNCK2/MPCK2` -> CKI); CKI, not
+  CLK, gates the foot and the four precharge PMOS. Why: with the foot on the CLK pin, the decision depended on
+  the CLK slew the block delivers. On the extracted maj3 cell (trained with the bench's inv_1 clock driver), an
+  ideal 20 ps CLK edge made 17 of 64 (minterm, previous state) cases wrong, a 97 ps edge 10 and a 174 ps edge 5:
+  a fast edge discharges N5B and N6B within about 10 ps of each other (4 vs 3 leg fingers), and the sense
+  amplifier's own offset (latch history, N1/N2 wiring) then decides. Behind the buffer the result is the same for
+  CLK slews from 20 ps to 1 ns, the pin capacitance falls from 27 fF to about 5 fF, and the Liberty tables see
+  one internal edge rate. A weaker second stage (0.30/0.45 um) was tried first: on maj3 it left 4 trim codes that
+  classify every 2- and 3-ones minterm right against 5 with inv_1 size, and it added 100-150 ps of clk->Y delay and
+  a 0.3 ns hold time.
 * **Precharge (CLK low):** N5B, N6B, N1, N2 to VDD; N5 = not N5B and N6 = not N6B are low.
 * **Evaluation (CLK high):** the stronger network discharges its N5B/N6B first, so N5 (LIN stronger, on-set) or
   N6 rises first and turns on the discharge device M7 (X1 -> VSS, under M5 of N1) or M8 (under M6 of N2). The
@@ -42,11 +52,12 @@ cross-coupled PMOS 1 x 1.0 um, inverters 0.74/1.12 um. Node names follow the pap
   does not load the sense nodes unequally), **output** Y = inverter of QB (inv_1 sizes).
 
 Device names (stable; the layout placer groups by them): `MNR<x>/MPR<x>` and `MNL<x>/MPL<x>` input inverters,
-`MWL<x>/MWR<x>` legs, `MTHL/MTHR` threshold legs, `MTRL<k>/MTRR<k>` trim legs, `MFOOT`, `MPC1 MPC2 MPC5 MPC6`
+`MWL<x>/MWR<x>` legs, `MTHL/MTHR` threshold legs, `MTRL<k>/MTRR<k>` trim legs, `MNCK<k>/MPCK<k>` clock buffer,
+`MFOOT`, `MPC1 MPC2 MPC5 MPC6`
 precharge, `MNN5/MPN5 MNN6/MPN6` N5/N6 inverters, `M1 M2 M5 M6 M7 M8` sense amplifier, `MQ*` latch, `MNY/MPY`
 output inverter. No device was renamed for the layout limits (only sizes changed).
 
-Devices: 63 transistors for the default finger file. `scint-vote schematic CELL` writes `cells/CELL/CELL.cdl`
+Devices: 67 transistors for the default finger file. `scint-vote schematic CELL` writes `cells/CELL/CELL.cdl`
 (kit-style `M` lines, the LVS reference); `--spice` writes the ngspice (`X` line) form.
 
 ## Finger file `cells/<cell>/fingers.txt`
@@ -68,14 +79,17 @@ Read by the schematic generator, the trainer and (later) the layout generator. `
 ## Benches (`src/train/ngspice.cpp`, `scint-vote bench CELL --corners tt,ss,ff`)
 
 ngspice batch runs with PSP103 through OSDI: the PDK's `.spiceinit` is copied beside the decks, `PDK=ihp-sg13g2`,
-`.lib cornerMOSlv.lib mos_xx`, `.options method=gear`, `tran 2p 4.5n 0 5p` (clock period 2 ns: the 1 ns period used first left the post-layout sense amplifier no time to
+`.lib cornerMOSlv.lib mos_xx`, `.options method=gear`, `tran 2p 6.5n 0 5p` (three cycles; clock period 2 ns: the 1 ns period used first left the post-layout sense amplifier no time to
 settle at ss, see docs/postlayout.md). One deck per minterm and corner:
 
 * **Input drive assumed:** every input and CLK is driven by a kit `sg13g2_inv_1`-sized inverter (NMOS 0.74 um,
   PMOS 1.12 um) from an ideal 30 ps ramp; the trim pins are tied to the rails; Y is loaded with 2 fF.
 * Initialising cycle: the first rising edge (0.5 ns) evaluates a minterm of the opposite class (all-zero for an
   on-set minterm, all-one for an off-set one), so Y must switch on the evaluating edge (2.5 ns); inputs change
-  100 ps after CLK falls. Y is read 50 ps before the end; a wrong first cycle counts as a wrong minterm.
+  100 ps after CLK falls. Y is read 50 ps before the second rising edge (yeval). A third cycle evaluates the
+  same minterm again, so Y must hold (yhold, read 50 ps before the end): a sense amplifier biased by the latch's
+  previous state passes the switching cycle and fails this one (seen on maj3 before the clock buffer). A minterm
+  is right only if both cycles are; a wrong first cycle counts as a wrong minterm.
 * clk->Y delay: CLK 50% rising to Y 50% on the evaluating edge.
 * Corners: `tt` = mos_tt 1.2 V 25 C, `ss` = mos_ss 1.08 V 125 C, `ff` = mos_ff 1.32 V -40 C (the kit's
   typ/slow/fast), or any `LIB:VDD:TEMP` such as `mos_ss:1.2:25`.
