@@ -22,6 +22,7 @@ SLEW = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]  # ns, kit index_1
 LOAD = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]         # pF, kit index_2
 CORNERS = {"typ": ("mos_tt", 1.20, 25), "slow": ("mos_ss", 1.08, 125), "fast": ("mos_ff", 1.32, -40)}
 DATA_SLEW = 0.0966  # ns, data and trim-pin slew where a table does not vary it
+MIN_CLK_SLEW = 0.3294  # ns: a cell that is wrong at a CLK slew up to this index point is not characterised
 INPUTS = "ABCDE"
 
 
@@ -156,20 +157,27 @@ def function_deck(D, prev, m, clk_slew):
 
 def function_check(ex, wd, D):
     """Before any table is written: every minterm, after an all-0 and after an all-1 cycle (Y switching and Y
-    holding), at the fastest and the slowest CLK slew of the table, with ideal sources as the tables assume.
-    A Liberty model of a cell that computes the wrong function would be worse than none."""
+    holding), at every CLK slew of the table index, with ideal sources as the tables assume. Returns the largest
+    CLK slew up to which every case is right (the CLK pin's max_transition); exits if that is below MIN_CLK_SLEW,
+    since a Liberty model of a cell that computes the wrong function would be worse than none."""
     jobs = []
-    for slew in (SLEW[0], SLEW[-1]):
+    for slew in SLEW:
         for bits in itertools.product([0, 1], repeat=5):
             m = dict(zip(INPUTS, bits))
             for pv in (0, 1):
                 prev = {x: pv for x in INPUTS}
                 jobs.append((slew, bits, pv, fn(D.w, D.t, m), ex.submit(run, function_deck(D, prev, m, slew), wd)))
-    bad = [f"{''.join(map(str, b))} after {'1' * 5 if pv else '0' * 5} at CLK slew {s} ns"
+    bad = [(s, f"{''.join(map(str, b))} after {'1' * 5 if pv else '0' * 5} at CLK slew {s} ns")
            for s, b, pv, f, j in jobs if (j.result()["yend"] > D.vdd / 2) != f]
+    ok_slews = [s for s in SLEW if all(b[0] > s for b in bad)]
+    max_slew = ok_slews[-1] if ok_slews else 0.0
+    msg = f"{D.cell} {D.lib}: function check {len(jobs) - len(bad)}/{len(jobs)} right"
     if bad:
-        sys.exit(f"char.py: {D.cell} {D.lib}: wrong Y for {len(bad)} of {len(jobs)} cases, e.g. " + "; ".join(bad[:4]))
-    print(f"{D.cell} {D.lib}: function check {len(jobs)}/{len(jobs)} right", file=sys.stderr)
+        msg += f"; wrong: {len(bad)}, e.g. " + "; ".join(b[1] for b in bad[:3])
+    print(msg + f"; CLK max_transition {max_slew} ns", file=sys.stderr)
+    if max_slew < MIN_CLK_SLEW:
+        sys.exit(f"char.py: {D.cell} {D.lib}: wrong Y below a CLK slew of {MIN_CLK_SLEW} ns: not characterised")
+    return max_slew
 
 
 def sens(D, i):
@@ -229,29 +237,29 @@ def main():
     ap.add_argument("--quick", action="store_true")
     a = ap.parse_args()
     D = Deck(a, a.corner)
-    wd = os.path.abspath(os.path.join(os.path.dirname(a.out) or ".", f"sim-{a.cell}-{a.corner}"))
+    wd = os.path.abspath(os.path.join("build", "char", f"sim-{a.cell}-{a.corner}-{os.getpid()}"))  # scratch, never in lib/
     os.makedirs(wd, exist_ok=True)
     res = {"cell": a.cell, "corner": a.corner, "lib": D.lib, "vdd": D.vdd, "temp": D.temp,
            "slew": SLEW, "load": LOAD, "netlist": a.netlist}
     pts = [(SLEW[1], LOAD[1])] if a.quick else [(s, c) for s in SLEW for c in LOAD]
     with cf.ThreadPoolExecutor(a.jobs) as ex:
         if not a.quick:
-            function_check(ex, wd, D)
+            res["clk_max_transition"] = function_check(ex, wd, D)
         done = 0
         tabs = {}
         futs = {ex.submit(run, clk_deck(D, s, c), wd): (s, c) for s, c in pts}
         for f in cf.as_completed(futs):
             tabs[futs[f]] = f.result()
             done += 1
-            print(f"\r{a.cell} {a.corner}: CLK->Y {done}/{len(pts)}", end="", file=sys.stderr, flush=True)
-        print(file=sys.stderr)
+            if done % 7 == 0 or done == len(pts):
+                print(f"{a.cell} {a.corner}: CLK->Y {done}/{len(pts)}", file=sys.stderr, flush=True)
         v = D.vdd
         for key in ("dr", "tr", "df", "tf"):
             res[key] = [[tabs[(s, c)][key] * 1e9 for c in LOAD] for s in SLEW] if not a.quick else tabs[pts[0]][key] * 1e9
         # energies (pJ): supply energy of the event; a rising output also charged its load with C*V^2
         if a.quick:
             res["quick_point"] = pts[0]
-            json.dump(res, open(a.out, "w"), indent=1)
+            json.dump(res, open(a.out, "w"), indent=1, sort_keys=True)
             return
         # Internal energy of a CLK->Y arc (pJ): supply energy of the clock cycle in which Y switches, minus that of a
         # cycle at the same CLK slew in which Y holds (the CLK pin's own internal power, counted by the tools on
@@ -277,8 +285,8 @@ def main():
             dt = f.result()
             # setup time = how long before the edge the data must arrive; hold = how long after it must stay
             cons[f"{kind}_{i}_{'rise' if new else 'fall'}"] = -dt if kind == "setup" else dt
-            print(f"\r{a.cell} {a.corner}: setup/hold {n + 1}/{len(jobs)}", end="", file=sys.stderr, flush=True)
-        print(file=sys.stderr)
+            if (n + 1) % 5 == 0 or n + 1 == len(jobs):
+                print(f"{a.cell} {a.corner}: setup/hold {n + 1}/{len(jobs)}", file=sys.stderr, flush=True)
         res["constraints"] = cons
     # input capacitance (data, clock and trim pins) and leakage: one deck each
     trims = [f"T{side}_{k}" for side in "LR" for k in range(D.ntrim[side])]
@@ -308,7 +316,7 @@ def main():
         dd += [".tran 10p 20n 0 50p", ".meas tran ileak avg i(VDD) from=15n to=20n", ".end", ""]
         leak[f"{'CLK' if clk else '!CLK'}&{'Y' if y else '!Y'}"] = -run("\n".join(dd), wd)["ileak"] * D.vdd * 1e12
     res["leakage"] = leak  # pW
-    json.dump(res, open(a.out, "w"), indent=1)
+    json.dump(res, open(a.out, "w"), indent=1, sort_keys=True)
     print(f"{a.cell} {a.corner}: -> {a.out}", file=sys.stderr)
 
 

@@ -108,7 +108,9 @@ def main():
                       f'        fall_constraint (scalar) {{ values ("{fv:.5f}"); }}', "      }"]
             o.append("    }")
         o += ["    pin (CLK) {", "      direction : input;", "      clock : true;",
-              f"      capacitance : {r['cap']['CLK']:.5f};", '      related_power_pin : "VDD";',
+              f"      capacitance : {r['cap']['CLK']:.5f};",
+              f"      max_transition : {r['clk_max_transition']};  /* largest CLK slew with every minterm right */",
+              '      related_power_pin : "VDD";',
               '      related_ground_pin : "VSS";', "      internal_power () {",
               f'        rise_power (scalar) {{ values ("{r["eclk_rise"]:.5f}"); }}',
               f'        fall_power (scalar) {{ values ("{r["eclk_fall"]:.5f}"); }}', "      }", "    }"]

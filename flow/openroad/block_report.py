@@ -61,7 +61,8 @@ def main():
         "startpoints and their inputs not endpoints, so what is timed now is the kit logic and kit flops "
         "(inputs/outputs at 20 % of the period, kit buffer drivers, 10 fF loads, propagated clock through the clock "
         "buffer). sta.tcl reads lib/scv_typ_1p20V_25C.lib as soon as it exists." if lib == "none" else
-        "The threshold flops are timed with it."))
+        f"The threshold flops are timed with it: worst slack of the paths they launch (CLK->Y into kit logic) "
+        f"{r.get('sta_scv_launch_slack_ns')} ns; their setup and hold against the pixel inputs are checked too."))
     worst = re.findall(r"^\s*(-?[\d.]+)\s+slack \((MET|VIOLATED)\)", sta_txt, re.M)
     if worst:
         o.append(f"Worst reported paths: {', '.join(s + ' ns ' + m for s, m in worst)}.\n")

@@ -81,6 +81,7 @@ def main():
              f"sta_clock_period_ns {sta.get('clock_period_ns', 'missing')}",
              f"sta_scv_liberty {sta.get('scv_liberty', 'missing')}",
              f"sta_untimed_scv_instances {sta.get('untimed_scv_instances', 'missing')}",
+             f"sta_scv_launch_slack_ns {sta.get('scv_launch_slack_ns', 'missing')}",
              f"verdict {'ok' if ok else 'FAIL'}"]
     text = "\n".join(lines) + "\n"
     print("block_pixels sign-off\n" + text, end="")

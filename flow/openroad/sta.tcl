@@ -34,3 +34,15 @@ foreach inst [get_cells *] {
   if {[string match scv_tlff* $ref] && [llength [get_lib_cells -quiet */$ref]] == 0} { lappend black [get_property $inst name] }
 }
 puts "sta: untimed_scv_instances = [llength $black]"
+# the paths through the threshold flops themselves: launched at their CLK (CLK->Y arc into kit logic) and
+# captured at their data pins (setup/hold against CLK), worst of each
+set tl [get_cells -quiet -filter "ref_name =~ scv_tlff*" *]
+if {[llength $tl] > 0 && [llength $black] == 0} {
+  puts "sta: paths from the threshold flops"
+  report_checks -path_delay max -from [get_pins -of_objects $tl -filter "direction == input && name == CLK"] -digits 3
+  puts "sta: paths into the threshold flops"
+  report_checks -path_delay max -to $tl -digits 3
+  report_checks -path_delay min -to $tl -digits 3
+  set s1 [sta::worst_slack_cmd max]
+  puts "sta: scv_launch_slack_ns = [format %.3f [expr 1.0 * [get_property [lindex [find_timing_paths -from [get_pins -of_objects $tl -filter "name == CLK"] -path_delay max] 0] slack]]]"
+}

@@ -32,6 +32,10 @@ for c in $(ls cells | grep '^scv_'); do
 done
 grep -q "count:master:scv_tapdbl_1" $B/pnr/block_pnr.rpt && ok cells_used
 awk '$1 ~ /^sta_w[nh]s_ns$/ { if ($2 + 0 < 0 || $2 == "missing") exit 1 }' $R && ok sta_no_negative_slack || bad sta_no_negative_slack "$(grep sta_ $R)"
+# with our Liberty, every threshold flop is timed (none a black box) and the paths they launch meet timing
+[ "$(v sta_scv_liberty)" = lib/scv_typ_1p20V_25C.lib ] && [ "$(v sta_untimed_scv_instances)" = 0 ] \
+  && awk '$1 == "sta_scv_launch_slack_ns" { exit !($2 + 0 >= 0 && $2 != "missing") }' $R \
+  && ok sta_scv_timed || bad sta_scv_timed "$(grep 'sta_scv\|untimed' $R | tr '\n' ' ')"
 # negative control: exchange hit[0] (pixel 0) and hit[5] (pixel 1) in the reference
 sed -e 's/^\(Xp0\) hit\[0\] /\1 hit[5] /' -e 's/^\(Xp1\) hit\[5\] /\1 hit[0] /' $B/block.cdl > $B/swapped.cdl
 if cmp -s $B/block.cdl $B/swapped.cdl; then bad lvs_detects_swap "mutation did not apply"

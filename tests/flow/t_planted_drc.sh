@@ -17,6 +17,8 @@ PY
 $PYTHON_EXE flow/klayout/drc.py $d/good.gds scv_filldbl_2 $d/drc_good
 set +e
 $PYTHON_EXE flow/klayout/drc.py $d/bad.gds scv_filldbl_2 $d/drc_bad | tee $d/bad.txt
+rc=${PIPESTATUS[0]}
 set -e
+[ $rc -eq 1 ] || { echo "damage not caught: drc.py exit $rc on the damaged copy (1 expected)"; exit 1; }
 grep -q "^  M1.b: " $d/bad.txt || { echo "damage not caught: no M1.b violation reported"; exit 1; }
 echo "planted M1 spacing damage caught"
