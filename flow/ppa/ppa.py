@@ -55,7 +55,7 @@ def power(report):
 def measure(libs, netlist, top, flop_d):
     body = ("set_power_activity -input -activity 0.2\n"
             f"report_checks -path_delay max -to {flop_d} -digits 4\n" if flop_d else "set_power_activity -input -activity 0.2\n")
-    body += "puts CLKQ\nreport_checks -path_delay max -from [get_ports CLK] -to [get_ports Y] -digits 4\n"
+    body += "puts CLKQ\nreport_checks -path_delay max -to [get_ports Y] -digits 4\n"
     body += "puts POWER\nreport_power -digits 6\n"
     out = sta(libs, netlist, top, body)
     pre, rest = out.split("CLKQ", 1)
@@ -113,6 +113,15 @@ def main():
             line("total delay", kt, ot)
             line("energy / cycle", k[3][0] * PERIOD * 1e-9 * 1e12, o[3][0] * PERIOD * 1e-9 * 1e12)
             line("leakage", k[3][1] * 1e9, o[3][1] * 1e9, "{:.3f}")
+        f.write("\nNotes, read off the tables above and lib/scv_*.lib: our setup times are negative and our hold times "
+                "positive because\nthe cell samples its inputs behind its internal clock buffer (docs/train.md, "
+                "\"Clock buffer\"): the sampling instant\nlies about 0.1 ns after the CLK pin edge, which the hold "
+                "constraint of every data pin carries (largest hold:\n" +
+                ", ".join(f"`{c}` {max(_lib_holds(f'lib/scv_{CORNERS[k][1]}.lib', c)):.4f} ns at {k}"
+                          for c in cells for k in CORNERS if os.path.exists(f"lib/scv_{CORNERS[k][1]}.lib")) +
+                ").\nThe paper's total delay (logic + setup + clock-to-Q) does not count hold. Our leakage is mostly drawn "
+                "with CLK low (the\nLiberty's leakage_power states), when the precharged networks sit above the "
+                "off foot; that is not yet analysed\nper device.\n")
     print(f"PPA report: {out_md}")
 
 
@@ -133,6 +142,15 @@ def _lib_cell_block(lib, cell):
 
 def _lib_area(lib, cell):
     return float(re.search(r"area : ([0-9.]+);", _lib_cell_block(lib, cell)).group(1))
+
+
+def _lib_holds(lib, cell):
+    b = _lib_cell_block(lib, cell)
+    vals = []
+    for m in re.finditer(r"timing_type : hold_rising;\s*rise_constraint \(scalar\) \{ values \(\"([-0-9.]+)\"\); \}\s*"
+                         r"fall_constraint \(scalar\) \{ values \(\"([-0-9.]+)\"\); \}", b):
+        vals += [float(m.group(1)), float(m.group(2))]
+    return vals
 
 
 def _lib_setups(lib, cell):
