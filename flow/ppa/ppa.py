@@ -92,7 +92,7 @@ def main():
             k = measure([KIT % kn], syn, f"kit_{cell}", "ff/D")
             o = measure([KIT % kn, ours_lib], ours_v, f"ours_{cell}", None)
             # our setup: the largest setup constraint of the data inputs in our Liberty
-            our_setup = max(_lib_setups(ours_lib, cell))
+            our_setup = max(_lib_constraints(ours_lib, cell, 'setup'))
             our_area = _lib_area(ours_lib, cell)
             kt = k[0] + k[1] + k[2]
             ot = our_setup + o[2]
@@ -117,7 +117,7 @@ def main():
                 "positive because\nthe cell samples its inputs behind its internal clock buffer (docs/train.md, "
                 "\"Clock buffer\"): the sampling instant\nlies about 0.1 ns after the CLK pin edge, which the hold "
                 "constraint of every data pin carries (largest hold:\n" +
-                ", ".join(f"`{c}` {max(_lib_holds(f'lib/scv_{CORNERS[k][1]}.lib', c)):.4f} ns at {k}"
+                ", ".join(f"`{c}` {max(_lib_constraints(f'lib/scv_{CORNERS[k][1]}.lib', c, 'hold')):.4f} ns at {k}"
                           for c in cells for k in CORNERS if os.path.exists(f"lib/scv_{CORNERS[k][1]}.lib")) +
                 ").\nThe paper's total delay (logic + setup + clock-to-Q) does not count hold. Our leakage is mostly drawn "
                 "with CLK low (the\nLiberty's leakage_power states), when the precharged networks sit above the "
@@ -144,19 +144,11 @@ def _lib_area(lib, cell):
     return float(re.search(r"area : ([0-9.]+);", _lib_cell_block(lib, cell)).group(1))
 
 
-def _lib_holds(lib, cell):
+def _lib_constraints(lib, cell, kind):
+    """All rise and fall values of the `kind`_rising (setup or hold) constraints of CELL's data pins."""
     b = _lib_cell_block(lib, cell)
     vals = []
-    for m in re.finditer(r"timing_type : hold_rising;\s*rise_constraint \(scalar\) \{ values \(\"([-0-9.]+)\"\); \}\s*"
-                         r"fall_constraint \(scalar\) \{ values \(\"([-0-9.]+)\"\); \}", b):
-        vals += [float(m.group(1)), float(m.group(2))]
-    return vals
-
-
-def _lib_setups(lib, cell):
-    b = _lib_cell_block(lib, cell)
-    vals = []
-    for m in re.finditer(r"timing_type : setup_rising;\s*rise_constraint \(scalar\) \{ values \(\"([-0-9.]+)\"\); \}\s*"
+    for m in re.finditer(r"timing_type : " + kind + r"_rising;\s*rise_constraint \(scalar\) \{ values \(\"([-0-9.]+)\"\); \}\s*"
                          r"fall_constraint \(scalar\) \{ values \(\"([-0-9.]+)\"\); \}", b):
         vals += [float(m.group(1)), float(m.group(2))]
     return vals
