@@ -21,7 +21,7 @@ $(BLK)/scv_route.lef: lib/scv.lef flow/openroad/pin_access_lef.py
 	@python3 flow/openroad/pin_access_lef.py $< $@ > $(BLK)/pin_access.log || { cat $(BLK)/pin_access.log; exit 1; }
 
 # place and route: DEF, ODB, netlist, SPEF, key = value numbers
-$(BLK)/pnr/block_pnr.rpt: tests/cases/block_pixels.v flow/openroad/block.tcl $(BLK)/scv_route.lef $(SCV_LIBS)
+$(BLK)/pnr/block_pnr.rpt: tests/cases/block_pixels.v flow/openroad/block.tcl $(BLK)/scv_route.lef | $(SCV_LIBS)
 	@rm -rf $(@D) && mkdir -p $(@D) && date +%s > $(BLK)/t_start
 	@start=$$(date +%s.%N); BLOCK_OUT=$(@D) SCV_ROUTE_LEF=$(BLK)/scv_route.lef \
 	  $(OPENROAD) -exit -no_init -threads 2 flow/openroad/block.tcl > $(@D)/pnr.log 2>&1; rc=$$?; \
@@ -35,7 +35,7 @@ $(BLK)/block.gds: $(BLK)/pnr/block_pnr.rpt $(BLOCK_GDS) flow/openroad/merge_gds.
 $(BLK)/block.cdl: $(BLK)/pnr/block_pnr.rpt flow/openroad/v2cdl.py $(wildcard cells/*/*.cdl)
 	@python3 flow/openroad/v2cdl.py $(BLK)/pnr/block.v $@ $(KIT_REF)/cdl/sg13g2_stdcell.cdl $(wildcard cells/*/*.cdl)
 
-$(BLK)/sta.rpt: $(BLK)/pnr/block_pnr.rpt flow/openroad/sta.tcl $(SCV_LIBS)
+$(BLK)/sta.rpt: $(BLK)/pnr/block_pnr.rpt flow/openroad/sta.tcl | $(SCV_LIBS)
 	@BLOCK_OUT=$(BLK)/pnr $(STA) -no_init -exit flow/openroad/sta.tcl > $@ 2>&1 || { tail -20 $@; exit 1; }
 
 $(BLK)/block.png: $(BLK)/block.gds flow/klayout/png.py

@@ -4,6 +4,9 @@
 # them (plus the areas of the regenerated layouts) into lib/scv_<corner>.lib.
 #   make liberty       re-characterise what is out of date and rewrite the three Liberty files
 #   make char-all      re-characterise everything (about 3-5 min per cell and corner on 8 idle cores)
+# A committed JSON is a record, not a build product: it is made only when missing (the netlist is an order-only
+# prerequisite), so a fresh clone, whose files all carry the checkout time, never re-characterises by itself.
+# After a layout change run `make char-all`; t_views_liberty re-simulates one arc per cell and fails a stale table.
 LIB_CORNERS   := typ slow fast
 LIB_NAME_typ  := typ_1p20V_25C
 LIB_NAME_slow := slow_1p08V_125C
@@ -13,9 +16,9 @@ CHAR_CELL      = $(shell echo $(1) | sed 's/_\(typ\|slow\|fast\)$$//')
 CHAR_CORNER    = $(shell echo $(1) | sed 's/.*_//')
 
 .SECONDEXPANSION:
-lib/char/%.json: $$(call CHAR_NETLIST,$$(call CHAR_CELL,$$*)) flow/liberty/char.py
+lib/char/%.json: | $$(call CHAR_NETLIST,$$(call CHAR_CELL,$$*))
 	@mkdir -p $(@D)
-	@$(PYTHON_EXE) flow/liberty/char.py $(call CHAR_CELL,$*) $< $(call CHAR_CORNER,$*) $@ --jobs $(NPROC)
+	@$(PYTHON_EXE) flow/liberty/char.py $(call CHAR_CELL,$*) $(call CHAR_NETLIST,$(call CHAR_CELL,$*)) $(call CHAR_CORNER,$*) $@ --jobs $(NPROC)
 
 define LIB_RULE
 lib/scv_$(LIB_NAME_$(1)).lib: $(foreach c,$(TLFF_CELLS),lib/char/$(c)_$(1).json) flow/liberty/write_lib.py $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
