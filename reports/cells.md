@@ -11,5 +11,5 @@ DRC: kit deck, `--no_density`; LVS: kit deck against the hand-written or generat
 | `scv_filldbl_4` | 4 | 1.92 x 7.56 | 14.52 | 0 | 0 | clean | match |
 | `scv_filldbl_8` | 8 | 3.84 x 7.56 | 29.03 | 0 | 0 | clean | match |
 | `scv_tapdbl_1` | 1 | 0.48 x 7.56 | 3.63 | 0 | 0 | clean | match |
-| `scv_tlff5_maj3_1` | 81 | 38.88 x 7.56 | 293.93 | 63 | 85 | clean | match |
-| `scv_tlff5_seed4_1` | 93 | 44.64 x 7.56 | 337.48 | 62 | 96 | clean | match |
+| `scv_tlff5_maj3_1` | 81 | 38.88 x 7.56 | 293.93 | 67 | 89 | clean | match |
+| `scv_tlff5_seed4_1` | 93 | 44.64 x 7.56 | 337.48 | 66 | 100 | clean | match |
