@@ -11,6 +11,8 @@ import os, re, shutil, subprocess, sys, time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LOGS = os.path.join(ROOT, "build", "test-logs")
+# cores this process may use (taskset/cgroup affinity), as `nproc` reports them; os.cpu_count() counts the machine's
+NCPU = len(os.sched_getaffinity(0)) or 1
 
 
 def run_unit(filt):
@@ -56,7 +58,7 @@ def main():
     for d in ("check", "gds", "scell"):
         shutil.rmtree(os.path.join(ROOT, "build", d), ignore_errors=True)
     with open(os.path.join(LOGS, "cells_make.log"), "w") as f:
-        subprocess.call(["make", "--no-print-directory", f"-j{os.cpu_count() or 1}", "check-cells"], cwd=ROOT,
+        subprocess.call(["make", "--no-print-directory", f"-j{NCPU}", "check-cells"], cwd=ROOT,
                         stdout=f, stderr=subprocess.STDOUT)
     stage_time["setup"] = time.time() - t0
     unit, dt = run_unit(filt)
@@ -64,7 +66,7 @@ def main():
     stage_time["unit"] = dt
     flows = sorted(os.path.join(ROOT, "tests", "flow", f) for f in os.listdir(os.path.join(ROOT, "tests", "flow"))
                    if f.startswith("t_") and f.endswith(".sh") and filt in f)
-    workers = max(1, os.cpu_count() or 1)
+    workers = NCPU
     with cf.ThreadPoolExecutor(workers) as ex:
         for stage, name, ok, tail, dt, subs in ex.map(run_flow, flows):
             if subs:  # counted per reported result; the script's exit status must agree with them

@@ -233,7 +233,7 @@ def main():
     ap.add_argument("netlist")
     ap.add_argument("corner", choices=CORNERS)
     ap.add_argument("out")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--quick", action="store_true")
     a = ap.parse_args()
     D = Deck(a, a.corner)

@@ -306,7 +306,7 @@ int cmd_train(int argc, char** argv) {
   Table ref = reference_table(a, f, ffile);
   auto corners = parse_corners(a.get("corners", "tt,ss"));
   int jobs = std::stoi(a.get("jobs", "0"));
-  if (jobs <= 0) jobs = int(std::max(1u, std::thread::hardware_concurrency()));
+  if (jobs <= 0) jobs = train::usable_cores();
   std::string work = a.get("work", "build/train/" + cell);
   NgspiceSim sim(cell, corners, work + "/sim", jobs);
   long extractions = 0;

@@ -1,3 +1,4 @@
+#include <sched.h>
 #include "train/ngspice.h"
 
 #include <atomic>
@@ -21,6 +22,13 @@
 namespace fs = std::filesystem;
 
 namespace sv::train {
+
+int usable_cores() {
+  cpu_set_t set;
+  if (sched_getaffinity(0, sizeof set, &set) == 0) return std::max(1, CPU_COUNT(&set));
+  return int(std::max(1u, std::thread::hardware_concurrency()));
+}
+
 
 Corner parse_corner(const std::string& s) {
   if (s == "tt") return {"tt", "mos_tt", 1.2, 25};
@@ -70,7 +78,7 @@ NgspiceSim::NgspiceSim(std::string cell, std::vector<Corner> corners, std::strin
   fs::remove_all(dir_);
   fs::create_directories(dir_);
   fs::copy_file(pdk_tech() + "/.spiceinit", dir_ + "/.spiceinit", fs::copy_options::overwrite_existing);
-  if (jobs_ < 1) jobs_ = int(std::max(1u, std::thread::hardware_concurrency()));
+  if (jobs_ < 1) jobs_ = usable_cores();
 }
 
 NgspiceSim::~NgspiceSim() {
@@ -274,7 +282,7 @@ McResult monte_carlo(const std::string& cell, const std::string& cell_sp, const 
   fs::remove_all(dir);
   fs::create_directories(dir);
   fs::copy_file(pdk_tech() + "/.spiceinit", dir + "/.spiceinit", fs::copy_options::overwrite_existing);
-  int jobs = o.jobs < 1 ? int(std::max(1u, std::thread::hardware_concurrency())) : o.jobs;
+  int jobs = o.jobs < 1 ? usable_cores() : o.jobs;
   if (o.copies < 1 || o.samples < 1) throw Error("monte carlo: samples and copies must be >= 1");
   const int groups = (o.samples + o.copies - 1) / o.copies;
   const double t1 = 0.5e-9, per = kPeriod, tr = 30e-12, tend = t1 + 3 * per, v = o.corner.vdd;  // as run_all

@@ -9,6 +9,10 @@
 
 namespace sv::train {
 
+// Cores this process may run on (its affinity mask, as `nproc` and taskset see it): the default number of parallel
+// ngspice jobs. std::thread::hardware_concurrency() counts the machine's cores and would oversubscribe a pinned run.
+int usable_cores();
+
 struct Corner {
   std::string name;  // e.g. "tt"
   std::string lib;   // mos_tt / mos_ss / mos_ff ...
