@@ -99,21 +99,21 @@ library (scv_typ_1p20V_25C) {
   cell (scv_tlff5_maj3_1) {
     /* characterised on sim.spice at mos_tt */
     area : 293.9328;
-    cell_leakage_power : 34232.605;
+    cell_leakage_power : 1603.256;
     leakage_power () {
-      value : 65413.500;
+      value : 1543.594;
       when : "!CLK&!Y";
     }
     leakage_power () {
-      value : 65340.132;
+      value : 1377.553;
       when : "!CLK&Y";
     }
     leakage_power () {
-      value : 2977.561;
+      value : 1828.958;
       when : "CLK&!Y";
     }
     leakage_power () {
-      value : 3199.225;
+      value : 1662.920;
       when : "CLK&Y";
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : "VDD"; }
@@ -351,21 +351,21 @@ library (scv_typ_1p20V_25C) {
   cell (scv_tlff5_seed4_1) {
     /* characterised on sim.spice at mos_tt */
     area : 337.4784;
-    cell_leakage_power : 42435.755;
+    cell_leakage_power : 1643.622;
     leakage_power () {
-      value : 82413.732;
+      value : 1552.801;
       when : "!CLK&!Y";
     }
     leakage_power () {
-      value : 80070.432;
+      value : 1386.754;
       when : "!CLK&Y";
     }
     leakage_power () {
-      value : 3705.376;
+      value : 1900.486;
       when : "CLK&!Y";
     }
     leakage_power () {
-      value : 3553.480;
+      value : 1734.446;
       when : "CLK&Y";
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : "VDD"; }

@@ -43,3 +43,9 @@ ALL_TARGETS += liberty
 reports/ppa.md: $(LIB_FILES) flow/ppa/ppa.py flow/ppa/kit_cone.py $(foreach c,$(TLFF_CELLS),cells/$(c)/fingers.txt)
 	@TMPDIR=/tmp $(PYTHON_EXE) flow/ppa/ppa.py $@ $(BUILD) $(TLFF_CELLS)
 ALL_TARGETS += reports/ppa.md
+
+# re-measure only the leakage entries of the committed characterisation (char.py --leakage-only, about 5 s a file)
+.PHONY: char-leakage
+char-leakage: $(foreach c,$(TLFF_CELLS),$(call CHAR_NETLIST,$(c)))
+	@for c in $(TLFF_CELLS); do for k in $(LIB_CORNERS); do \
+	  $(PYTHON_EXE) flow/liberty/char.py $$c $(call CHAR_NETLIST,$$c) $$k lib/char/$${c}_$$k.json --leakage-only || exit 1; done; done

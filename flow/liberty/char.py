@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Liberty characterisation of the threshold flip-flops with ngspice (PSP103 through OSDI).
 
-usage: char.py CELL NETLIST.sp CORNER OUT.json [--jobs N] [--quick]
+usage: char.py CELL NETLIST.sp CORNER OUT.json [--jobs N] [--quick | --leakage-only]
   NETLIST.sp  a SPICE subcircuit of CELL (ports as `scint-vote schematic --spice` writes them:
               A B C D E CLK TL_k.. TR_k.. Y VDD VSS), the extracted netlist when there is one
   CORNER      typ | slow | fast  (mos_tt 1.20 V 25 C, mos_ss 1.08 V 125 C, mos_ff 1.32 V -40 C)
@@ -13,7 +13,7 @@ Measured, all with ideal ramps on the pins (the Liberty convention; index slews 
     clock cycle that leaves Y unchanged (the sense amplifier precharges and evaluates every cycle);
   * input pin capacitance (charge drawn from the pin's source over a full swing / VDD);
   * setup and hold of every data input against CLK, by bisection on a sensitising minterm;
-  * leakage with CLK low and high, Y = 0 and Y = 1.
+  * leakage with CLK low and high, Y = 0 and Y = 1, after 45 us of settling (--leakage-only redoes just that).
 The trim pins are tied to the trained codes of cells/CELL/fingers.txt.
 """
 import argparse, concurrent.futures as cf, itertools, json, os, re, shutil, subprocess, sys, tempfile
@@ -227,6 +227,31 @@ def bisect(pool, wd, D, i, m, new, want_new, lo, hi, steps=9):
     return lo if want_new else hi
 
 
+LEAK_SETTLE_US = 45.0  # us: the foot node NT charges through sub-threshold legs for microseconds after CLK falls
+
+
+def leakage(D, wd):
+    """Static power (pW) in the four CLK/Y states: a clock pulse sets the state (all inputs 1 -> Y = 1, all 0 ->
+    Y = 0, for both functions), CLK then stays low or rises again, and the supply current is averaged over
+    45-50 us. A window a few ns after the last edge measures the settling of the foot node NT (tens of nA decaying
+    over microseconds), not leakage; by 45 us the current is flat (within 1 % of the 10 us value) and agrees with a
+    DC operating point of the precharged state. A DC operating point cannot be used for every state: the sense
+    amplifier's symmetric metastable solution is one too."""
+    leak = {}
+    for clk, y in itertools.product((0, 1), (0, 1)):
+        dd = D.head() + ["CL Y 0 0.001p"]
+        dd.append(Deck.pwl("CLK", "CLK", D.waves([(1.0, 1, DATA_SLEW), (2.0, 0, DATA_SLEW)] +
+                                                  ([(3.0, 1, DATA_SLEW)] if clk else []), 0)))
+        for x in INPUTS:
+            dd.append(f"V{x} {x} 0 {y * D.vdd}")
+        t_end = LEAK_SETTLE_US + 5.0
+        # the maximum step (100 ns) keeps the long settling run to about a second of simulation
+        dd += [f".tran 10p {t_end}u 0 100n", f".meas tran ileak avg i(VDD) from={LEAK_SETTLE_US}u to={t_end}u",
+               ".end", ""]
+        leak[f"{'CLK' if clk else '!CLK'}&{'Y' if y else '!Y'}"] = -run("\n".join(dd), wd)["ileak"] * D.vdd * 1e12
+    return leak
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("cell")
@@ -235,10 +260,18 @@ def main():
     ap.add_argument("out")
     ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--quick", action="store_true")
+    ap.add_argument("--leakage-only", action="store_true",
+                    help="re-measure the leakage of an existing OUT.json and rewrite only that entry")
     a = ap.parse_args()
     D = Deck(a, a.corner)
     wd = os.path.abspath(os.path.join("build", "char", f"sim-{a.cell}-{a.corner}-{os.getpid()}"))  # scratch, never in lib/
     os.makedirs(wd, exist_ok=True)
+    if a.leakage_only:
+        res = json.load(open(a.out))
+        res["leakage"] = leakage(D, wd)
+        json.dump(res, open(a.out, "w"), indent=1, sort_keys=True)
+        print(f"{a.cell} {a.corner}: leakage {res['leakage']} pW -> {a.out}", file=sys.stderr)
+        return
     res = {"cell": a.cell, "corner": a.corner, "lib": D.lib, "vdd": D.vdd, "temp": D.temp,
            "slew": SLEW, "load": LOAD, "netlist": a.netlist}
     pts = [(SLEW[1], LOAD[1])] if a.quick else [(s, c) for s in SLEW for c in LOAD]
@@ -305,17 +338,7 @@ def main():
     d += [f".tran 2p {t}n 0 10p"] + meas + [".end", ""]
     q = run("\n".join(d), wd)
     res["cap"] = {p: abs(q[f"q{p.lower()}"]) / D.vdd * 1e12 for p in list(INPUTS) + ["CLK"] + trims}  # pF
-    leak = {}
-    for clk, y in itertools.product((0, 1), (0, 1)):
-        dd = D.head() + ["CL Y 0 0.001p"]
-        m = {x: y for x in INPUTS}  # all ones -> Y = 1, all zeros -> Y = 0 (both functions)
-        dd.append(Deck.pwl("CLK", "CLK", D.waves([(1.0, 1, DATA_SLEW), (2.0, 0, DATA_SLEW)] +
-                                                  ([(3.0, 1, DATA_SLEW)] if clk else []), 0)))
-        for x in INPUTS:
-            dd.append(f"V{x} {x} 0 {m[x] * D.vdd}")
-        dd += [".tran 10p 20n 0 50p", ".meas tran ileak avg i(VDD) from=15n to=20n", ".end", ""]
-        leak[f"{'CLK' if clk else '!CLK'}&{'Y' if y else '!Y'}"] = -run("\n".join(dd), wd)["ileak"] * D.vdd * 1e12
-    res["leakage"] = leak  # pW
+    res["leakage"] = leakage(D, wd)  # pW
     json.dump(res, open(a.out, "w"), indent=1, sort_keys=True)
     print(f"{a.cell} {a.corner}: -> {a.out}", file=sys.stderr)
 
