@@ -119,9 +119,7 @@ def main():
                 "constraint of every data pin carries (largest hold:\n" +
                 ", ".join(f"`{c}` {max(_lib_constraints(f'lib/scv_{CORNERS[k][1]}.lib', c, 'hold')):.4f} ns at {k}"
                           for c in cells for k in CORNERS if os.path.exists(f"lib/scv_{CORNERS[k][1]}.lib")) +
-                ").\nThe paper's total delay (logic + setup + clock-to-Q) does not count hold. Our leakage is mostly drawn "
-                "with CLK low (the\nLiberty's leakage_power states), when the precharged networks sit above the "
-                "off foot; that is not yet analysed\nper device.\n")
+                ").\nThe paper's total delay (logic + setup + clock-to-Q) does not count hold; a negative setup shortens it, as it would\nshorten the cycle. Leakage is the mean of the Liberty's four CLK/Y states, each measured 45-50 us after the last\nclock edge (flow/liberty/char.py, leakage()): earlier, the foot node NT is still charging through the legs.\n")
     print(f"PPA report: {out_md}")
 
 
