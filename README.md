@@ -33,8 +33,9 @@ It exits non-zero when any check fails. Pictures of each cell are written to `bu
 What `make` runs, and roughly how long on 4 idle cores: the cells, their checks and views (about 2 min); the
 threshold flip-flop training with the robustness sweep (`make train-report`, 10-15 min per cell); the OpenROAD
 block (`make block`, 1-3 min); the post-layout tables and Monte Carlo (`make post-report`; the 1,000 samples per
-variant that the post-layout issue asks for take hours at the measured 1 sample-minterm per second, so
-`make MC_SAMPLES=100` is the quick form). Each part is also a target of its own.
+variant that the post-layout issue asks for take hours: measured 1.42 minterm simulations per second on 8 idle
+cores with 25 copies per deck (`scint-vote bench scv_tlff5_seed4_1 --mc 25 --copies 25`, 800 in 565 s), so about
+6 h per variant; `make MC_SAMPLES=25` is the quick form). Each part is also a target of its own.
 
 `make test` prints one `PASS`/`FAIL` line per test (unit tests of the parser and router; flow tests: DRC/LVS of every
 cell and of the abutment array, GDS round trip, command-line errors, planted damage), the time per stage, and
