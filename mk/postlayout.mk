@@ -4,7 +4,7 @@
 #   plain  = trained from all-ones without handicap (`scint-vote train CELL`, schematic level)
 #   robust = the committed fingers (trained with the handicap sweep, reports/train.md)
 # Everything goes to build/post/; the summary is build/post/postlayout_report.md (copied to reports/postlayout.md
-# by `make post-report-commit`). MC_SAMPLES per variant (make: 1000; tests use a small count).
+# by `make post-report-commit`). MC_SAMPLES per variant (make: 1000; tests use a small count), run in chunks of MC_COPIES.
 POST_CELLS   := scv_tlff5_maj3_1 scv_tlff5_seed4_1
 POST         := $(BUILD)/post
 MC_SAMPLES   ?= 1000
@@ -32,10 +32,20 @@ $(POST)/%/table.txt: $(POST)/%/x/sim.spice
 	  $(SV) bench $$c --corners tt,ss,ff --table $$t --netlist $< --work $(@D)/bench > $@.tmp; \
 	  mv $@.tmp $@; echo "post: $*: $$(grep '^# [a-z][a-z] (' $@ | sed 's/^# //' | tr '\n' ';')"
 
-$(POST)/%/mc.txt: $(POST)/%/x/sim.spice
-	@c=$$(echo $* | cut -d/ -f1); t=$$(flow/ngspice/verilog_table.sh $$c) && \
-	  $(SV) bench $$c --corners tt --table $$t --netlist $< --mc $(MC_SAMPLES) --copies $(MC_COPIES) --seed $(MC_SEED) \
-	    --tstep $(MC_TSTEP) --csv $(@D)/mc.csv --work $(@D)/mcrun > $@.tmp && mv $@.tmp $@ && cat $@
+# Monte Carlo in chunks of MC_COPIES samples (one deck group, ngspice seed MC_SEED + k), one file per chunk, merged by
+# flow/postlayout/mc_merge.py into what one run would print: a stopped 1,000-sample run resumes at the next chunk.
+MC_CHUNKS    = $(shell seq 0 $$(( ($(MC_SAMPLES) + $(MC_COPIES) - 1) / $(MC_COPIES) - 1 )))
+$(POST)/%/mc.txt: $$(foreach k,$$(MC_CHUNKS),$(POST)/$$*/mc$(MC_COPIES)/$$(k).chunk) flow/postlayout/mc_merge.py
+	@c=$$(echo $* | cut -d/ -f1); $(PYTHON_EXE) flow/postlayout/mc_merge.py $$(flow/ngspice/verilog_table.sh $$c) \
+	  $@.tmp $(@D)/mc.csv $(filter %.chunk,$^) && mv $@.tmp $@ && cat $@
+
+.PRECIOUS: $(POST)/%.chunk
+$(POST)/%.chunk: $(POST)/$$(dir $$(*D))x/sim.spice
+	@c=$$(echo $* | cut -d/ -f1); k=$$(basename $*); t=$$(flow/ngspice/verilog_table.sh $$c) && \
+	  echo "post: $$(dirname $*): Monte Carlo chunk $$k (seed $$(( $(MC_SEED) + k )), $(MC_COPIES) samples)" && \
+	  $(SV) bench $$c --corners tt --table $$t --netlist $< --mc $(MC_COPIES) --copies $(MC_COPIES) \
+	    --seed $$(( $(MC_SEED) + k )) --tstep $(MC_TSTEP) --csv $(@D)/$$k.csv --work $(@D)/run$$k > $@.tmp 2> $(@D)/$$k.log \
+	  && mv $@.tmp $@ || { tail -5 $(@D)/$$k.log; exit 1; }
 
 $(POST)/%_mc.png: $$(foreach v,$(POST_VARIANTS),$(POST)/$$*/$$(v)/mc.txt) $(BUILD)/venv-train/.ok flow/postlayout/plot_mc.py
 	@$(BUILD)/venv-train/bin/python flow/postlayout/plot_mc.py $@ "$* post-layout, mos_tt_mismatch" \

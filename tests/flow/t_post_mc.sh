@@ -2,7 +2,8 @@
 # Monte Carlo mechanics on the extracted netlist (small count; `make post-report` runs MC_SAMPLES=1000 per variant):
 # the run completes with a yield line and a CSV of one row per sample, the samples really differ (delay sigma > 0),
 # and each sample is the same mismatch draw in all 32 minterm decks (identity spread 0.000 ps). A second run with the
-# same seed reproduces the CSV exactly.
+# same seeds, run as two chunks of one deck group each (seeds 7 and 8, as `make` runs 1,000 samples) and merged by
+# flow/postlayout/mc_merge.py, reproduces the CSV and the summary exactly.
 set -euo pipefail
 SV=build/bin/scint-vote
 cell=scv_tlff5_seed4_1
@@ -10,15 +11,22 @@ w=build/test-post/mc
 rm -rf $w && mkdir -p $w
 table=$(flow/ngspice/verilog_table.sh $cell)
 flow/postlayout/extract.sh $cell cells/$cell/fingers.txt $w/x
-for r in 1 2; do
-  $SV bench $cell --corners tt --table "$table" --netlist $w/x/${cell}_sim.spice --mc 4 --copies 2 --seed 7 --tstep 20 \
-    --csv $w/mc$r.csv --work $w/run$r > $w/mc$r.txt
-  cat $w/mc$r.txt
+$SV bench $cell --corners tt --table "$table" --netlist $w/x/${cell}_sim.spice --mc 4 --copies 2 --seed 7 --tstep 20 \
+  --csv $w/mc1.csv --work $w/run1 > $w/mc1.txt
+cat $w/mc1.txt
+for k in 0 1; do
+  $SV bench $cell --corners tt --table "$table" --netlist $w/x/${cell}_sim.spice --mc 2 --copies 2 --seed $((7 + k)) \
+    --tstep 20 --csv $w/$k.csv --work $w/chunk$k > $w/$k.chunk
 done
+python3 flow/postlayout/mc_merge.py "$table" $w/mc2.txt $w/mc2.csv $w/0.chunk $w/1.chunk
+cat $w/mc2.txt
 grep -q '^# mc mos_tt_mismatch .*: yield [0-9]*/4 ' $w/mc1.txt
 grep -q 'sample identity spread 0.000 ps' $w/mc1.txt
 [[ $(tail -n +2 $w/mc1.csv | wc -l) == 4 ]]
 sigma=$(sed -n 's/.* sigma \([0-9.]*\) ps.*/\1/p' $w/mc1.txt)
 awk -v s="$sigma" 'BEGIN { exit !(s > 0) }' || { echo "samples do not differ (sigma $sigma)"; exit 1; }
 cmp $w/mc1.csv $w/mc2.csv
-echo "mc: 4 samples, sigma $sigma ps, reproducible"
+cmp <(head -3 $w/mc1.txt) <(head -3 $w/mc2.txt)
+# the merge refuses a chunk given twice (its samples would count twice)
+! python3 flow/postlayout/mc_merge.py "$table" $w/dup.txt $w/dup.csv $w/0.chunk $w/0.chunk 2> /dev/null
+echo "mc: 4 samples, sigma $sigma ps, reproducible as two merged chunks"

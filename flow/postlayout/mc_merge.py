@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""Merge Monte Carlo chunks of `scint-vote bench --mc` into one result, as if run at once.
+
+usage: mc_merge.py TABLE OUT.txt OUT.csv CHUNK [CHUNK ...]   (a CHUNK is the bench's summary; CHUNK.csv lies beside
+       it with the same stem: k.chunk and k.csv)
+
+Why chunks: a 1,000-sample run on an extracted cell takes hours (README), longer than a working session. The bench
+draws the mismatch of deck group g from ngspice seed BASE + g, so a run with --seed S+k --mc K --copies K is exactly
+group k of a run with --seed S --copies K: make keeps one file per chunk (mk/postlayout.mk) and resumes where a
+stopped run left off. This script writes OUT.csv (samples renumbered in seed order) and OUT.txt with the same lines,
+rounding and statistics as the bench's own summary (src/cli/cmd_train.cpp), so flow/postlayout/report.sh reads
+either; t_post_mc checks that two merged chunks equal one run of both.
+TABLE is the reference truth table (32 characters, minterm 0 = ABCDE 00000 first).
+"""
+import csv, math, os, re, sys
+
+
+def summary(lines, key):
+    for line in lines:
+        if line.startswith(key):
+            return line
+    sys.exit(f"mc_merge.py: no line starting '{key}'")
+
+
+def main():
+    if len(sys.argv) < 5:
+        sys.exit(__doc__)
+    table, out_txt, out_csv, chunks = sys.argv[1], sys.argv[2], sys.argv[3], sys.argv[4:]
+    if not re.fullmatch(r"[01]{32}", table):
+        sys.exit(f"mc_merge.py: TABLE must be 32 characters of 0/1, got '{table}'")
+    rows, head, cond, wall, decks, spread = [], None, None, 0.0, 0, 0.0
+    for txt in chunks:  # summary file of one chunk
+        lines = open(txt).read().splitlines()
+        cell_line = summary(lines, "# mc scv_")
+        if head is not None and cell_line != head:
+            sys.exit(f"{txt}:1: chunk of another cell or finger set: '{cell_line}' vs '{head}'")
+        head = cell_line
+        c = re.match(r"# mc (\S+ [\d.]+ V -?[\d.]+ C): yield", summary(lines, "# mc mos_"))
+        if cond is not None and c.group(1) != cond:
+            sys.exit(f"{txt}: chunk at another corner: '{c.group(1)}' vs '{cond}'")
+        cond = c.group(1)
+        m = re.match(r"# mc (\d+) decks, \d+ minterm simulations in ([\d.]+) s .* spread ([\d.]+) ps",
+                     next((l for l in lines if re.match(r"# mc \d+ decks", l)), ""))
+        if not m:
+            sys.exit(f"{txt}: no '# mc N decks' line (a chunk that did not finish?)")
+        decks += int(m.group(1))
+        wall += float(m.group(2))
+        spread = max(spread, float(m.group(3)))
+        rows += list(csv.DictReader(open(os.path.splitext(txt)[0] + ".csv")))
+    rows.sort(key=lambda r: (int(r["seed"]), int(r["copy"])))
+    seen = {(r["seed"], r["copy"]) for r in rows}
+    if len(seen) != len(rows):
+        sys.exit("mc_merge.py: two chunks hold the same seed (a sample would count twice)")
+    with open(out_csv, "w") as f:
+        f.write("sample,seed,copy,correct,max_delay_ps,table\n")
+        for i, r in enumerate(rows):
+            f.write(f"{i},{r['seed']},{r['copy']},{r['correct']},{r['max_delay_ps']},{r['table']}\n")
+    n = len(rows)
+    good = sum(1 for r in rows if int(r["correct"]) == 32)
+    d = [float(r["max_delay_ps"]) for r in rows if float(r["max_delay_ps"]) >= 0]
+    mean = sum(d) / len(d) if d else 0.0
+    sd = math.sqrt(sum((x - mean) ** 2 for x in d) / (len(d) - 1)) if len(d) > 1 else 0.0
+    mn, mx = (min(d), max(d)) if d else (1e99, -1.0)
+    wrong = [sum(1 for r in rows if r["table"][m] != table[m]) for m in range(32)]
+    with open(out_txt, "w") as f:
+        f.write(head + "\n")
+        f.write(f"# mc {cond}: yield {good}/{n} ({100.0 * good / n:.1f}%), worst-minterm clk->Y mean {mean:.1f} ps "
+                f"sigma {sd:.1f} ps min {mn:.1f} max {mx:.1f} ps\n")
+        f.write("# mc wrong samples per minterm:" + "".join(f" {m:05b}={w}" for m, w in enumerate(wrong) if w) + "\n")
+        f.write(f"# mc {decks} decks, {n * 32} minterm simulations in {wall:.1f} s ({n * 32 / wall:.2f} minterm "
+                f"simulations/s), sample identity spread {spread:.3f} ps\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -50,6 +50,13 @@ Global process variation (`mos_tt_stat`) is a separate kit section drawn once pe
 cannot be combined with mismatch in this scheme; only mismatch is run.
 Yield = samples with all 32 minterms correct. The delay statistic is each sample's worst-minterm clk->Y.
 
+**Chunks.** `make` runs `MC_SAMPLES` as chunks of `MC_COPIES` samples: chunk k is `bench --mc K --copies K --seed
+MC_SEED+k`, which is exactly deck group k of one long run (same seed, same decks), kept as
+`build/post/<cell>/<variant>/mcK/k.chunk` (+ `k.csv`). `flow/postlayout/mc_merge.py` writes the merged `mc.csv` and
+`mc.txt` with the bench's own summary lines. A 1,000-sample run takes about 6 h per variant on 8 cores (README), so a
+stopped run resumes at the first missing chunk. The merged wall time is the sum of the chunks' wall times (chunks
+of different variants may have shared the cores). `t_post_mc` checks that two merged chunks equal one run.
+
 ## Planted faults (tests)
 
 * `t_post_fault_swap`: pin labels A and B swapped in a copy of seed4's GDS before extraction.
@@ -64,4 +71,4 @@ Both must make the post-layout table at tt wrong at a minterm where the undamage
 schematic level) and `robust` (committed fingers): extracted netlist, table at tt/ss/ff vs the iverilog table,
 MC with `MC_SAMPLES` (default 1000), histogram `build/post/<cell>_mc.png`, report
 `build/post/postlayout_report.md`. `make test` runs `t_post_tables` (tt and ss, both cells), both fault tests and
-`t_post_mc` (4 samples, reproducibility and sample identity).
+`t_post_mc` (4 samples, sample identity, and two merged chunks equal to one run).
