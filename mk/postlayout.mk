@@ -27,9 +27,10 @@ $(POST)/%/plain/fingers.txt: cells/$$(*)/fingers.txt $(SV)
 $(POST)/%/x/sim.spice: $(POST)/%/fingers.txt $(SV) flow/postlayout/extract.sh flow/postlayout/pex.py cells/tlff5.floorplan
 	@c=$$(echo $* | cut -d/ -f1); flow/postlayout/extract.sh $$c $< $(@D) && cp $(@D)/$${c}_sim.spice $@
 
-$(POST)/%/table.txt: $(POST)/%/x/sim.spice
+# the bench drives the trim pins with the variant's own trim code, so it reads the variant's fingers.txt
+$(POST)/%/table.txt: $(POST)/%/x/sim.spice $(POST)/%/fingers.txt
 	@c=$$(echo $* | cut -d/ -f1); t=$$(flow/ngspice/verilog_table.sh $$c) && \
-	  $(SV) bench $$c --corners tt,ss,ff --table $$t --netlist $< --work $(@D)/bench > $@.tmp; \
+	  $(SV) bench $$c --corners tt,ss,ff --table $$t --netlist $< --fingers $(@D)/fingers.txt --work $(@D)/bench > $@.tmp; \
 	  mv $@.tmp $@; echo "post: $*: $$(grep '^# [a-z][a-z] (' $@ | sed 's/^# //' | tr '\n' ';')"
 
 # Monte Carlo in chunks of MC_COPIES samples (one deck group, ngspice seed MC_SEED + k), one file per chunk, merged by
@@ -40,10 +41,10 @@ $(POST)/%/mc.txt: $$(foreach k,$$(MC_CHUNKS),$(POST)/$$*/mc$(MC_COPIES)/$$(k).ch
 	  $@.tmp $(@D)/mc.csv $(filter %.chunk,$^) && mv $@.tmp $@ && cat $@
 
 .PRECIOUS: $(POST)/%.chunk
-$(POST)/%.chunk: $(POST)/$$(dir $$(*D))x/sim.spice
+$(POST)/%.chunk: $(POST)/$$(dir $$(*D))x/sim.spice $(POST)/$$(dir $$(*D))fingers.txt
 	@c=$$(echo $* | cut -d/ -f1); k=$$(basename $*); t=$$(flow/ngspice/verilog_table.sh $$c) && \
 	  echo "post: $$(dirname $*): Monte Carlo chunk $$k (seed $$(( $(MC_SEED) + k )), $(MC_COPIES) samples)" && \
-	  $(SV) bench $$c --corners tt --table $$t --netlist $< --mc $(MC_COPIES) --copies $(MC_COPIES) \
+	  $(SV) bench $$c --corners tt --table $$t --netlist $< --fingers $(word 2,$^) --mc $(MC_COPIES) --copies $(MC_COPIES) \
 	    --seed $$(( $(MC_SEED) + k )) --tstep $(MC_TSTEP) --csv $(@D)/$$k.csv --work $(@D)/run$$k > $@.tmp 2> $(@D)/$$k.log \
 	  && mv $@.tmp $@ || { tail -5 $(@D)/$$k.log; exit 1; }
 
