@@ -1,5 +1,8 @@
 # Post-layout report (issue 5) - status
 
+**Stale:** this text predates the clock buffer and the post-layout retraining (reports/train_post.md); its numbers
+are from that earlier circuit. Regenerate with `make post-report-commit` (mk/postlayout.mk).
+
 Method: docs/postlayout.md. `make post-report` regenerates the full report into `build/post/postlayout_report.md`
 (tables at tt/ss/ff and Monte Carlo for both cells and both training variants); this file is the partial state
 measured so far, each number with the command that produced it (4-core machine shared with other builds, load
