@@ -2,8 +2,8 @@
 # extracted netlist (Magic, tap context: the post-layout flow's robust variant = the committed fingers). Results are
 # small JSON files, committed in lib/char/ as the record the Liberty is written from; flow/liberty/write_lib.py turns
 # them (plus the areas of the regenerated layouts) into lib/scv_<corner>.lib.
-#   make liberty       re-characterise what is out of date and rewrite the three Liberty files
-#   make char-all      re-characterise everything (about 3-5 min per cell and corner on 8 idle cores)
+#   make liberty       characterise what is missing and rewrite the three Liberty files
+#   make char-all      re-characterise everything (measured: the four slow/fast runs in parallel on 6 cores, 71 min)
 # A committed JSON is a record, not a build product: it is made only when missing (the netlist is an order-only
 # prerequisite), so a fresh clone, whose files all carry the checkout time, never re-characterises by itself.
 # After a layout change run `make char-all`; t_views_liberty re-simulates one arc per cell and fails a stale table.

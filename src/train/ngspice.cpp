@@ -1,5 +1,6 @@
-#include <sched.h>
 #include "train/ngspice.h"
+
+#include <sched.h>
 
 #include <atomic>
 #include <cmath>
@@ -28,7 +29,6 @@ int usable_cores() {
   if (sched_getaffinity(0, sizeof set, &set) == 0) return std::max(1, CPU_COUNT(&set));
   return int(std::max(1u, std::thread::hardware_concurrency()));
 }
-
 
 Corner parse_corner(const std::string& s) {
   if (s == "tt") return {"tt", "mos_tt", 1.2, 25};
