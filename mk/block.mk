@@ -9,19 +9,22 @@ BLK        := $(BUILD)/block
 KIT_REF    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 BLOCK_SCV  := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/scv_*/*.cdl)))))
 BLOCK_GDS  := $(foreach c,$(BLOCK_SCV),$(BUILD)/gds/$(c).gds)
-SCV_LIBS   := $(wildcard lib/scv_*.lib)
 
 .PHONY: block block-report
 ALL_TARGETS += $(BLK)/result.txt
 block: $(BLK)/result.txt
 block-report: reports/block.md
 
-$(BLK)/scv_route.lef: lib/scv.lef flow/openroad/pin_access_lef.py
+# The block reads the committed Liberty and a LEF written into its own folder from the layouts just built, and no
+# other shared file: make test runs it beside the view tests, and a target shared with them (lib/scv.lef, the
+# extracted netlists behind lib/char) would be rewritten by two makes at once (CI: block_pnr failed in 14 s).
+# ($(BLK)/scv.lef: rule in mk/views.mk, where the cell list is known)
+$(BLK)/scv_route.lef: $(BLK)/scv.lef flow/openroad/pin_access_lef.py
 	@mkdir -p $(@D)
 	@python3 flow/openroad/pin_access_lef.py $< $@ > $(BLK)/pin_access.log || { cat $(BLK)/pin_access.log; exit 1; }
 
 # place and route: DEF, ODB, netlist, SPEF, key = value numbers
-$(BLK)/pnr/block_pnr.rpt: tests/cases/block_pixels.v flow/openroad/block.tcl $(BLK)/scv_route.lef | $(SCV_LIBS)
+$(BLK)/pnr/block_pnr.rpt: tests/cases/block_pixels.v flow/openroad/block.tcl $(BLK)/scv_route.lef
 	@rm -rf $(@D) && mkdir -p $(@D) && date +%s > $(BLK)/t_start
 	@start=$$(date +%s.%N); BLOCK_OUT=$(@D) SCV_ROUTE_LEF=$(BLK)/scv_route.lef \
 	  $(OPENROAD) -exit -no_init -threads 2 flow/openroad/block.tcl > $(@D)/pnr.log 2>&1; rc=$$?; \
@@ -29,13 +32,13 @@ $(BLK)/pnr/block_pnr.rpt: tests/cases/block_pixels.v flow/openroad/block.tcl $(B
 	    tail -20 $(@D)/pnr.log; echo "block: OpenROAD failed (exit $$rc), log $(@D)/pnr.log"; rm -f $@; exit 1; fi; \
 	  grep '^drt_violations\|^pnr_seconds' $@ | sed 's/^/block: /'
 
-$(BLK)/block.gds: $(BLK)/pnr/block_pnr.rpt $(BLOCK_GDS) flow/openroad/merge_gds.py
-	@$(PYTHON_EXE) flow/openroad/merge_gds.py $(BLK)/pnr/block.def $@ block_pixels $(KIT_REF)/gds/sg13g2_stdcell.gds $(BLOCK_GDS)
+$(BLK)/block.gds: $(BLK)/pnr/block_pnr.rpt $(BLK)/scv.lef $(BLOCK_GDS) flow/openroad/merge_gds.py
+	@$(PYTHON_EXE) flow/openroad/merge_gds.py $(BLK)/pnr/block.def $@ block_pixels $(BLK)/scv.lef $(KIT_REF)/gds/sg13g2_stdcell.gds $(BLOCK_GDS)
 
 $(BLK)/block.cdl: $(BLK)/pnr/block_pnr.rpt flow/openroad/v2cdl.py $(wildcard cells/*/*.cdl)
 	@python3 flow/openroad/v2cdl.py $(BLK)/pnr/block.v $@ $(KIT_REF)/cdl/sg13g2_stdcell.cdl $(wildcard cells/*/*.cdl)
 
-$(BLK)/sta.rpt: $(BLK)/pnr/block_pnr.rpt flow/openroad/sta.tcl | $(SCV_LIBS)
+$(BLK)/sta.rpt: $(BLK)/pnr/block_pnr.rpt flow/openroad/sta.tcl
 	@BLOCK_OUT=$(BLK)/pnr $(STA) -no_init -exit flow/openroad/sta.tcl > $@ 2>&1 || { tail -20 $@; exit 1; }
 
 $(BLK)/block.png: $(BLK)/block.gds flow/klayout/png.py

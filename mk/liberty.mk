@@ -8,6 +8,7 @@
 # prerequisite), so a fresh clone, whose files all carry the checkout time, never re-characterises by itself.
 # After a layout change run `make char-all`; t_views_liberty re-simulates one arc per cell and fails a stale table.
 LIB_CORNERS   := typ slow fast
+VIEWS         ?= $(BUILD)/views
 LIB_NAME_typ  := typ_1p20V_25C
 LIB_NAME_slow := slow_1p08V_125C
 LIB_NAME_fast := fast_1p32V_m40C
@@ -24,7 +25,7 @@ define LIB_RULE
 lib/scv_$(LIB_NAME_$(1)).lib: $(foreach c,$(TLFF_CELLS),lib/char/$(c)_$(1).json) flow/liberty/write_lib.py $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
 	@$(PYTHON_EXE) flow/liberty/write_lib.py $(1) $$@ cells $(BUILD)/gds $(foreach c,$(TLFF_CELLS),lib/char/$(c)_$(1).json)
 # the test's copy: written from the committed characterisation data, compared with the committed file
-$(BUILD)/views/scv_$(LIB_NAME_$(1)).lib: flow/liberty/write_lib.py $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds) FORCE
+$(VIEWS)/scv_$(LIB_NAME_$(1)).lib: flow/liberty/write_lib.py $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds) FORCE
 	@mkdir -p $$(@D)
 	@$(PYTHON_EXE) flow/liberty/write_lib.py $(1) $$@ cells $(BUILD)/gds $(foreach c,$(TLFF_CELLS),lib/char/$(c)_$(1).json)
 endef
@@ -46,6 +47,9 @@ ALL_TARGETS += reports/ppa.md
 
 # re-measure only the leakage entries of the committed characterisation (char.py --leakage-only, about 5 s a file)
 .PHONY: char-leakage
+# the extracted netlists char.py and check_arc.py read; make test builds them before its tests run in parallel
+char-netlists: $(foreach c,$(TLFF_CELLS),$(call CHAR_NETLIST,$(c)))
+.PHONY: char-netlists
 char-leakage: $(foreach c,$(TLFF_CELLS),$(call CHAR_NETLIST,$(c)))
 	@for c in $(TLFF_CELLS); do for k in $(LIB_CORNERS); do \
 	  $(PYTHON_EXE) flow/liberty/char.py $$c $(call CHAR_NETLIST,$$c) $$k lib/char/$${c}_$$k.json --leakage-only || exit 1; done; done

@@ -13,6 +13,11 @@ $(BUILD)/views/scv.lef: $(LIB_SCELLS) $(SV) $(TECH)
 	@mkdir -p $(@D)
 	@$(SV) lef -o $@ $(LIB_SCELLS)
 
+# the block's own copy (mk/block.mk says why)
+$(BLK)/scv.lef: $(LIB_SCELLS) $(SV) $(TECH)
+	@mkdir -p $(@D)
+	@$(SV) lef -o $@ $(LIB_SCELLS) > /dev/null
+
 # Verilog models of every cell (lib/scv.v, committed)
 lib/scv.v: $(wildcard cells/*/*.v) flow/lib_verilog.sh
 	@flow/lib_verilog.sh $@ $(CELLS)

@@ -53,12 +53,13 @@ def main():
     os.makedirs(LOGS, exist_ok=True)
     results, stage_time = [], {}
     # Every cell is rebuilt from source and checked once, before the flow tests run in parallel: they read
-    # build/gds and build/check, and two makes writing the same files at once would race.
+    # build/gds and build/check, and two makes writing the same files at once would race. The extracted netlists
+    # behind lib/char (read by check_arc.py in two Liberty tests) are made here for the same reason.
     t0 = time.time()
     for d in ("check", "gds", "scell"):
         shutil.rmtree(os.path.join(ROOT, "build", d), ignore_errors=True)
     with open(os.path.join(LOGS, "cells_make.log"), "w") as f:
-        subprocess.call(["make", "--no-print-directory", f"-j{NCPU}", "check-cells"], cwd=ROOT,
+        subprocess.call(["make", "--no-print-directory", f"-j{NCPU}", "check-cells", "char-netlists"], cwd=ROOT,
                         stdout=f, stderr=subprocess.STDOUT)
     stage_time["setup"] = time.time() - t0
     unit, dt = run_unit(filt)

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Merge the routed block into one GDS: routing, vias and pins from the DEF (kit layer map), cell views from GDS.
 
-usage: merge_gds.py DEF OUT_GDS TOPCELL GDS...
+usage: merge_gds.py DEF OUT_GDS TOPCELL SCV_LEF GDS...
 Reads the DEF with the kit's LEF/DEF layer map ($PDK_ROOT/.../klayout/tech/sg13g2.map) and the LEFs (kit tech,
-kit cells, lib/scv.lef), cells as empty placeholders; then fills every placed cell from the first GDS that holds
+kit cells, SCV_LEF: our cells' LEF), cells as empty placeholders; then fills every placed cell from the first GDS that holds
 it (kit GDS, build/gds/<scv cell>.gds). Fails if a placed cell has no GDS view.
 """
 import os, sys
@@ -12,17 +12,17 @@ import klayout.db as db
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 REF = os.path.join(KIT, "libs.ref/sg13g2_stdcell")
-LEFS = [os.path.join(REF, "lef/sg13g2_tech.lef"), os.path.join(REF, "lef/sg13g2_stdcell.lef"), "lib/scv.lef"]
+LEFS = [os.path.join(REF, "lef/sg13g2_tech.lef"), os.path.join(REF, "lef/sg13g2_stdcell.lef")]
 
 
 def main():
-    if len(sys.argv) < 5:
+    if len(sys.argv) < 6:
         sys.exit(__doc__)
-    def_file, out, top, gdss = sys.argv[1], sys.argv[2], sys.argv[3], sys.argv[4:]
+    def_file, out, top, scv_lef, gdss = sys.argv[1], sys.argv[2], sys.argv[3], sys.argv[4], sys.argv[5:]
     opt = db.LoadLayoutOptions()
     cfg = opt.lefdef_config
     cfg.map_file = os.path.join(KIT, "libs.tech/klayout/tech/sg13g2.map")
-    cfg.lef_files = [os.path.abspath(f) for f in LEFS]
+    cfg.lef_files = [os.path.abspath(f) for f in LEFS + [scv_lef]]
     cfg.read_lef_with_def = False
     cfg.macro_resolution_mode = 2          # macros as empty cells, filled from GDS below
     cfg.dbu = 0.001

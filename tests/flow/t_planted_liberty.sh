@@ -16,9 +16,10 @@ block = re.sub(r"-?\d+\.\d+", lambda m: f"{float(m.group(0)) / 2:.5f}", s[s.inde
 open(out, "w").write(s[:s.index("values (", j)] + block + s[k:])
 PY
 make --no-print-directory check-cells > /dev/null 2>&1 || true
-make --no-print-directory build/views/scv_typ_1p20V_25C.lib > /dev/null || exit 1
+# regenerated into this test's own folder: t_views_liberty writes build/views at the same time
+make --no-print-directory VIEWS=$d $d/scv_typ_1p20V_25C.lib > /dev/null || exit 1
 caught=0
-if diff -q $d/bad.lib build/views/scv_typ_1p20V_25C.lib > /dev/null; then
+if diff -q $d/bad.lib $d/scv_typ_1p20V_25C.lib > /dev/null; then
   echo "damage not caught by the committed-vs-regenerated comparison"
 else echo "caught by committed-vs-regenerated"; caught=$((caught + 1)); fi
 if flow/liberty/check_arc.py scv_tlff5_maj3_1 $d/bad.lib $d/arc > $d/arc.txt 2>&1; then
