@@ -27,10 +27,14 @@ ly.write(f"{d}/inv2_nocont.gds")
 PY
 fail=0
 chk() { $PYTHON_EXE flow/klayout/check_cell.py "$@" --tap $d/scv_tapdbl_1.gds cells/scv_tapdbl_1/scv_tapdbl_1.cdl --probe $d/t_inv2.gds tests/cases/inv2.cdl; }
-chk scv_filldbl_2 $d/scv_filldbl_2.gds cells/scv_filldbl_2/scv_filldbl_2.cdl $d/fill_ok > $d/fill_ok.log || { echo "FAIL undamaged_fill"; fail=1; }
-chk scv_filldbl_2 $d/fill_cut.gds cells/scv_filldbl_2/scv_filldbl_2.cdl $d/fill_cut > $d/fill_cut.log
-if grep -q "LVS .*MISMATCH" $d/fill_cut.log; then echo "PASS cut_rail_caught"; else echo "FAIL cut_rail_caught"; fail=1; fi
-chk t_inv2 $d/inv2_nocont.gds tests/cases/inv2.cdl $d/nocont > $d/nocont.log
-if grep -q "LVS .*MISMATCH" $d/nocont.log; then echo "PASS removed_contact_caught"; else echo "FAIL removed_contact_caught"; fail=1; fi
+chk scv_filldbl_2 $d/scv_filldbl_2.gds cells/scv_filldbl_2/scv_filldbl_2.cdl $d/fill_ok > $d/fill_ok.log && grep -qx "lvs match" $d/fill_ok/result.txt \
+  || { echo "FAIL undamaged_fill"; fail=1; }
+# caught = the cell check's own verdict: it exits non-zero and its result file says the LVS failed (a log line
+# alone is not enough: a no-op verdict would still print the deck's complaints)
+caught() { ! chk "$@" > $4.log && grep -qx "lvs MISMATCH" $4/result.txt; }
+if caught scv_filldbl_2 $d/fill_cut.gds cells/scv_filldbl_2/scv_filldbl_2.cdl $d/fill_cut; then echo "PASS cut_rail_caught"
+else echo "FAIL cut_rail_caught"; fail=1; fi
+if caught t_inv2 $d/inv2_nocont.gds tests/cases/inv2.cdl $d/nocont; then echo "PASS removed_contact_caught"
+else echo "FAIL removed_contact_caught"; fail=1; fi
 cat $d/*.log
 exit $fail
