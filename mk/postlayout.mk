@@ -11,6 +11,7 @@ MC_SAMPLES   ?= 1000
 MC_COPIES    ?= 25
 MC_SEED      ?= 1
 MC_TSTEP     ?= 20
+MC_TRIM      ?= 3
 POST_VARIANTS := plain robust
 ALL_TARGETS  += post-report
 .PHONY: post-report post-tables post-mc post-report-commit
@@ -42,10 +43,10 @@ $(POST)/%/mc.txt: $$(foreach k,$$(MC_CHUNKS),$(POST)/$$*/mc$(MC_COPIES)/$$(k).ch
 
 .PRECIOUS: $(POST)/%.chunk
 $(POST)/%.chunk: $(POST)/$$(dir $$(*D))x/sim.spice $(POST)/$$(dir $$(*D))fingers.txt
-	@c=$$(echo $* | cut -d/ -f1); k=$$(basename $*); t=$$(flow/ngspice/verilog_table.sh $$c) && \
+	@mkdir -p $(@D); c=$$(echo $* | cut -d/ -f1); k=$$(basename $*); t=$$(flow/ngspice/verilog_table.sh $$c) && \
 	  echo "post: $$(dirname $*): Monte Carlo chunk $$k (seed $$(( $(MC_SEED) + k )), $(MC_COPIES) samples)" && \
 	  $(SV) bench $$c --corners tt --table $$t --netlist $< --fingers $(word 2,$^) --mc $(MC_COPIES) --copies $(MC_COPIES) \
-	    --seed $$(( $(MC_SEED) + k )) --tstep $(MC_TSTEP) --csv $(@D)/$$k.csv --work $(@D)/run$$k > $@.tmp 2> $(@D)/$$k.log \
+	    --seed $$(( $(MC_SEED) + k )) --tstep $(MC_TSTEP) --trim-search $(MC_TRIM) --csv $(@D)/$$k.csv --work $(@D)/run$$k > $@.tmp 2> $(@D)/$$k.log \
 	  && mv $@.tmp $@ || { tail -5 $(@D)/$$k.log; exit 1; }
 
 $(POST)/%_mc.png: $$(foreach v,$(POST_VARIANTS),$(POST)/$$*/$$(v)/mc.txt) $(BUILD)/venv-train/.ok flow/postlayout/plot_mc.py

@@ -22,13 +22,21 @@ def summary(lines, key):
     sys.exit(f"mc_merge.py: no line starting '{key}'")
 
 
+def stats(rows, col):
+    """mean, sigma, min, max of a delay column over samples whose delay was measured (>= 0), as the bench prints."""
+    d = [float(r[col]) for r in rows if float(r[col]) >= 0]
+    mean = sum(d) / len(d) if d else 0.0
+    sd = math.sqrt(sum((x - mean) ** 2 for x in d) / (len(d) - 1)) if len(d) > 1 else 0.0
+    return (mean, sd) + ((min(d), max(d)) if d else (1e99, -1.0))
+
+
 def main():
     if len(sys.argv) < 5:
         sys.exit(__doc__)
     table, out_txt, out_csv, chunks = sys.argv[1], sys.argv[2], sys.argv[3], sys.argv[4:]
     if not re.fullmatch(r"[01]{32}", table):
         sys.exit(f"mc_merge.py: TABLE must be 32 characters of 0/1, got '{table}'")
-    rows, head, cond, wall, decks, spread = [], None, None, 0.0, 0, 0.0
+    rows, head, cond, wall, decks, spread, sims, passes, trim = [], None, None, 0.0, 0, 0.0, 0, 0, None
     for txt in chunks:  # summary file of one chunk
         lines = open(txt).read().splitlines()
         cell_line = summary(lines, "# mc scv_")
@@ -39,36 +47,50 @@ def main():
         if cond is not None and c.group(1) != cond:
             sys.exit(f"{txt}: chunk at another corner: '{c.group(1)}' vs '{cond}'")
         cond = c.group(1)
-        m = re.match(r"# mc (\d+) decks, \d+ minterm simulations in ([\d.]+) s .* spread ([\d.]+) ps",
+        m = re.match(r"# mc (\d+) decks, (\d+) minterm simulations in ([\d.]+) s .* spread ([\d.]+) ps, (\d+) pass",
                      next((l for l in lines if re.match(r"# mc \d+ decks", l)), ""))
         if not m:
-            sys.exit(f"{txt}: no '# mc N decks' line (a chunk that did not finish?)")
+            sys.exit(f"{txt}: no '# mc N decks ... pass(es)' line (a chunk that did not finish?)")
         decks += int(m.group(1))
-        wall += float(m.group(2))
-        spread = max(spread, float(m.group(3)))
+        sims += int(m.group(2))
+        wall += float(m.group(3))
+        spread = max(spread, float(m.group(4)))
+        passes = max(passes, int(m.group(5)))
+        t = next((re.match(r"# mc trim search \(at most (\d+) steps\)", l).group(1) for l in lines
+                  if l.startswith("# mc trim search")), "")
+        if trim is not None and t != trim:
+            sys.exit(f"{txt}: chunk with another trim search setting ('{t}' vs '{trim}')")
+        trim = t
         rows += list(csv.DictReader(open(os.path.splitext(txt)[0] + ".csv")))
     rows.sort(key=lambda r: (int(r["seed"]), int(r["copy"])))
     seen = {(r["seed"], r["copy"]) for r in rows}
     if len(seen) != len(rows):
         sys.exit("mc_merge.py: two chunks hold the same seed (a sample would count twice)")
+    cols = ["correct", "max_delay_ps", "table"] + (["trim_code", "trim_correct", "trim_max_delay_ps", "trim_table"]
+                                                   if trim else [])
     with open(out_csv, "w") as f:
-        f.write("sample,seed,copy,correct,max_delay_ps,table\n")
+        f.write("sample,seed,copy," + ",".join(cols) + "\n")
         for i, r in enumerate(rows):
-            f.write(f"{i},{r['seed']},{r['copy']},{r['correct']},{r['max_delay_ps']},{r['table']}\n")
+            f.write(f"{i},{r['seed']},{r['copy']}," + ",".join(r[c] for c in cols) + "\n")
     n = len(rows)
-    good = sum(1 for r in rows if int(r["correct"]) == 32)
-    d = [float(r["max_delay_ps"]) for r in rows if float(r["max_delay_ps"]) >= 0]
-    mean = sum(d) / len(d) if d else 0.0
-    sd = math.sqrt(sum((x - mean) ** 2 for x in d) / (len(d) - 1)) if len(d) > 1 else 0.0
-    mn, mx = (min(d), max(d)) if d else (1e99, -1.0)
+    good, (mean, sd, mn, mx) = sum(1 for r in rows if int(r["correct"]) == 32), stats(rows, "max_delay_ps")
     wrong = [sum(1 for r in rows if r["table"][m] != table[m]) for m in range(32)]
     with open(out_txt, "w") as f:
         f.write(head + "\n")
         f.write(f"# mc {cond}: yield {good}/{n} ({100.0 * good / n:.1f}%), worst-minterm clk->Y mean {mean:.1f} ps "
                 f"sigma {sd:.1f} ps min {mn:.1f} max {mx:.1f} ps\n")
         f.write("# mc wrong samples per minterm:" + "".join(f" {m:05b}={w}" for m, w in enumerate(wrong) if w) + "\n")
-        f.write(f"# mc {decks} decks, {n * 32} minterm simulations in {wall:.1f} s ({n * 32 / wall:.2f} minterm "
-                f"simulations/s), sample identity spread {spread:.3f} ps\n")
+        if trim:
+            tgood, (tm, tsd, tmn, tmx) = sum(1 for r in rows if int(r["trim_correct"]) == 32), stats(rows, "trim_max_delay_ps")
+            f.write(f"# mc trim search (at most {trim} steps): yield {tgood}/{n} ({100.0 * tgood / n:.1f}%), worst-minterm "
+                    f"clk->Y mean {tm:.1f} ps sigma {tsd:.1f} ps min {tmn:.1f} max {tmx:.1f} ps\n")
+            codes = {}
+            for r in rows:
+                if int(r["trim_correct"]) == 32:
+                    codes[r["trim_code"]] = codes.get(r["trim_code"], 0) + 1
+            f.write("# mc trim codes L/R of correct samples:" + "".join(f" {k}={codes[k]}" for k in sorted(codes)) + "\n")
+        f.write(f"# mc {decks} decks, {sims} minterm simulations in {wall:.1f} s ({sims / wall:.2f} minterm "
+                f"simulations/s), sample identity spread {spread:.3f} ps, {passes} pass(es)\n")
 
 
 if __name__ == "__main__":

@@ -35,7 +35,22 @@ for c in $cells; do for v in $variants; do
   echo "| $c | $v | $n | $y | $d | $w |"
 done; done
 echo
-echo "Wrong samples per minterm:"
+echo "After the per-sample trim search (each wrong sample moved one trim step at a time towards the side it lost, up"
+echo "to MC_TRIM steps; the trim banks' after-fabrication tuning, docs/postlayout.md):"
+echo
+echo "| cell | variant | yield after trim | worst-minterm clk->Y mean / sigma / min / max (ps) | codes L/R of correct samples | passes |"
+echo "|---|---|---|---|---|---:|"
+for c in $cells; do for v in $variants; do
+  m=$post/$c/$v/mc.txt
+  grep -q '^# mc trim search' $m || { echo "| $c | $v | not run | | | |"; continue; }
+  y=$(sed -n 's/^# mc trim search.*: yield \([0-9]*\)\/\([0-9]*\) (\(.*\)),.*/\1\/\2 (\3)/p' $m)
+  d=$(sed -n 's/^# mc trim search.*clk->Y mean \(.*\) ps sigma \(.*\) ps min \(.*\) max \(.*\) ps/\1 \/ \2 \/ \3 \/ \4/p' $m)
+  k=$(sed -n 's/^# mc trim codes L\/R of correct samples: *//p' $m)
+  p=$(sed -n 's/.* \([0-9]*\) pass(es)$/\1/p' $m)
+  echo "| $c | $v | $y | $d | $k | $p |"
+done; done
+echo
+echo "Wrong samples per minterm (before trim):"
 echo
 for c in $cells; do for v in $variants; do echo "- $c $v: $(sed -n 's/^# mc wrong samples per minterm://p' $post/$c/$v/mc.txt)"; done; done
 echo

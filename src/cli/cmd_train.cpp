@@ -192,6 +192,7 @@ int bench_mc(const Args& a, const std::string& cell, const Fingers& f, const Tab
   o.corner = corners[0];
   o.lib_suffix = a.get("lib-suffix", "_mismatch");
   o.tstep_ps = std::stod(a.get("tstep", "2"));
+  o.maxstep_ps = std::stod(a.get("maxstep", "5"));
   std::string text;
   if (a.has("netlist") || a.has("post")) {
     NgspiceSim tmp(cell, corners, work, 1);
@@ -200,14 +201,17 @@ int bench_mc(const Args& a, const std::string& cell, const Fingers& f, const Tab
   } else {
     text = cell_spice(cell, f, true);
   }
-  int last = -1;
+  o.trim_search = std::stoi(a.get("trim-search", "0"));
+  int last = -1, last_pass = 0;
   auto t0 = std::chrono::steady_clock::now();
-  o.progress = [&](int done, int total) {
+  o.progress = [&](int pass, int done, int total) {
     int pct = done * 100 / total;
+    if (pass != last_pass) last = -1, last_pass = pass;
     if (pct / 10 != last / 10 || done == total) {
       last = pct;
       double dt = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-      std::cerr << "  mc " << cell << ": " << done << "/" << total << " decks (" << pct << "%), " << fmt(dt, 0) << " s\n";
+      std::cerr << "  mc " << cell << (pass ? " trim pass " + std::to_string(pass) : std::string()) << ": " << done
+                << "/" << total << " decks (" << pct << "%), " << fmt(dt, 0) << " s\n";
     }
   };
   std::cerr << "mc " << cell << ": " << o.samples << " samples at " << o.corner.lib << o.lib_suffix << " "
@@ -232,11 +236,17 @@ int bench_mc(const Args& a, const std::string& cell, const Fingers& f, const Tab
   double sd = d.size() > 1 ? std::sqrt(var / (d.size() - 1)) : 0;
   if (a.has("csv")) {
     std::ostringstream c;
-    c << "sample,seed,copy,correct,max_delay_ps,table\n";
+    const bool ts = o.trim_search > 0;
+    c << "sample,seed,copy,correct,max_delay_ps,table" << (ts ? ",trim_code,trim_correct,trim_max_delay_ps,trim_table" : "")
+      << "\n";
     for (size_t i = 0; i < r.samples.size(); ++i) {
       auto& s = r.samples[i];
       c << i << "," << o.base_seed + i / o.copies << "," << i % o.copies << "," << s.correct << "," << fmt(s.max_delay, 2) << ",";
       for (int y : s.y) c << (y < 0 ? 'X' : char('0' + y));
+      if (ts) {
+        c << "," << s.trim_code[0] << "/" << s.trim_code[1] << "," << s.trim_correct << "," << fmt(s.trim_max_delay, 2) << ",";
+        for (int y : s.trim_y) c << (y < 0 ? 'X' : char('0' + y));
+      }
       c << "\n";
     }
     write_text(a.get("csv", ""), c.str());
@@ -249,9 +259,35 @@ int bench_mc(const Args& a, const std::string& cell, const Fingers& f, const Tab
   std::cout << "# mc wrong samples per minterm:";
   for (int m = 0; m < kMinterms; ++m)
     if (wrong[m]) std::cout << " " << mstr(m) << "=" << wrong[m];
-  std::cout << "\n# mc " << r.decks << " decks, " << r.samples.size() * kMinterms << " minterm simulations in "
-            << fmt(r.wall, 1) << " s (" << fmt(r.samples.size() * kMinterms / r.wall, 2)
-            << " minterm simulations/s), sample identity spread " << fmt(r.max_init_spread_ps, 3) << " ps\n";
+  std::cout << "\n";
+  if (o.trim_search > 0) {
+    // yield and delay at the code each sample's search ended on; the codes that made samples correct
+    int tgood = 0;
+    std::vector<double> td;
+    std::map<std::string, int> codes;
+    for (auto& s : r.samples) {
+      if (s.trim_correct == kMinterms) {
+        ++tgood;
+        ++codes[std::to_string(s.trim_code[0]) + "/" + std::to_string(s.trim_code[1])];
+      }
+      if (s.trim_max_delay >= 0) td.push_back(s.trim_max_delay);
+    }
+    double tm = 0, tv = 0, tmn = 1e99, tmx = -1;
+    for (double x : td) { tm += x; tmn = std::min(tmn, x); tmx = std::max(tmx, x); }
+    if (!td.empty()) tm /= td.size();
+    for (double x : td) tv += (x - tm) * (x - tm);
+    double tsd = td.size() > 1 ? std::sqrt(tv / (td.size() - 1)) : 0;
+    std::cout << "# mc trim search (at most " << o.trim_search << " steps): yield " << tgood << "/" << r.samples.size()
+              << " (" << fmt(100.0 * tgood / r.samples.size(), 1) << "%), worst-minterm clk->Y mean " << fmt(tm, 1)
+              << " ps sigma " << fmt(tsd, 1) << " ps min " << fmt(tmn, 1) << " max " << fmt(tmx, 1) << " ps\n";
+    std::cout << "# mc trim codes L/R of correct samples:";
+    for (auto& [k, n] : codes) std::cout << " " << k << "=" << n;
+    std::cout << "\n";
+  }
+  std::cout << "# mc " << r.decks << " decks, " << r.sims << " minterm simulations in "
+            << fmt(r.wall, 1) << " s (" << fmt(r.sims / r.wall, 2)
+            << " minterm simulations/s), sample identity spread " << fmt(r.max_init_spread_ps, 3) << " ps, "
+            << r.passes << " pass(es)\n";
   return 0;
 }
 
@@ -260,7 +296,8 @@ int cmd_bench(int argc, char** argv) {
   if (a.pos.size() != 1)
     throw Error("usage: scint-vote bench CELL [--corners tt,ss,ff] [--jobs N] [--handicap FF] [--table T] [--work DIR]\n"
                 "       [--fingers FILE (default cells/CELL/fingers.txt)] [--netlist CELL_sim.spice | --post]\n"
-                "       [--mc SAMPLES [--copies K] [--seed S] [--csv FILE] [--lib-suffix _mismatch]]");
+                "       [--mc SAMPLES [--copies K] [--seed S] [--csv FILE] [--lib-suffix _mismatch] [--tstep PS] [--maxstep PS]\n"
+                "        [--trim-search STEPS]]");
   std::string cell = a.pos[0], dir = cell_dir(a, cell);
   Fingers f = read_fingers(a.get("fingers", dir + "/fingers.txt"));
   Table ref = reference_table(a, f, dir + "/fingers.txt");

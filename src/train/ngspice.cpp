@@ -2,6 +2,7 @@
 
 #include <sched.h>
 
+#include <algorithm>
 #include <atomic>
 #include <cmath>
 #include <map>
@@ -275,6 +276,21 @@ void NgspiceSim::conductances(const Fingers& f, const Corner& c, std::vector<dou
   }
 }
 
+namespace {
+// Trim code pair (L, R) of one copy after moving the decision `dir` steps: +1 = one more trim finger for LIN (on
+// the L bank, or one less on the R bank when L is full), -1 the reverse. False when both banks are at their end.
+bool step_trim(int& l, int& r, int dir, int lmax, int rmax) {
+  if (dir > 0) {
+    if (r > 0) { --r; return true; }
+    if (l < lmax) { ++l; return true; }
+  } else {
+    if (l > 0) { --l; return true; }
+    if (r < rmax) { ++r; return true; }
+  }
+  return false;
+}
+}  // namespace
+
 McResult monte_carlo(const std::string& cell, const std::string& cell_sp, const Fingers& f, const Table& expect,
                      const McOptions& o, const std::string& workdir) {
   check_model_setup();
@@ -284,131 +300,195 @@ McResult monte_carlo(const std::string& cell, const std::string& cell_sp, const 
   fs::copy_file(pdk_tech() + "/.spiceinit", dir + "/.spiceinit", fs::copy_options::overwrite_existing);
   int jobs = o.jobs < 1 ? usable_cores() : o.jobs;
   if (o.copies < 1 || o.samples < 1) throw Error("monte carlo: samples and copies must be >= 1");
+  if (o.trim_search < 0) throw Error("monte carlo: --trim-search must be >= 0");
   const int groups = (o.samples + o.copies - 1) / o.copies;
   const double t1 = 0.5e-9, per = kPeriod, tr = 30e-12, tend = t1 + 3 * per, v = o.corner.vdd;  // as run_all
-  std::string pins;
-  std::string trims;
-  for (int s = 0; s < 2; ++s)
-    for (size_t k = 0; k < f.trim[s].size(); ++k) {
-      std::string p = std::string(s ? "TR_" : "TL_") + std::to_string(k);
-      trims += "V" + p + " " + p + " 0 " + ((f.code[s] >> k & 1) ? std::to_string(v) : std::string("0")) + "\n";
-      pins += " " + p;
-    }
+  const int lmax = (1 << f.trim[0].size()) - 1, rmax = (1 << f.trim[1].size()) - 1;
   McResult res;
   res.samples.assign(o.samples, McSample{});
-  // deck index = g * 32 + m
+  // Every copy has its own trim sources, so a later pass can give each sample its own code. Sources draw no
+  // mismatch, and the devices stay in the same order in every pass: copy k of group g is the same sample throughout
+  // (checked below: a copy whose code did not change must give the same table and delays again).
+  std::vector<std::array<int, 2>> code(o.samples, std::array<int, 2>{f.code[0], f.code[1]});
+  // One pass: the 32 minterm decks of every group in `todo` with the current codes; fills y/delay of its samples.
   struct Job { int g, m; };
-  std::vector<Job> jl;
-  for (int g = 0; g < groups; ++g)
-    for (int m = 0; m < kMinterms; ++m) jl.push_back({g, m});
-  std::vector<std::vector<double>> tinit(jl.size());
-  std::atomic<size_t> next{0};
-  std::atomic<int> done{0};
-  std::mutex mu;
-  std::string err;
-  auto t0 = std::chrono::steady_clock::now();
-  auto worker = [&]() {
-    for (size_t j; (j = next++) < jl.size();) {
-      const int g = jl[j].g, m = jl[j].m, m0 = init_minterm(expect, m);
-      const int n = std::min(o.copies, o.samples - g * o.copies);
-      std::ostringstream d;
-      d << "* " << cell << " monte carlo group " << g << " minterm " << m << " corner " << o.corner.name << "\n";
-      d << ".lib cornerMOSlv.lib " << o.corner.lib << o.lib_suffix << "\n.options seed=" << o.base_seed + g
-        << " method=gear\n" << cell_sp << kDriver << ".temp " << o.corner.temp << "\nVDD vdd 0 " << v << "\n";
-      d << "VCK ck0 0 PULSE(" << v << " 0 " << t1 << " " << tr << " " << tr << " " << per / 2 - tr << " " << per << ")\n";
-      d << trims;
-      const double tc = t1 + per / 2 + 100e-12;
-      for (int i = 0; i < kInputs; ++i) {  // shared ideal sources; every copy has its own drivers
-        double a0 = bit(m0, i) ? 0 : v, a1 = bit(m, i) ? 0 : v;
-        d << "VI" << i << " in" << i << " 0 PWL(0 " << a0 << " " << tc << " " << a0 << " " << tc + tr << " " << a1 << ")\n";
-      }
-      for (int k = 0; k < n; ++k) {
-        const std::string x = "_" + std::to_string(k);
-        std::string ins;
-        for (int i = 0; i < kInputs; ++i) {
-          d << "XD" << i << x << " " << kInputNames[i] << x << " in" << i << " vdd 0 drv\n";
-          ins += std::string(" ") + kInputNames[i] + x;
+  auto run_pass = [&](const std::vector<int>& todo, std::vector<McSample>& out, int pass) {
+    std::vector<Job> jl;
+    for (int g : todo)
+      for (int m = 0; m < kMinterms; ++m) jl.push_back({g, m});
+    std::vector<std::vector<double>> tinit(jl.size());
+    std::atomic<size_t> next{0};
+    std::atomic<int> done{0};
+    std::mutex mu;
+    std::string err;
+    auto worker = [&]() {
+      for (size_t j; (j = next++) < jl.size();) {
+        const int g = jl[j].g, m = jl[j].m, m0 = init_minterm(expect, m);
+        const int n = std::min(o.copies, o.samples - g * o.copies);
+        std::ostringstream d;
+        d << "* " << cell << " monte carlo group " << g << " minterm " << m << " corner " << o.corner.name << " pass "
+          << pass << "\n";
+        d << ".lib cornerMOSlv.lib " << o.corner.lib << o.lib_suffix << "\n.options seed=" << o.base_seed + g
+          << " method=gear\n" << cell_sp << kDriver << ".temp " << o.corner.temp << "\nVDD vdd 0 " << v << "\n";
+        d << "VCK ck0 0 PULSE(" << v << " 0 " << t1 << " " << tr << " " << tr << " " << per / 2 - tr << " " << per
+          << ")\n";
+        const double tc = t1 + per / 2 + 100e-12;
+        for (int i = 0; i < kInputs; ++i) {  // shared ideal sources; every copy has its own drivers
+          double a0 = bit(m0, i) ? 0 : v, a1 = bit(m, i) ? 0 : v;
+          d << "VI" << i << " in" << i << " 0 PWL(0 " << a0 << " " << tc << " " << a0 << " " << tc + tr << " " << a1
+            << ")\n";
         }
-        d << "XDCK" << x << " clk" << x << " ck0 vdd 0 drv\n";
-        d << "XC" << x << ins << " clk" << x << pins << " y" << x << " vdd 0 n1" << x << " n2" << x << " " << cell
-          << "_sim\nCLOAD" << x << " y" << x << " 0 2f\n";
-        d << ".meas tran yinit" << x << " find v(y" << x << ") at=" << t1 + per - 50e-12 << "\n";
-        d << ".meas tran yeval" << x << " find v(y" << x << ") at=" << t1 + 2 * per - 50e-12 << "\n";
-        d << ".meas tran yhold" << x << " find v(y" << x << ") at=" << tend - 50e-12 << "\n";
-        // sample identity: the time the sense node N1 or N2 first falls after the initialising edge
-        d << ".meas tran tna" << x << " when v(n1" << x << ")=" << v / 2 << " fall=1 td=" << t1 << "\n";
-        d << ".meas tran tnb" << x << " when v(n2" << x << ")=" << v / 2 << " fall=1 td=" << t1 << "\n";
-        d << ".meas tran tcq" << x << " trig v(clk" << x << ") val=" << v / 2 << " td=" << t1 + per / 2 + 200e-12
-          << " rise=1 targ v(y" << x << ") val=" << v / 2 << " td=" << t1 + per - 10e-12 << " cross=1\n";
-      }
-      d << ".tran " << o.tstep_ps << "p " << tend << " 0 5p\n.end\n";
-      const std::string base = "mc" + std::to_string(j);
-      {
-        std::ofstream of(dir + "/" + base + ".cir");
-        of << d.str();
-      }
-      std::string cmd = "cd '" + dir + "' && ngspice -b " + base + ".cir > " + base + ".log 2>&1";
-      int rc = std::system(cmd.c_str());
-      std::ifstream in(dir + "/" + base + ".log");
-      std::stringstream ss;
-      ss << in.rdbuf();
-      const std::string log = ss.str();
-      std::vector<double> ti(n, -1);
-      {
-        std::lock_guard<std::mutex> lk(mu);
         for (int k = 0; k < n; ++k) {
           const std::string x = "_" + std::to_string(k);
-          auto& smp = res.samples[g * o.copies + k];
-          double yi, ye, yh, t;
-          if (!meas(log, "yinit" + x, yi) || !meas(log, "yeval" + x, ye) || !meas(log, "yhold" + x, yh)) {
-            if (err.empty()) err = dir + "/" + base + ".log: ngspice failed (exit " + std::to_string(rc) + ")";
-            smp.y[m] = -1;
-            continue;
+          const auto& c = code[g * o.copies + k];
+          std::string ins, pins;
+          for (int s = 0; s < 2; ++s)
+            for (size_t b = 0; b < f.trim[s].size(); ++b) {
+              std::string p = std::string(s ? "TR_" : "TL_") + std::to_string(b) + x;
+              d << "V" << p << " " << p << " 0 " << ((c[s] >> b & 1) ? v : 0.0) << "\n";
+              pins += " " + p;
+            }
+          for (int i = 0; i < kInputs; ++i) {
+            d << "XD" << i << x << " " << kInputNames[i] << x << " in" << i << " vdd 0 drv\n";
+            ins += std::string(" ") + kInputNames[i] + x;
           }
-          bool init_ok = (yi > v / 2) == bool(expect[m0]);
-          smp.y[m] = init_ok ? eval_and_hold(ye > v / 2, yh > v / 2, expect[m]) : -1;
-          smp.delay[m] = meas(log, "tcq" + x, t) ? t * 1e12 : -1;
-          double ta = 1e9, tb = 1e9;
-          if (meas(log, "tna" + x, t)) ta = t;
-          if (meas(log, "tnb" + x, t)) tb = t;
-          if (std::min(ta, tb) < 1e8) ti[k] = std::min(ta, tb) * 1e12;
+          d << "XDCK" << x << " clk" << x << " ck0 vdd 0 drv\n";
+          d << "XC" << x << ins << " clk" << x << pins << " y" << x << " vdd 0 n1" << x << " n2" << x << " " << cell
+            << "_sim\nCLOAD" << x << " y" << x << " 0 2f\n";
+          d << ".meas tran yinit" << x << " find v(y" << x << ") at=" << t1 + per - 50e-12 << "\n";
+          d << ".meas tran yeval" << x << " find v(y" << x << ") at=" << t1 + 2 * per - 50e-12 << "\n";
+          d << ".meas tran yhold" << x << " find v(y" << x << ") at=" << tend - 50e-12 << "\n";
+          // sample identity: the time the sense node N1 or N2 first falls after the initialising edge
+          d << ".meas tran tna" << x << " when v(n1" << x << ")=" << v / 2 << " fall=1 td=" << t1 << "\n";
+          d << ".meas tran tnb" << x << " when v(n2" << x << ")=" << v / 2 << " fall=1 td=" << t1 << "\n";
+          d << ".meas tran tcq" << x << " trig v(clk" << x << ") val=" << v / 2 << " td=" << t1 + per / 2 + 200e-12
+            << " rise=1 targ v(y" << x << ") val=" << v / 2 << " td=" << t1 + per - 10e-12 << " cross=1\n";
         }
-        tinit[j] = ti;
+        d << ".tran " << o.tstep_ps << "p " << tend << " 0 " << o.maxstep_ps << "p\n.end\n";
+        const std::string base = "mc" + std::to_string(pass) + "_" + std::to_string(j);
+        {
+          std::ofstream of(dir + "/" + base + ".cir");
+          of << d.str();
+        }
+        std::string cmd = "cd '" + dir + "' && ngspice -b " + base + ".cir > " + base + ".log 2>&1";
+        int rc = std::system(cmd.c_str());
+        std::ifstream in(dir + "/" + base + ".log");
+        std::stringstream ss;
+        ss << in.rdbuf();
+        const std::string log = ss.str();
+        std::vector<double> ti(n, -1);
+        {
+          std::lock_guard<std::mutex> lk(mu);
+          for (int k = 0; k < n; ++k) {
+            const std::string x = "_" + std::to_string(k);
+            auto& smp = out[g * o.copies + k];
+            double yi, ye, yh, t;
+            if (!meas(log, "yinit" + x, yi) || !meas(log, "yeval" + x, ye) || !meas(log, "yhold" + x, yh)) {
+              if (err.empty()) err = dir + "/" + base + ".log: ngspice failed (exit " + std::to_string(rc) + ")";
+              smp.y[m] = -1;
+              continue;
+            }
+            bool init_ok = (yi > v / 2) == bool(expect[m0]);
+            smp.y[m] = init_ok ? eval_and_hold(ye > v / 2, yh > v / 2, expect[m]) : -1;
+            smp.delay[m] = meas(log, "tcq" + x, t) ? t * 1e12 : -1;
+            double ta = 1e9, tb = 1e9;
+            if (meas(log, "tna" + x, t)) ta = t;
+            if (meas(log, "tnb" + x, t)) tb = t;
+            if (std::min(ta, tb) < 1e8) ti[k] = std::min(ta, tb) * 1e12;
+          }
+          tinit[j] = ti;
+        }
+        if (rc == 0 && !std::getenv("SV_KEEP_SIM")) {
+          fs::remove(dir + "/" + base + ".cir");
+          fs::remove(dir + "/" + base + ".log");
+        }
+        int dn = ++done;
+        if (o.progress) o.progress(pass, dn, int(jl.size()));
       }
-      if (rc == 0 && !std::getenv("SV_KEEP_SIM")) {
-        fs::remove(dir + "/" + base + ".cir");
-        fs::remove(dir + "/" + base + ".log");
+    };
+    std::vector<std::thread> th;
+    for (int k = 0; k < std::min<int>(jobs, int(jl.size())); ++k) th.emplace_back(worker);
+    for (auto& t : th) t.join();
+    if (!err.empty()) throw Error(err);
+    res.decks += int(jl.size());
+    for (const auto& jb : jl) res.sims += std::min(o.copies, o.samples - jb.g * o.copies);
+    // Sample identity: within a group, decks with the same initialising minterm share the first cycle exactly.
+    for (size_t gi = 0; gi < todo.size(); ++gi) {
+      std::map<int, std::vector<double>> first;
+      for (int m = 0; m < kMinterms; ++m) {
+        const auto& ti = tinit[gi * kMinterms + m];
+        auto it = first.find(init_minterm(expect, m));
+        if (it == first.end()) { first[init_minterm(expect, m)] = ti; continue; }
+        for (size_t k = 0; k < ti.size(); ++k)
+          if (ti[k] >= 0 && it->second[k] >= 0)
+            res.max_init_spread_ps = std::max(res.max_init_spread_ps, std::abs(ti[k] - it->second[k]));
       }
-      int dn = ++done;
-      if (o.progress) o.progress(dn, int(jl.size()));
+    }
+    for (auto& s : out) {
+      s.correct = 0;
+      s.max_delay = -1;
+      for (int m = 0; m < kMinterms; ++m) {
+        s.correct += s.y[m] == expect[m];
+        s.max_delay = std::max(s.max_delay, s.delay[m]);
+      }
     }
   };
-  std::vector<std::thread> th;
-  for (int k = 0; k < std::min<int>(jobs, int(jl.size())); ++k) th.emplace_back(worker);
-  for (auto& t : th) t.join();
-  if (!err.empty()) throw Error(err);
+  auto t0 = std::chrono::steady_clock::now();
+  std::vector<int> all(groups);
+  for (int g = 0; g < groups; ++g) all[g] = g;
+  run_pass(all, res.samples, 0);
+  res.passes = 1;
+
+  // Per-sample trim search (the trim banks' purpose: tuning after fabrication). A sample wrong only on on-set
+  // minterms (LIN lost a race it should win) gets one more LIN trim step, wrong only on off-set ones one less; a
+  // sample wrong on both, or sent back to a code it already had, or at the end of the banks, is not trimmable.
+  if (o.trim_search > 0) {
+    for (auto& s : res.samples) { s.trim_y = s.y; s.trim_delay = s.delay; s.trim_correct = s.correct;
+                                  s.trim_max_delay = s.max_delay; s.trim_code = {f.code[0], f.code[1]}; }
+    std::vector<std::vector<std::array<int, 2>>> tried(o.samples);
+    for (int i = 0; i < o.samples; ++i) tried[i].push_back(code[i]);
+    std::vector<char> open(o.samples, 1);
+    for (int pass = 1; pass <= o.trim_search; ++pass) {
+      std::vector<int> todo;
+      for (int g = 0; g < groups; ++g) {
+        bool any = false;
+        for (int i = g * o.copies; i < std::min(o.samples, (g + 1) * o.copies); ++i) {
+          auto& s = res.samples[i];
+          if (!open[i] || s.trim_correct == kMinterms) { open[i] = 0; continue; }
+          bool on_wrong = false, off_wrong = false, unknown = false;
+          for (int m = 0; m < kMinterms; ++m)
+            if (s.trim_y[m] != expect[m]) (s.trim_y[m] < 0 ? unknown : expect[m] ? on_wrong : off_wrong) = true;
+          std::array<int, 2> c = code[i];
+          if (unknown || on_wrong == off_wrong || !step_trim(c[0], c[1], on_wrong ? 1 : -1, lmax, rmax) ||
+              std::find(tried[i].begin(), tried[i].end(), c) != tried[i].end()) {
+            open[i] = 0;
+            continue;
+          }
+          code[i] = c;
+          tried[i].push_back(c);
+          any = true;
+        }
+        if (any) todo.push_back(g);
+      }
+      if (todo.empty()) break;
+      std::vector<McSample> out(o.samples);
+      run_pass(todo, out, pass);
+      res.passes = pass + 1;
+      for (int g : todo)
+        for (int i = g * o.copies; i < std::min(o.samples, (g + 1) * o.copies); ++i) {
+          auto& s = res.samples[i];
+          const bool moved = code[i] != s.trim_code;
+          if (!moved) {  // same code as its last result: the same sample must give the same result again
+            if (out[i].y != s.trim_y) throw Error("monte carlo: sample " + std::to_string(i) + " changed its table "
+                                                  "between passes without a trim change (sample identity lost)");
+            continue;
+          }
+          s.trim_y = out[i].y; s.trim_delay = out[i].delay; s.trim_correct = out[i].correct;
+          s.trim_max_delay = out[i].max_delay; s.trim_code = code[i];
+        }
+    }
+  }
   res.wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-  res.decks = int(jl.size());
-  // Sample identity: within a group, decks with the same initialising minterm share the first cycle exactly.
-  for (int g = 0; g < groups; ++g) {
-    std::map<int, std::vector<double>> first;
-    for (int m = 0; m < kMinterms; ++m) {
-      const auto& ti = tinit[g * kMinterms + m];
-      auto it = first.find(init_minterm(expect, m));
-      if (it == first.end()) { first[init_minterm(expect, m)] = ti; continue; }
-      for (size_t k = 0; k < ti.size(); ++k)
-        if (ti[k] >= 0 && it->second[k] >= 0)
-          res.max_init_spread_ps = std::max(res.max_init_spread_ps, std::abs(ti[k] - it->second[k]));
-    }
-  }
-  for (auto& s : res.samples) {
-    s.correct = 0;
-    s.max_delay = -1;
-    for (int m = 0; m < kMinterms; ++m) {
-      s.correct += s.y[m] == expect[m];
-      s.max_delay = std::max(s.max_delay, s.delay[m]);
-    }
-  }
   if (!std::getenv("SV_KEEP_SIM")) { std::error_code ec; fs::remove_all(dir, ec); }
   return res;
 }

@@ -66,18 +66,30 @@ struct McOptions {
   unsigned base_seed = 1;
   Corner corner;              // its lib gets the suffix below (mos_tt -> mos_tt_mismatch)
   std::string lib_suffix = "_mismatch";
-  double tstep_ps = 2;        // maximum time step
-  std::function<void(int done, int total)> progress;
+  double tstep_ps = 2;        // .tran print step
+  double maxstep_ps = 5;      // .tran maximum internal step
+  // Per-sample trim search: at most this many passes after the first, each moving every still-wrong sample one
+  // trim step (docs/postlayout.md); 0 = off.
+  int trim_search = 0;
+  std::function<void(int pass, int done, int total)> progress;  // decks done of this pass
 };
 struct McSample {
   std::array<int, kMinterms> y{};        // -1 = bench failed / wrong initialising cycle
   std::array<double, kMinterms> delay{};  // ps, -1 if Y did not switch
   int correct = 0;
   double max_delay = -1;
+  // after the trim search (McOptions::trim_search > 0): the result at the code the search ended on
+  std::array<int, kMinterms> trim_y{};
+  std::array<double, kMinterms> trim_delay{};
+  int trim_correct = -1;
+  double trim_max_delay = -1;
+  std::array<int, 2> trim_code{-1, -1};
 };
 struct McResult {
   std::vector<McSample> samples;
-  int decks = 0;
+  int decks = 0;   // decks run, all passes
+  int passes = 0;  // 1 + trim-search passes run
+  long sims = 0;   // minterm simulations (copies x decks), all passes
   double wall = 0;
   double max_init_spread_ps = 0;  // sample-identity check (see above)
 };

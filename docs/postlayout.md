@@ -38,7 +38,7 @@ the next step did not route). `--modes trim` restricts training to the trim code
 maj3 cell was re-trained so (`scint-vote train scv_tlff5_maj3_1 --post --init file --modes trim --robust`), which
 is the after-fabrication tuning the trim banks exist for.
 
-## Monte Carlo (`scint-vote bench CELL --mc N [--copies K] [--seed S] [--tstep PS] --csv F`)
+## Monte Carlo (`scint-vote bench CELL --mc N [--copies K] [--seed S] [--tstep PS] [--maxstep PS] [--trim-search P] --csv F`)
 
 Library `mos_tt_mismatch` (the kit's mismatch section: agauss per device instance). One deck holds K copies of the
 bench (cell plus its own input/clock drivers and load), all evaluating the same minterm; deck g*32+m uses
@@ -49,6 +49,20 @@ class) must agree between decks; the spread is printed (0.000 ps measured) and a
 Global process variation (`mos_tt_stat`) is a separate kit section drawn once per deck (not per instance), so it
 cannot be combined with mismatch in this scheme; only mismatch is run.
 Yield = samples with all 32 minterms correct. The delay statistic is each sample's worst-minterm clk->Y.
+
+**Time step.** The transient's maximum internal step is 5 ps (`--maxstep`). 10 ps runs 1.7x faster but is not
+the same experiment: on the 25 seed4 samples of seed 1 it flipped the table of 2 marginal samples and moved
+worst-minterm delays by up to 80 ps (measured this session), so 5 ps stays.
+
+**Per-sample trim search (`--trim-search P`, make: `MC_TRIM`, default 3).** The trim banks exist for tuning after
+fabrication, so beside the design-time yield the bench reports the yield after a per-die trim: every copy has its
+own trim sources (sources draw no mismatch, so the devices keep their draws); after the first pass each sample that
+is wrong only on on-set minterms gets one more LIN trim step (one more L finger, or one less R finger when R is on),
+wrong only on off-set minterms one less, and the groups holding such samples are simulated again, up to P passes.
+A sample wrong on both sides, sent back to a code it already had, or at the end of the banks is not trimmable. A
+sample whose code did not change must reproduce its table exactly in a repeated pass (checked; an error otherwise).
+Printed: `# mc trim search ...: yield`, the codes of the correct samples, and the number of passes. Cost: every pass
+re-runs whole groups, so a run with trimming takes up to (1 + P) times as long.
 
 **Chunks.** `make` runs `MC_SAMPLES` as chunks of `MC_COPIES` samples: chunk k is `bench --mc K --copies K --seed
 MC_SEED+k`, which is exactly deck group k of one long run (same seed, same decks), kept as
