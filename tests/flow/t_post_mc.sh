@@ -29,4 +29,14 @@ cmp $w/mc1.csv $w/mc2.csv
 cmp <(head -3 $w/mc1.txt) <(head -3 $w/mc2.txt)
 # the merge refuses a chunk given twice (its samples would count twice)
 ! python3 flow/postlayout/mc_merge.py "$table" $w/dup.txt $w/dup.csv $w/0.chunk $w/0.chunk 2> /dev/null
-echo "mc: 4 samples, sigma $sigma ps, reproducible as two merged chunks"
+# Trim search: a copy of fingers.txt mis-trimmed to L code 3 (two steps too far towards LIN). Seed 7's single sample
+# is then wrong on the off-set minterm 10000 (measured: right at L codes 0 and 1, wrong at 2, 3 and 4); the search
+# must step the L code down, not up, and end right at 1/0.
+sed 's/^trimcode L .*/trimcode L 3/' cells/$cell/fingers.txt > $w/fingers_L3.txt
+$SV bench $cell --corners tt --table "$table" --netlist $w/x/${cell}_sim.spice --fingers $w/fingers_L3.txt --mc 1 \
+  --copies 1 --seed 7 --tstep 20 --trim-search 2 --csv $w/trim.csv --work $w/trim > $w/trim.txt
+cat $w/trim.txt $w/trim.csv
+grep -q '^# mc mos_tt_mismatch .*: yield 0/1 ' $w/trim.txt
+grep -q '^# mc trim search (at most 2 steps): yield 1/1 ' $w/trim.txt
+[[ $(tail -1 $w/trim.csv | cut -d, -f7) == 1/0 ]]
+echo "mc: 4 samples, sigma $sigma ps, reproducible as two merged chunks; trim search moved a mis-trimmed sample from 3/0 to 1/0"

@@ -35,7 +35,9 @@ threshold flip-flop training with the robustness sweep (`make train-report`, 10-
 block (`make block`, 1-3 min); the post-layout tables and Monte Carlo (`make post-report`; the 1,000 samples per
 variant that the post-layout issue asks for take hours: measured 1.42 minterm simulations per second on 8 idle
 cores with 25 copies per deck (`scint-vote bench scv_tlff5_seed4_1 --mc 25 --copies 25`, 800 in 565 s), so about
-6 h per variant; `make MC_SAMPLES=25` is the quick form). Each part is also a target of its own.
+6 h per variant before the per-sample trim search, which re-runs the groups holding wrong samples up to
+`MC_TRIM=3` more times; `make MC_SAMPLES=25` is the quick form, and chunks of 25 samples resume where a stopped run
+left off). Each part is also a target of its own.
 
 `make test` prints one `PASS`/`FAIL` line per test (unit tests of the parser and router; flow tests: DRC/LVS of every
 cell and of the abutment array, GDS round trip, command-line errors, planted damage), the time per stage, and
