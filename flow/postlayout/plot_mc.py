@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Histogram of the worst-minterm clk->Y delay of Monte Carlo samples (CSV of `scint-vote bench --mc`).
+"""Histogram of the worst-minterm clk->Y delay of Monte Carlo samples (CSV of `scint-vote bench --mc`), before trim.
 usage: plot_mc.py OUT.png TITLE LABEL=CSV [LABEL=CSV ...]"""
 import csv
 import sys
@@ -17,7 +17,10 @@ def main():
         rows = list(csv.DictReader(open(path)))
         d = [float(r["max_delay_ps"]) for r in rows if float(r["max_delay_ps"]) >= 0]
         good = sum(1 for r in rows if int(r["correct"]) == 32)
-        ax.hist(d, bins=40, alpha=0.6, label=f"{label}: yield {good}/{len(rows)}")
+        trim = ""
+        if "trim_correct" in rows[0]:  # run with the per-sample trim search: its yield beside the design-time one
+            trim = f", {sum(1 for r in rows if int(r['trim_correct']) == 32)}/{len(rows)} after trim"
+        ax.hist(d, bins=40, alpha=0.6, label=f"{label}: yield {good}/{len(rows)}{trim}")
     ax.set_xlabel("worst-minterm clk->Y delay (ps)")
     ax.set_ylabel("samples")
     ax.set_title(title)
