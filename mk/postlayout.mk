@@ -16,17 +16,21 @@ POST_VARIANTS := plain robust
 ALL_TARGETS  += post-report
 .PHONY: post-report post-tables post-mc post-report-commit
 
-# extracted netlist of a finger file: $(POST)/<cell>/<variant>/x/<cell>_sim.spice
+# extracted netlist of a finger file: $(POST)/<cell>/<variant>/x/<cell>_sim.spice, copied to x/sim.spice only when
+# it differs, so Monte Carlo chunks (hours) stay valid when a rebuilt binary extracts the same netlist again
 $(POST)/%/robust/fingers.txt: cells/$$(*)/fingers.txt
 	@mkdir -p $(@D) && cp $< $@
-$(POST)/%/plain/fingers.txt: cells/$$(*)/fingers.txt $(SV)
+# (the binary is order-only: a rebuilt binary must not retrain and so void hours of Monte Carlo chunks; after a
+# trainer change, delete build/post/<cell>/plain)
+$(POST)/%/plain/fingers.txt: cells/$$(*)/fingers.txt | $(SV)
 	@mkdir -p $(@D)
 	@echo "post: $*: training from all-ones without handicap (schematic, tt,ss)"
 	@$(SV) train $* --corners tt,ss --quiet --work $(@D)/train --fingers-out $@.tmp > /dev/null && mv $@.tmp $@
 
 .SECONDEXPANSION:
 $(POST)/%/x/sim.spice: $(POST)/%/fingers.txt $(SV) flow/postlayout/extract.sh flow/postlayout/pex.py cells/tlff5.floorplan
-	@c=$$(echo $* | cut -d/ -f1); flow/postlayout/extract.sh $$c $< $(@D) && cp $(@D)/$${c}_sim.spice $@
+	@c=$$(echo $* | cut -d/ -f1); flow/postlayout/extract.sh $$c $< $(@D) && \
+	  { cmp -s $(@D)/$${c}_sim.spice $@ || cp $(@D)/$${c}_sim.spice $@; }
 
 # the bench drives the trim pins with the variant's own trim code, so it reads the variant's fingers.txt
 $(POST)/%/table.txt: $(POST)/%/x/sim.spice $(POST)/%/fingers.txt
