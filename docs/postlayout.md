@@ -64,6 +64,11 @@ sample whose code did not change must reproduce its table exactly in a repeated 
 Printed: `# mc trim search ...: yield`, the codes of the correct samples, and the number of passes. Cost: every pass
 re-runs whole groups, so a run with trimming takes up to (1 + P) times as long.
 
+Measured (`make MC_SAMPLES=50 build/post/<cell>/robust/mc.txt`, seeds 1 and 2, committed fingers, tt): maj3
+design-time yield 48/50, after the trim search 50/50 (codes 3/0=48, 4/0=1, 5/0=1); seed4 42/50 (all wrong minterms
+on-set: A plus one other input), after the trim search 50/50 (1/0=42, 2/0=6, 3/0=1, 4/0=1). The decision point's
+mismatch spread is about as wide as one finger's conductance gap, so no single design-time code reaches 100 %.
+
 **Chunks.** `make` runs `MC_SAMPLES` as chunks of `MC_COPIES` samples: chunk k is `bench --mc K --copies K --seed
 MC_SEED+k`, which is exactly deck group k of one long run (same seed, same decks), kept as
 `build/post/<cell>/<variant>/mcK/k.chunk` (+ `k.csv`). `flow/postlayout/mc_merge.py` writes the merged `mc.csv` and
