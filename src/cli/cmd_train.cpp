@@ -181,6 +181,23 @@ int cmd_schematic(int argc, char** argv) {
   return 0;
 }
 
+// "mean M ps sigma S ps min A max B ps" of the measured (>= 0) worst-minterm delays, as mc_merge.py prints it
+static std::string delay_stats(const std::vector<double>& d) {
+  double mean = 0, var = 0, mn = 1e99, mx = -1;
+  for (double x : d) { mean += x; mn = std::min(mn, x); mx = std::max(mx, x); }
+  if (!d.empty()) mean /= d.size();
+  for (double x : d) var += (x - mean) * (x - mean);
+  double sd = d.size() > 1 ? std::sqrt(var / (d.size() - 1)) : 0;
+  return "mean " + fmt(mean, 1) + " ps sigma " + fmt(sd, 1) + " ps min " + fmt(mn, 1) + " max " + fmt(mx, 1) + " ps";
+}
+
+// A sample's 32 outputs as the CSV writes them: 0/1, X where the bench failed
+static std::string table_str(const std::array<int, kMinterms>& y) {
+  std::string t;
+  for (int v : y) t += v < 0 ? 'X' : char('0' + v);
+  return t;
+}
+
 // Monte Carlo (bench --mc N): mismatch samples of the cell at the first corner; prints yield and clk->Y statistics.
 int bench_mc(const Args& a, const std::string& cell, const Fingers& f, const Table& ref, const std::vector<Corner>& corners,
              const std::string& work) {
@@ -229,11 +246,6 @@ int bench_mc(const Args& a, const std::string& cell, const Fingers& f, const Tab
     for (int m = 0; m < kMinterms; ++m) wrong[m] += s.y[m] != ref[m];
     if (s.max_delay >= 0) d.push_back(s.max_delay);
   }
-  double mean = 0, var = 0, mn = 1e99, mx = -1;
-  for (double x : d) { mean += x; mn = std::min(mn, x); mx = std::max(mx, x); }
-  if (!d.empty()) mean /= d.size();
-  for (double x : d) var += (x - mean) * (x - mean);
-  double sd = d.size() > 1 ? std::sqrt(var / (d.size() - 1)) : 0;
   if (a.has("csv")) {
     std::ostringstream c;
     const bool ts = o.trim_search > 0;
@@ -242,11 +254,10 @@ int bench_mc(const Args& a, const std::string& cell, const Fingers& f, const Tab
     for (size_t i = 0; i < r.samples.size(); ++i) {
       auto& s = r.samples[i];
       c << i << "," << o.base_seed + i / o.copies << "," << i % o.copies << "," << s.correct << "," << fmt(s.max_delay, 2) << ",";
-      for (int y : s.y) c << (y < 0 ? 'X' : char('0' + y));
-      if (ts) {
-        c << "," << s.trim_code[0] << "/" << s.trim_code[1] << "," << s.trim_correct << "," << fmt(s.trim_max_delay, 2) << ",";
-        for (int y : s.trim_y) c << (y < 0 ? 'X' : char('0' + y));
-      }
+      c << table_str(s.y);
+      if (ts)
+        c << "," << s.trim_code[0] << "/" << s.trim_code[1] << "," << s.trim_correct << "," << fmt(s.trim_max_delay, 2)
+          << "," << table_str(s.trim_y);
       c << "\n";
     }
     write_text(a.get("csv", ""), c.str());
@@ -254,8 +265,7 @@ int bench_mc(const Args& a, const std::string& cell, const Fingers& f, const Tab
   std::cout << "# mc " << cell << " " << fingers_line(f) << "\n";
   std::cout << "# mc " << o.corner.lib << o.lib_suffix << " " << o.corner.vdd << " V " << o.corner.temp << " C: yield "
             << good << "/" << r.samples.size() << " (" << fmt(100.0 * good / r.samples.size(), 1)
-            << "%), worst-minterm clk->Y mean " << fmt(mean, 1) << " ps sigma " << fmt(sd, 1) << " ps min " << fmt(mn, 1)
-            << " max " << fmt(mx, 1) << " ps\n";
+            << "%), worst-minterm clk->Y " << delay_stats(d) << "\n";
   std::cout << "# mc wrong samples per minterm:";
   for (int m = 0; m < kMinterms; ++m)
     if (wrong[m]) std::cout << " " << mstr(m) << "=" << wrong[m];
@@ -272,14 +282,8 @@ int bench_mc(const Args& a, const std::string& cell, const Fingers& f, const Tab
       }
       if (s.trim_max_delay >= 0) td.push_back(s.trim_max_delay);
     }
-    double tm = 0, tv = 0, tmn = 1e99, tmx = -1;
-    for (double x : td) { tm += x; tmn = std::min(tmn, x); tmx = std::max(tmx, x); }
-    if (!td.empty()) tm /= td.size();
-    for (double x : td) tv += (x - tm) * (x - tm);
-    double tsd = td.size() > 1 ? std::sqrt(tv / (td.size() - 1)) : 0;
     std::cout << "# mc trim search (at most " << o.trim_search << " steps): yield " << tgood << "/" << r.samples.size()
-              << " (" << fmt(100.0 * tgood / r.samples.size(), 1) << "%), worst-minterm clk->Y mean " << fmt(tm, 1)
-              << " ps sigma " << fmt(tsd, 1) << " ps min " << fmt(tmn, 1) << " max " << fmt(tmx, 1) << " ps\n";
+              << " (" << fmt(100.0 * tgood / r.samples.size(), 1) << "%), worst-minterm clk->Y " << delay_stats(td) << "\n";
     std::cout << "# mc trim codes L/R of correct samples:";
     for (auto& [k, n] : codes) std::cout << " " << k << "=" << n;
     std::cout << "\n";
