@@ -4,14 +4,19 @@
 #   plain  = trained from all-ones without handicap (`scint-vote train CELL`, schematic level)
 #   robust = the committed fingers (trained with the handicap sweep, reports/train.md)
 # Everything goes to build/post/; the summary is build/post/postlayout_report.md (copied to reports/postlayout.md
-# by `make post-report-commit`). MC_SAMPLES per variant (make: 1000; tests use a small count), run in chunks of MC_COPIES.
+# by `make post-report-commit`). MC_SAMPLES per variant (make: 1000; tests use a small count), run in chunks of MC_CHUNK
+# samples, MC_COPIES samples per deck (1: measured fastest, docs/postlayout.md), MC_CHAIN=1 the chained bench (every
+# minterm of a sample in one deck, two cycles each: 2.1x faster than a deck per minterm).
 POST_CELLS   := scv_tlff5_maj3_1 scv_tlff5_seed4_1
 POST         := $(BUILD)/post
 MC_SAMPLES   ?= 1000
-MC_COPIES    ?= 25
+MC_CHUNK     ?= 25
+MC_COPIES    ?= 1
+MC_CHAIN     ?= 1
 MC_SEED      ?= 1
 MC_TSTEP     ?= 20
 MC_TRIM      ?= 3
+MC_JOBS      ?= 1
 POST_VARIANTS := plain robust
 ALL_TARGETS  += post-report
 .PHONY: post-report post-tables post-mc post-report-commit
@@ -38,19 +43,23 @@ $(POST)/%/table.txt: $(POST)/%/x/sim.spice $(POST)/%/fingers.txt
 	  $(SV) bench $$c --corners tt,ss,ff --table $$t --netlist $< --fingers $(@D)/fingers.txt --work $(@D)/bench > $@.tmp; \
 	  mv $@.tmp $@; echo "post: $*: $$(grep '^# [a-z][a-z] (' $@ | sed 's/^# //' | tr '\n' ';')"
 
-# Monte Carlo in chunks of MC_COPIES samples (one deck group, ngspice seed MC_SEED + k), one file per chunk, merged by
-# flow/postlayout/mc_merge.py into what one run would print: a stopped 1,000-sample run resumes at the next chunk.
-MC_CHUNKS    = $(shell seq 0 $$(( ($(MC_SAMPLES) + $(MC_COPIES) - 1) / $(MC_COPIES) - 1 )))
-$(POST)/%/mc.txt: $$(foreach k,$$(MC_CHUNKS),$(POST)/$$*/mc$(MC_COPIES)/$$(k).chunk) flow/postlayout/mc_merge.py
+# Monte Carlo in chunks of MC_CHUNK samples (deck group g of chunk k draws ngspice seed MC_SEED + k*MC_CHUNK/MC_COPIES
+# + g, so chunks never share a seed), one file per chunk, merged by flow/postlayout/mc_merge.py into what one run
+# would print: a stopped 1,000-sample run resumes at the next chunk.
+MC_CHUNKS    = $(shell seq 0 $$(( ($(MC_SAMPLES) + $(MC_CHUNK) - 1) / $(MC_CHUNK) - 1 )))
+MC_TAG       := mc$(MC_CHUNK)c$(MC_COPIES)$(if $(filter 1,$(MC_CHAIN)),chain)
+$(POST)/%/mc.txt: $$(foreach k,$$(MC_CHUNKS),$(POST)/$$*/$(MC_TAG)/$$(k).chunk) flow/postlayout/mc_merge.py
 	@c=$$(echo $* | cut -d/ -f1); $(PYTHON_EXE) flow/postlayout/mc_merge.py $$(flow/ngspice/verilog_table.sh $$c) \
 	  $@.tmp $(@D)/mc.csv $(filter %.chunk,$^) && mv $@.tmp $@ && cat $@
 
 .PRECIOUS: $(POST)/%.chunk
 $(POST)/%.chunk: $(POST)/$$(dir $$(*D))x/sim.spice $(POST)/$$(dir $$(*D))fingers.txt
 	@mkdir -p $(@D); c=$$(echo $* | cut -d/ -f1); k=$$(basename $*); t=$$(flow/ngspice/verilog_table.sh $$c) && \
-	  echo "post: $$(dirname $*): Monte Carlo chunk $$k (seed $$(( $(MC_SEED) + k )), $(MC_COPIES) samples)" && \
-	  $(SV) bench $$c --corners tt --table $$t --netlist $< --fingers $(word 2,$^) --mc $(MC_COPIES) --copies $(MC_COPIES) \
-	    --seed $$(( $(MC_SEED) + k )) --tstep $(MC_TSTEP) --trim-search $(MC_TRIM) --csv $(@D)/$$k.csv --work $(@D)/run$$k > $@.tmp 2> $(@D)/$$k.log \
+	  s=$$(( $(MC_SEED) + k * $(MC_CHUNK) / $(MC_COPIES) )) && \
+	  echo "post: $$(dirname $*): Monte Carlo chunk $$k (seeds from $$s, $(MC_CHUNK) samples)" && \
+	  $(SV) bench $$c --corners tt --table $$t --netlist $< --fingers $(word 2,$^) --mc $(MC_CHUNK) --copies $(MC_COPIES) \
+	    $(if $(filter 1,$(MC_CHAIN)),--chain) --seed $$s --tstep $(MC_TSTEP) --trim-search $(MC_TRIM) --jobs $(MC_JOBS) \
+	    --csv $(@D)/$$k.csv --work $(@D)/run$$k > $@.tmp 2> $(@D)/$$k.log \
 	  && mv $@.tmp $@ || { tail -5 $(@D)/$$k.log; exit 1; }
 
 $(POST)/%_mc.png: $$(foreach v,$(POST_VARIANTS),$(POST)/$$*/$$(v)/mc.txt) $(BUILD)/venv-train/.ok flow/postlayout/plot_mc.py

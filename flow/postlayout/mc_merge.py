@@ -37,6 +37,7 @@ def main():
     if not re.fullmatch(r"[01]{32}", table):
         sys.exit(f"mc_merge.py: TABLE must be 32 characters of 0/1, got '{table}'")
     rows, head, cond, wall, decks, spread, sims, passes, trim = [], None, None, 0.0, 0, 0.0, 0, 0, None
+    chained = None
     for txt in chunks:  # summary file of one chunk
         lines = open(txt).read().splitlines()
         cell_line = summary(lines, "# mc scv_")
@@ -47,15 +48,19 @@ def main():
         if cond is not None and c.group(1) != cond:
             sys.exit(f"{txt}: chunk at another corner: '{c.group(1)}' vs '{cond}'")
         cond = c.group(1)
-        m = re.match(r"# mc (\d+) decks, (\d+) minterm simulations in ([\d.]+) s .* spread ([\d.]+) ps, (\d+) pass",
+        m = re.match(r"# mc (\d+) decks, (\d+) minterm simulations in ([\d.]+) s .*"
+                     r"(?:spread ([\d.]+) ps|(chained): one deck per sample), (\d+) pass",
                      next((l for l in lines if re.match(r"# mc \d+ decks", l)), ""))
         if not m:
             sys.exit(f"{txt}: no '# mc N decks ... pass(es)' line (a chunk that did not finish?)")
         decks += int(m.group(1))
         sims += int(m.group(2))
         wall += float(m.group(3))
-        spread = max(spread, float(m.group(4)))
-        passes = max(passes, int(m.group(5)))
+        if chained is not None and chained != bool(m.group(5)):
+            sys.exit(f"{txt}: chunk of the other bench (chained and per-minterm chunks do not merge)")
+        chained = bool(m.group(5))
+        spread = max(spread, float(m.group(4) or 0))
+        passes = max(passes, int(m.group(6)))
         t = next((re.match(r"# mc trim search \(at most (\d+) steps\)", l).group(1) for l in lines
                   if l.startswith("# mc trim search")), "")
         if trim is not None and t != trim:
@@ -74,12 +79,15 @@ def main():
             f.write(f"{i},{r['seed']},{r['copy']}," + ",".join(r[c] for c in cols) + "\n")
     n = len(rows)
     good, (mean, sd, mn, mx) = sum(1 for r in rows if int(r["correct"]) == 32), stats(rows, "max_delay_ps")
-    wrong = [sum(1 for r in rows if r["table"][m] != table[m]) for m in range(32)]
+    wrong = [sum(1 for r in rows if r["table"][m] not in ("X", table[m])) for m in range(32)]
+    unknown = sum(r["table"].count("X") for r in rows)
     with open(out_txt, "w") as f:
         f.write(head + "\n")
         f.write(f"# mc {cond}: yield {good}/{n} ({100.0 * good / n:.1f}%), worst-minterm clk->Y mean {mean:.1f} ps "
                 f"sigma {sd:.1f} ps min {mn:.1f} max {mx:.1f} ps\n")
         f.write("# mc wrong samples per minterm:" + "".join(f" {m:05b}={w}" for m, w in enumerate(wrong) if w) + "\n")
+        if unknown:
+            f.write(f"# mc minterm results not evaluated (the cycle before did not give the other class): {unknown}\n")
         if trim:
             tgood, (tm, tsd, tmn, tmx) = sum(1 for r in rows if int(r["trim_correct"]) == 32), stats(rows, "trim_max_delay_ps")
             f.write(f"# mc trim search (at most {trim} steps): yield {tgood}/{n} ({100.0 * tgood / n:.1f}%), worst-minterm "
@@ -90,7 +98,8 @@ def main():
                     codes[r["trim_code"]] = codes.get(r["trim_code"], 0) + 1
             f.write("# mc trim codes L/R of correct samples:" + "".join(f" {k}={codes[k]}" for k in sorted(codes)) + "\n")
         f.write(f"# mc {decks} decks, {sims} minterm simulations in {wall:.1f} s ({sims / wall:.2f} minterm "
-                f"simulations/s), sample identity spread {spread:.3f} ps, {passes} pass(es)\n")
+                f"simulations/s), {'chained: one deck per sample' if chained else f'sample identity spread {spread:.3f} ps'}, "
+                f"{passes} pass(es)\n")
 
 
 if __name__ == "__main__":

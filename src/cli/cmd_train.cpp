@@ -219,6 +219,7 @@ int bench_mc(const Args& a, const std::string& cell, const Fingers& f, const Tab
     text = cell_spice(cell, f, true);
   }
   o.trim_search = std::stoi(a.get("trim-search", "0"));
+  o.chain = a.has("chain");
   int last = -1, last_pass = 0;
   auto t0 = std::chrono::steady_clock::now();
   o.progress = [&](int pass, int done, int total) {
@@ -241,9 +242,13 @@ int bench_mc(const Args& a, const std::string& cell, const Fingers& f, const Tab
   int good = 0;
   std::vector<double> d;
   std::array<int, kMinterms> wrong{};
+  int unknown = 0;  // minterm results whose cycle before did not give the opposite class (X in the CSV table)
   for (auto& s : r.samples) {
     good += s.correct == kMinterms;
-    for (int m = 0; m < kMinterms; ++m) wrong[m] += s.y[m] != ref[m];
+    for (int m = 0; m < kMinterms; ++m) {
+      wrong[m] += s.y[m] >= 0 && s.y[m] != ref[m];
+      unknown += s.y[m] < 0;
+    }
     if (s.max_delay >= 0) d.push_back(s.max_delay);
   }
   if (a.has("csv")) {
@@ -270,6 +275,7 @@ int bench_mc(const Args& a, const std::string& cell, const Fingers& f, const Tab
   for (int m = 0; m < kMinterms; ++m)
     if (wrong[m]) std::cout << " " << mstr(m) << "=" << wrong[m];
   std::cout << "\n";
+  if (unknown) std::cout << "# mc minterm results not evaluated (the cycle before did not give the other class): " << unknown << "\n";
   if (o.trim_search > 0) {
     // yield and delay at the code each sample's search ended on; the codes that made samples correct
     int tgood = 0;
@@ -290,17 +296,19 @@ int bench_mc(const Args& a, const std::string& cell, const Fingers& f, const Tab
   }
   std::cout << "# mc " << r.decks << " decks, " << r.sims << " minterm simulations in "
             << fmt(r.wall, 1) << " s (" << fmt(r.sims / r.wall, 2)
-            << " minterm simulations/s), sample identity spread " << fmt(r.max_init_spread_ps, 3) << " ps, "
+            << " minterm simulations/s), "
+            << (o.chain ? std::string("chained: one deck per sample") : "sample identity spread " + fmt(r.max_init_spread_ps, 3) + " ps")
+            << ", "
             << r.passes << " pass(es)\n";
   return 0;
 }
 
 int cmd_bench(int argc, char** argv) {
-  Args a = parse(argc, argv, {"post"});
+  Args a = parse(argc, argv, {"post", "chain"});
   if (a.pos.size() != 1)
     throw Error("usage: scint-vote bench CELL [--corners tt,ss,ff] [--jobs N] [--handicap FF] [--table T] [--work DIR]\n"
                 "       [--fingers FILE (default cells/CELL/fingers.txt)] [--netlist CELL_sim.spice | --post]\n"
-                "       [--mc SAMPLES [--copies K] [--seed S] [--csv FILE] [--lib-suffix _mismatch] [--tstep PS] [--maxstep PS]\n"
+                "       [--mc SAMPLES [--copies K] [--seed S] [--csv FILE] [--lib-suffix _mismatch] [--tstep PS] [--maxstep PS] [--chain]\n"
                 "        [--trim-search STEPS]]");
   std::string cell = a.pos[0], dir = cell_dir(a, cell);
   Fingers f = read_fingers(a.get("fingers", dir + "/fingers.txt"));

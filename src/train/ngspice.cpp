@@ -149,6 +149,38 @@ int init_minterm(const Table& expect, int m) {
     if (expect[k] != expect[m]) return k;
   return m;
 }
+
+// A bench as a sequence of clock cycles (the input minterm of each) and the minterms it evaluates, each with its
+// evaluating cycle ce: cycle ce-1 holds a minterm of the opposite class (Y must switch at ce), cycle ce+1 repeats
+// the minterm (Y must hold). For one minterm this is the three-cycle bench of run_all.
+struct Sequence {
+  std::vector<int> cycles;
+  std::vector<std::pair<int, int>> evals;  // (minterm, evaluating cycle)
+};
+
+Sequence chain_sequence(const Table& expect, const std::vector<int>& order) {
+  Sequence s;
+  for (int m : order) {
+    // the previous cycle must be of the other class; if it is not, one initialising cycle is put in
+    if (s.cycles.empty() || expect[s.cycles.back()] == expect[m]) s.cycles.push_back(init_minterm(expect, m));
+    s.evals.push_back({m, int(s.cycles.size())});
+    s.cycles.push_back(m);
+    s.cycles.push_back(m);
+  }
+  return s;
+}
+
+// All minterms, off-set and on-set alternating (ascending within each class), so that each minterm's hold cycle is
+// the next one's opposite-class cycle: two cycles per minterm instead of three, and one deck per sample.
+std::vector<int> chain_order(const Table& expect) {
+  std::vector<int> on, off, o;
+  for (int m = 0; m < kMinterms; ++m) (expect[m] ? on : off).push_back(m);
+  for (size_t i = 0; i < std::max(on.size(), off.size()); ++i) {
+    if (i < off.size()) o.push_back(off[i]);
+    if (i < on.size()) o.push_back(on[i]);
+  }
+  return o;
+}
 }  // namespace
 
 std::vector<std::vector<MintermRun>> NgspiceSim::run_all(const Fingers& f, const Table& expect, double handicap_fF) {
@@ -302,7 +334,7 @@ McResult monte_carlo(const std::string& cell, const std::string& cell_sp, const 
   if (o.copies < 1 || o.samples < 1) throw Error("monte carlo: samples and copies must be >= 1");
   if (o.trim_search < 0) throw Error("monte carlo: --trim-search must be >= 0");
   const int groups = (o.samples + o.copies - 1) / o.copies;
-  const double t1 = 0.5e-9, per = kPeriod, tr = 30e-12, tend = t1 + 3 * per, v = o.corner.vdd;  // as run_all
+  const double t1 = 0.5e-9, per = kPeriod, tr = 30e-12, v = o.corner.vdd;  // as run_all
   const int lmax = (1 << f.trim[0].size()) - 1, rmax = (1 << f.trim[1].size()) - 1;
   McResult res;
   res.samples.assign(o.samples, McSample{});
@@ -310,12 +342,17 @@ McResult monte_carlo(const std::string& cell, const std::string& cell_sp, const 
   // mismatch, and the devices stay in the same order in every pass: copy k of group g is the same sample throughout
   // (checked below: a copy whose code did not change must give the same table and delays again).
   std::vector<std::array<int, 2>> code(o.samples, std::array<int, 2>{f.code[0], f.code[1]});
-  // One pass: the 32 minterm decks of every group in `todo` with the current codes; fills y/delay of its samples.
-  struct Job { int g, m; };
+  // A job is one deck: group g, evaluating the minterms of `seq` (one minterm per job, or all 32 in one chained deck).
+  struct Job { int g; Sequence seq; };
   auto run_pass = [&](const std::vector<int>& todo, std::vector<McSample>& out, int pass) {
     std::vector<Job> jl;
-    for (int g : todo)
-      for (int m = 0; m < kMinterms; ++m) jl.push_back({g, m});
+    for (int g : todo) {
+      if (o.chain) {
+        jl.push_back({g, chain_sequence(expect, chain_order(expect))});
+      } else {
+        for (int m = 0; m < kMinterms; ++m) jl.push_back({g, chain_sequence(expect, {m})});
+      }
+    }
     std::vector<std::vector<double>> tinit(jl.size());
     std::atomic<size_t> next{0};
     std::atomic<int> done{0};
@@ -323,20 +360,30 @@ McResult monte_carlo(const std::string& cell, const std::string& cell_sp, const 
     std::string err;
     auto worker = [&]() {
       for (size_t j; (j = next++) < jl.size();) {
-        const int g = jl[j].g, m = jl[j].m, m0 = init_minterm(expect, m);
+        const int g = jl[j].g;
+        const Sequence& sq = jl[j].seq;
         const int n = std::min(o.copies, o.samples - g * o.copies);
+        const int ncyc = int(sq.cycles.size());
+        const double tend = t1 + ncyc * per;
         std::ostringstream d;
-        d << "* " << cell << " monte carlo group " << g << " minterm " << m << " corner " << o.corner.name << " pass "
-          << pass << "\n";
+        d << "* " << cell << " monte carlo group " << g << " minterms";
+        for (auto& e : sq.evals) d << " " << e.first;
+        d << " corner " << o.corner.name << " pass " << pass << "\n";
         d << ".lib cornerMOSlv.lib " << o.corner.lib << o.lib_suffix << "\n.options seed=" << o.base_seed + g
           << " method=gear\n" << cell_sp << kDriver << ".temp " << o.corner.temp << "\nVDD vdd 0 " << v << "\n";
         d << "VCK ck0 0 PULSE(" << v << " 0 " << t1 << " " << tr << " " << tr << " " << per / 2 - tr << " " << per
           << ")\n";
-        const double tc = t1 + per / 2 + 100e-12;
-        for (int i = 0; i < kInputs; ++i) {  // shared ideal sources; every copy has its own drivers
-          double a0 = bit(m0, i) ? 0 : v, a1 = bit(m, i) ? 0 : v;
-          d << "VI" << i << " in" << i << " 0 PWL(0 " << a0 << " " << tc << " " << a0 << " " << tc + tr << " " << a1
-            << ")\n";
+        // Inputs of cycle c (c >= 1) change 100 ps after the falling CLK edge of cycle c-1; sources are inverted,
+        // drivers invert back. Shared ideal sources; every copy has its own drivers.
+        for (int i = 0; i < kInputs; ++i) {
+          auto level = [&](int c) { return bit(sq.cycles[c], i) ? 0.0 : v; };
+          d << "VI" << i << " in" << i << " 0 PWL(0 " << level(0);
+          for (int c = 1; c < ncyc; ++c) {
+            if (level(c) == level(c - 1)) continue;
+            const double tc = t1 + (c - 1) * per + per / 2 + 100e-12;
+            d << " " << tc << " " << level(c - 1) << " " << tc + tr << " " << level(c);
+          }
+          d << ")\n";
         }
         for (int k = 0; k < n; ++k) {
           const std::string x = "_" + std::to_string(k);
@@ -355,14 +402,19 @@ McResult monte_carlo(const std::string& cell, const std::string& cell_sp, const 
           d << "XDCK" << x << " clk" << x << " ck0 vdd 0 drv\n";
           d << "XC" << x << ins << " clk" << x << pins << " y" << x << " vdd 0 n1" << x << " n2" << x << " " << cell
             << "_sim\nCLOAD" << x << " y" << x << " 0 2f\n";
-          d << ".meas tran yinit" << x << " find v(y" << x << ") at=" << t1 + per - 50e-12 << "\n";
-          d << ".meas tran yeval" << x << " find v(y" << x << ") at=" << t1 + 2 * per - 50e-12 << "\n";
-          d << ".meas tran yhold" << x << " find v(y" << x << ") at=" << tend - 50e-12 << "\n";
           // sample identity: the time the sense node N1 or N2 first falls after the initialising edge
           d << ".meas tran tna" << x << " when v(n1" << x << ")=" << v / 2 << " fall=1 td=" << t1 << "\n";
           d << ".meas tran tnb" << x << " when v(n2" << x << ")=" << v / 2 << " fall=1 td=" << t1 << "\n";
-          d << ".meas tran tcq" << x << " trig v(clk" << x << ") val=" << v / 2 << " td=" << t1 + per / 2 + 200e-12
-            << " rise=1 targ v(y" << x << ") val=" << v / 2 << " td=" << t1 + per - 10e-12 << " cross=1\n";
+          // per minterm: Y at the end of the cycle before (the opposite class), of the evaluation and of the hold
+          for (auto [m, ce] : sq.evals) {
+            const std::string y = "_m" + std::to_string(m) + x;
+            d << ".meas tran yinit" << y << " find v(y" << x << ") at=" << t1 + ce * per - 50e-12 << "\n";
+            d << ".meas tran yeval" << y << " find v(y" << x << ") at=" << t1 + (ce + 1) * per - 50e-12 << "\n";
+            d << ".meas tran yhold" << y << " find v(y" << x << ") at=" << t1 + (ce + 2) * per - 50e-12 << "\n";
+            d << ".meas tran tcq" << y << " trig v(clk" << x << ") val=" << v / 2 << " td="
+              << t1 + (ce - 1) * per + per / 2 + 200e-12 << " rise=1 targ v(y" << x << ") val=" << v / 2
+              << " td=" << t1 + ce * per - 10e-12 << " cross=1\n";
+          }
         }
         d << ".tran " << o.tstep_ps << "p " << tend << " 0 " << o.maxstep_ps << "p\n.end\n";
         const std::string base = "mc" + std::to_string(pass) + "_" + std::to_string(j);
@@ -382,15 +434,20 @@ McResult monte_carlo(const std::string& cell, const std::string& cell_sp, const 
           for (int k = 0; k < n; ++k) {
             const std::string x = "_" + std::to_string(k);
             auto& smp = out[g * o.copies + k];
-            double yi, ye, yh, t;
-            if (!meas(log, "yinit" + x, yi) || !meas(log, "yeval" + x, ye) || !meas(log, "yhold" + x, yh)) {
-              if (err.empty()) err = dir + "/" + base + ".log: ngspice failed (exit " + std::to_string(rc) + ")";
-              smp.y[m] = -1;
-              continue;
+            double t;
+            for (auto [m, ce] : sq.evals) {
+              const std::string y = "_m" + std::to_string(m) + x;
+              double yi, ye, yh;
+              if (!meas(log, "yinit" + y, yi) || !meas(log, "yeval" + y, ye) || !meas(log, "yhold" + y, yh)) {
+                if (err.empty()) err = dir + "/" + base + ".log: ngspice failed (exit " + std::to_string(rc) + ")";
+                smp.y[m] = -1;
+                continue;
+              }
+              bool init_ok = (yi > v / 2) == bool(expect[sq.cycles[ce - 1]]);
+              smp.y[m] = init_ok ? eval_and_hold(ye > v / 2, yh > v / 2, expect[m]) : -1;
+              // a crossing later than the evaluating cycle belongs to another cycle: Y did not switch in this one
+              smp.delay[m] = meas(log, "tcq" + y, t) && t < per ? t * 1e12 : -1;
             }
-            bool init_ok = (yi > v / 2) == bool(expect[m0]);
-            smp.y[m] = init_ok ? eval_and_hold(ye > v / 2, yh > v / 2, expect[m]) : -1;
-            smp.delay[m] = meas(log, "tcq" + x, t) ? t * 1e12 : -1;
             double ta = 1e9, tb = 1e9;
             if (meas(log, "tna" + x, t)) ta = t;
             if (meas(log, "tnb" + x, t)) tb = t;
@@ -411,9 +468,10 @@ McResult monte_carlo(const std::string& cell, const std::string& cell_sp, const 
     for (auto& t : th) t.join();
     if (!err.empty()) throw Error(err);
     res.decks += int(jl.size());
-    for (const auto& jb : jl) res.sims += std::min(o.copies, o.samples - jb.g * o.copies);
+    for (const auto& jb : jl) res.sims += long(jb.seq.evals.size()) * std::min(o.copies, o.samples - jb.g * o.copies);
     // Sample identity: within a group, decks with the same initialising minterm share the first cycle exactly.
-    for (size_t gi = 0; gi < todo.size(); ++gi) {
+    // (A chained deck holds all minterms of its samples, so there is nothing to compare.)
+    for (size_t gi = 0; gi < todo.size() && !o.chain; ++gi) {
       std::map<int, std::vector<double>> first;
       for (int m = 0; m < kMinterms; ++m) {
         const auto& ti = tinit[gi * kMinterms + m];
@@ -455,11 +513,12 @@ McResult monte_carlo(const std::string& cell, const std::string& cell_sp, const 
         for (int i = g * o.copies; i < std::min(o.samples, (g + 1) * o.copies); ++i) {
           auto& s = res.samples[i];
           if (!open[i] || s.trim_correct == kMinterms) { open[i] = 0; continue; }
-          bool on_wrong = false, off_wrong = false, unknown = false;
+          bool on_wrong = false, off_wrong = false;
           for (int m = 0; m < kMinterms; ++m)
-            if (s.trim_y[m] != expect[m]) (s.trim_y[m] < 0 ? unknown : expect[m] ? on_wrong : off_wrong) = true;
+            if (s.trim_y[m] >= 0 && s.trim_y[m] != expect[m]) (expect[m] ? on_wrong : off_wrong) = true;
           std::array<int, 2> c = code[i];
-          if (unknown || on_wrong == off_wrong || !step_trim(c[0], c[1], on_wrong ? 1 : -1, lmax, rmax) ||
+          // an unknown minterm (Y of the cycle before it was wrong: chained bench) does not decide the direction
+          if (on_wrong == off_wrong || !step_trim(c[0], c[1], on_wrong ? 1 : -1, lmax, rmax) ||
               std::find(tried[i].begin(), tried[i].end(), c) != tried[i].end()) {
             open[i] = 0;
             continue;

@@ -71,6 +71,9 @@ struct McOptions {
   // Per-sample trim search: at most this many passes after the first, each moving every still-wrong sample one
   // trim step (docs/postlayout.md); 0 = off.
   int trim_search = 0;
+  // One deck per group holding every minterm in sequence (two clock cycles per minterm), instead of one deck per
+  // minterm of three cycles each (docs/postlayout.md, "Chained bench").
+  bool chain = false;
   std::function<void(int pass, int done, int total)> progress;  // decks done of this pass
 };
 struct McSample {
