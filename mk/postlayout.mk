@@ -17,6 +17,8 @@ MC_SEED      ?= 1
 MC_TSTEP     ?= 20
 MC_TRIM      ?= 3
 MC_JOBS      ?= 1
+# global process variation plus mismatch (--lib-suffix _stat_mismatch, docs/postlayout.md): a smaller count
+MC_STAT_SAMPLES ?= 200
 POST_VARIANTS := plain robust
 ALL_TARGETS  += post-report
 .PHONY: post-report post-tables post-mc post-report-commit
@@ -51,14 +53,19 @@ MC_TAG       := mc$(MC_CHUNK)c$(MC_COPIES)$(if $(filter 1,$(MC_CHAIN)),chain)
 $(POST)/%/mc.txt: $$(foreach k,$$(MC_CHUNKS),$(POST)/$$*/$(MC_TAG)/$$(k).chunk) flow/postlayout/mc_merge.py
 	@c=$$(echo $* | cut -d/ -f1); $(PYTHON_EXE) flow/postlayout/mc_merge.py $$(flow/ngspice/verilog_table.sh $$c) \
 	  $@.tmp $(@D)/mc.csv $(filter %.chunk,$^) && mv $@.tmp $@ && cat $@
+MC_STAT_CHUNKS = $(shell seq 0 $$(( ($(MC_STAT_SAMPLES) + $(MC_CHUNK) - 1) / $(MC_CHUNK) - 1 )))
+$(POST)/%/mcstat.txt: $$(foreach k,$$(MC_STAT_CHUNKS),$(POST)/$$*/$(MC_TAG)stat/$$(k).chunk) flow/postlayout/mc_merge.py
+	@c=$$(echo $* | cut -d/ -f1); $(PYTHON_EXE) flow/postlayout/mc_merge.py $$(flow/ngspice/verilog_table.sh $$c) \
+	  $@.tmp $(@D)/mcstat.csv $(filter %.chunk,$^) && mv $@.tmp $@ && cat $@
 
 .PRECIOUS: $(POST)/%.chunk
 $(POST)/%.chunk: $(POST)/$$(dir $$(*D))x/sim.spice $(POST)/$$(dir $$(*D))fingers.txt
 	@mkdir -p $(@D); c=$$(echo $* | cut -d/ -f1); k=$$(basename $*); t=$$(flow/ngspice/verilog_table.sh $$c) && \
 	  s=$$(( $(MC_SEED) + k * $(MC_CHUNK) / $(MC_COPIES) )) && \
-	  echo "post: $$(dirname $*): Monte Carlo chunk $$k (seeds from $$s, $(MC_CHUNK) samples)" && \
+	  lib=$$(case $* in */$(MC_TAG)stat/*) echo _stat_mismatch;; *) echo _mismatch;; esac) && \
+	  echo "post: $$(dirname $*): Monte Carlo chunk $$k (mos_tt$$lib, seeds from $$s, $(MC_CHUNK) samples)" && \
 	  $(SV) bench $$c --corners tt --table $$t --netlist $< --fingers $(word 2,$^) --mc $(MC_CHUNK) --copies $(MC_COPIES) \
-	    $(if $(filter 1,$(MC_CHAIN)),--chain) --seed $$s --tstep $(MC_TSTEP) --trim-search $(MC_TRIM) --jobs $(MC_JOBS) \
+	    $(if $(filter 1,$(MC_CHAIN)),--chain) --lib-suffix $$lib --seed $$s --tstep $(MC_TSTEP) --trim-search $(MC_TRIM) --jobs $(MC_JOBS) \
 	    --csv $(@D)/$$k.csv --work $(@D)/run$$k > $@.tmp 2> $(@D)/$$k.log \
 	  && mv $@.tmp $@ || { tail -5 $(@D)/$$k.log; exit 1; }
 
@@ -67,7 +74,7 @@ $(POST)/%_mc.png: $$(foreach v,$(POST_VARIANTS),$(POST)/$$*/$$(v)/mc.txt) $(BUIL
 	  $(foreach v,$(POST_VARIANTS),$(v)=$(POST)/$*/$(v)/mc.csv)
 
 POST_TABLES := $(foreach c,$(POST_CELLS),$(foreach v,$(POST_VARIANTS),$(POST)/$(c)/$(v)/table.txt))
-POST_MC     := $(foreach c,$(POST_CELLS),$(foreach v,$(POST_VARIANTS),$(POST)/$(c)/$(v)/mc.txt))
+POST_MC     := $(foreach c,$(POST_CELLS),$(foreach v,$(POST_VARIANTS),$(POST)/$(c)/$(v)/mc.txt $(POST)/$(c)/$(v)/mcstat.txt))
 post-tables: $(POST_TABLES)
 post-mc: $(POST_MC) $(foreach c,$(POST_CELLS),$(POST)/$(c)_mc.png)
 

@@ -38,6 +38,7 @@ def main():
         sys.exit(f"mc_merge.py: TABLE must be 32 characters of 0/1, got '{table}'")
     rows, head, cond, wall, decks, spread, sims, passes, trim = [], None, None, 0.0, 0, 0.0, 0, 0, None
     chained = None
+    t_first, t_last = float("inf"), 0.0
     for txt in chunks:  # summary file of one chunk
         lines = open(txt).read().splitlines()
         cell_line = summary(lines, "# mc scv_")
@@ -56,6 +57,10 @@ def main():
         decks += int(m.group(1))
         sims += int(m.group(2))
         wall += float(m.group(3))
+        # elapsed time of the whole run: from the earliest chunk start (its file's time less its own wall time) to
+        # the latest chunk end; chunks run side by side, so the summed wall time is core time, not elapsed time
+        end = os.path.getmtime(txt)
+        t_first, t_last = min(t_first, end - float(m.group(3))), max(t_last, end)
         if chained is not None and chained != bool(m.group(5)):
             sys.exit(f"{txt}: chunk of the other bench (chained and per-minterm chunks do not merge)")
         chained = bool(m.group(5))
@@ -100,6 +105,8 @@ def main():
         f.write(f"# mc {decks} decks, {sims} minterm simulations in {wall:.1f} s ({sims / wall:.2f} minterm "
                 f"simulations/s), {'chained: one deck per sample' if chained else f'sample identity spread {spread:.3f} ps'}, "
                 f"{passes} pass(es)\n")
+        f.write(f"# mc elapsed {t_last - t_first:.0f} s from the first chunk's start to the last chunk's end "
+                f"({sims / (t_last - t_first):.2f} minterm simulations/s over the run, on {len(os.sched_getaffinity(0))} cores)\n")
 
 
 if __name__ == "__main__":

@@ -24,14 +24,14 @@ echo "Simulation rate (transient bench, one minterm per deck): $(for c in $cells
 echo
 echo "## Monte Carlo, mos_tt_mismatch 1.2 V 25 C, on the extracted netlist"
 echo
-echo "| cell | variant | samples | yield (32/32) | worst-minterm clk->Y mean / sigma / min / max (ps) | wall (s) | minterm sims/s |"
+echo "| cell | variant | samples | yield (32/32) | worst-minterm clk->Y mean / sigma / min / max (ps) | elapsed (s) | minterm sims/s |"
 echo "|---|---|---:|---|---|---:|---:|"
 for c in $cells; do for v in $variants; do
   m=$post/$c/$v/mc.txt
-  y=$(sed -n 's/.*: yield \([0-9]*\)\/\([0-9]*\) (\(.*\)),.*/\1\/\2 (\3)/p' $m)
-  n=$(sed -n 's/.*: yield [0-9]*\/\([0-9]*\) .*/\1/p' $m)
-  d=$(sed -n 's/.*clk->Y mean \(.*\) ps sigma \(.*\) ps min \(.*\) max \(.*\) ps/\1 \/ \2 \/ \3 \/ \4/p' $m)
-  w=$(sed -n 's/.* minterm simulations in \(.*\) s (\(.*\) minterm.*/\1 | \2/p' $m)
+  y=$(sed -n 's/^# mc mos.*: yield \([0-9]*\)\/\([0-9]*\) (\(.*\)),.*/\1\/\2 (\3)/p' $m)
+  n=$(sed -n 's/^# mc mos.*: yield [0-9]*\/\([0-9]*\) .*/\1/p' $m)
+  d=$(sed -n 's/^# mc mos.*clk->Y mean \(.*\) ps sigma \(.*\) ps min \(.*\) max \(.*\) ps/\1 \/ \2 \/ \3 \/ \4/p' $m)
+  w=$(sed -n 's/^# mc elapsed \([0-9]*\) s .*(\([0-9.]*\) minterm simulations\/s over the run.*/\1 | \2/p' $m)
   echo "| $c | $v | $n | $y | $d | $w |"
 done; done
 echo
@@ -48,6 +48,22 @@ for c in $cells; do for v in $variants; do
   k=$(sed -n 's/^# mc trim codes L\/R of correct samples: *//p' $m)
   p=$(sed -n 's/.* \([0-9]*\) pass(es)$/\1/p' $m)
   echo "| $c | $v | $y | $d | $k | $p |"
+done; done
+echo
+echo "Global process variation plus mismatch (the kit's mos_tt_stat draws with the mismatch model, one sample per deck;"
+echo "\`--lib-suffix _stat_mismatch\`, docs/postlayout.md):"
+echo
+echo "| cell | variant | samples | yield (32/32) | after trim | worst-minterm clk->Y mean / sigma / min / max (ps) | elapsed (s) | minterm sims/s |"
+echo "|---|---|---:|---|---|---|---:|---:|"
+for c in $cells; do for v in $variants; do
+  m=$post/$c/$v/mcstat.txt
+  [[ -f $m ]] || { echo "| $c | $v | not run | | | | | |"; continue; }
+  y=$(sed -n 's/^# mc mos.*: yield \([0-9]*\)\/\([0-9]*\) (\(.*\)),.*/\1\/\2 (\3)/p' $m)
+  n=$(sed -n 's/^# mc mos.*: yield [0-9]*\/\([0-9]*\) .*/\1/p' $m)
+  ty=$(sed -n 's/^# mc trim search.*: yield \([0-9]*\)\/\([0-9]*\) (\(.*\)),.*/\1\/\2 (\3)/p' $m)
+  d=$(sed -n 's/^# mc mos.*clk->Y mean \(.*\) ps sigma \(.*\) ps min \(.*\) max \(.*\) ps/\1 \/ \2 \/ \3 \/ \4/p' $m)
+  w=$(sed -n 's/^# mc elapsed \([0-9]*\) s .*(\([0-9.]*\) minterm simulations\/s over the run.*/\1 | \2/p' $m)
+  echo "| $c | $v | $n | $y | $ty | $d | $w |"
 done; done
 echo
 echo "Wrong samples per minterm (before trim):"

@@ -323,6 +323,46 @@ bool step_trim(int& l, int& r, int dir, int lmax, int rmax) {
 }
 }  // namespace
 
+namespace {
+// Global process variation plus mismatch. The kit has the two as separate sections of cornerMOSlv.lib: mos_tt_stat
+// (gauss() process parameters, drawn once per deck, on the plain model) and mos_tt_mismatch (agauss() per device
+// instance, on the mismatch model). The combined section is the kit's own statistical section with its model include
+// swapped for the mismatch pair, made from the installed kit at run time into the run folder (nothing of the kit is
+// committed). One sample per deck, so each sample has its own global draw and its own mismatch.
+std::string write_stat_mismatch_lib(const std::string& dir, const std::string& corner_lib) {
+  const std::string models = pdk_tech() + "/models", src = models + "/cornerMOSlv.lib", sec = corner_lib + "_stat";
+  std::ifstream in(src);
+  if (!in) throw Error(src, "cannot read the kit's MOS corner library");
+  std::ostringstream out;
+  bool inside = false, found = false;
+  int includes = 0;
+  for (std::string line; std::getline(in, line);) {
+    std::string t = line;
+    t.erase(0, t.find_first_not_of(" \t"));
+    if (t.rfind(".LIB " + sec, 0) == 0 && t.size() == 5 + sec.size()) {
+      inside = found = true;
+      out << ".LIB " << sec << "_mismatch\n";
+      continue;
+    }
+    if (!inside) continue;
+    if (t.rfind(".ENDL", 0) == 0) { out << ".ENDL " << sec << "_mismatch\n"; inside = false; continue; }
+    if (t == ".include sg13g2_moslv_mod.lib") {
+      out << "  .include " << models << "/sg13g2_moslv_mismatch.lib\n  .include " << models << "/sg13g2_moslv_mod_mismatch.lib\n";
+      ++includes;
+    } else if (t.rfind(".include ", 0) == 0) {
+      out << "  .include " << models << "/" << t.substr(9) << "\n";
+    } else {
+      out << line << "\n";
+    }
+  }
+  if (!found) throw Error(src, "no section " + sec + " (the kit has a statistical section only for some corners)");
+  if (includes != 1) throw Error(src, "section " + sec + " does not include sg13g2_moslv_mod.lib once");
+  const std::string path = dir + "/stat_mismatch.lib";
+  std::ofstream(path) << out.str();
+  return "stat_mismatch.lib";
+}
+}  // namespace
+
 McResult monte_carlo(const std::string& cell, const std::string& cell_sp, const Fingers& f, const Table& expect,
                      const McOptions& o, const std::string& workdir) {
   check_model_setup();
@@ -336,6 +376,11 @@ McResult monte_carlo(const std::string& cell, const std::string& cell_sp, const 
   const int groups = (o.samples + o.copies - 1) / o.copies;
   const double t1 = 0.5e-9, per = kPeriod, tr = 30e-12, v = o.corner.vdd;  // as run_all
   const int lmax = (1 << f.trim[0].size()) - 1, rmax = (1 << f.trim[1].size()) - 1;
+  std::string lib_file = "cornerMOSlv.lib";
+  if (o.lib_suffix == "_stat_mismatch") {
+    if (o.copies != 1) throw Error("monte carlo: _stat_mismatch draws the global variation once per deck: use --copies 1");
+    lib_file = write_stat_mismatch_lib(dir, o.corner.lib);
+  }
   McResult res;
   res.samples.assign(o.samples, McSample{});
   // Every copy has its own trim sources, so a later pass can give each sample its own code. Sources draw no
@@ -369,7 +414,7 @@ McResult monte_carlo(const std::string& cell, const std::string& cell_sp, const 
         d << "* " << cell << " monte carlo group " << g << " minterms";
         for (auto& e : sq.evals) d << " " << e.first;
         d << " corner " << o.corner.name << " pass " << pass << "\n";
-        d << ".lib cornerMOSlv.lib " << o.corner.lib << o.lib_suffix << "\n.options seed=" << o.base_seed + g
+        d << ".lib " << lib_file << " " << o.corner.lib << o.lib_suffix << "\n.options seed=" << o.base_seed + g
           << " method=gear\n" << cell_sp << kDriver << ".temp " << o.corner.temp << "\nVDD vdd 0 " << v << "\n";
         d << "VCK ck0 0 PULSE(" << v << " 0 " << t1 << " " << tr << " " << tr << " " << per / 2 - tr << " " << per
           << ")\n";

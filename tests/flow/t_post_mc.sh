@@ -40,3 +40,27 @@ grep -q '^# mc mos_tt_mismatch .*: yield 0/1 ' $w/trim.txt
 grep -q '^# mc trim search (at most 2 steps): yield 1/1 ' $w/trim.txt
 [[ $(tail -1 $w/trim.csv | cut -d, -f7) == 1/0 ]]
 echo "mc: 4 samples, sigma $sigma ps, reproducible as two merged chunks; trim search moved a mis-trimmed sample from 3/0 to 1/0"
+# Chained bench (make's Monte Carlo: every minterm of a sample in one deck, two cycles each) against the per-minterm
+# bench on the same two samples (seeds 2 and 3, one deck per sample; seed 2 is wrong at tt, seed 3 right, measured):
+# same yield, the same table wherever the chained bench evaluated a minterm (X: the cycle before it was wrong), and
+# the worst-minterm delay of a right sample within 2 ps.
+for mode in minterm chain; do
+  $SV bench $cell --corners tt --table "$table" --netlist $w/x/${cell}_sim.spice --mc 2 --copies 1 --seed 2 --tstep 20 \
+    $([[ $mode == chain ]] && echo --chain) --csv $w/$mode.csv --work $w/$mode > $w/$mode.txt
+done
+cat $w/minterm.csv $w/chain.csv
+python3 - $w/minterm.csv $w/chain.csv <<'PY'
+import csv, sys
+a, b = (list(csv.DictReader(open(f))) for f in sys.argv[1:3])
+assert len(a) == len(b) == 2, "two samples each"
+assert sum(int(r["correct"]) == 32 for r in a) == sum(int(r["correct"]) == 32 for r in b), "yields differ"
+assert any(int(r["correct"]) < 32 for r in a) and any(int(r["correct"]) == 32 for r in a), "want one wrong, one right"
+for ra, rb in zip(a, b):
+    ta, tb = ra["table"], rb["table"]
+    bad = [m for m in range(32) if tb[m] != "X" and tb[m] != ta[m]]
+    assert not bad, f"seed {ra['seed']}: chained table differs at minterms {bad}: {ta} vs {tb}"
+    if int(ra["correct"]) == 32:
+        d = abs(float(ra["max_delay_ps"]) - float(rb["max_delay_ps"]))
+        assert d <= 2.0, f"seed {ra['seed']}: worst delay {ra['max_delay_ps']} vs {rb['max_delay_ps']} ps"
+print("chained bench agrees with the per-minterm bench on seeds 2 and 3")
+PY

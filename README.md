@@ -33,9 +33,9 @@ It exits non-zero when any check fails. Pictures of each cell are written to `bu
 What `make` runs, and roughly how long on 4 idle cores: the cells, their checks and views (about 2 min); the
 threshold flip-flop training with the robustness sweep (`make train-report`, 10-15 min per cell); the OpenROAD
 block (`make block`, 1-3 min); the post-layout tables and Monte Carlo (`make post-report`; the 1,000 samples per
-variant that the post-layout issue asks for take hours: measured 1.42 minterm simulations per second on 8 idle
-cores with 25 copies per deck (`scint-vote bench scv_tlff5_seed4_1 --mc 25 --copies 25`, 800 in 565 s), so about
-6 h per variant before the per-sample trim search, which re-runs the groups holding wrong samples up to
+variant that the post-layout issue asks for: 6.41 minterm simulations per second on 8 idle cores with the chained
+bench and one sample per deck (docs/postlayout.md, "Copies per deck"; 4.5x the earlier 25-copy per-minterm decks),
+so about 85 min per variant on 8 cores before the per-sample trim search, which re-runs only the wrong samples up to
 `MC_TRIM=3` more times; `make MC_SAMPLES=25` is the quick form, and chunks of 25 samples resume where a stopped run
 left off). Each part is also a target of its own.
 

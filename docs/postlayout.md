@@ -38,17 +38,48 @@ the next step did not route). `--modes trim` restricts training to the trim code
 maj3 cell was re-trained so (`scint-vote train scv_tlff5_maj3_1 --post --init file --modes trim --robust`), which
 is the after-fabrication tuning the trim banks exist for.
 
-## Monte Carlo (`scint-vote bench CELL --mc N [--copies K] [--seed S] [--tstep PS] [--maxstep PS] [--trim-search P] --csv F`)
+## Monte Carlo (`scint-vote bench CELL --mc N [--copies K] [--chain] [--seed S] [--lib-suffix L] [--tstep PS] [--maxstep PS] [--trim-search P] --csv F`)
 
 Library `mos_tt_mismatch` (the kit's mismatch section: agauss per device instance). One deck holds K copies of the
-bench (cell plus its own input/clock drivers and load), all evaluating the same minterm; deck g*32+m uses
-`.options seed=S+g`. ngspice draws the mismatch per instance in netlist order, and the 32 decks of a group differ
-only in source values, so copy k of group g is the same sample in all 32 minterms. This is *checked* on every run:
-the time N1 or N2 first falls after the initialising edge (identical stimulus in all decks of one initialising
-class) must agree between decks; the spread is printed (0.000 ps measured) and a spread > 0.5 ps is an error.
-Global process variation (`mos_tt_stat`) is a separate kit section drawn once per deck (not per instance), so it
-cannot be combined with mismatch in this scheme; only mismatch is run.
+bench (cell plus its own input/clock drivers and load); deck group g uses `.options seed=S+g`, and ngspice draws
+the mismatch per instance in netlist order, so copy k of group g is the same sample in every deck of the group.
 Yield = samples with all 32 minterms correct. The delay statistic is each sample's worst-minterm clk->Y.
+
+**Per-minterm bench** (default): 32 decks per group, each evaluating one minterm in three clock cycles (the opposite
+class, 00000 or 11111; the minterm, Y must switch; the minterm again, Y must hold), as the truth-table bench does.
+Sample identity across the 32 decks is *checked*: the time N1 or N2 first falls after the initialising edge must
+agree between decks of one initialising class (0.000 ps measured; > 0.5 ps is an error).
+
+**Chained bench** (`--chain`; what `make` runs): one deck per group holds every minterm in sequence, off-set and
+on-set alternating, so a minterm's hold cycle is the next minterm's opposite-class cycle: two cycles per minterm (65
+cycles for maj3, 16/16; seed4, 15 on-set and 17 off-set, gets one extra initialising cycle) instead of 96, and one
+ngspice start-up instead of 32. Sample identity holds by construction (one deck). A minterm whose preceding cycle
+did not give the other class (the minterm before it was wrong) is not evaluated: `X` in the CSV table, counted
+as not correct, left out of the per-minterm wrong counts (a line `minterm results not evaluated` gives their
+number), and it does not steer the trim search. `t_post_mc` checks the chained bench against the per-minterm bench
+on two samples (seed 2, wrong at tt, and seed 3, right): same yield, same table wherever evaluated, worst delay
+within 2 ps.
+
+**Copies per deck.** The transient is bound by the 5 ps maximum step (a deck of the extracted seed4 cell takes 1348
+time points for 6.5 ns: the step limit, not the circuit, sets the count), so a larger deck only makes each point
+dearer. Measured on the extracted seed4 (robust fingers, tt, 8 idle cores, `--tstep 20`):
+
+| bench | command | minterm simulations/s |
+|---|---|---:|
+| per-minterm, 25 copies per deck | `bench scv_tlff5_seed4_1 --mc 25 --copies 25` (previous session) | 1.42 |
+| per-minterm, 1 copy per deck | `bench scv_tlff5_seed4_1 --mc 8 --copies 1 --seed 1 --jobs 8` | 3.07 |
+| chained, 1 copy per deck | the same with `--chain` | 6.41 |
+
+The two runs with one copy gave the same yield (6/8), the same wrong minterms and worst delays within 0.4 ps.
+One sample per deck also means a trim pass re-runs only the wrong samples, not whole groups.
+
+**Global plus mismatch** (`--lib-suffix _stat_mismatch`, make: `MC_STAT_SAMPLES`, default 200). The kit keeps the
+two apart: `mos_tt_stat` (gauss() process parameters, drawn once per deck, with the plain model) and
+`mos_tt_mismatch` (agauss() per instance, with the mismatch model). The bench writes a combined section into its
+run folder from the installed kit: the kit's `mos_tt_stat` section with its `sg13g2_moslv_mod.lib` include replaced
+by `sg13g2_moslv_mismatch.lib` and `sg13g2_moslv_mod_mismatch.lib` (nothing of the kit is committed). The global
+draw is once per deck, so this needs `--copies 1` (refused otherwise). `t_post_mc_stat` checks that one sample
+differs from both `_stat` alone and `_mismatch` alone. The kit has a statistical section for tt only.
 
 **Time step.** The transient's maximum internal step is 5 ps (`--maxstep`). 10 ps runs 1.7x faster but is not
 the same experiment: on the 25 seed4 samples of seed 1 it flipped the table of 2 marginal samples and moved
@@ -64,17 +95,19 @@ sample whose code did not change must reproduce its table exactly in a repeated 
 Printed: `# mc trim search ...: yield`, the codes of the correct samples, and the number of passes. Cost: every pass
 re-runs whole groups, so a run with trimming takes up to (1 + P) times as long.
 
-Measured (`make MC_SAMPLES=50 build/post/<cell>/robust/mc.txt`, seeds 1 and 2, committed fingers, tt): maj3
+Measured in the previous session (per-minterm bench, 25 copies per deck, seeds 1 and 2, committed fingers, tt): maj3
 design-time yield 48/50, after the trim search 50/50 (codes 3/0=48, 4/0=1, 5/0=1); seed4 42/50 (all wrong minterms
 on-set: A plus one other input), after the trim search 50/50 (1/0=42, 2/0=6, 3/0=1, 4/0=1). The decision point's
 mismatch spread is about as wide as one finger's conductance gap, so no single design-time code reaches 100 %.
 
-**Chunks.** `make` runs `MC_SAMPLES` as chunks of `MC_COPIES` samples: chunk k is `bench --mc K --copies K --seed
-MC_SEED+k`, which is exactly deck group k of one long run (same seed, same decks), kept as
-`build/post/<cell>/<variant>/mcK/k.chunk` (+ `k.csv`). `flow/postlayout/mc_merge.py` writes the merged `mc.csv` and
-`mc.txt` with the bench's own summary lines. A 1,000-sample run takes about 6 h per variant on 8 cores (README), so a
-stopped run resumes at the first missing chunk. The merged wall time is the sum of the chunks' wall times (chunks
-of different variants may have shared the cores). `t_post_mc` checks that two merged chunks equal one run.
+**Chunks.** `make` runs `MC_SAMPLES` as chunks of `MC_CHUNK` (25) samples, `MC_COPIES` (1) per deck, chained
+(`MC_CHAIN=1`): chunk k is `bench --mc 25 --copies 1 --chain --seed MC_SEED+25k`, so no two chunks share a seed,
+kept as `build/post/<cell>/<variant>/mc25c1chain/k.chunk` (+ `k.csv`; global plus mismatch in `mc25c1chainstat/`).
+Each chunk runs one ngspice at a time (`MC_JOBS=1`) and make runs as many chunks as there are cores.
+`flow/postlayout/mc_merge.py` writes the merged `mc.csv` and `mc.txt` with the bench's own summary lines, plus the
+run's elapsed time (first chunk start to last chunk end, from the chunk files' times: the summed chunk wall time is
+core time when chunks run side by side). A stopped run resumes at the first missing chunk. `t_post_mc` checks that
+two merged chunks equal one run.
 
 ## Planted faults (tests)
 
@@ -90,4 +123,5 @@ Both must make the post-layout table at tt wrong at a minterm where the undamage
 schematic level) and `robust` (committed fingers): extracted netlist, table at tt/ss/ff vs the iverilog table,
 MC with `MC_SAMPLES` (default 1000), histogram `build/post/<cell>_mc.png`, report
 `build/post/postlayout_report.md`. `make test` runs `t_post_tables` (tt and ss, both cells), both fault tests and
-`t_post_mc` (4 samples, sample identity, and two merged chunks equal to one run).
+`t_post_mc` (4 samples, sample identity, two merged chunks equal to one run, the trim search, the chained bench
+against the per-minterm bench) and `t_post_mc_stat` (global plus mismatch).
