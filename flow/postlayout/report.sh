@@ -1,5 +1,7 @@
 #!/bin/bash
 # usage: flow/postlayout/report.sh POSTDIR "CELLS" "VARIANTS"   Markdown summary of `make post-report` (stdout).
+# A part not yet built (a variant's table or Monte Carlo) is listed as "not run", so a report of what one session
+# measured can be written before every variant's 1,000 samples exist.
 set -euo pipefail
 post=$1; cells=$2; variants=$3
 # One table of Monte Carlo summaries (mc.txt or mcstat.txt of every cell and variant; the bench's or the merge's lines).
@@ -30,13 +32,14 @@ echo "| cell | variant | fingers | tt | ss | ff |"
 echo "|---|---|---|---|---|---|"
 for c in $cells; do for v in $variants; do
   t=$post/$c/$v/table.txt
+  [[ -f $t ]] || { echo "| $c | $v | not run | | | |"; continue; }
   f=$(sed -n 's/^# cell [^ ]* //p' $t)
   row="| $c | $v | $f |"
   for k in tt ss ff; do row="$row $(sed -n "s/^# $k .*: \([0-9]*\/32\) correct, max clk->Y \(.*\)/\1, max \2/p" $t) |"; done
   echo "$row"
 done; done
 echo
-echo "Simulation rate (transient bench, one minterm per deck): $(for c in $cells; do for v in $variants; do sed -n 's/^# \([0-9]*\) simulations in \(.*\) s (\(.*\) \/s)/\3/p' $post/$c/$v/table.txt; done; done | tr '\n' ' ')minterm simulations/s."
+echo "Simulation rate (transient bench, one minterm per deck): $(for c in $cells; do for v in $variants; do [[ ! -f $post/$c/$v/table.txt ]] || sed -n 's/^# \([0-9]*\) simulations in \(.*\) s (\(.*\) \/s)/\3/p' $post/$c/$v/table.txt; done; done | tr '\n' ' ')minterm simulations/s."
 echo
 echo "## Monte Carlo, mos_tt_mismatch 1.2 V 25 C, on the extracted netlist"
 echo
@@ -49,7 +52,7 @@ echo "| cell | variant | yield after trim | worst-minterm clk->Y mean / sigma / 
 echo "|---|---|---|---|---|---:|"
 for c in $cells; do for v in $variants; do
   m=$post/$c/$v/mc.txt
-  grep -q '^# mc trim search' $m || { echo "| $c | $v | not run | | | |"; continue; }
+  [[ -f $m ]] && grep -q '^# mc trim search' $m || { echo "| $c | $v | not run | | | |"; continue; }
   y=$(sed -n 's/^# mc trim search.*: yield \([0-9]*\)\/\([0-9]*\) (\(.*\)),.*/\1\/\2 (\3)/p' $m)
   d=$(sed -n 's/^# mc trim search.*clk->Y mean \(.*\) ps sigma \(.*\) ps min \(.*\) max \(.*\) ps/\1 \/ \2 \/ \3 \/ \4/p' $m)
   k=$(sed -n 's/^# mc trim codes L\/R of correct samples: *//p' $m)
@@ -64,6 +67,9 @@ mc_table mcstat.txt
 echo
 echo "Wrong samples per minterm (before trim):"
 echo
-for c in $cells; do for v in $variants; do echo "- $c $v: $(sed -n 's/^# mc wrong samples per minterm://p' $post/$c/$v/mc.txt)"; done; done
+for c in $cells; do for v in $variants; do
+  m=$post/$c/$v/mc.txt
+  [[ -f $m ]] && echo "- $c $v: $(sed -n 's/^# mc wrong samples per minterm://p' $m)" || echo "- $c $v: not run"
+done; done
 echo
-echo "Histograms: $(for c in $cells; do echo -n "$post/${c}_mc.png "; done)"
+echo "Histograms: $(for c in $cells; do [[ ! -f $post/${c}_mc.png ]] || echo -n "$post/${c}_mc.png "; done)"
