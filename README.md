@@ -36,7 +36,8 @@ block (`make block`, 1-3 min); the post-layout tables and Monte Carlo (`make pos
 variant that the post-layout issue asks for: 6.41 minterm simulations per second on 8 idle cores with the chained
 bench and one sample per deck (docs/postlayout.md, "Copies per deck"; 4.5x the earlier 25-copy per-minterm decks),
 so about 85 min per variant on 8 cores before the per-sample trim search, which re-runs only the wrong samples up to
-`MC_TRIM=3` more times; `make MC_SAMPLES=25` is the quick form, and chunks of 25 samples resume where a stopped run
+`MC_TRIM=3` more times, plus 200 samples of global process variation with mismatch (`MC_STAT_SAMPLES`); `make
+MC_SAMPLES=25 MC_STAT_SAMPLES=25` is the quick form, and chunks of 25 samples resume where a stopped run
 left off). Each part is also a target of its own.
 
 `make test` prints one `PASS`/`FAIL` line per test (unit tests of the parser and router; flow tests: DRC/LVS of every
