@@ -3,7 +3,9 @@
 SHELL      := /bin/bash
 BUILD      := build
 SV         := $(BUILD)/bin/scint-vote
-NPROC      := $(shell nproc)
+# parallel jobs: the cores this process may use; `make NPROC=4` caps it (a machine whose throughput stops
+# growing before its core count, docs/postlayout.md "Parallel scaling")
+NPROC      ?= $(shell nproc)
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE

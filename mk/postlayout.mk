@@ -15,6 +15,11 @@ MC_COPIES    ?= 1
 MC_CHAIN     ?= 1
 MC_SEED      ?= 1
 MC_TSTEP     ?= 20
+# time-step control of the Monte Carlo transient: maximum step MC_MAXSTEP ps, ngspice truncation-error factor
+# MC_TRTOL (0 = ngspice's default, 7). 20 ps with trtol 1 runs 2.3x faster but turned a sample that the 2 ps and 5 ps
+# runs find wrong into a right one (docs/postlayout.md, "Time step"), so 5 ps stays
+MC_MAXSTEP   ?= 5
+MC_TRTOL     ?= 0
 MC_TRIM      ?= 3
 MC_JOBS      ?= 1
 # global process variation plus mismatch (--lib-suffix _stat_mismatch, docs/postlayout.md): a smaller count
@@ -49,7 +54,7 @@ $(POST)/%/table.txt: $(POST)/%/x/sim.spice $(POST)/%/fingers.txt
 # + g, so chunks never share a seed), one file per chunk, merged by flow/postlayout/mc_merge.py into what one run
 # would print: a stopped 1,000-sample run resumes at the next chunk.
 MC_CHUNKS    = $(shell seq 0 $$(( ($(MC_SAMPLES) + $(MC_CHUNK) - 1) / $(MC_CHUNK) - 1 )))
-MC_TAG       := mc$(MC_CHUNK)c$(MC_COPIES)$(if $(filter 1,$(MC_CHAIN)),chain)
+MC_TAG       := mc$(MC_CHUNK)c$(MC_COPIES)$(if $(filter 1,$(MC_CHAIN)),chain)s$(MC_MAXSTEP)t$(MC_TRTOL)
 $(POST)/%/mc.txt: $$(foreach k,$$(MC_CHUNKS),$(POST)/$$*/$(MC_TAG)/$$(k).chunk) flow/postlayout/mc_merge.py
 	@c=$$(echo $* | cut -d/ -f1); $(PYTHON_EXE) flow/postlayout/mc_merge.py $$(flow/ngspice/verilog_table.sh $$c) \
 	  $@.tmp $(@D)/mc.csv $(filter %.chunk,$^) && mv $@.tmp $@ && cat $@
@@ -65,7 +70,7 @@ $(POST)/%.chunk: $(POST)/$$(dir $$(*D))x/sim.spice $(POST)/$$(dir $$(*D))fingers
 	  lib=$$(case $* in */$(MC_TAG)stat/*) echo _stat_mismatch;; *) echo _mismatch;; esac) && \
 	  echo "post: $$(dirname $*): Monte Carlo chunk $$k (mos_tt$$lib, seeds from $$s, $(MC_CHUNK) samples)" && \
 	  $(SV) bench $$c --corners tt --table $$t --netlist $< --fingers $(word 2,$^) --mc $(MC_CHUNK) --copies $(MC_COPIES) \
-	    $(if $(filter 1,$(MC_CHAIN)),--chain) --lib-suffix $$lib --seed $$s --tstep $(MC_TSTEP) --trim-search $(MC_TRIM) --jobs $(MC_JOBS) \
+	    $(if $(filter 1,$(MC_CHAIN)),--chain) --lib-suffix $$lib --seed $$s --tstep $(MC_TSTEP) --maxstep $(MC_MAXSTEP) --trtol $(MC_TRTOL) --trim-search $(MC_TRIM) --jobs $(MC_JOBS) \
 	    --csv $(@D)/$$k.csv --work $(@D)/run$$k > $@.tmp 2> $(@D)/$$k.log \
 	  && mv $@.tmp $@ || { tail -5 $(@D)/$$k.log; exit 1; }
 

@@ -210,6 +210,8 @@ int bench_mc(const Args& a, const std::string& cell, const Fingers& f, const Tab
   o.lib_suffix = a.get("lib-suffix", "_mismatch");
   o.tstep_ps = std::stod(a.get("tstep", "2"));
   o.maxstep_ps = std::stod(a.get("maxstep", "5"));
+  o.trtol = std::stod(a.get("trtol", "0"));
+  if (o.maxstep_ps <= 0 || o.trtol < 0) throw Error("bench: --maxstep must be > 0 and --trtol >= 0");
   std::string text;
   if (a.has("netlist") || a.has("post")) {
     NgspiceSim tmp(cell, corners, work, 1);
@@ -234,7 +236,8 @@ int bench_mc(const Args& a, const std::string& cell, const Fingers& f, const Tab
   };
   std::cerr << "mc " << cell << ": " << o.samples << " samples at " << o.corner.lib << o.lib_suffix << " "
             << o.corner.vdd << " V " << o.corner.temp << " C, " << o.copies << " copies per deck, seeds " << o.base_seed
-            << ".." << o.base_seed + (o.samples + o.copies - 1) / o.copies - 1 << "\n";
+            << ".." << o.base_seed + (o.samples + o.copies - 1) / o.copies - 1 << ", maximum step " << fmt(o.maxstep_ps, 3)
+            << " ps, trtol " << (o.trtol > 0 ? fmt(o.trtol, 3) : std::string("7 (ngspice default)")) << "\n";
   auto r = monte_carlo(cell, text, f, ref, o, work + "/mc");
   if (r.max_init_spread_ps > 0.5)
     throw Error("monte carlo: sample identity check failed: a copy's initialising clk->Y differs by " +
@@ -308,7 +311,7 @@ int cmd_bench(int argc, char** argv) {
   if (a.pos.size() != 1)
     throw Error("usage: scint-vote bench CELL [--corners tt,ss,ff] [--jobs N] [--handicap FF] [--table T] [--work DIR]\n"
                 "       [--fingers FILE (default cells/CELL/fingers.txt)] [--netlist CELL_sim.spice | --post]\n"
-                "       [--mc SAMPLES [--copies K] [--seed S] [--csv FILE] [--lib-suffix _mismatch] [--tstep PS] [--maxstep PS] [--chain]\n"
+                "       [--mc SAMPLES [--copies K] [--seed S] [--csv FILE] [--lib-suffix _mismatch] [--tstep PS] [--maxstep PS] [--trtol X] [--chain]\n"
                 "        [--trim-search STEPS]]");
   std::string cell = a.pos[0], dir = cell_dir(a, cell);
   Fingers f = read_fingers(a.get("fingers", dir + "/fingers.txt"));

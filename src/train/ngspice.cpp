@@ -414,8 +414,9 @@ McResult monte_carlo(const std::string& cell, const std::string& cell_sp, const 
         d << "* " << cell << " monte carlo group " << g << " minterms";
         for (auto& e : sq.evals) d << " " << e.first;
         d << " corner " << o.corner.name << " pass " << pass << "\n";
-        d << ".lib " << lib_file << " " << o.corner.lib << o.lib_suffix << "\n.options seed=" << o.base_seed + g
-          << " method=gear\n" << cell_sp << kDriver << ".temp " << o.corner.temp << "\nVDD vdd 0 " << v << "\n";
+        d << ".lib " << lib_file << " " << o.corner.lib << o.lib_suffix << "\n.options seed=" << o.base_seed + g << " method=gear";
+        if (o.trtol > 0) d << " trtol=" << o.trtol;
+        d << "\n" << cell_sp << kDriver << ".temp " << o.corner.temp << "\nVDD vdd 0 " << v << "\n";
         d << "VCK ck0 0 PULSE(" << v << " 0 " << t1 << " " << tr << " " << tr << " " << per / 2 - tr << " " << per
           << ")\n";
         // Inputs of cycle c (c >= 1) change 100 ps after the falling CLK edge of cycle c-1; sources are inverted,

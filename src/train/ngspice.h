@@ -68,6 +68,7 @@ struct McOptions {
   std::string lib_suffix = "_mismatch";
   double tstep_ps = 2;        // .tran print step
   double maxstep_ps = 5;      // .tran maximum internal step
+  double trtol = 0;           // ngspice truncation-error factor (.options trtol); 0 = ngspice's default, 7
   // Per-sample trim search: at most this many passes after the first, each moving every still-wrong sample one
   // trim step (docs/postlayout.md); 0 = off.
   int trim_search = 0;
