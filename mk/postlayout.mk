@@ -63,7 +63,8 @@ $(POST)/%/mcstat.txt: $$(foreach k,$$(MC_STAT_CHUNKS),$(POST)/$$*/$(MC_TAG)stat/
 	@c=$$(echo $* | cut -d/ -f1); $(PYTHON_EXE) flow/postlayout/mc_merge.py $$(flow/ngspice/verilog_table.sh $$c) \
 	  $@.tmp $(@D)/mcstat.csv $(filter %.chunk,$^) && mv $@.tmp $@ && cat $@
 
-.PRECIOUS: $(POST)/%.chunk
+# kept, not deleted as intermediates: a missing netlist would be re-extracted by a rebuilt binary and void every chunk
+.PRECIOUS: $(POST)/%.chunk $(POST)/%/x/sim.spice $(POST)/%/fingers.txt
 $(POST)/%.chunk: $(POST)/$$(dir $$(*D))x/sim.spice $(POST)/$$(dir $$(*D))fingers.txt
 	@mkdir -p $(@D); c=$$(echo $* | cut -d/ -f1); k=$$(basename $*); t=$$(flow/ngspice/verilog_table.sh $$c) && \
 	  s=$$(( $(MC_SEED) + k * $(MC_CHUNK) / $(MC_COPIES) )) && \

@@ -32,13 +32,16 @@ It exits non-zero when any check fails. Pictures of each cell are written to `bu
 
 What `make` runs, and roughly how long on 4 idle cores: the cells, their checks and views (about 2 min); the
 threshold flip-flop training with the robustness sweep (`make train-report`, 10-15 min per cell); the OpenROAD
-block (`make block`, 1-3 min); the post-layout tables and Monte Carlo (`make post-report`; the 1,000 samples per
-variant that the post-layout issue asks for: 6.41 minterm simulations per second on 8 idle cores with the chained
-bench and one sample per deck (docs/postlayout.md, "Copies per deck"; 4.5x the earlier 25-copy per-minterm decks),
-so about 85 min per variant on 8 cores before the per-sample trim search, which re-runs only the wrong samples up to
-`MC_TRIM=3` more times, plus 200 samples of global process variation with mismatch (`MC_STAT_SAMPLES`); `make
-MC_SAMPLES=25 MC_STAT_SAMPLES=25` is the quick form, and chunks of 25 samples resume where a stopped run
-left off). Each part is also a target of its own.
+block (`make block`, 1-3 min); the post-layout tables and Monte Carlo (`make post-report`). The Monte Carlo is the
+long part: one mismatch sample (every minterm of it, chained in one deck, docs/postlayout.md) takes about 53 s of
+one core, so the 1,000 samples per variant that the post-layout issue asks for are about 3.7 h per variant on 4
+cores, plus the per-sample trim search (it re-runs only the wrong samples, up to `MC_TRIM=3` more times) and 200
+samples of global process variation with mismatch (`MC_STAT_SAMPLES`). `make MC_SAMPLES=25 MC_STAT_SAMPLES=25` is
+the quick form; chunks of 25 samples resume where a stopped run left off. Each part is also a target of its own.
+
+`make` runs as many jobs as `nproc` reports; `make NPROC=4` caps them. On a machine whose throughput stops growing
+before its core count, cap it: the machine of 2026-12-16 reported 8 cores but ran 4 decks at once 3.7x faster than
+8 (`flow/postlayout/scaling.sh`, docs/postlayout.md "Parallel scaling").
 
 `make test` prints one `PASS`/`FAIL` line per test (unit tests of the parser and router; flow tests: DRC/LVS of every
 cell and of the abutment array, GDS round trip, command-line errors, planted damage), the time per stage, and

@@ -38,7 +38,7 @@ the next step did not route). `--modes trim` restricts training to the trim code
 maj3 cell was re-trained so (`scint-vote train scv_tlff5_maj3_1 --post --init file --modes trim --robust`), which
 is the after-fabrication tuning the trim banks exist for.
 
-## Monte Carlo (`scint-vote bench CELL --mc N [--copies K] [--chain] [--seed S] [--lib-suffix L] [--tstep PS] [--maxstep PS] [--trim-search P] --csv F`)
+## Monte Carlo (`scint-vote bench CELL --mc N [--copies K] [--chain] [--seed S] [--lib-suffix L] [--tstep PS] [--maxstep PS] [--trtol X] [--trim-search P] --csv F`)
 
 Library `mos_tt_mismatch` (the kit's mismatch section: agauss per device instance). One deck holds K copies of the
 bench (cell plus its own input/clock drivers and load); deck group g uses `.options seed=S+g`, and ngspice draws
@@ -102,12 +102,30 @@ mismatch spread is about as wide as one finger's conductance gap, so no single d
 
 **Chunks.** `make` runs `MC_SAMPLES` as chunks of `MC_CHUNK` (25) samples, `MC_COPIES` (1) per deck, chained
 (`MC_CHAIN=1`): chunk k is `bench --mc 25 --copies 1 --chain --seed MC_SEED+25k`, so no two chunks share a seed,
-kept as `build/post/<cell>/<variant>/mc25c1chain/k.chunk` (+ `k.csv`; global plus mismatch in `mc25c1chainstat/`).
-Each chunk runs one ngspice at a time (`MC_JOBS=1`) and make runs as many chunks as there are cores.
+kept as `build/post/<cell>/<variant>/mc25c1chains5t0/k.chunk` (+ `k.csv`; global plus mismatch in `mc25c1chains5t0stat/`;
+the folder names the chunk size, copies, chaining and the step settings `MC_MAXSTEP`/`MC_TRTOL`, so runs of other
+settings never mix).
+Each chunk runs one ngspice at a time (`MC_JOBS=1`) and make runs as many chunks as `NPROC` (default: `nproc`).
 `flow/postlayout/mc_merge.py` writes the merged `mc.csv` and `mc.txt` with the bench's own summary lines, plus the
 run's elapsed time (first chunk start to last chunk end, from the chunk files' times: the summed chunk wall time is
 core time when chunks run side by side). A stopped run resumes at the first missing chunk. `t_post_mc` checks that
 two merged chunks equal one run.
+
+**Parallel scaling.** `flow/postlayout/scaling.sh NETLIST_DIR TEND_NS N...` runs the same chained deck (seed4,
+sample 1, its first TEND ns) as N simultaneous ngspice processes and prints the throughput. On the machine of
+2026-12-16 (`nproc` 8; `flow/postlayout/scaling.sh build/post/scv_tlff5_seed4_1/robust/x 20 1 2 4 6 8`):
+
+| N decks at once | wall (s) | decks/s |
+|---:|---:|---:|
+| 1 | 7.7 | 0.129 |
+| 2 | 7.9 | 0.253 |
+| 4 | 7.7 | 0.523 |
+| 6 | 19.8 | 0.304 |
+| 8 | 57.1 | 0.140 |
+
+Up to 4 decks each run as fast as one alone; beyond 4 every deck slows down so much that 8 at once deliver 3.7x less
+than 4. So this machine has 4 usable cores whatever `nproc` says, and the long runs here were made with
+`make NPROC=4` under `taskset -c 0-3` (the bench's and the trainer's default job counts follow the affinity).
 
 ## Planted faults (tests)
 
