@@ -12,11 +12,17 @@ clock edge with a 0.0966 ns transition, Y drives 0.0234 pF, ideal clock of PERIO
 """
 import os, re, subprocess, sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from cell_report import fingers  # noqa: E402  (transistor fingers of a schematic, as reports/cells.md counts them)
+
 PDK = os.environ["PDK_ROOT"]
 KIT = f"{PDK}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_%s.lib"
 CORNERS = {"typ": ("typ_1p20V_25C", "typ_1p20V_25C"), "slow": ("slow_1p08V_125C", "slow_1p08V_125C")}
 PERIOD = 10.0
 SLEW, LOAD = 0.0966, 0.0234
+# issue 6's targets, ours/kit: (area, total delay)
+TARGETS = {"scv_tlff5_maj3_1": (0.5, 0.4), "scv_tlff5_seed4_1": (0.9, 0.5)}
+SITE_W, ROW_PAIR_H, DIFF_ROWS = 0.48, 7.56, 4
 
 
 def sh(cmd, **kw):
@@ -113,6 +119,27 @@ def main():
             line("total delay", kt, ot)
             line("energy / cycle", k[3][0] * PERIOD * 1e-9 * 1e12, o[3][0] * PERIOD * 1e-9 * 1e12)
             line("leakage", k[3][1] * 1e9, o[3][1] * 1e9, "{:.3f}")
+        f.write("\n## Targets (issue 6)\n\n"
+                "| cell | quantity | corner | ours/kit | target | met |\n|---|---|---|---:|---:|---|\n")
+        for cell, corner, ka, oa, k, o, kt, ot, osu in rows:
+            ta, td = TARGETS.get(cell, (None, None))
+            if ta is None:
+                continue
+            if corner == "typ":
+                f.write(f"| `{cell}` | area | - | {oa / ka:.2f} | {ta} | {'yes' if oa / ka <= ta else 'no'} |\n")
+            f.write(f"| `{cell}` | total delay | {corner} | {ot / kt:.2f} | {td} | {'yes' if ot / kt <= td else 'no'} |\n")
+        f.write("\nArea floor of this architecture: every transistor finger needs its own 0.48 um gate slot in one of "
+                "the four\ndiffusion rows of the double-height site, so a cell of F fingers is at least ceil(F / 4) sites "
+                "wide\n(fingers counted in the committed schematic):\n\n"
+                "| cell | fingers | floor (sites) | floor area (um2) | floor / kit area | ours (sites) |\n"
+                "|---|---:|---:|---:|---:|---:|\n")
+        for cell, corner, ka, oa, *_ in rows:
+            if corner != "typ":
+                continue
+            nf = fingers(os.path.join("cells", cell, cell + ".cdl"), cell)
+            sites = -(-nf // DIFF_ROWS)
+            fa = sites * SITE_W * ROW_PAIR_H
+            f.write(f"| `{cell}` | {nf} | {sites} | {fa:.2f} | {fa / ka:.2f} | {round(oa / ROW_PAIR_H / SITE_W)} |\n")
         f.write("\nNotes, read off the tables above and lib/scv_*.lib: our setup times are negative and our hold times "
                 "positive because\nthe cell samples its inputs behind its internal clock buffer (docs/train.md, "
                 "\"Clock buffer\"): the sampling instant\nlies about 0.1 ns after the CLK pin edge, which the hold "

@@ -35,6 +35,26 @@ abc -liberty` (the default ABC script) with the kit's typ Liberty; ours: lib/scv
 | `scv_tlff5_seed4_1` | slow | energy / cycle | 0.0553 | 0.2228 | 4.03 |
 | `scv_tlff5_seed4_1` | slow | leakage | 3.733 | 7.512 | 2.01 |
 
+## Targets (issue 6)
+
+| cell | quantity | corner | ours/kit | target | met |
+|---|---|---|---:|---:|---|
+| `scv_tlff5_maj3_1` | area | - | 2.25 | 0.5 | no |
+| `scv_tlff5_maj3_1` | total delay | typ | 0.58 | 0.4 | no |
+| `scv_tlff5_maj3_1` | total delay | slow | 0.59 | 0.4 | no |
+| `scv_tlff5_seed4_1` | area | - | 4.65 | 0.9 | no |
+| `scv_tlff5_seed4_1` | total delay | typ | 0.99 | 0.5 | no |
+| `scv_tlff5_seed4_1` | total delay | slow | 1.01 | 0.5 | no |
+
+Area floor of this architecture: every transistor finger needs its own 0.48 um gate slot in one of the four
+diffusion rows of the double-height site, so a cell of F fingers is at least ceil(F / 4) sites wide
+(fingers counted in the committed schematic):
+
+| cell | fingers | floor (sites) | floor area (um2) | floor / kit area | ours (sites) |
+|---|---:|---:|---:|---:|---:|
+| `scv_tlff5_maj3_1` | 89 | 23 | 83.46 | 0.64 | 81 |
+| `scv_tlff5_seed4_1` | 100 | 25 | 90.72 | 1.25 | 93 |
+
 Notes, read off the tables above and lib/scv_*.lib: our setup times are negative and our hold times positive because
 the cell samples its inputs behind its internal clock buffer (docs/train.md, "Clock buffer"): the sampling instant
 lies about 0.1 ns after the CLK pin edge, which the hold constraint of every data pin carries (largest hold:
