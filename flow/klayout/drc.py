@@ -4,21 +4,13 @@
 usage: drc.py GDS TOPCELL RUN_DIR
 Prints 'DRC <cell>: N error(s)' and one line per violated rule; exit 0 only for zero errors.
 The verdict is read from the .lyrdb, never from the script's exit code alone: a missing report is a failure.
-KLayout 0.30.8 sometimes dies by SIGSEGV while freeing its deep shape store after the last rule (seen in CI on the
-abutment array: every rule had run, no report was merged). Such a crash gives no verdict, so the deck is run again
-(at most CRASH_RETRIES more times, each crash log kept as drc.crashN.log); a run that ends normally is never repeated.
+A KLayout crash (no verdict) runs the deck again: kit_deck.py.
 """
-import glob, os, subprocess, sys
+import glob, os, sys
 
 import klayout.rdb as rdb
 
-CRASH_RETRIES = 2
-
-
-def klayout_crashed(log):
-    """True when the deck's KLayout died by a signal (its backtrace, or exit status 11 = SIGSEGV), not by a rule."""
-    text = open(log, errors="replace").read()
-    return "Backtrace:" in text or "returned non-zero exit status 11" in text or "returned non-zero exit status -11" in text
+import kit_deck  # noqa: E402  (beside this file)
 
 
 def run_drc(gds, top, run_dir, quiet=False):
@@ -29,18 +21,9 @@ def run_drc(gds, top, run_dir, quiet=False):
         os.remove(old)
     deck = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py")
     log = os.path.join(run_dir, "drc.log")
-    for attempt in range(CRASH_RETRIES + 1):
-        with open(log, "w") as f:
-            rc = subprocess.call([sys.executable, deck, f"--path={os.path.abspath(gds)}", f"--topcell={top}",
-                                  "--no_density", f"--run_dir={run_dir}"], stdout=f, stderr=subprocess.STDOUT)
-        dbs = glob.glob(os.path.join(run_dir, "*_full.lyrdb"))
-        if dbs or rc == 0 or not klayout_crashed(log) or attempt == CRASH_RETRIES:
-            break
-        kept = os.path.join(run_dir, f"drc.crash{attempt + 1}.log")
-        os.replace(log, kept)
-        for old in glob.glob(os.path.join(run_dir, "*.lyrdb")):
-            os.remove(old)
-        print(f"DRC {top}: KLayout crashed (run_drc.py exit {rc}, log {kept}); running the deck again")
+    rc = kit_deck.run([sys.executable, deck, f"--path={os.path.abspath(gds)}", f"--topcell={top}", "--no_density",
+                       f"--run_dir={run_dir}"], log, os.path.join(run_dir, "*_full.lyrdb"), f"DRC {top}")
+    dbs = glob.glob(os.path.join(run_dir, "*_full.lyrdb"))
     if len(dbs) != 1:
         print(f"DRC {top}: no report database (run_drc.py exit {rc}); see {log}")
         return -1

@@ -6,11 +6,14 @@ The kit script exits 0 even when the netlists differ, so the verdict is read fro
 agree: every circuit pair of the .lvsdb cross-reference is 'Match' (or 'MatchWithWarning'); the .lvsdb log holds no
 error entry (the deck's strict port check, e.g. a schematic port whose net has another name in the layout, records
 errors there while the cross-reference still says Match); and the run log says "Congratulations! Netlists match."
-and not "Netlists don't match". Prints 'LVS <cell>: match' or 'LVS <cell>: MISMATCH' with the reasons.
+and not "Netlists don't match". A KLayout crash (no verdict) runs the deck again: kit_deck.py.
+Prints 'LVS <cell>: match' or 'LVS <cell>: MISMATCH' with the reasons.
 """
-import glob, os, re, subprocess, sys
+import glob, os, re, sys
 
 import klayout.db as db
+
+import kit_deck
 
 
 def run_lvs(gds, cdl, top, run_dir):
@@ -21,10 +24,8 @@ def run_lvs(gds, cdl, top, run_dir):
         os.remove(old)
     deck = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py")
     log = os.path.join(run_dir, "lvs.log")
-    with open(log, "w") as f:
-        rc = subprocess.call([sys.executable, deck, f"--layout={os.path.abspath(gds)}",
-                              f"--netlist={os.path.abspath(cdl)}", f"--topcell={top}", f"--run_dir={run_dir}"],
-                             stdout=f, stderr=subprocess.STDOUT)
+    rc = kit_deck.run([sys.executable, deck, f"--layout={os.path.abspath(gds)}", f"--netlist={os.path.abspath(cdl)}",
+                       f"--topcell={top}", f"--run_dir={run_dir}"], log, os.path.join(run_dir, "*.lvsdb"), f"LVS {top}")
     dbs = glob.glob(os.path.join(run_dir, "*.lvsdb"))
     if len(dbs) != 1:
         print(f"LVS {top}: no lvsdb written (run_lvs.py exit {rc}); see {log}")
