@@ -106,7 +106,8 @@ def main():
                 f"simulations/s), {'chained: one deck per sample' if chained else f'sample identity spread {spread:.3f} ps'}, "
                 f"{passes} pass(es)\n")
         f.write(f"# mc elapsed {t_last - t_first:.0f} s from the first chunk's start to the last chunk's end "
-                f"({sims / (t_last - t_first):.2f} minterm simulations/s over the run, on {len(os.sched_getaffinity(0))} cores)\n")
+                f"({sims / (t_last - t_first):.2f} minterm simulations/s over the run; the chunks\n"
+                "# mc ran side by side on as many cores as make's NPROC, which the chunk files do not record)\n")
 
 
 if __name__ == "__main__":

@@ -99,6 +99,12 @@ Measured in the previous session (per-minterm bench, 25 copies per deck, seeds 1
 design-time yield 48/50, after the trim search 50/50 (codes 3/0=48, 4/0=1, 5/0=1); seed4 42/50 (all wrong minterms
 on-set: A plus one other input), after the trim search 50/50 (1/0=42, 2/0=6, 3/0=1, 4/0=1). The decision point's
 mismatch spread is about as wide as one finger's conductance gap, so no single design-time code reaches 100 %.
+Measured 2026-12-16 with the chained bench, one sample per deck (`taskset -c 0-3 make NPROC=4 MC_SAMPLES=50
+build/post/<cell>/robust/mc.txt`, seeds 1-50, so other samples than the 25-copy decks above): maj3 design-time
+49/50, after the trim search 50/50 (3/0=49, 5/0=1), worst-minterm clk->Y 556.1 ps mean, 53.0 sigma, 871.1 max
+(550.5 / 27.9 / 631.6 after trim); seed4 43/50 (wrong: on-set A plus one input, and once the off-set 10000), after the
+trim search 50/50 (0/0=1, 1/0=43, 2/0=5, 3/0=1), 581.5 / 53.4 / 798.2 ps (572.1 / 33.0 / 659.1 after trim). One
+chained deck took 57 s of one core (0.56 minterm simulations/s per chunk; four chunks side by side).
 
 **Chunks.** `make` runs `MC_SAMPLES` as chunks of `MC_CHUNK` (25) samples, `MC_COPIES` (1) per deck, chained
 (`MC_CHAIN=1`): chunk k is `bench --mc 25 --copies 1 --chain --seed MC_SEED+25k`, so no two chunks share a seed,
