@@ -33,8 +33,8 @@ It exits non-zero when any check fails. Pictures of each cell are written to `bu
 What `make` runs, and roughly how long on 4 idle cores: the cells, their checks and views (about 2 min); the
 threshold flip-flop training with the robustness sweep (`make train-report`, 10-15 min per cell); the OpenROAD
 block (`make block`, 1-3 min); the post-layout tables and Monte Carlo (`make post-report`). The Monte Carlo is the
-long part: one mismatch sample (every minterm of it, chained in one deck, docs/postlayout.md) takes about 53 s of
-one core, so the 1,000 samples per variant that the post-layout issue asks for are about 3.7 h per variant on 4
+long part: one mismatch sample (every minterm of it, chained in one deck, docs/postlayout.md) takes about 57 s of
+one core, so the 1,000 samples per variant that the post-layout issue asks for are about 4 h per variant on 4
 cores, plus the per-sample trim search (it re-runs only the wrong samples, up to `MC_TRIM=3` more times) and 200
 samples of global process variation with mismatch (`MC_STAT_SAMPLES`). `make MC_SAMPLES=25 MC_STAT_SAMPLES=25` is
 the quick form; chunks of 25 samples resume where a stopped run left off. Each part is also a target of its own.
