@@ -81,9 +81,22 @@ by `sg13g2_moslv_mismatch.lib` and `sg13g2_moslv_mod_mismatch.lib` (nothing of t
 draw is once per deck, so this needs `--copies 1` (refused otherwise). `t_post_mc_stat` checks that one sample
 differs from both `_stat` alone and `_mismatch` alone. The kit has a statistical section for tt only.
 
-**Time step.** The transient's maximum internal step is 5 ps (`--maxstep`). 10 ps runs 1.7x faster but is not
-the same experiment: on the 25 seed4 samples of seed 1 it flipped the table of 2 marginal samples and moved
-worst-minterm delays by up to 80 ps (measured this session), so 5 ps stays.
+**Time step.** The transient's maximum internal step is 5 ps (`--maxstep`, make `MC_MAXSTEP`); `--trtol` (make
+`MC_TRTOL`) sets ngspice's truncation-error factor (0: its default, 7). `flow/postlayout/step_study.sh` runs the same
+samples at several settings and compares each with the first. Seed4, robust fingers, samples 1-12, 4 jobs
+(`flow/postlayout/step_study.sh scv_tlff5_seed4_1 build/post/scv_tlff5_seed4_1/robust/x/sim.spice
+cells/scv_tlff5_seed4_1/fingers.txt 12 "2:0 5:0 20:1" 4`, 2026-12-16; sample numbers from 0):
+
+| maximum step / trtol | wall (s) | speed vs 2 ps | yield | samples with another verdict | samples with another table | worst clk->Y vs 2 ps: max abs / mean (ps), samples right in both |
+|---|---:|---:|---|---|---|---|
+| 2 ps / 7 (default) | 410 | 1.00x | 9/12 | none | none | 0.0 / +0.0 (9) |
+| 5 ps / 7 (default) | 184 | 2.22x | 9/12 | none | none | 3.0 / +1.4 (9) |
+| 20 ps / 1 | 78 | 5.24x | 10/12 | 11 | 1 11 | 11.0 / +4.4 (9) |
+
+5 ps gives the 2 ps tables on every sample and worst delays within 3 ps. 20 ps with trtol 1 is 2.4x faster than
+5 ps but turns sample 11, which 2 ps and 5 ps find wrong on the off-set minterm 10000, into a right one: a marginal
+sample judged optimistically, which a yield figure must not do. (The previous session found 10 ps alone flipping 2
+of 25 marginal samples.) So 5 ps stays; the faster settings remain options, not the default.
 
 **Per-sample trim search (`--trim-search P`, make: `MC_TRIM`, default 3).** The trim banks exist for tuning after
 fabrication, so beside the design-time yield the bench reports the yield after a per-die trim: every copy has its
