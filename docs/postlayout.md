@@ -117,7 +117,9 @@ build/post/<cell>/robust/mc.txt`, seeds 1-50, so other samples than the 25-copy 
 49/50, after the trim search 50/50 (3/0=49, 5/0=1), worst-minterm clk->Y 556.1 ps mean, 53.0 sigma, 871.1 max
 (550.5 / 27.9 / 631.6 after trim); seed4 43/50 (wrong: on-set A plus one input, and once the off-set 10000), after the
 trim search 50/50 (0/0=1, 1/0=43, 2/0=5, 3/0=1), 581.5 / 53.4 / 798.2 ps (572.1 / 33.0 / 659.1 after trim). One
-chained deck took 57 s of one core (0.56 minterm simulations/s per chunk; four chunks side by side).
+chained deck took 57 s of one core (0.56 minterm simulations/s per chunk; four chunks side by side). The plain variants
+(schematic-trained, 22/32 and 28/32 at nominal), 10 samples each (`make MC_CHUNK=10 MC_SAMPLES=10
+build/post/<cell>/plain/mc.txt`): design-time 0/10 for both, after the trim search maj3 9/10, seed4 8/10.
 
 **Chunks.** `make` runs `MC_SAMPLES` as chunks of `MC_CHUNK` (25) samples, `MC_COPIES` (1) per deck, chained
 (`MC_CHAIN=1`): chunk k is `bench --mc 25 --copies 1 --chain --seed MC_SEED+25k`, so no two chunks share a seed,

@@ -22,9 +22,9 @@ Simulation rate (transient bench, one minterm per deck): 0.37 0.46 0.37 0.35 min
 
 | cell | variant | samples | yield (32/32) | after trim | worst-minterm clk->Y mean / sigma / min / max (ps) | elapsed (s) | minterm sims/s |
 |---|---|---:|---|---|---|---:|---:|
-| scv_tlff5_maj3_1 | plain | not run | | | | | |
+| scv_tlff5_maj3_1 | plain | 10 | 0/10 (0.0%) | 9/10 (90.0%) | 522.4 / 74.4 / 487.5 / 732.9 | 758 | 1.27 |
 | scv_tlff5_maj3_1 | robust | 50 | 49/50 (98.0%) | 50/50 (100.0%) | 556.1 / 53.0 / 507.1 / 871.1 | 1600 | 1.04 |
-| scv_tlff5_seed4_1 | plain | not run | | | | | |
+| scv_tlff5_seed4_1 | plain | 10 | 0/10 (0.0%) | 8/10 (80.0%) | 567.8 / 56.8 / 512.2 / 682.7 | 814 | 1.18 |
 | scv_tlff5_seed4_1 | robust | 50 | 43/50 (86.0%) | 50/50 (100.0%) | 581.5 / 53.4 / 523.9 / 798.2 | 1837 | 1.01 |
 
 After the per-sample trim search (each wrong sample moved one trim step at a time towards the side it lost, up
@@ -32,9 +32,9 @@ to MC_TRIM steps; the trim banks' after-fabrication tuning, docs/postlayout.md):
 
 | cell | variant | yield after trim | worst-minterm clk->Y mean / sigma / min / max (ps) | codes L/R of correct samples | passes |
 |---|---|---|---|---|---:|
-| scv_tlff5_maj3_1 | plain | not run | | | |
+| scv_tlff5_maj3_1 | plain | 9/10 (90.0%) | 624.3 / 90.2 / 564.2 / 871.1 | 1/0=2 2/0=6 3/0=1 | 4 |
 | scv_tlff5_maj3_1 | robust | 50/50 (100.0%) | 550.5 / 27.9 / 507.1 / 631.6 | 3/0=49 5/0=1 | 3 |
-| scv_tlff5_seed4_1 | plain | not run | | | |
+| scv_tlff5_seed4_1 | plain | 8/10 (80.0%) | 630.2 / 55.0 / 565.5 / 731.7 | 1/0=4 2/0=2 3/0=2 | 4 |
 | scv_tlff5_seed4_1 | robust | 50/50 (100.0%) | 572.1 / 33.0 / 526.1 / 659.1 | 0/0=1 1/0=43 2/0=5 3/0=1 | 3 |
 
 Global process variation plus mismatch (the kit's mos_tt_stat draws with the mismatch model, one sample per deck;
@@ -49,9 +49,9 @@ Global process variation plus mismatch (the kit's mos_tt_stat draws with the mis
 
 Wrong samples per minterm (before trim):
 
-- scv_tlff5_maj3_1 plain: not run
+- scv_tlff5_maj3_1 plain:  00111=9 01011=9 01101=10 01110=9 10011=9 10101=10 10110=9 11001=10 11010=9 11100=10
 - scv_tlff5_maj3_1 robust:  00111=1 01011=1 01101=1 10011=1 10101=1 10110=1 11001=1 11010=1 11100=1
-- scv_tlff5_seed4_1 plain: not run
+- scv_tlff5_seed4_1 plain:  10001=10 10010=8 10100=8 11000=9
 - scv_tlff5_seed4_1 robust:  10000=1 10001=3 10010=3 10100=4 11000=3
 
-Histograms: 
+Histograms: build/post/scv_tlff5_maj3_1_mc.png build/post/scv_tlff5_seed4_1_mc.png 
