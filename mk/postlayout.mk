@@ -16,7 +16,7 @@ MC_CHAIN     ?= 1
 MC_SEED      ?= 1
 MC_TSTEP     ?= 20
 # time-step control of the Monte Carlo transient: maximum step MC_MAXSTEP ps, ngspice truncation-error factor
-# MC_TRTOL (0 = ngspice's default, 7). 20 ps with trtol 1 runs 2.3x faster but turned a sample that the 2 ps and 5 ps
+# MC_TRTOL (0 = ngspice's default, 7). 20 ps with trtol 1 runs 2.4x faster but turned a sample that the 2 ps and 5 ps
 # runs find wrong into a right one (docs/postlayout.md, "Time step"), so 5 ps stays
 MC_MAXSTEP   ?= 5
 MC_TRTOL     ?= 0

@@ -29,3 +29,13 @@ def harness(top, parts, pins):
         s.append(f"X{i} {' '.join(conn.get(p, p) for p in cell_pins)} {cell}")
     s.append(".ENDS")
     return "\n".join(s) + "\n"
+
+
+def finger_count(cdl_path, cell):
+    """Transistor fingers of a cell's schematic: each device counts its ng= (1 without one)."""
+    n = 0
+    for line in subckts(cdl_path)[cell][2].splitlines():
+        if line[:1] in "Mm":
+            ng = [kv.split("=")[1] for kv in line.split() if kv.lower().startswith("ng=")]
+            n += int(ng[0]) if ng else 1
+    return n

@@ -10,7 +10,7 @@ import glob, os, sys
 
 import klayout.rdb as rdb
 
-import kit_deck  # noqa: E402  (beside this file)
+import kit_deck
 
 
 def run_drc(gds, top, run_dir, quiet=False):

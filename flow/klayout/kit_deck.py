@@ -26,4 +26,3 @@ def run(cmd, log, result_glob, label):
         kept = f"{log}.crash{attempt + 1}"
         os.replace(log, kept)
         print(f"{label}: KLayout crashed (exit {rc}, log {kept}); running the kit script again")
-    return rc

@@ -12,8 +12,8 @@ clock edge with a 0.0966 ns transition, Y drives 0.0234 pF, ideal clock of PERIO
 """
 import os, re, subprocess, sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from cell_report import fingers  # noqa: E402  (transistor fingers of a schematic, as reports/cells.md counts them)
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "klayout"))
+from cdl import finger_count  # noqa: E402  (fingers of a schematic, as reports/cells.md counts them)
 
 PDK = os.environ["PDK_ROOT"]
 KIT = f"{PDK}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_%s.lib"
@@ -136,7 +136,7 @@ def main():
         for cell, corner, ka, oa, *_ in rows:
             if corner != "typ":
                 continue
-            nf = fingers(os.path.join("cells", cell, cell + ".cdl"), cell)
+            nf = finger_count(os.path.join("cells", cell, cell + ".cdl"), cell)
             sites = -(-nf // DIFF_ROWS)
             fa = sites * SITE_W * ROW_PAIR_H
             f.write(f"| `{cell}` | {nf} | {sites} | {fa:.2f} | {fa / ka:.2f} | {round(oa / ROW_PAIR_H / SITE_W)} |\n")
