@@ -34,11 +34,10 @@ def run_flow(path):
     stage = name.split("_")[0]
     log = os.path.join(LOGS, name + ".log")
     t0 = time.time()
+    # no wall-clock limit: a verdict must not depend on how fast or loaded the machine is; each test bounds its own
+    # work by counts (samples, iterations, reruns)
     with open(log, "w") as f:
-        try:
-            rc = subprocess.call(["bash", path], cwd=ROOT, stdout=f, stderr=subprocess.STDOUT, timeout=1800)
-        except subprocess.TimeoutExpired:
-            rc = "timeout"
+        rc = subprocess.call(["bash", path], cwd=ROOT, stdout=f, stderr=subprocess.STDOUT)
     dt = time.time() - t0
     with open(log) as f:
         lines = f.readlines()

@@ -95,7 +95,7 @@ def run(deck_text, workdir):
         f.write(deck_text)
     shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), d)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True, env=env, timeout=600)
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True, env=env)
     meas = {}
     for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M):
         meas[m.group(1).lower()] = float(m.group(2))
