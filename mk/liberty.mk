@@ -1,9 +1,13 @@
-# Liberty (issue 6): flow/liberty/char.py characterises each threshold flip-flop with ngspice at three corners on its
-# extracted netlist (Magic, tap context: the post-layout flow's robust variant = the committed fingers). Results are
-# small JSON files, committed in lib/char/ as the record the Liberty is written from; flow/liberty/write_lib.py turns
-# them (plus the areas of the regenerated layouts) into lib/scv_<corner>.lib.
-#   make liberty       characterise what is missing and rewrite the three Liberty files
-#   make char-all      re-characterise everything (measured: the four slow/fast runs in parallel on 6 cores, 71 min)
+# Liberty: flow/liberty/char.py characterises each threshold flip-flop with ngspice on its extracted netlist (Magic,
+# tap context: the post-layout flow's robust variant = the committed fingers), worst case over data and history
+# (docs/liberty.md). Results are small JSON files, committed in lib/char/ as the record the Liberty is written from;
+# flow/liberty/write_lib.py turns them (plus the areas of the regenerated layouts) into lib/scv_<corner>.lib.
+# The typ records come from the worst-case characteriser; the slow and fast records are older (scalar constraints,
+# the all-0/all-1 minterms' arcs) until the cells change circuit and every corner is characterised again.
+#   make liberty       characterise what is missing (one cell-corner at a time, all NPROC workers) and rewrite the
+#                      three Liberty files
+#   make char-typ      re-characterise both cells at typ
+#   make char-all      re-characterise everything
 # A committed JSON is a record, not a build product: it is made only when missing (the netlist is an order-only
 # prerequisite), so a fresh clone, whose files all carry the checkout time, never re-characterises by itself.
 # After a layout change run `make char-all`; t_views_liberty re-simulates one arc per cell and fails a stale table.
@@ -18,8 +22,9 @@ CHAR_CORNER    = $(shell echo $(1) | sed 's/.*_//')
 
 .SECONDEXPANSION:
 lib/char/%.json: | $$(call CHAR_NETLIST,$$(call CHAR_CELL,$$*))
-	@mkdir -p $(@D)
-	@$(PYTHON_EXE) flow/liberty/char.py $(call CHAR_CELL,$*) $(call CHAR_NETLIST,$(call CHAR_CELL,$*)) $(call CHAR_CORNER,$*) $@ --jobs $(NPROC)
+	@mkdir -p $(@D) $(BUILD)/char
+	@# one characterisation at a time (flock), each with a pool of all NPROC workers: never two pools at once
+	@flock $(BUILD)/char/.lock $(PYTHON_EXE) flow/liberty/char.py $(call CHAR_CELL,$*) $(call CHAR_NETLIST,$(call CHAR_CELL,$*)) $(call CHAR_CORNER,$*) $@ --jobs $(NPROC)
 
 define LIB_RULE
 lib/scv_$(LIB_NAME_$(1)).lib: $(foreach c,$(TLFF_CELLS),lib/char/$(c)_$(1).json) flow/liberty/write_lib.py $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
@@ -30,13 +35,16 @@ $(VIEWS)/scv_$(LIB_NAME_$(1)).lib: flow/liberty/write_lib.py $(foreach c,$(CELLS
 	@$(PYTHON_EXE) flow/liberty/write_lib.py $(1) $$@ cells $(BUILD)/gds $(foreach c,$(TLFF_CELLS),lib/char/$(c)_$(1).json)
 endef
 $(foreach k,$(LIB_CORNERS),$(eval $(call LIB_RULE,$(k))))
-.PHONY: FORCE liberty char-all
+.PHONY: FORCE liberty char-all char-typ
 FORCE:
 
 LIB_FILES := $(foreach k,$(LIB_CORNERS),lib/scv_$(LIB_NAME_$(k)).lib)
 liberty: $(LIB_FILES)
 char-all:
 	@rm -f $(foreach c,$(TLFF_CELLS),$(foreach k,$(LIB_CORNERS),lib/char/$(c)_$(k).json))
+	@$(MAKE) --no-print-directory -j1 liberty
+char-typ:
+	@rm -f $(foreach c,$(TLFF_CELLS),lib/char/$(c)_typ.json)
 	@$(MAKE) --no-print-directory -j1 liberty
 ALL_TARGETS += liberty
 

@@ -66,6 +66,14 @@ def main():
     stage_time["unit"] = dt
     flows = sorted(os.path.join(ROOT, "tests", "flow", f) for f in os.listdir(os.path.join(ROOT, "tests", "flow"))
                    if f.startswith("t_") and f.endswith(".sh") and filt in f)
+    # the longest first (measured times, tests/flow/durations.txt), so that the workers finish together
+    est = {}
+    with open(os.path.join(ROOT, "tests", "flow", "durations.txt")) as f:
+        for line in f:
+            w = line.split("#")[0].split()
+            if len(w) == 2:
+                est[w[0]] = float(w[1])
+    flows.sort(key=lambda p: -est.get(os.path.basename(p)[2:-3], 60.0))
     workers = NCPU
     with cf.ThreadPoolExecutor(workers) as ex:
         for stage, name, ok, tail, dt, subs in ex.map(run_flow, flows):

@@ -1,346 +1,535 @@
 #!/usr/bin/env python3
-"""Liberty characterisation of the threshold flip-flops with ngspice (PSP103 through OSDI).
+"""Liberty characterisation of a threshold flip-flop with ngspice (PSP103 through OSDI), worst case over data and
+history.
 
-usage: char.py CELL NETLIST.sp CORNER OUT.json [--jobs N] [--quick | --leakage-only]
-  NETLIST.sp  a SPICE subcircuit of CELL (ports as `scint-vote schematic --spice` writes them:
-              A B C D E CLK TL_k.. TR_k.. Y VDD VSS), the extracted netlist when there is one
+usage: char.py CELL NETLIST.sp CORNER OUT.json [--jobs N]
+               [--quick | --leakage-only | --arcs-only | --survey-only [--survey-smallest]]
+  NETLIST.sp  a SPICE subcircuit of CELL (ports A B C D E CLK TL_k.. TR_k.. Y VDD VSS [N1 N2]), the extracted one
   CORNER      typ | slow | fast  (mos_tt 1.20 V 25 C, mos_ss 1.08 V 125 C, mos_ff 1.32 V -40 C)
-  --quick     one CLK->Y point only (the test re-simulates one arc against the table)
+  --quick        CLK->Y at one grid point (index_1[1], index_2[1]), worst over every switching case (check_arc.py)
+  --survey-only  the CLK->Y survey at the four table corners (with --survey-smallest: the smallest corner only),
+                 every switching case (the survey test)
+  --arcs-only    re-make the survey and every CLK->Y table of an existing OUT.json, keep the rest
+  --leakage-only re-measure the leakage entries of an existing OUT.json
 
-Measured, all with ideal ramps on the pins (the Liberty convention; index slews are 20-80 %):
-  * CLK->Y rise/fall delay (50 %-50 %) and Y transition (20-80 %) on the kit's 7x7 grid of CLK slew x Y load;
-  * internal energy of the CLK->Y arcs (supply energy of the event minus C*VDD^2 on a rising output), and of a
-    clock cycle that leaves Y unchanged (the sense amplifier precharges and evaluates every cycle);
-  * input pin capacitance (charge drawn from the pin's source over a full swing / VDD);
-  * setup and hold of every data input against CLK, by bisection on a sensitising minterm;
-  * leakage with CLK low and high, Y = 0 and Y = 1, after 45 us of settling (--leakage-only redoes just that).
-The trim pins are tied to the trained codes of cells/CELL/fingers.txt.
+All pins are driven by ideal ramps (the Liberty convention: index slews are 20-80 %); the trim pins sit at the trained
+codes of cells/CELL/fingers.txt. Cases are chained in long transients (benches.py), one thread per ngspice process,
+all processes from one pool of --jobs workers. What is measured, and how the worst case is found:
+  * function: every minterm after Y = 0 and after Y = 1, at every CLK slew of the delay index, every clock edge at
+    that slew; CLK max_transition = the largest slew up to which all are right;
+  * CLK->Y (cell_rise/fall, rise/fall_transition, 7x7 CLK slew x Y load): a survey of every switching case (each
+    on-set minterm after Y = 0, each off-set minterm after Y = 1) at the four table corners names the slowest cases
+    (arc_candidates); every table point is the maximum over those candidates. The minterm that left the
+    previous output does not matter (every on-set minterm after 00000 and after its nearest off-set minterm gave
+    the same clk->Y within 0.1 ps at the smallest point), so 00000 and 11111 set it;
+  * internal energy of the Y arcs: supply energy of the switching cycle (data held) of the slowest minterm at the
+    smallest point, minus that of the cycle in which the same minterm is held with Y already at its new value (the
+    data pattern's own evaluation energy cancels), minus C*VDD^2 on a rising Y;
+  * CLK internal energy (7x1 over CLK slew) per Y state: the high and the low part of those hold cycles;
+  * setup and hold of every data pin and data edge on the kit's 4x4 constraint index (data slew x CLK slew), by the
+    push-out criterion of constraints.py: every case (sensitising minterm x previous output) searched at the
+    smallest point; the worst ones (within CAND_MARGIN, at most CAND_MAX) at the 15 others;
+  * data-pin internal energy (7x1 over data slew) with CLK held low and held high;
+  * pin capacitance (charge drawn over a full swing / VDD); leakage in the four CLK/Y states after 45 us.
 """
-import argparse, concurrent.futures as cf, itertools, json, os, re, shutil, subprocess, sys, tempfile
+import argparse
+import concurrent.futures as cf
+import json
+import os
+import shutil
+import sys
+import time
 
-SLEW = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]  # ns, kit index_1
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import constraints as cons  # noqa: E402
+import spicerun  # noqa: E402
+from benches import Case, Chain, DATA_SLEW, pwl, ramp  # noqa: E402
+from cellinfo import Cell, INPUTS, MINTERMS, bits  # noqa: E402
+
+SLEW = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]  # ns, kit index_1 of the delay/power tables
 LOAD = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]         # pF, kit index_2
-CORNERS = {"typ": ("mos_tt", 1.20, 25), "slow": ("mos_ss", 1.08, 125), "fast": ("mos_ff", 1.32, -40)}
-DATA_SLEW = 0.0966  # ns, data and trim-pin slew where a table does not vary it
-MIN_CLK_SLEW = 0.3294  # ns: a cell that is wrong at a CLK slew up to this index point is not characterised
-INPUTS = "ABCDE"
+CONS = [0.0186, 0.51636, 1.263, 2.5074]                          # ns, kit CONSTRAINT_4x4 index (both axes)
+CONS_LOAD = LOAD[0]      # Y load while constraints are searched
+MIN_CLK_SLEW = 0.3294    # ns: a cell wrong at a CLK slew up to this index point is not characterised
+ARC_TIE = 0.0            # relative: survey cases this close to the slowest are candidates too
+TRAN_TIE = 0.005         # relative: a transition-worst case joins only when this much above the delay-worst's
+CAND_MARGIN = 0.010      # ns: constraint cases within this of the worst at the first point are searched everywhere
+CAND_MAX = 2
+LEAK_SETTLE_US = 45.0    # us: the foot node charges through sub-threshold legs for microseconds after CLK falls
+TRACE = os.environ.get("SV_CHAR_TRACE")  # a file that gets every search step (u, verdict, margin)
+CHUNK = 16               # cases per deck where a group is split for the pool
+Z, O = (0,) * 5, (1,) * 5
 
 
-def fingers(cell):
-    w, t, code = {}, None, {"L": 0, "R": 0}
-    ntrim = {"L": 0, "R": 0}
-    for line in open(f"cells/{cell}/fingers.txt"):
-        f = line.split("#")[0].split()
-        if not f:
-            continue
-        if f[0] == "function":
-            w = dict(zip(INPUTS, map(int, f[1:6])))
-            t = int(f[6])
-        elif f[0] == "trimcode":
-            code[f[1]] = int(f[2])
-        elif f[0] == "trim":
-            ntrim[f[1]] += 1
-    return w, t, code, ntrim
+T0 = time.time()
 
 
-def fn(w, t, m):
-    return int(sum(w[x] * m[x] for x in INPUTS) >= t)
+def log(cell, msg):
+    print(f"{cell.name} {cell.corner} [{time.time() - T0:.0f} s]: {msg}", file=sys.stderr, flush=True)
 
 
-class Deck:
-    def __init__(s, a, corner):
-        s.cell, s.netlist = a.cell, os.path.abspath(a.netlist)
-        s.lib, s.vdd, s.temp = CORNERS[corner]
-        s.w, s.t, s.code, s.ntrim = fingers(a.cell)
-        s.extracted = f".subckt {a.cell}_sim " in open(a.netlist).read().lower()
+class run_cases:
+    """Cases split into decks of CHUNK and submitted to the pool; .result() gives the results in order."""
 
-    def head(s, trim_ramp=None):
-        """trim_ramp: {pin: t_ns}: that trim pin rises 0 -> VDD at t (pin capacitance); otherwise trims are DC."""
-        v = s.vdd
-        d = [f"* {s.cell}", f".lib cornerMOSlv.lib {s.lib}", f".include {s.netlist}", f".temp {s.temp}",
-             ".options method=gear", f"VDD vdd 0 {v}", "VSS vss 0 0"]
-        for side in "LR":
-            for k in range(s.ntrim[side]):
-                p = f"T{side}_{k}"
-                if trim_ramp and p in trim_ramp:
-                    d.append(Deck.pwl(p, p, s.waves([(trim_ramp[p], 1, DATA_SLEW)], 0)))
-                else:
-                    d.append(f"VT{side}{k} {p} 0 {v if (s.code[side] >> k) & 1 else 0}")
-        trims = " ".join(f"T{side}_{k}" for side in "LR" for k in range(s.ntrim[side]))
-        if s.extracted:  # the post-layout flow's subcircuit <cell>_sim also brings out N1 N2 (left open here)
-            d.append(f"X1 A B C D E CLK {trims} Y vdd vss sense_n1 sense_n2 {s.cell}_sim")
+    def __init__(self, pool, chain, cases):
+        self.futs = [chain.run(pool, cases[i:i + CHUNK]) for i in range(0, len(cases), CHUNK)]
+
+    def result(self):
+        return [r for f in self.futs for r in f.result()]
+
+
+# ---------------------------------------------------------------- function check and CLK max_transition
+def function_sequence(cell):
+    """Minterms in an order in which every minterm follows a Y = 0 and a Y = 1 evaluation at least once (an Euler
+    walk over previous output -> next output; where one side runs out, a minterm is repeated to change sides).
+    Returns [(previous output, minterm)], the first after a set-up cycle of 00000."""
+    todo = {(y, m) for y in (0, 1) for m in MINTERMS}
+    seq, y = [], 0
+    while todo:
+        mine = sorted(m for yy, m in todo if yy == y)
+        if mine:
+            # prefer a minterm that leads to a side with work left
+            m = next((m for m in mine if any(yy == cell.f(m) for yy, _ in todo)), mine[0])
         else:
-            d.append(f"X1 A B C D E CLK {trims} Y vdd vss {s.cell}")
-        return d
-
-    @staticmethod
-    def pwl(name, node, points):
-        return f"V{name} {node} 0 PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
-
-    def waves(s, events, t0_level):
-        """events: list of (time_ns, level 0/1, slew_ns) -> PWL points (full-swing ramp = slew / 0.6)."""
-        pts, lvl = [(0, t0_level * s.vdd)], t0_level
-        for t, new, slew in events:
-            if new == lvl:
-                continue
-            r = slew / 0.6
-            pts += [(t - r / 2, lvl * s.vdd), (t + r / 2, new * s.vdd)]
-            lvl = new
-        return pts
+            m = min(m for m in MINTERMS if cell.f(m) != y)  # a repeat, to change sides
+        todo.discard((y, m))
+        seq.append((y, m))
+        y = cell.f(m)
+    return seq
 
 
-def run(deck_text, workdir):
-    d = tempfile.mkdtemp(dir=workdir)
-    with open(os.path.join(d, "deck.sp"), "w") as f:
-        f.write(deck_text)
-    shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), d)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True, env=env)
-    meas = {}
-    for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M):
-        meas[m.group(1).lower()] = float(m.group(2))
-    if "failed" in p.stdout.lower() and not meas:
-        raise RuntimeError(f"ngspice failed in {d}:\n{p.stdout[-1500:]}")
-    shutil.rmtree(d, ignore_errors=True)
-    return meas
+def function_check(cell, pool):
+    """Every minterm after Y = 0 and after Y = 1, chained without set-up cycles (a wrong value anywhere fails that
+    CLK slew, so a corrupted history cannot pass one), every edge at the slew under test."""
+    ch = Chain(LOAD[0], cell.vdd, cell.header(), high=0.9, low_end=0.0)
+    seq = function_sequence(cell)
+    futs = {}
+    for s in SLEW:
+        # split into decks of CHUNK; each deck opens with a set-up cycle that gives its first case its history
+        cases = [Case(None, m, s, ps=s) for _, m in seq]
+        for k in range(0, len(seq), CHUNK):
+            cases[k].pred = O if seq[k][0] else Z
+        futs[s] = run_cases(pool, ch, cases)
+    bad = []
+    for s, res in futs.items():
+        for (prev, m), r in zip(seq, res.result()):
+            if (r["ypre"] > cell.vdd / 2) != bool(prev) or (r["yend"] > cell.vdd / 2) != bool(cell.f(m)):
+                bad.append((s, f"{bits(m)} after Y={prev} at CLK slew {s} ns"))
+    ok = [s for s in SLEW if all(b[0] > s for b in bad)]
+    mx = ok[-1] if ok else 0.0
+    n = len(SLEW) * len(seq)
+    log(cell, f"function check {n - len(bad)}/{n} right" + (f"; wrong e.g. {[b[1] for b in bad[:3]]}" if bad else "")
+        + f"; CLK max_transition {mx} ns")
+    if mx < MIN_CLK_SLEW:
+        sys.exit(f"char.py: {cell.name} {cell.lib}: wrong Y below a CLK slew of {MIN_CLK_SLEW} ns: not characterised")
+    return mx
 
 
-def clk_deck(D, slew, load, clk_only=False):
-    """Cycle 1 (CLK rises at 1 ns) loads Y = f(m_off) = 0; cycle 2 loads f(m_on) = 1 (Y rises); cycle 3 loads 0
-    again (Y falls). With clk_only, cycle 3 keeps m_on so Y stays: the energy of a clock cycle alone.
-    Energies are integrated over whole clock cycles (rising edge to rising edge), so the precharge at the falling
-    edge and a slow output transition at a large load are inside the window."""
-    r = slew / 0.6
-    per = max(4.0, 2 * r + 3.0)
-    e1, e2, e3 = 1.0, 1.0 + per, 1.0 + 2 * per
-    off, on = {x: 0 for x in INPUTS}, {x: 1 for x in INPUTS}
-    v = D.vdd
-    d = D.head()
-    d.append(f"CL Y 0 {load}p")
-    clk = []
-    for e in (e1, e2, e3):
-        clk += [(e, 1, slew), (e + per / 2, 0, slew)]
-    d.append(Deck.pwl("CLK", "CLK", D.waves(clk, 0)))
-    for x in INPUTS:
-        lv = [(0.0, off[x]), (e1 + per / 2 + 0.3, on[x]), (e2 + per / 2 + 0.3, on[x] if clk_only else off[x])]
-        d.append(Deck.pwl(x, x, D.waves([(t, l, DATA_SLEW) for t, l in lv[1:]], lv[0][1])))
-    h = v / 2
-    a0 = r / 2 + 0.01  # a window starts just before the clock ramp
-    d += [f".tran 2p {e3 + per}n 0 10p",
-          f".meas tran yend find v(Y) at={e3 + per - 0.05}n"]
-    if not clk_only:
-        d += [f".meas tran dr trig v(CLK) val={h} rise=2 targ v(Y) val={h} rise=1 td={e2 - 0.2}n",
-              f".meas tran tr trig v(Y) val={0.2 * v} rise=1 td={e2 - 0.2}n targ v(Y) val={0.8 * v} rise=1 td={e2 - 0.2}n",
-              f".meas tran er integ i(VDD) from={e2 - a0}n to={e3 - a0}n",
-              f".meas tran df trig v(CLK) val={h} rise=3 targ v(Y) val={h} fall=1 td={e3 - 0.2}n",
-              f".meas tran tf trig v(Y) val={0.8 * v} fall=1 td={e3 - 0.2}n targ v(Y) val={0.2 * v} fall=1 td={e3 - 0.2}n",
-              f".meas tran ef integ i(VDD) from={e3 - a0}n to={e3 + per - a0}n"]
-    else:
-        d += [f".meas tran ecyc integ i(VDD) from={e3 - a0}n to={e3 + per - a0}n",
-              f".meas tran ecr integ i(VDD) from={e3 - a0}n to={e3 + per / 2 - a0}n",
-              f".meas tran ecf integ i(VDD) from={e3 + per / 2 - a0}n to={e3 + per - a0}n"]
-    return "\n".join(d + [".end", ""])
+# ---------------------------------------------------------------- CLK->Y
+def switching_cases(cell, s):
+    rise = [Case(Z, m, s, tag=("rise", bits(m))) for m in cell.on_set()]
+    fall = [Case(O, m, s, tag=("fall", bits(m))) for m in cell.off_set()]
+    return rise, fall
 
 
-def function_deck(D, prev, m, clk_slew):
-    """Cycle 1 loads the minterm `prev`, cycle 2 evaluates m; Y is read before the end."""
-    per, e1 = 2.0, 1.0
-    e2 = e1 + per
-    d = D.head() + ["CL Y 0 0.005p"]
-    d.append(Deck.pwl("CLK", "CLK", D.waves([(e1, 1, clk_slew), (e1 + per / 2, 0, clk_slew), (e2, 1, clk_slew),
-                                               (e2 + per / 2, 0, clk_slew)], 0)))
-    for x in INPUTS:
-        d.append(Deck.pwl(x, x, D.waves([(e2 - 0.5, m[x], DATA_SLEW)], prev[x])))
-    d += [f".tran 2p {e2 + per}n 0 10p", f".meas tran yend find v(Y) at={e2 + per - 0.05}n"]
-    return "\n".join(d + [".end", ""])
-
-
-def function_check(ex, wd, D):
-    """Before any table is written: every minterm, after an all-0 and after an all-1 cycle (Y switching and Y
-    holding), at every CLK slew of the table index, with ideal sources as the tables assume. Returns the largest
-    CLK slew up to which every case is right (the CLK pin's max_transition); exits if that is below MIN_CLK_SLEW,
-    since a Liberty model of a cell that computes the wrong function would be worse than none."""
+def survey(cell, pool, points):
+    """Every switching case at each (slew, load): {point: {"rise": {minterm: (delay, tran)}, "fall": ...}}."""
+    out = {}
     jobs = []
-    for slew in SLEW:
-        for bits in itertools.product([0, 1], repeat=5):
-            m = dict(zip(INPUTS, bits))
-            for pv in (0, 1):
-                prev = {x: pv for x in INPUTS}
-                jobs.append((slew, bits, pv, fn(D.w, D.t, m), ex.submit(run, function_deck(D, prev, m, slew), wd)))
-    bad = [(s, f"{''.join(map(str, b))} after {'1' * 5 if pv else '0' * 5} at CLK slew {s} ns")
-           for s, b, pv, f, j in jobs if (j.result()["yend"] > D.vdd / 2) != f]
-    ok_slews = [s for s in SLEW if all(b[0] > s for b in bad)]
-    max_slew = ok_slews[-1] if ok_slews else 0.0
-    msg = f"{D.cell} {D.lib}: function check {len(jobs) - len(bad)}/{len(jobs)} right"
-    if bad:
-        msg += f"; wrong: {len(bad)}, e.g. " + "; ".join(b[1] for b in bad[:3])
-    print(msg + f"; CLK max_transition {max_slew} ns", file=sys.stderr)
-    if max_slew < MIN_CLK_SLEW:
-        sys.exit(f"char.py: {D.cell} {D.lib}: wrong Y below a CLK slew of {MIN_CLK_SLEW} ns: not characterised")
-    return max_slew
+    for s, c in points:
+        rise, fall = switching_cases(cell, s)
+        jobs.append(((s, c), rise, fall, run_cases(pool, Chain(c, cell.vdd, cell.header()), rise + fall)))
+    for pt, rise, fall, f in jobs:
+        res = f.result()
+        d = {"rise": {}, "fall": {}}
+        for case, r in zip(rise + fall, res):
+            kind, m = case.tag
+            tran = r["trise"] if kind == "rise" else r["tfall"]
+            if r["delay"] is None or tran is None:
+                raise SystemExit(f"char.py: {cell.name}: {kind} case {m} did not switch at {pt}")
+            d[kind][m] = (r["delay"], tran)
+        out[pt] = d
+    return out
 
 
-def sens(D, i):
-    """A minterm on which input i alone decides f (f flips when x_i flips), or None."""
-    for bits in itertools.product([0, 1], repeat=5):
-        m = dict(zip(INPUTS, bits))
-        m[i] = 0
-        a = fn(D.w, D.t, m)
-        m[i] = 1
-        if fn(D.w, D.t, m) != a:
-            return m
-    return None
+def arc_candidates(sv):
+    """Per surveyed point and direction: the slowest case by delay and every case within ARC_TIE of it, and the
+    slowest by transition where its transition exceeds the delay-worst case's by more than TRAN_TIE (the output
+    stage is shared, so the transitions of different minterms differ by fractions of a percent)."""
+    cand = {"rise": set(), "fall": set()}
+    for d in sv.values():
+        for kind in ("rise", "fall"):
+            x = d[kind]
+            md = max(x, key=lambda m: x[m][0])
+            cand[kind].update(m for m in x if x[m][0] >= x[md][0] * (1 - ARC_TIE))
+            mt = max(x, key=lambda m: x[m][1])
+            if x[mt][1] > x[md][1] * (1 + TRAN_TIE):
+                cand[kind].add(mt)
+    return {k: sorted(v) for k, v in cand.items()}
 
 
-def constraint_deck(D, i, m, new, dt):
-    """Input i goes to `new` at (CLK edge + dt) (dt < 0: before the edge); the rest of m stays. Cycle 1 loads
-    f with x_i = not new. Y is read at the end of cycle 2."""
-    per, e1 = 2.0, 1.0
-    e2 = e1 + per
-    d = D.head()
-    d.append("CL Y 0 0.005p")
-    d.append(Deck.pwl("CLK", "CLK", D.waves([(e1, 1, DATA_SLEW), (e1 + per / 2, 0, DATA_SLEW),
-                                               (e2, 1, DATA_SLEW), (e2 + per / 2, 0, DATA_SLEW)], 0)))
-    for x in INPUTS:
-        if x == i:
-            d.append(Deck.pwl(x, x, D.waves([(e2 + dt, new, DATA_SLEW)], 1 - new)))
-        else:
-            d.append(f"V{x} {x} 0 {m[x] * D.vdd}")
-    d += [f".tran 2p {e2 + per}n 0 10p", f".meas tran yend find v(Y) at={e2 + per - 0.05}n"]
-    return "\n".join(d + [".end", ""])
+def arc_tables(cell, pool, cand, em):
+    """7x7 delay, transition and internal energy tables. Delay and transition: the maximum over the candidates.
+    Internal energy of the arc: the switching cycle of the energy minterm em[kind] less the cycle in which the same
+    minterm is held with Y already at its new value (so the data pattern's own evaluation energy cancels and only
+    the output's switching remains), less C*VDD^2 on a rising Y. The hold cycles run at the smallest load only (Y does
+    not move: a larger load adds nothing but its window's leakage, below 0.1 % of the difference); they give the CLK
+    pin's energy per Y state too."""
+    v = cell.vdd
+    mr, mf = (tuple(map(int, em[k])) for k in ("rise", "fall"))
+    jobs = {}
+    for s in SLEW:
+        for c in LOAD:
+            cases = ([Case(Z, tuple(map(int, m)), s, tag=("rise", m)) for m in cand["rise"]] +
+                     [Case(O, tuple(map(int, m)), s, tag=("fall", m)) for m in cand["fall"]] +
+                     ([Case(O, mr, s, tag=("hold1", "")), Case(Z, mf, s, tag=("hold0", ""))] if c == LOAD[0] else []))
+            jobs[(s, c)] = (cases, Chain(c, v, cell.header()).run(pool, cases))
+    t = {k: [[None] * len(LOAD) for _ in SLEW] for k in ("dr", "tr", "df", "tf", "er", "ef")}
+    worst = {"rise": [[None] * len(LOAD) for _ in SLEW], "fall": [[None] * len(LOAD) for _ in SLEW]}
+    clk = {"Y": {"rise": [], "fall": []}, "!Y": {"rise": [], "fall": []}}
+    for i, s in enumerate(SLEW):
+        for j, c in enumerate(LOAD):
+            cases, f = jobs[(s, c)]
+            res = f.result()
+            by = {}
+            for case, r in zip(cases, res):
+                by.setdefault(case.tag[0], []).append((case.tag[1], r))
+            if j == 0:
+                h1, h0 = by["hold1"][0][1], by["hold0"][0][1]
+                for r, y in ((h1, 1), (h0, 0)):
+                    if (r["yend"] > v / 2) != bool(y) or r["ymax"] - r["ymin"] > 0.1 * v:
+                        raise SystemExit(f"char.py: {cell.name}: the hold cycle of Y = {y} moved Y at CLK slew {s}")
+            for kind, dk, tk, ek, tr_key, hold, cv2 in (("rise", "dr", "tr", "er", "trise", h1, c * v * v),
+                                                         ("fall", "df", "tf", "ef", "tfall", h0, 0.0)):
+                rows = by[kind]
+                for m, r in rows:
+                    if r["delay"] is None or r[tr_key] is None:
+                        raise SystemExit(f"char.py: {cell.name}: {kind} case {m} did not switch at ({s}, {c})")
+                m_w, r_w = max(rows, key=lambda x: x[1]["delay"])
+                t[dk][i][j] = r_w["delay"]
+                worst[kind][i][j] = m_w
+                t[tk][i][j] = max(r[tr_key] for _, r in rows)
+                r_e = next(r for m, r in rows if m == em[kind])
+                t[ek][i][j] = r_e["e"] - hold["e"] - cv2
+            if j == 0:
+                clk["!Y"]["rise"].append(h0["e_rise"])
+                clk["!Y"]["fall"].append(h0["e_fall"])
+                clk["Y"]["rise"].append(h1["e_rise"])
+                clk["Y"]["fall"].append(h1["e_fall"])
+    return t, worst, clk
 
 
-def bisect(pool, wd, D, i, m, new, want_new, lo, hi, steps=9):
-    """Smallest dt in [lo, hi] (ns) at which the captured value is f(new) (want_new) / f(old) (not want_new);
-    setup: new value must be captured when it arrives at dt <= -setup; hold: old value when it leaves at dt >= hold."""
-    m2 = dict(m)
-    m2[i] = new
-    f_new = fn(D.w, D.t, m2)
-    good = lambda dt: (run(constraint_deck(D, i, m, new, dt), wd)["yend"] > D.vdd / 2) == (f_new if want_new else 1 - f_new)
-    # want_new (setup): good for dt very negative, bad for dt late; search the crossing
-    for _ in range(steps):
-        mid = (lo + hi) / 2
-        if good(mid) == want_new:
-            lo = mid
-        else:
-            hi = mid
-    return lo if want_new else hi
+# ---------------------------------------------------------------- setup and hold
+def cons_groups(cell):
+    """(pin, new, kind) -> list of case descriptions (m, prev, expect, ref_minterm)."""
+    groups = {}
+    for pin in INPUTS:
+        i = INPUTS.index(pin)
+        sens = cell.sensitising(pin)
+        for new in (1, 0):
+            for kind in ("setup", "hold"):
+                lst = []
+                for m in sens:
+                    mn = m[:i] + (new,) + m[i + 1:]
+                    mo = m[:i] + (1 - new,) + m[i + 1:]
+                    cap = mn if kind == "setup" else mo  # the minterm whose value must be captured
+                    for prev in (0, 1):
+                        lst.append({"m": m, "prev": prev, "expect": cell.f(cap), "ref": cap})
+                if lst:
+                    groups[(pin, new, kind)] = lst
+    return groups
 
 
-LEAK_SETTLE_US = 45.0  # us: the foot node NT charges through sub-threshold legs for microseconds after CLK falls
+def cons_chain(cell):
+    """Slots of the constraint decks and their push-out references: shorter set-up and end phases than the arc
+    decks (Y drives CONS_LOAD only), the same CLK low time before the evaluation edge."""
+    return Chain(CONS_LOAD, cell.vdd, cell.header(), high=0.9, setup_high=0.7, low_end=0.5)
 
 
-def leakage(D, wd):
-    """Static power (pW) in the four CLK/Y states: a clock pulse sets the state (all inputs 1 -> Y = 1, all 0 ->
-    Y = 0, for both functions), CLK then stays low or rises again, and the supply current is averaged over
-    45-50 us. A window a few ns after the last edge measures the settling of the foot node NT (tens of nA decaying
-    over microseconds), not leakage; by 45 us the current is flat (within 1 % of the 10 us value) and agrees with a
-    DC operating point of the precharged state. A DC operating point cannot be used for every state: the sense
-    amplifier's symmetric metastable solution is one too."""
-    leak = {}
-    for clk, y in itertools.product((0, 1), (0, 1)):
-        dd = D.head() + ["CL Y 0 0.001p"]
-        dd.append(Deck.pwl("CLK", "CLK", D.waves([(1.0, 1, DATA_SLEW), (2.0, 0, DATA_SLEW)] +
-                                                  ([(3.0, 1, DATA_SLEW)] if clk else []), 0)))
-        for x in INPUTS:
-            dd.append(f"V{x} {x} 0 {y * D.vdd}")
-        t_end = LEAK_SETTLE_US + 5.0
-        # the maximum step (100 ns) keeps the long settling run to about a second of simulation
-        dd += [f".tran 10p {t_end}u 0 100n", f".meas tran ileak avg i(VDD) from={LEAK_SETTLE_US}u to={t_end}u",
-               ".end", ""]
-        leak[f"{'CLK' if clk else '!CLK'}&{'Y' if y else '!Y'}"] = -run("\n".join(dd), wd)["ileak"] * D.vdd * 1e12
-    return leak
+def references(cell, pool, groups):
+    """clk->Y at CONS_LOAD, per CLK slew of the constraint index, of every switching case a constraint case is
+    measured against (the captured minterm after the other output): the push-out reference."""
+    need = sorted({(d["prev"], d["ref"]) for lst in groups.values() for d in lst if d["expect"] != d["prev"]})
+    ref = {}
+    ch = cons_chain(cell)
+    jobs = [(sc, [Case(O if prev else Z, m, sc) for prev, m in need]) for sc in CONS]
+    jobs = [(sc, cases, run_cases(pool, ch, cases)) for sc, cases in jobs]
+    for sc, cases, f in jobs:
+        for case, r in zip(cases, f.result()):
+            if r["delay"] is None:
+                raise SystemExit(f"char.py: {cell.name}: reference case {bits(case.m)} did not switch at CLK slew {sc}")
+            ref[(sc, case.m)] = r["delay"]
+    return ref
 
 
+def search_point(cell, pool, group, cases, sd, sc, ref, u0, step, margin):
+    """Searches of the given cases at one (data slew, CLK slew) point, every active case of a step in one deck.
+    Only the worst case (smallest u*) and those within `margin` of it are wanted: a case that passed at a u larger
+    than another case's failing u plus the margin cannot be among them and is dropped (its u* lies above its pass
+    point). Returns per case u* (searched to RES) or ('above', u) for a dropped case."""
+    pin, new, kind = group
+    ch = cons_chain(cell)
+    srch = [cons.Search(u0[k], step) for k in range(len(cases))]
+    dropped = [False] * len(cases)
+    while True:
+        fails = [s.F[0] for s in srch if s.F is not None]
+        if fails:
+            bound = min(fails) + margin
+            for k, s in enumerate(srch):
+                if not dropped[k] and s.P is not None and s.P[0] > bound:
+                    dropped[k] = True
+        active = [k for k, s in enumerate(srch) if not dropped[k] and not s.done()]
+        if not active:
+            return [("above", s.P[0]) if dropped[k] else s.result() for k, s in enumerate(srch)]
+        us = {k: srch[k].propose() for k in active}
+        batch = []
+        for k in active:
+            d = cases[k]
+            dt = us[k] if kind == "setup" else -us[k]
+            batch.append(Case(Z if d["prev"] == 0 else O, d["m"], sc, pin=pin, new=new, dt=dt, sd=sd,
+                              fs=DATA_SLEW))
+        res = ch.run(pool, batch).result()
+        for k, r in zip(active, res):
+            d = cases[k]
+            rf = ref[(sc, d["ref"])] if d["expect"] != d["prev"] else None
+            try:
+                ok, g = cons.verdict(r, d["expect"], d["prev"], rf, cell.vdd)
+            except cons.SearchError as e:
+                raise SystemExit(f"char.py: {cell.name} {group} case {bits(d['m'])}/Y0={d['prev']}: {e}")
+            srch[k].add(us[k], ok, g)
+            if TRACE:
+                with open(TRACE, "a") as f:
+                    f.write(f"{group} {sd} {sc} {bits(d['m'])}/{d['prev']} u={us[k]:.5f} ok={ok} g={g}\n")
+
+
+def constraint_tables(cell, pool, ex):
+    groups = cons_groups(cell)
+    ref = references(cell, pool, groups)
+    log(cell, f"constraints: {len(groups)} pin/edge/kind groups, push-out references done")
+    # first point: every case
+    u0 = {"setup": -0.1, "hold": -0.12}
+    first = {g: ex.submit(search_point, cell, pool, g, lst, CONS[0], CONS[0], ref, [u0[g[2]]] * len(lst), 0.1,
+                          CAND_MARGIN) for g, lst in groups.items()}
+    sweep, cand = {}, {}
+    for g, f in first.items():
+        us = f.result()
+        # a dropped case is recorded as a bound: its constraint is below this value
+        sweep[g] = [{"m": bits(d["m"]), "prev": d["prev"],
+                     **({"below": -u[1]} if isinstance(u, tuple) else {"value": -u})} for d, u in zip(groups[g], us)]
+        found = [k for k, u in enumerate(us) if not isinstance(u, tuple)]
+        order = sorted(found, key=lambda k: us[k])
+        cand[g] = [k for k in order if us[k] <= us[order[0]] + CAND_MARGIN][:CAND_MAX]
+    log(cell, "constraints: every case searched at the first index point")
+    tables = {g: [[None] * 4 for _ in CONS] for g in groups}
+    which = {g: [[None] * 4 for _ in CONS] for g in groups}
+
+    def point(g, i, j, guess, step):
+        lst = [groups[g][k] for k in cand[g]]
+        us = search_point(cell, pool, g, lst, CONS[i], CONS[j], ref, [guess] * len(lst), step, 0.0)
+        k = min((x for x in range(len(us)) if not isinstance(us[x], tuple)), key=lambda x: us[x])
+        return -us[k], f"{bits(lst[k]['m'])}/Y0={lst[k]['prev']}"
+
+    for g in groups:
+        k0 = cand[g][0]
+        tables[g][0][0] = sweep[g][k0]["value"]
+        which[g][0][0] = f"{sweep[g][k0]['m']}/Y0={sweep[g][k0]['prev']}"
+    # the other three corners from the first point's value, then the inner points from the corners
+    fut = {(g, i, j): ex.submit(point, g, i, j, -tables[g][0][0], 0.1) for g in groups for i, j in ((0, 3), (3, 0))}
+    for (g, i, j), f in fut.items():
+        tables[g][i][j], which[g][i][j] = f.result()
+    # the far corner from the two others (the slews' effects add, nearly)
+    fut = {g: ex.submit(point, g, 3, 3, -(tables[g][0][3] + tables[g][3][0] - tables[g][0][0]), 0.05) for g in groups}
+    for g, f in fut.items():
+        tables[g][3][3], which[g][3][3] = f.result()
+    log(cell, "constraints: table corners done")
+    fut = {}
+    for g in groups:
+        t = tables[g]
+        for i in range(4):
+            for j in range(4):
+                if t[i][j] is not None:
+                    continue
+                a, b = i / 3, j / 3  # bilinear in the index position
+                est = ((1 - a) * (1 - b) * t[0][0] + (1 - a) * b * t[0][3] + a * (1 - b) * t[3][0] + a * b * t[3][3])
+                # start just below the estimate, one step of twice RES above it, then halve
+                fut[(g, i, j)] = ex.submit(point, g, i, j, -est - 2 * cons.RES, 4 * cons.RES)
+    for (g, i, j), f in fut.items():
+        tables[g][i][j], which[g][i][j] = f.result()
+    out = {f"{kind}_{pin}_{'rise' if new else 'fall'}": tables[(pin, new, kind)] for pin, new, kind in groups}
+    worst = {f"{kind}_{pin}_{'rise' if new else 'fall'}": which[(pin, new, kind)] for pin, new, kind in groups}
+    sw = {f"{kind}_{pin}_{'rise' if new else 'fall'}": sweep[(pin, new, kind)] for pin, new, kind in groups}
+    return out, worst, sw
+
+
+# ---------------------------------------------------------------- data-pin energy, capacitance, leakage
+def pin_energy(cell, pool):
+    """Supply energy (pJ) of each data pin's rise and fall, per data slew, with CLK held low and held high; the
+    other inputs at 0. Each window runs from the ramp start until 1.5 ns after its end, less the same length of
+    the quiet window just before it (the foot node's slow settling current)."""
+    v = cell.vdd
+    out = {}
+    jobs = {}
+    for pin in INPUTS:
+        for clk in (0, 1):
+            d = cell.header() + [f"CL Y 0 {LOAD[0]}p"]
+            # one clock pulse sets Y = 0 (all inputs 0); with clk, CLK rises again and stays high
+            ev = [(0.5, 1, SLEW[0]), (1.5, 0, SLEW[0])] + ([(3.0, 1, SLEW[0])] if clk else [])
+            d.append(pwl("CLK", ev, v))
+            t = 5.0
+            pts, meas = [], []
+            for k, s in enumerate(SLEW):
+                r = ramp(s)
+                for lvl, name in ((1, "rise"), (0, "fall")):
+                    a = t + 1.0
+                    c = a + r / 2
+                    b = a + r + 1.5
+                    pts.append((c, lvl, s))
+                    meas += [f".meas tran q{name}{k} integ i(VDD) from={a - 0.01:.4f}n to={b:.4f}n",
+                             f".meas tran b{name}{k} integ i(VDD) from={a - 1.0:.4f}n to={a - 0.01:.4f}n"]
+                    t = b
+            d += [pwl(x, [(0.1, 0, DATA_SLEW)] if x != pin else [(0.1, 0, DATA_SLEW)] + pts, v) for x in INPUTS]
+            d += [spicerun.OPTIONS, f".tran {spicerun.TSTEP} {t + 0.2:.4f}n 0 {spicerun.TMAX}"] + meas + [".end", ""]
+            need = [m.split()[2] for m in meas]
+            jobs[(pin, clk)] = (pool.submit("\n".join(d), need), len(SLEW))
+    for (pin, clk), (f, n) in jobs.items():
+        q = f.result()
+        e = {}
+        for name in ("rise", "fall"):
+            vals = []
+            for k, s in enumerate(SLEW):
+                r = ramp(s)
+                span = r + 1.5 + 0.01
+                vals.append(-(q[f"q{name}{k}"] - q[f"b{name}{k}"] * span / 0.99) * v * 1e12)
+            e[name] = vals
+        out.setdefault(pin, {})["CLK" if clk else "!CLK"] = e
+    return out
+
+
+def capacitance(cell, pool):
+    """Charge drawn from each pin's source over a full swing (data, clock and trim pins), / VDD, in pF."""
+    v = cell.vdd
+    t0 = 1.0 + 2.0 * (len(INPUTS) + 1)
+    ramp_at = {p: t0 + 2.0 * n for n, p in enumerate(cell.trims)}
+    d = cell.header({p: pwl(p, [(ramp_at[p], 0, DATA_SLEW), (ramp_at[p] + 1e-3, 1, DATA_SLEW)], v)
+                     for p in cell.trims}) + [f"CL Y 0 {LOAD[0]}p"]
+    meas, t = [], 1.0
+    for p in list(INPUTS) + ["CLK"]:
+        d.append(pwl(p, [(0.0, 0, DATA_SLEW), (t, 1, DATA_SLEW)], v))
+        meas.append(f".meas tran q{p} integ i(V{p}) from={t - 0.2}n to={t + 0.8}n")
+        t += 2.0
+    for p in cell.trims:
+        meas.append(f".meas tran q{p} integ i(V{p}) from={ramp_at[p] - 0.2}n to={ramp_at[p] + 0.8}n")
+    t = max(t, max(ramp_at.values(), default=t) + 2.0)
+    d += [spicerun.OPTIONS, f".tran {spicerun.TSTEP} {t}n 0 {spicerun.TMAX}"] + meas + [".end", ""]
+    q = pool.submit("\n".join(d), [m.split()[2] for m in meas]).result()
+    return {p: abs(q[f"q{p.lower()}"]) / v * 1e12 for p in list(INPUTS) + ["CLK"] + cell.trims}
+
+
+def leakage(cell, pool):
+    """Static power (pW) in the four CLK/Y states, averaged 45-50 us after the clock pulse that set the state
+    (a window a few ns after the edge reads the foot node's settling, 40x the leakage; by 45 us the current is flat
+    within 1 % of its 10 us value and agrees with a DC operating point of the precharged state)."""
+    v = cell.vdd
+    futs = {}
+    for clk in (0, 1):
+        for y in (0, 1):
+            d = cell.header() + [f"CL Y 0 {LOAD[0]}p"]
+            d.append(pwl("CLK", [(1.0, 1, DATA_SLEW), (2.0, 0, DATA_SLEW)] + ([(3.0, 1, DATA_SLEW)] if clk else []), v))
+            d += [f"V{x} {x} 0 {y * v}" for x in INPUTS]
+            t_end = LEAK_SETTLE_US + 5.0
+            # gear and a 100 ns maximum step keep the long settling run to about a second
+            d += [".options method=gear", f".tran 10p {t_end}u 0 100n",
+                  f".meas tran ileak avg i(VDD) from={LEAK_SETTLE_US}u to={t_end}u", ".end", ""]
+            futs[f"{'CLK' if clk else '!CLK'}&{'Y' if y else '!Y'}"] = pool.submit("\n".join(d), ["ileak"])
+    return {k: -f.result()["ileak"] * v * 1e12 for k, f in futs.items()}
+
+
+def arcs(cell, pool, res):
+    """The CLK->Y survey, its candidates and the 7x7 arc and energy tables, into the record res."""
+    sv = survey(cell, pool, [(SLEW[i], LOAD[j]) for i in (0, 6) for j in (0, 6)])
+    cand = arc_candidates(sv)
+    res["survey"] = [{"slew": s, "load": c, **{k: {m: list(x) for m, x in d[k].items()} for k in d}}
+                     for (s, c), d in sv.items()]
+    res["arc_candidates"] = cand
+    log(cell, f"CLK->Y survey at the four table corners: candidates rise {cand['rise']}, fall {cand['fall']}")
+    # the energy minterms: the slowest switching case of each direction at the smallest corner
+    small = sv[(SLEW[0], LOAD[0])]
+    em = {k: max(small[k], key=lambda m: small[k][m][0]) for k in ("rise", "fall")}
+    res["energy_minterms"] = em
+    tabs, worst, clk = arc_tables(cell, pool, cand, em)
+    res.update(tabs)
+    res["arc_worst"] = worst
+    res["clk_power"] = clk
+    log(cell, "CLK->Y tables done")
+
+
+# ---------------------------------------------------------------- main
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("cell")
     ap.add_argument("netlist")
-    ap.add_argument("corner", choices=CORNERS)
+    ap.add_argument("corner", choices=["typ", "slow", "fast"])
     ap.add_argument("out")
     ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
-    ap.add_argument("--quick", action="store_true")
-    ap.add_argument("--leakage-only", action="store_true",
-                    help="re-measure the leakage of an existing OUT.json and rewrite only that entry")
+    g = ap.add_mutually_exclusive_group()
+    g.add_argument("--quick", action="store_true")
+    g.add_argument("--survey-only", action="store_true")
+    ap.add_argument("--survey-smallest", action="store_true", help="with --survey-only: the smallest corner only")
+    g.add_argument("--leakage-only", action="store_true",
+                   help="re-measure the leakage of an existing OUT.json and rewrite only that entry")
+    g.add_argument("--arcs-only", action="store_true",
+                   help="re-make the survey and the CLK->Y tables (delays, transitions, energies, CLK energy) of an "
+                        "existing OUT.json and keep the rest")
     a = ap.parse_args()
-    D = Deck(a, a.corner)
-    wd = os.path.abspath(os.path.join("build", "char", f"sim-{a.cell}-{a.corner}-{os.getpid()}"))  # scratch, never in lib/
-    os.makedirs(wd, exist_ok=True)
-    if a.leakage_only:
-        res = json.load(open(a.out))
-        res["leakage"] = leakage(D, wd)
-        json.dump(res, open(a.out, "w"), indent=1, sort_keys=True)
-        print(f"{a.cell} {a.corner}: leakage {res['leakage']} pW -> {a.out}", file=sys.stderr)
-        return
-    res = {"cell": a.cell, "corner": a.corner, "lib": D.lib, "vdd": D.vdd, "temp": D.temp,
-           "slew": SLEW, "load": LOAD, "netlist": a.netlist}
-    pts = [(SLEW[1], LOAD[1])] if a.quick else [(s, c) for s in SLEW for c in LOAD]
-    with cf.ThreadPoolExecutor(a.jobs) as ex:
-        if not a.quick:
-            res["clk_max_transition"] = function_check(ex, wd, D)
-        done = 0
-        tabs = {}
-        futs = {ex.submit(run, clk_deck(D, s, c), wd): (s, c) for s, c in pts}
-        for f in cf.as_completed(futs):
-            tabs[futs[f]] = f.result()
-            done += 1
-            if done % 7 == 0 or done == len(pts):
-                print(f"{a.cell} {a.corner}: CLK->Y {done}/{len(pts)}", file=sys.stderr, flush=True)
-        v = D.vdd
-        for key in ("dr", "tr", "df", "tf"):
-            res[key] = [[tabs[(s, c)][key] * 1e9 for c in LOAD] for s in SLEW] if not a.quick else tabs[pts[0]][key] * 1e9
-        # energies (pJ): supply energy of the event; a rising output also charged its load with C*V^2
-        if a.quick:
-            res["quick_point"] = pts[0]
-            json.dump(res, open(a.out, "w"), indent=1, sort_keys=True)
-            return
-        # Internal energy of a CLK->Y arc (pJ): supply energy of the clock cycle in which Y switches, minus that of a
-        # cycle at the same CLK slew in which Y holds (the CLK pin's own internal power, counted by the tools on
-        # every clock edge), minus C*VDD^2 drawn to charge the load on a rising output.
-        ck = {s: f for s, f in zip(SLEW, ex.map(lambda s: run(clk_deck(D, s, LOAD[0], clk_only=True), wd), SLEW))}
-        eclk = {s: -ck[s]["ecyc"] * v * 1e12 for s in SLEW}
-        res["er"] = [[-tabs[(s, c)]["er"] * v * 1e12 - eclk[s] - c * v * v for c in LOAD] for s in SLEW]
-        res["ef"] = [[-tabs[(s, c)]["ef"] * v * 1e12 - eclk[s] for c in LOAD] for s in SLEW]
-        # the CLK pin: energy of a cycle without an output change, split at the falling edge (index_1 slew point)
-        res["eclk_rise"], res["eclk_fall"] = -ck[SLEW[1]]["ecr"] * v * 1e12, -ck[SLEW[1]]["ecf"] * v * 1e12
-        # setup / hold by bisection, per input and direction, in parallel
-        jobs = {}
-        for i in INPUTS:
-            m = sens(D, i)
-            if m is None:
-                continue
-            for new in (0, 1):
-                jobs[ex.submit(bisect, ex, wd, D, i, m, new, True, -1.0, 1.0)] = ("setup", i, new)
-                jobs[ex.submit(bisect, ex, wd, D, i, m, new, False, -1.0, 1.0)] = ("hold", i, new)
-        cons = {}
-        for n, f in enumerate(cf.as_completed(jobs)):
-            kind, i, new = jobs[f]
-            dt = f.result()
-            # setup time = how long before the edge the data must arrive; hold = how long after it must stay
-            cons[f"{kind}_{i}_{'rise' if new else 'fall'}"] = -dt if kind == "setup" else dt
-            if (n + 1) % 5 == 0 or n + 1 == len(jobs):
-                print(f"{a.cell} {a.corner}: setup/hold {n + 1}/{len(jobs)}", file=sys.stderr, flush=True)
-        res["constraints"] = cons
-    # input capacitance (data, clock and trim pins) and leakage: one deck each
-    trims = [f"T{side}_{k}" for side in "LR" for k in range(D.ntrim[side])]
-    t0 = 1.0 + 2.0 * (len(INPUTS) + 1)
-    ramp = {p: t0 + 2.0 * n for n, p in enumerate(trims)}
-    d = D.head(trim_ramp=ramp) + ["CL Y 0 0.001p"]
-    t = 1.0
-    meas = []
-    for p in list(INPUTS) + ["CLK"]:
-        d.append(Deck.pwl(p, p, D.waves([(t, 1, DATA_SLEW)], 0)))
-        meas.append(f".meas tran q{p} integ i(V{p}) from={t - 0.2}n to={t + 0.8}n")
-        t += 2.0
-    for p in trims:
-        meas.append(f".meas tran q{p} integ i(V{p}) from={ramp[p] - 0.2}n to={ramp[p] + 0.8}n")
-        t += 2.0
-    d += [f".tran 2p {t}n 0 10p"] + meas + [".end", ""]
-    q = run("\n".join(d), wd)
-    res["cap"] = {p: abs(q[f"q{p.lower()}"]) / D.vdd * 1e12 for p in list(INPUTS) + ["CLK"] + trims}  # pF
-    res["leakage"] = leakage(D, wd)  # pW
-    json.dump(res, open(a.out, "w"), indent=1, sort_keys=True)
-    print(f"{a.cell} {a.corner}: -> {a.out}", file=sys.stderr)
+    wd = os.path.abspath(os.path.join("build", "char", f"sim-{a.cell}-{a.corner}-{os.getpid()}"))  # never in lib/
+    pool = spicerun.Pool(a.jobs, wd)
+    # a private copy of the netlist: a make that re-extracts the cell meanwhile must not pull it from under the decks
+    net = os.path.join(wd, "cell.spice")
+    shutil.copy(a.netlist, net)
+    cell = Cell(a.cell, net, a.corner)
+    ex = cf.ThreadPoolExecutor(256)  # orchestration threads; the simulations themselves wait for pool workers
+    t_start = time.time()
+    tmp = a.out + ".tmp"
+    try:
+        if a.leakage_only:
+            res = json.load(open(a.out))
+            res["leakage"] = leakage(cell, pool)
+        elif a.arcs_only:
+            res = json.load(open(a.out))
+            arcs(cell, pool, res)
+        elif a.quick or a.survey_only:
+            pts = ([(SLEW[1], LOAD[1])] if a.quick else [(SLEW[0], LOAD[0])] if a.survey_smallest else
+                   [(SLEW[i], LOAD[j]) for i in (0, 6) for j in (0, 6)])
+            sv = survey(cell, pool, pts)
+            res = {"cell": a.cell, "corner": a.corner, "netlist": a.netlist,
+                   "survey": [{"slew": s, "load": c, **{k: {m: list(x) for m, x in d[k].items()} for k in d}}
+                              for (s, c), d in sv.items()]}
+            if a.quick:
+                d = sv[pts[0]]
+                res["quick_point"] = list(pts[0])
+                res["dr"] = max(x[0] for x in d["rise"].values())
+                res["df"] = max(x[0] for x in d["fall"].values())
+        else:
+            res = {"cell": a.cell, "corner": a.corner, "lib": cell.lib, "vdd": cell.vdd, "temp": cell.temp,
+                   "slew": SLEW, "load": LOAD, "cons_index": CONS, "netlist": a.netlist,
+                   "method": {"pushout": cons.PUSHOUT, "glitch": cons.GLITCH, "res_ns": cons.RES,
+                              "cons_load_pf": CONS_LOAD, "spice": f"{spicerun.OPTIONS}; tmax {spicerun.TMAX}"}}
+            res["clk_max_transition"] = function_check(cell, pool)
+            arcs(cell, pool, res)
+            res["constraints"], res["cons_worst"], res["cons_sweep"] = constraint_tables(cell, pool, ex)
+            log(cell, "setup/hold tables done")
+            res["pin_power"] = pin_energy(cell, pool)
+            res["cap"] = capacitance(cell, pool)
+            res["leakage"] = leakage(cell, pool)
+        with open(tmp, "w") as f:
+            json.dump(res, f, indent=1, sort_keys=True)
+        os.replace(tmp, a.out)
+    finally:
+        pool.close()
+        ex.shutdown(cancel_futures=True)
+        if os.path.exists(tmp):
+            os.remove(tmp)
+    log(cell, f"-> {a.out} ({time.time() - t_start:.0f} s on {a.jobs} workers)")
 
 
 if __name__ == "__main__":

@@ -3,9 +3,10 @@
 
 usage: check_arc.py CELL LIB WORKDIR [--tol 0.10]
 The cell is regenerated and extracted from source (make build/post/CELL/robust/x/sim.spice), flow/liberty/char.py
---quick simulates CLK->Y rise and fall at one grid point (CLK slew index_1[1], load index_2[1]), and the values
-are read back from LIB itself (cell_rise / cell_fall of pin Y), so a damaged table is caught as well as a
-changed cell. Exit 0 when both lie within the tolerance, 1 otherwise.
+--quick simulates every switching case (each on-set minterm after Y = 0, each off-set minterm after Y = 1) at one
+grid point (CLK slew index_1[1], load index_2[1]) and takes the slowest rise and fall, and the values are read back
+from LIB itself (cell_rise / cell_fall of pin Y), so a damaged table is caught as well as a changed cell. Exit 0
+when both lie within the tolerance, 1 otherwise.
 """
 import argparse, json, os, re, subprocess, sys
 

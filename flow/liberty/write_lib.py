@@ -3,7 +3,9 @@
 
 usage: write_lib.py CORNER OUT.lib CELLS_DIR GDS_DIR JSON...
 Units, thresholds and index sets are the kit's (sg13g2_stdcell_*.lib): ns, pF, uA, pW, kOhm; delay 50/50, slew
-20/80; 7x7 delay/power tables over CLK slew x Y load. Tap and fill cells get their area and no arcs; having no
+20/80; 7x7 delay/power tables over CLK slew x Y load; from a worst-case record (docs/liberty.md) also 4x4 setup/hold
+tables (data slew x CLK slew) and 7x1 internal power of the data pins (CLK low / high) and of CLK (per Y state).
+Older records (scalar constraints, one CLK energy) are written as they are. Tap and fill cells get their area and no arcs; having no
 transistors, they are given zero leakage. Areas come from the cells' prBoundary in GDS_DIR.
 """
 import itertools, json, os, sys
@@ -43,10 +45,17 @@ def sop(w, t):
     return " | ".join("(" + "&".join(p) + ")" for p in terms)
 
 
-def table(name, tmpl, rows, idx1, idx2):
-    vals = ", \\\n".join('          "' + ", ".join(f"{v:.5f}" for v in r) + '"' for r in rows)
-    return (f"        {name} ({tmpl}) {{\n          index_1 (\"{', '.join(map(str, idx1))}\");\n"
-            f"          index_2 (\"{', '.join(map(str, idx2))}\");\n          values ( \\\n{vals});\n        }}\n")
+def table(name, tmpl, rows, idx1, idx2, ind=8):
+    sp = " " * ind
+    vals = ", \\\n".join(f'{sp}  "' + ", ".join(f"{v:.5f}" for v in r) + '"' for r in rows)
+    return (f"{sp}{name} ({tmpl}) {{\n{sp}  index_1 (\"{', '.join(map(str, idx1))}\");\n"
+            f"{sp}  index_2 (\"{', '.join(map(str, idx2))}\");\n{sp}  values ( \\\n{vals});\n{sp}}}\n")
+
+
+def table1(name, tmpl, vals, idx1, ind=8):
+    sp = " " * ind
+    return (f"{sp}{name} ({tmpl}) {{\n{sp}  index_1 (\"{', '.join(map(str, idx1))}\");\n"
+            f"{sp}  values (\"{', '.join(f'{v:.5f}' for v in vals)}\");\n{sp}}}")
 
 
 def main():
@@ -54,6 +63,8 @@ def main():
     res = [json.load(open(f)) for f in sys.argv[5:]]
     name, vdd, temp = CORNERS[corner]
     slew, load = res[0]["slew"], res[0]["load"]
+    # the kit's CONSTRAINT_4x4 index; older characterisation records (scalar constraints) do not carry it
+    cons_idx = res[0].get("cons_index", [0.0186, 0.51636, 1.263, 2.5074])
     o = [f"/* scint-vote library, corner {corner}: written by flow/liberty/write_lib.py from ngspice runs of",
          " * flow/liberty/char.py on the netlists named per cell below; do not edit. */",
          f"library (scv_{name}) {{",
@@ -76,6 +87,13 @@ def main():
          f'    index_1 ("{", ".join(map(str, slew))}");', f'    index_2 ("{", ".join(map(str, load))}");', '  }',
          '  type (bus3) {', '    base_type : array;', '    data_type : bit;', '    bit_width : 3;', '    bit_from : 2;',
          '    bit_to : 0;', '    downto : true;', '  }']
+    if any("cons_index" in r for r in res):  # templates of the worst-case tables (kit conventions)
+        o += ['  lu_table_template (constraint_template_4x4) {', '    variable_1 : constrained_pin_transition;',
+              '    variable_2 : related_pin_transition;',
+              f'    index_1 ("{", ".join(map(str, cons_idx))}");', f'    index_2 ("{", ".join(map(str, cons_idx))}");',
+              '  }',
+              '  power_lut_template (passive_power_template_7x1) {', '    variable_1 : input_transition_time;',
+              f'    index_1 ("{", ".join(map(str, slew))}");', '  }']
     for c in ["scv_tapdbl_1", "scv_filldbl_1", "scv_filldbl_2", "scv_filldbl_4", "scv_filldbl_8"]:
         kind = "is_filler_cell" if "fill" in c else None
         o += [f"  cell ({c}) {{", f"    area : {area(gds_dir, c):.4f};", "    dont_touch : true;", "    dont_use : true;"]
@@ -103,17 +121,34 @@ def main():
                 rv, fv = cons.get(f"{kind}_{i}_rise"), cons.get(f"{kind}_{i}_fall")
                 if rv is None:
                     continue
-                o += ["      timing () {", '        related_pin : "CLK";', f"        timing_type : {kind}_rising;",
-                      f'        rise_constraint (scalar) {{ values ("{rv:.5f}"); }}',
-                      f'        fall_constraint (scalar) {{ values ("{fv:.5f}"); }}', "      }"]
+                o += ["      timing () {", '        related_pin : "CLK";', f"        timing_type : {kind}_rising;"]
+                if isinstance(rv, list):  # worst-case tables: index_1 data slew, index_2 CLK slew
+                    o += [table("rise_constraint", "constraint_template_4x4", rv, cons_idx, cons_idx).rstrip("\n"),
+                          table("fall_constraint", "constraint_template_4x4", fv, cons_idx, cons_idx).rstrip("\n")]
+                else:
+                    o += [f'        rise_constraint (scalar) {{ values ("{rv:.5f}"); }}',
+                          f'        fall_constraint (scalar) {{ values ("{fv:.5f}"); }}']
+                o.append("      }")
+            for when, e in r.get("pin_power", {}).get(i, {}).items():
+                o += ["      internal_power () {", f'        when : "{when}";',
+                      table1("rise_power", "passive_power_template_7x1", e["rise"], slew),
+                      table1("fall_power", "passive_power_template_7x1", e["fall"], slew), "      }"]
             o.append("    }")
         o += ["    pin (CLK) {", "      direction : input;", "      clock : true;",
               f"      capacitance : {r['cap']['CLK']:.5f};",
               f"      max_transition : {r['clk_max_transition']};  /* largest CLK slew with every minterm right */",
               '      related_power_pin : "VDD";',
-              '      related_ground_pin : "VSS";', "      internal_power () {",
-              f'        rise_power (scalar) {{ values ("{r["eclk_rise"]:.5f}"); }}',
-              f'        fall_power (scalar) {{ values ("{r["eclk_fall"]:.5f}"); }}', "      }", "    }"]
+              '      related_ground_pin : "VSS";']
+        if "clk_power" in r:  # per Y state, over the CLK slew: a cycle in which Y holds
+            for when, e in sorted(r["clk_power"].items()):
+                o += ["      internal_power () {", f'        when : "{when}";',
+                      table1("rise_power", "passive_power_template_7x1", e["rise"], slew),
+                      table1("fall_power", "passive_power_template_7x1", e["fall"], slew), "      }"]
+        else:
+            o += ["      internal_power () {",
+                  f'        rise_power (scalar) {{ values ("{r["eclk_rise"]:.5f}"); }}',
+                  f'        fall_power (scalar) {{ values ("{r["eclk_fall"]:.5f}"); }}', "      }"]
+        o.append("    }")
         for side in "LR":  # trim configuration bits: static inputs (no timing arcs), measured pin capacitance
             o += [f"    bus (T{side}) {{", "      bus_type : bus3;", "      direction : input;",
                   '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";']

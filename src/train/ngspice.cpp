@@ -69,6 +69,13 @@ void check_model_setup() {
   setenv("OMP_WAIT_POLICY", "passive", 0);
 }
 
+// The kit's .spiceinit (it loads the OSDI models) plus `set num_threads=1`: ngspice otherwise runs two threads per
+// simulation whatever OMP_NUM_THREADS says, and a job pool sized to the cores would ask for twice the cores it has.
+static void copy_spiceinit(const std::string& dir) {
+  fs::copy_file(pdk_tech() + "/.spiceinit", dir + "/.spiceinit", fs::copy_options::overwrite_existing);
+  std::ofstream(dir + "/.spiceinit", std::ios::app) << "\nset num_threads=1\n";
+}
+
 NgspiceSim::NgspiceSim(std::string cell, std::vector<Corner> corners, std::string workdir, int jobs)
     : cell_(std::move(cell)), dir_(std::move(workdir)), corners_(std::move(corners)), jobs_(jobs) {
   check_model_setup();
@@ -78,7 +85,7 @@ NgspiceSim::NgspiceSim(std::string cell, std::vector<Corner> corners, std::strin
   dir_ += "/run-" + std::to_string(::getpid());
   fs::remove_all(dir_);
   fs::create_directories(dir_);
-  fs::copy_file(pdk_tech() + "/.spiceinit", dir_ + "/.spiceinit", fs::copy_options::overwrite_existing);
+  copy_spiceinit(dir_);
   if (jobs_ < 1) jobs_ = usable_cores();
 }
 
@@ -369,7 +376,7 @@ McResult monte_carlo(const std::string& cell, const std::string& cell_sp, const 
   std::string dir = workdir + "/run-" + std::to_string(::getpid());
   fs::remove_all(dir);
   fs::create_directories(dir);
-  fs::copy_file(pdk_tech() + "/.spiceinit", dir + "/.spiceinit", fs::copy_options::overwrite_existing);
+  copy_spiceinit(dir);
   int jobs = o.jobs < 1 ? usable_cores() : o.jobs;
   if (o.copies < 1 || o.samples < 1) throw Error("monte carlo: samples and copies must be >= 1");
   if (o.trim_search < 0) throw Error("monte carlo: --trim-search must be >= 0");

@@ -1,7 +1,8 @@
 # Liberty views: (1) the committed lib/scv_*.lib equal what flow/liberty/write_lib.py writes from the committed
 # characterisation data (lib/char/*.json) and the regenerated layouts; (2) OpenSTA reads each with no warning and
-# Yosys reads it with read_liberty -lib; (3) one CLK->Y arc per cell, re-simulated now at typ on the cell
-# re-extracted from source, lies within 10 % of its table entry (flow/liberty/check_arc.py).
+# Yosys reads it with read_liberty -lib; (3) the CLK->Y arcs of each cell at one grid point, re-simulated now at typ
+# on the cell re-extracted from source (the slowest of every switching case), lie within 10 % of their table entries
+# (flow/liberty/check_arc.py).
 set -uo pipefail
 fail=0
 make --no-print-directory check-cells > /dev/null 2>&1 || true

@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""The characteriser's constraint gates without a simulator (flow/liberty/constraints.py, char.py):
+  * the push-out verdict at its limits, each kind of case (Y switches up, switches down, holds 0, holds 1), just
+    inside (passes) and just past (fails), and a wrong captured value or a broken set-up cycle;
+  * the boundary search on model margins: the bracket closes to RES, the result is its passing end (never past
+    the true boundary), from a start on either side; a margin that never turns is refused after MAX_STEPS;
+  * the function check's sequence holds every minterm after both previous outputs.
+Prints one PASS/FAIL line per check; exit 1 on any failure."""
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "flow", "liberty"))
+import constraints as cons  # noqa: E402
+
+V = 1.2
+fails = 0
+
+
+def check(name, ok, why=""):
+    global fails
+    print(f"{'PASS' if ok else 'FAIL'} {name}{'' if ok else ': ' + why}")
+    fails += not ok
+
+
+def case(ypre, yend, delay=None, ymax=0.0, ymin=V):
+    return {"ypre": ypre, "yend": yend, "delay": delay, "ymax": ymax, "ymin": ymin}
+
+
+eps = 1e-6
+ref = 0.5
+lim = cons.PUSHOUT * ref
+# Y switches: 0 -> 1 and 1 -> 0, the delay just inside and just past the push-out limit
+for prev, expect, name in ((0, 1, "rise"), (1, 0, "fall")):
+    yend = expect * V
+    check(f"verdict_switch_{name}_inside", cons.verdict(case(prev * V, yend, lim - eps), expect, prev, ref, V)[0])
+    check(f"verdict_switch_{name}_past", not cons.verdict(case(prev * V, yend, lim + eps), expect, prev, ref, V)[0])
+    check(f"verdict_switch_{name}_wrong_value",
+          cons.verdict(case(prev * V, (1 - expect) * V, lim - eps), expect, prev, ref, V) == (False, None))
+    check(f"verdict_switch_{name}_no_edge", cons.verdict(case(prev * V, yend, None), expect, prev, ref, V) == (False, None))
+# Y holds 0 and holds 1: the glitch just inside and just past its limit
+g = cons.GLITCH * V
+check("verdict_hold0_inside", cons.verdict(case(0, 0, ymax=g - eps), 0, 0, None, V)[0])
+check("verdict_hold0_past", not cons.verdict(case(0, 0, ymax=g + eps), 0, 0, None, V)[0])
+check("verdict_hold1_inside", cons.verdict(case(V, V, ymin=V - g + eps), 1, 1, None, V)[0])
+check("verdict_hold1_past", not cons.verdict(case(V, V, ymin=V - g - eps), 1, 1, None, V)[0])
+check("verdict_hold_wrong_value", cons.verdict(case(0, V, ymax=V), 0, 0, None, V) == (False, None))
+for ypre, name in ((g + 0.001, "broken_refused"), (g - 0.001, "within_accepted")):
+    try:
+        cons.verdict(case(ypre, V, 0.5), 1, 0, ref, V)
+        refused = False
+    except cons.SearchError:
+        refused = True
+    check(f"verdict_setup_cycle_{name}", refused == (ypre > g), f"Y before the edge {ypre} V refused={refused}")
+
+
+# the search on model margins: g rises through 0 at u*, a push-out curve that diverges past it (no value: a wrong
+# capture) and a flat far field on the passing side
+def margin(u, ustar):
+    uc = ustar + 0.03
+    if u >= uc:
+        return False, None
+    r = 1 + 0.003 / (uc - u) - cons.PUSHOUT
+    return r <= 0, r
+
+
+for ustar in (-0.4, -0.13, 0.0, 0.21, 0.9):
+    for u0, step in ((-0.1, 0.1), (ustar + 0.05, 0.02), (ustar - 0.03, 0.02)):
+        s = cons.Search(u0, step)
+        while not s.done():
+            u = s.propose()
+            s.add(u, *margin(u, ustar))
+        closed = s.F[0] - s.P[0] <= cons.RES
+        safe = s.result() <= ustar + 1e-12 and ustar - s.result() <= cons.RES
+        check(f"search_u{ustar:+.2f}_from{u0:+.2f}", closed and safe,
+              f"result {s.result():.4f} true {ustar:.4f} after {s.n} steps")
+s = cons.Search(0.0, 0.1)
+try:
+    for _ in range(cons.MAX_STEPS + 1):
+        u = s.propose()
+        s.add(u, True, -0.1)  # never fails: no boundary
+    check("search_refuses_endless", False, "no error after MAX_STEPS")
+except cons.SearchError:
+    check("search_refuses_endless", True)
+
+# the function check's order
+import char  # noqa: E402
+from cellinfo import Cell, MINTERMS  # noqa: E402
+for cell in ("scv_tlff5_maj3_1", "scv_tlff5_seed4_1"):
+    c = Cell.__new__(Cell)
+    c.w, c.t = {}, None
+    for line in open(os.path.join(ROOT, "cells", cell, "fingers.txt")):
+        f = line.split("#")[0].split()
+        if f and f[0] == "function":
+            c.w, c.t = dict(zip("ABCDE", map(int, f[1:6]))), int(f[6])
+    seq = char.function_sequence(c)
+    y, ok = 0, True
+    for prev, m in seq:
+        ok &= prev == y
+        y = c.f(m)
+    check(f"function_sequence_{cell}", ok and {(p, m) for p, m in seq} == {(p, m) for p in (0, 1) for m in MINTERMS},
+          f"{len(seq)} steps")
+sys.exit(1 if fails else 0)

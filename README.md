@@ -169,24 +169,33 @@ Bus pins are `TL[k]`/`TR[k]` in LEF, Liberty and Verilog and `TL<k>`/`TR<k>` in 
 files, and checks that every LEF port is a GDS pin shape and back (`flow/klayout/lef_vs_gds.py`).
 
 **Liberty.** `flow/liberty/char.py CELL NETLIST CORNER OUT.json` characterises a threshold flip-flop with ngspice
-on its extracted netlist (Magic, tap context, the committed fingers). The committed JSON files are made only when missing (`make liberty`);
-after a layout change `make char-all` redoes all six cell-corner runs (measured: the four slow/fast runs in
-parallel, two ngspice jobs each on 6 cores, took 71 min; the function check over every CLK slew is the long part),
-and `make char-leakage` re-measures only the leakage entries (seconds). The kit's units (ns, pF, uA, pW, kOhm), thresholds
-(delay 50/50, slew 20/80) and 7x7 index sets (CLK slew x Y load); ideal ramps on the pins, as Liberty assumes:
-the cell's internal clock buffer and input inverters make its decision independent of the input drive
-(docs/train.md, "Clock buffer"). Per cell: an `ff (IQ,IQN)` group clocked on CLK whose `next_state` is the
-threshold function as a sum of products, CLK->Y `rising_edge` arcs (cell_rise/fall, transitions, internal energy
-of the switching cycle less that of a holding cycle and less C*VDD^2 on a rising output), setup and hold of every
-data input (bisection to 4 ps on a minterm where that input alone decides Y), the capacitance of every pin
-(trim bits included), leakage in the four CLK/Y states (averaged 45-50 us after the last clock edge: the foot node settles for
-microseconds, and a window a few ns after the edge reads that settling current, 40x the leakage), CLK internal energy per cycle without an output change.
-The CLK pin's max_transition is the largest CLK slew at which all 448 minterm x history x slew cases are right
-(typ and fast 2.51 ns; slow 1.26 ns: at 2.51 ns ten on-set cases fail). Trim pins are static configuration bits without arcs; tap and fill cells carry area and zero leakage (no
-transistors). The characterisation data are committed in `lib/char/` (small JSON); `make test` rewrites the three
-Liberty files from them and the regenerated layouts and requires them equal to the committed files, reads each
-with OpenSTA (no warning) and Yosys `read_liberty -lib`, and re-simulates one CLK->Y arc per cell at typ on the
-cell re-extracted from source: it must lie within 10 % of the table (`flow/liberty/check_arc.py`).
+on its extracted netlist (Magic, tap context, the committed fingers and trim codes), worst case over data and
+history: every CLK->Y table entry is the slowest of the switching cases that a survey of all 32 minterms at the four
+table corners names, and every setup and hold entry the worst over every minterm on which that pin decides Y and
+both previous outputs, by a stated push-out criterion (clk->Y at most 1.10x, or a holding Y within 10 % of VDD), on
+the kit's 4x4 constraint index (data slew x CLK slew). Method, definitions and cost: docs/liberty.md. The kit's
+units (ns, pF, uA, pW, kOhm), thresholds (delay 50/50, slew 20/80) and index sets; ideal ramps on the pins, as
+Liberty assumes. Per cell: an `ff (IQ,IQN)` group whose `next_state` is the threshold function as a sum of products,
+CLK->Y `rising_edge` arcs (cell_rise/fall, transitions, internal energy), setup and hold tables of every data input,
+internal energy of every data pin (CLK held low and high) and of the CLK pin per Y state, the capacitance of every
+pin (trim bits included), leakage in the four CLK/Y states (averaged 45-50 us after the last clock edge: the foot
+node settles for microseconds), and the CLK pin's max_transition (the largest CLK slew at which every minterm after
+both previous outputs is right). Trim pins are static configuration bits without arcs; tap and fill cells carry area
+and zero leakage (no transistors).
+
+**Only the typ Liberty is worst case.** `lib/scv_slow_1p08V_125C.lib` and `lib/scv_fast_1p32V_m40C.lib` come from
+the earlier characteriser (scalar setup/hold of the first sensitising minterm, CLK->Y of the all-0 / all-1 minterms,
+which are the fastest) and are re-made with this method when the cells change circuit (`make char-all`).
+
+The committed JSON files in `lib/char/` are the record the Liberty is written from; they are made only when missing
+(`make liberty`, one cell at a time with all `NPROC` workers). `make char-typ` re-characterises both cells at typ
+(measured on this 8-core machine while it ran other jobs: maj3 46 min on 4
+workers, seed4 27 min on 6; the setup/hold searches are 70 % of it, docs/liberty.md "Cost"), `make char-leakage` only the leakage entries (seconds). `make test` rewrites the three
+Liberty files from the records and the regenerated layouts and requires them equal to the committed files, reads
+each with OpenSTA (no warning) and Yosys `read_liberty -lib`, re-simulates the CLK->Y arcs at one grid point on the
+cell re-extracted from source (worst of all switching cases, within 10 % of the table: `flow/liberty/check_arc.py`),
+checks the survey behind the tables (`tests/flow/t_views_char.sh`) and checks every entry type of the typ file
+against an independent simulation (`tests/flow/t_views_indep.sh`, own decks and measurement code).
 
 **Comparison with the kit** (`reports/ppa.md`, `flow/ppa/ppa.py`, regenerated by `make`): each function synthesised
 by Yosys (`synth -flatten; abc -liberty`, the default ABC script) on the kit's typ Liberty and registered in

@@ -1,0 +1,97 @@
+# Liberty: worst case over data and history
+
+`flow/liberty/char.py` characterises each threshold flip-flop with ngspice on its extracted netlist (Magic, tap
+context, the committed fingers and trim codes); `flow/liberty/write_lib.py` writes `lib/scv_<corner>.lib` from the
+records in `lib/char/`. A user's STA trusts these numbers, so every entry is the worst case over every minterm of
+the other inputs and over the previous output, never the value of one convenient minterm: the other inputs move
+the decision instant of a threshold cell by up to a few hundred ps.
+
+**State of the corners.** The typ records (`lib/char/*_typ.json`) come from the worst-case characteriser described
+here and are checked by an independent simulation (`tests/flow/t_views_indep.sh`). The slow and fast records are
+older: scalar setup/hold of the first sensitising minterm, CLK->Y of the all-0/all-1 minterms (the fastest), data
+inputs' energy inside the Y arcs' window. They are re-made with this method when the cells change circuit
+(`make char-all`); until then the slow and fast Liberty are not worst case.
+
+## Benches (`flow/liberty/benches.py`)
+
+A *case* is one evaluation with a known previous output: a set-up clock cycle captures a minterm that leaves
+Y = 0 (00000) or Y = 1 (11111), the inputs then move to the minterm under study, and the evaluation edge captures
+it. Many cases are chained in one transient, each in its own time slot, so every case has its own set-up cycle and
+nothing of one case's outcome leaks into the next; loading the models costs 0.3 s per process, a slot 0.8-4 s.
+The CLK is low for 1.2 ns before each evaluation edge (the sense amplifier precharges while CLK is low; clk->Y still
+grows by 0.5 % between 1.5 and 8 ns of low time, the foot node settling for microseconds). All pins are ideal ramps
+(the Liberty convention: a 20-80 % slew `s` is a full ramp of `s / 0.6`).
+
+The minterm that left the previous output does not matter: each on-set minterm after 00000 and after its nearest
+off-set minterm gave the same clk->Y within 0.1 ps (maj3, smallest point); the previous *output* does.
+
+Simulator settings (`flow/liberty/spicerun.py`): `.options method=trap vntol=1e-5 abstol=1e-10`, maximum step
+10 ps (the cookbook's "ngspice speed"), one thread per ngspice process (`set num_threads=1` in each run folder's
+`.spiceinit`: ngspice otherwise runs two threads whatever `OMP_NUM_THREADS` says), every process from one pool of
+`--jobs` workers. What the settings cost in accuracy, measured by `flow/liberty/speed_study.py scv_tlff5_maj3_1
+<netlist> --jobs 2` (every switching case and both hold cycles at the smallest and the largest table point, against
+trap at 5 ps; trap and gear at 2 ps abort on these chained decks with "Timestep too small" at the CLK source):
+
+| setting | clk->Y | transition | cycle energy | captured values | wall, 2 workers |
+|---|---:|---:|---:|---|---:|
+| trap, 10 ps (used) | within 0.8 / 1.0 ps | 5.4 % (1.6 ps of 29 ps) / 0.1 % | 0.11 / 0.03 % | all the same | 101 s |
+| gear, 5 ps (the earlier default) | within 0.9 / 1.2 ps | 2.1 % / 0.1 % | 0.05 / 0.02 % | all the same | 159 s |
+
+Every difference lies far inside the independent check's tolerances (3 % or 3 ps on delays, 3 % or 2 ps on
+transitions, 10 % on energies; the constraint searches resolve 4 ps).
+
+## What each entry is
+
+| entry | definition | cases |
+|---|---|---|
+| `ff` next_state | the threshold function (sum of products) | every minterm after Y = 0 and Y = 1, at every CLK slew |
+| CLK `max_transition` | the largest CLK slew of the delay index up to which every case above is right, every edge at that slew | 64 a slew |
+| `cell_rise`, `rise_transition` (7x7 CLK slew x Y load) | clk->Y 50/50 and Y 20-80 %, the largest over the candidates | on-set minterms after Y = 0 |
+| `cell_fall`, `fall_transition` | the same | off-set minterms after Y = 1 |
+| Y `rise_power`, `fall_power` (7x7) | supply energy of the switching cycle (data held), less the cycle in which the same minterm is held with Y already at its new value (the data pattern's own evaluation energy cancels), less C VDD^2 on a rising Y | the slowest switching minterm at the smallest point |
+| CLK `internal_power` per Y state (7x1 over CLK slew) | supply energy of the high and of the low part of a cycle in which Y holds | those hold cycles |
+| data pin `setup_rising`, `hold_rising` (4x4 data slew x CLK slew), rise and fall | the push-out criterion below | every sensitising minterm x previous output |
+| data pin `internal_power`, `when "!CLK"` / `"CLK"` (7x1 over data slew) | supply energy of the pin's rise or fall with CLK held, from the ramp start to 1.5 ns after it, less the quiet window before it | other inputs 0 |
+| pin `capacitance` | charge drawn from the pin's source over a full swing / VDD | |
+| `leakage_power` per CLK/Y state | static power averaged 45-50 us after the clock pulse that set the state | |
+
+**CLK->Y candidates.** A survey simulates every switching case at the four table corners (smallest and largest
+CLK slew x smallest and largest load). At each corner the slowest case by delay and every case within 0.1 % of it
+are candidates, and the slowest by transition where its transition exceeds the delay-worst's by more than 0.5 %
+(the output stage is shared, so the transitions of different minterms differ by fractions of a percent). Every
+table point is the maximum over the candidates. The survey is kept in the record and is a test
+(`tests/flow/t_views_char.sh`): the tables at the four corners equal the worst surveyed case, and the smallest
+corner is simulated again on the cell re-extracted from source.
+
+**Setup and hold** (`flow/liberty/constraints.py`). A case: data pin P moves from its old value to `new` at `dt`
+from the CLK 50 % point, the other inputs hold a minterm on which P alone decides Y, and the previous output is 0 or
+1. Setup: the cell must capture f(new); hold: f(old). The cell *captures* when
+
+* where Y switches, clk->Y <= 1.10 x the clk->Y of the same case with the data far from the edge;
+* where Y holds, Y stays within 10 % of VDD of its rail over the whole cycle;
+* and Y at the end of the cycle is the captured value.
+
+The boundary in `dt` is searched per case, with the continuous margin (delay ratio less 1.10, or glitch less 10 %)
+for secant steps and bisection where the margin is unknown, until the bracket is at most 4 ps wide; the value is
+the bracket's passing end (the safe side). At the first index point (both slews 0.0186 ns) every case is searched;
+the worst ones (within 10 ps of the worst, at most two) are searched at the other 15 points: first the three other
+corners of the index, then the inner points from the corners' bilinear estimate. The first point's full sweep is
+kept in the record (`cons_sweep`), and the worst case of every table entry (`cons_worst`).
+Setup is how long before the edge the data must arrive (negative: it may arrive after the edge); hold how long
+after the edge it must stay. The Y load during the searches is 0.001 pF.
+
+## Cost
+
+Measured with `flow/liberty/char.py CELL NETLIST typ OUT.json --jobs N` on the 8-core development machine while it
+ran other jobs (so per worker slower than on an idle machine):
+
+| cell | workers | function check | survey | CLK->Y tables | setup/hold (first point / corners / inner) | total |
+|---|---:|---:|---:|---:|---:|---:|
+| maj3 | 4 | 90 s | 68 s | 166 s | 451 s / 616 s / 1266 s | 2740 s |
+| seed4 | 6 | 135 s | 81 s | 178 s | 197 s / 318 s / 634 s | 1630 s |
+
+The CLK->Y part alone (`--arcs-only`: survey and tables) took 115 s for seed4 on 8 idle workers. The target of about
+30 minutes for both cells on 4 cores is not met: the constraint searches cost about 1,500 case simulations per cell
+(bisection on a push-out curve so steep that secant steps rarely help: 10 ps inside the limit clk->Y is still within
+2 % of its far-field value, 5 ps further the capture fails), each a 4-12 ns slot of a chained transient at about
+0.25 core-seconds per simulated ns. `make liberty` runs one cell at a time with all `NPROC` workers.
