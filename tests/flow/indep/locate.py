@@ -83,13 +83,16 @@ def templates(lib):
     return tm
 
 
+def _y_timing(lib, cell):
+    """The timing group of pin Y related to CLK (rising_edge)."""
+    y = pin_of(cell_of(lib, cell), "Y")
+    ts = [t for t in y.sub("timing") if t.value("related_pin") == "CLK" and t.value("timing_type") == "rising_edge"]
+    return _one(ts, "Y timing(related_pin CLK, rising_edge)")
+
+
 def y_arc(cell, kind, sc, load):
     def get(lib):
-        cg = cell_of(lib, cell)
-        y = pin_of(cg, "Y")
-        ts = [t for t in y.sub("timing") if t.value("related_pin") == "CLK"
-              and t.value("timing_type") == "rising_edge"]
-        tg = _one(ts, "Y timing(related_pin CLK, rising_edge)")
+        tg = _y_timing(lib, cell)
         return _table(tg, kind, templates(lib), (sc, load), "Y rising_edge", DELAY_VARS)
     return get
 
@@ -163,11 +166,7 @@ def max_transition(cell):
 def y_slew_index(cell):
     """The CLK slew index of the Y arc tables (index_1 of cell_rise)."""
     def get(lib):
-        cg = cell_of(lib, cell)
-        y = pin_of(cg, "Y")
-        ts = [t for t in y.sub("timing") if t.value("related_pin") == "CLK"
-              and t.value("timing_type") == "rising_edge"]
-        tg = _one(ts, "Y timing(related_pin CLK, rising_edge)")
+        tg = _y_timing(lib, cell)
         t = L.Table(_one(tg.sub("cell_rise"), "cell_rise"), templates(lib))
         return t.index_1
     return get

@@ -43,7 +43,8 @@ the quick form; chunks of 25 samples resume where a stopped run left off. Each p
 before its core count, cap it: the machine of 2026-12-16 reported 8 cores but ran 4 decks at once 3.7x faster than
 8 (`flow/postlayout/scaling.sh`, docs/postlayout.md "Parallel scaling").
 
-`make test` prints one `PASS`/`FAIL` line per test (unit tests of the parser and router; flow tests: DRC/LVS of every
+`make test` prints one `PASS`/`FAIL` line per test (unit tests of the parser and router; flow tests, the longest first
+(`tests/flow/durations.txt`, measured on 2 cores): DRC/LVS of every
 cell and of the abutment array, GDS round trip, command-line errors, planted damage), the time per stage, and
 `N passed, N failed`. `.ci/run` runs `make test` from a clean clone.
 

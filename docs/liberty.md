@@ -80,6 +80,25 @@ kept in the record (`cons_sweep`), and the worst case of every table entry (`con
 Setup is how long before the edge the data must arrive (negative: it may arrive after the edge); hold how long
 after the edge it must stay. The Y load during the searches is 0.001 pF.
 
+## Known deviations (independent check with every table at every point)
+
+`INDEP_CONSTRAINT_FULL=1 bash tests/flow/t_views_indep.sh` brackets all 20 setup/hold tables of each cell at all five
+checked points (make test brackets all of them at the smallest point and a quarter at each other point). On the
+committed typ Liberty it passes every entry but two, both at the far corner (data slew 2.5074 ns, CLK slew 2.5074 ns)
+and both hold of a falling data pin:
+
+* `scv_tlff5_maj3_1` D: stated 0.0753 ns; 10 ps later one case (other inputs 00101, previous Y = 0) still misses the
+  push-out limit by 0.7 ps (0.9169 ns against 1.1 x 0.8329 ns). The characteriser searched only the worst cases of
+  the smallest point (01100 after Y = 0) at the other points; this case is not among them. Optimistic by about
+  10 ps.
+* `scv_tlff5_seed4_1` C: stated 0.0850 ns; 10 ps earlier neither case fails in the independent bench (pessimistic,
+  both cases were searched): the two benches disagree by more than 10 ps at this corner, where a 4 ns data ramp
+  makes the push-out curve shallow, so that a small difference in the far-field reference moves the limit far.
+
+The fix for the first is a sweep of every case at the stated value of each table corner (one deck per table and
+corner), adding any case that fails there to the searched set before the inner points; the second needs the two
+benches' far-field references compared at CLK slew 2.5 ns.
+
 ## Cost
 
 Measured with `flow/liberty/char.py CELL NETLIST typ OUT.json --jobs N` on the 8-core development machine while it
