@@ -46,7 +46,8 @@ before its core count, cap it: the machine of 2026-12-16 reported 8 cores but ra
 `make test` prints one `PASS`/`FAIL` line per test (unit tests of the parser and router; flow tests, the longest first
 (`tests/flow/durations.txt`, measured on 2 cores): DRC/LVS of every
 cell and of the abutment array, GDS round trip, command-line errors, planted damage), the time per stage, and
-`N passed, N failed`. `.ci/run` runs `make test` from a clean clone.
+`N passed, N failed`. `.ci/run` runs `make test` from a clean clone (measured 2026-12-17: 238 passed in 2707 s on 2
+cores, `taskset -c 0,1 bash .ci/run`; 968 s on 6).
 
 ## Cells
 
