@@ -22,5 +22,5 @@ sed 's/^weight A .*/weight A 11/' cells/scv_tlff5_seed4_1/fingers.txt > $T/cells
 expect_error "outside bound" $SV schematic bad_1 --cells $T/cells -o $T/x.cdl
 sed 's/^finger_w N .*/finger_w N 0.99/' cells/scv_tlff5_seed4_1/fingers.txt > $T/cells/bad_1/fingers.txt
 expect_error "finger width out of range" $SV schematic bad_1 --cells $T/cells -o $T/x.cdl
-expect_error "missing MOS model library\|missing ngspice init" env PDK_ROOT=$T/nopdk $SV train scv_tlff5_maj3_1 --work $T/w
+expect_error "missing MOS model library\|missing ngspice init" env PDK_ROOT=$T/nokit $SV train scv_tlff5_maj3_1 --work $T/w
 exit $fail

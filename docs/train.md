@@ -1,8 +1,8 @@
 # Threshold flip-flop cells and the finger trainer
 
 Cells `scv_tlff5_<fn>_1` are clocked threshold-logic flip-flops after the FTL cell of "Threshold Logic in a
-Flash" (reference copy: `shared/reference/000_9ee11284d54d6621.txt`, sections "Flash Threshold Logic (FTL) Cell",
-"Modified Perceptron Learning Algorithm", "Training for Robustness"). The flash transistors' threshold voltages
+Flash" (Wagle et al., ICCD 2019; sections "Flash Threshold Logic (FTL) Cell", "Modified Perceptron Learning
+Algorithm", "Training for Robustness"). The flash transistors' threshold voltages
 of the paper are replaced by integer **finger counts** of ordinary `sg13_lv_nmos` legs; the trainer adapts the
 counts with the paper's perceptron idea, one finger being the step delta.
 
