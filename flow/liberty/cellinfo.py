@@ -8,25 +8,33 @@ CORNERS = {"typ": ("mos_tt", 1.20, 25), "slow": ("mos_ss", 1.08, 125), "fast": (
 MINTERMS = list(itertools.product((0, 1), repeat=5))
 
 
+def read_fingers(cells_dir, cell):
+    """(weights {pin: w}, threshold, trim codes {side: code}, trim bit counts {side: n}) of cells/CELL/fingers.txt."""
+    w, t, code, ntrim = {}, None, {"L": 0, "R": 0}, {"L": 0, "R": 0}
+    for line in open(os.path.join(cells_dir, cell, "fingers.txt")):
+        f = line.split("#")[0].split()
+        if not f:
+            continue
+        if f[0] == "function":
+            w, t = dict(zip(INPUTS, map(int, f[1:6]))), int(f[6])
+        elif f[0] == "trimcode":
+            code[f[1]] = int(f[2])
+        elif f[0] == "trim":
+            ntrim[f[1]] += 1
+    if t is None:
+        raise SystemExit(f"{cells_dir}/{cell}/fingers.txt: no function line")
+    return w, t, code, ntrim
+
+
 class Cell:
+    """netlist None: the function only (no deck can be written)."""
+
     def __init__(self, cell, netlist, corner, cells_dir="cells"):
-        self.name, self.netlist, self.corner = cell, os.path.abspath(netlist), corner
+        self.name, self.corner = cell, corner
+        self.netlist = os.path.abspath(netlist) if netlist else None
         self.lib, self.vdd, self.temp = CORNERS[corner]
-        self.w, self.t, self.code = {}, None, {"L": 0, "R": 0}
-        self.ntrim = {"L": 0, "R": 0}
-        for line in open(os.path.join(cells_dir, cell, "fingers.txt")):
-            f = line.split("#")[0].split()
-            if not f:
-                continue
-            if f[0] == "function":
-                self.w, self.t = dict(zip(INPUTS, map(int, f[1:6]))), int(f[6])
-            elif f[0] == "trimcode":
-                self.code[f[1]] = int(f[2])
-            elif f[0] == "trim":
-                self.ntrim[f[1]] += 1
-        if self.t is None:
-            raise SystemExit(f"{cells_dir}/{cell}/fingers.txt: no function line")
-        self.extracted = f".subckt {cell}_sim " in open(netlist).read().lower()
+        self.w, self.t, self.code, self.ntrim = read_fingers(cells_dir, cell)
+        self.extracted = bool(netlist) and f".subckt {cell}_sim " in open(netlist).read().lower()
         self.trims = [f"T{s}_{k}" for s in "LR" for k in range(self.ntrim[s])]
 
     def f(self, m):

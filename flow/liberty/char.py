@@ -51,7 +51,6 @@ LOAD = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]         # pF, kit index_
 CONS = [0.0186, 0.51636, 1.263, 2.5074]                          # ns, kit CONSTRAINT_4x4 index (both axes)
 CONS_LOAD = LOAD[0]      # Y load while constraints are searched
 MIN_CLK_SLEW = 0.3294    # ns: a cell wrong at a CLK slew up to this index point is not characterised
-ARC_TIE = 0.0            # relative: survey cases this close to the slowest are candidates too
 TRAN_TIE = 0.005         # relative: a transition-worst case joins only when this much above the delay-worst's
 CAND_MARGIN = 0.010      # ns: constraint cases within this of the worst at the first point are searched everywhere
 CAND_MAX = 2
@@ -153,7 +152,7 @@ def survey(cell, pool, points):
 
 
 def arc_candidates(sv):
-    """Per surveyed point and direction: the slowest case by delay and every case within ARC_TIE of it, and the
+    """Per surveyed point and direction: the slowest case by delay (every one, where several tie), and the
     slowest by transition where its transition exceeds the delay-worst case's by more than TRAN_TIE (the output
     stage is shared, so the transitions of different minterms differ by fractions of a percent)."""
     cand = {"rise": set(), "fall": set()}
@@ -161,7 +160,7 @@ def arc_candidates(sv):
         for kind in ("rise", "fall"):
             x = d[kind]
             md = max(x, key=lambda m: x[m][0])
-            cand[kind].update(m for m in x if x[m][0] >= x[md][0] * (1 - ARC_TIE))
+            cand[kind].update(m for m in x if x[m][0] == x[md][0])
             mt = max(x, key=lambda m: x[m][1])
             if x[mt][1] > x[md][1] * (1 + TRAN_TIE):
                 cand[kind].add(mt)
@@ -390,8 +389,8 @@ def pin_energy(cell, pool):
             d += [pwl(x, [(0.1, 0, DATA_SLEW)] if x != pin else [(0.1, 0, DATA_SLEW)] + pts, v) for x in INPUTS]
             d += [spicerun.OPTIONS, f".tran {spicerun.TSTEP} {t + 0.2:.4f}n 0 {spicerun.TMAX}"] + meas + [".end", ""]
             need = [m.split()[2] for m in meas]
-            jobs[(pin, clk)] = (pool.submit("\n".join(d), need), len(SLEW))
-    for (pin, clk), (f, n) in jobs.items():
+            jobs[(pin, clk)] = pool.submit("\n".join(d), need)
+    for (pin, clk), f in jobs.items():
         q = f.result()
         e = {}
         for name in ("rise", "fall"):

@@ -5,16 +5,18 @@ usage: write_lib.py CORNER OUT.lib CELLS_DIR GDS_DIR JSON...
 Units, thresholds and index sets are the kit's (sg13g2_stdcell_*.lib): ns, pF, uA, pW, kOhm; delay 50/50, slew
 20/80; 7x7 delay/power tables over CLK slew x Y load; from a worst-case record (docs/liberty.md) also 4x4 setup/hold
 tables (data slew x CLK slew) and 7x1 internal power of the data pins (CLK low / high) and of CLK (per Y state).
-Older records (scalar constraints, one CLK energy) are written as they are. Tap and fill cells get their area and no arcs; having no
-transistors, they are given zero leakage. Areas come from the cells' prBoundary in GDS_DIR.
+Older records (scalar constraints, one CLK energy) are written as they are. Tap and fill cells get their area and no
+arcs; having no transistors, they are given zero leakage. Areas come from the cells' prBoundary in GDS_DIR.
 """
 import itertools, json, os, sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from cellinfo import INPUTS, read_fingers  # noqa: E402
+
 CORNERS = {"typ": ("typ_1p20V_25C", 1.20, 25), "slow": ("slow_1p08V_125C", 1.08, 125),
            "fast": ("fast_1p32V_m40C", 1.32, -40)}
-INPUTS = "ABCDE"
 
 
 def area(gds_dir, cell):
@@ -22,17 +24,6 @@ def area(gds_dir, cell):
     ly.read(os.path.join(gds_dir, cell + ".gds"))
     b = ly.top_cell().bbox_per_layer(ly.find_layer(189, 4))
     return b.width() * ly.dbu * b.height() * ly.dbu
-
-
-def fingers(cells_dir, cell):
-    w, t, ntrim = {}, 0, {"L": 0, "R": 0}
-    for line in open(os.path.join(cells_dir, cell, "fingers.txt")):
-        f = line.split("#")[0].split()
-        if f and f[0] == "function":
-            w, t = dict(zip(INPUTS, map(int, f[1:6]))), int(f[6])
-        elif f and f[0] == "trim":
-            ntrim[f[1]] += 1
-    return w, t, ntrim
 
 
 def sop(w, t):
@@ -103,7 +94,7 @@ def main():
               "    pg_pin (VSS) { pg_type : primary_ground; voltage_name : \"VSS\"; }", "  }"]
     for r in res:
         c = r["cell"]
-        w, t, ntrim = fingers(cells_dir, c)
+        w, t, _, ntrim = read_fingers(cells_dir, c)
         leak = r["leakage"]
         o += [f"  cell ({c}) {{", f"    /* characterised on {os.path.basename(r['netlist'])} at {r['lib']} */",
               f"    area : {area(gds_dir, c):.4f};", f"    cell_leakage_power : {sum(leak.values()) / len(leak):.3f};"]

@@ -14,13 +14,15 @@ import os, re, subprocess, sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "klayout"))
 from cdl import finger_count  # noqa: E402  (fingers of a schematic, as reports/cells.md counts them)
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "liberty"))
+from cellinfo import read_fingers  # noqa: E402  (cells/CELL/fingers.txt)
 
 PDK = os.environ["PDK_ROOT"]
 KIT = f"{PDK}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_%s.lib"
 CORNERS = {"typ": ("typ_1p20V_25C", "typ_1p20V_25C"), "slow": ("slow_1p08V_125C", "slow_1p08V_125C")}
 PERIOD = 10.0
 SLEW, LOAD = 0.0966, 0.0234
-# issue 6's targets, ours/kit: (area, total delay)
+# the project's targets, ours/kit: (area, total delay)
 TARGETS = {"scv_tlff5_maj3_1": (0.5, 0.4), "scv_tlff5_seed4_1": (0.9, 0.5)}
 SITE_W, ROW_PAIR_H, DIFF_ROWS = 0.48, 7.56, 4
 
@@ -97,7 +99,7 @@ def main():
                  f"abc -liberty {klib}; opt_clean; stat -liberty {klib}; write_verilog -noattr {syn}"])
         kit_area = float(re.findall(r"Chip area for module .*: ([0-9.]+)", ys)[-1])
         ours_v = os.path.join(wd, f"ours_{cell}.v")
-        code = _trimcodes(cell)  # the trim pins tied to the trained codes, as the cell is used
+        code = read_fingers("cells", cell)[2]  # the trim pins tied to the trained codes, as the cell is used
         with open(ours_v, "w") as f:
             f.write(f"module ours_{cell} (input A, B, C, D, E, CLK, output Y);\n"
                     f"  {cell} u (.A(A), .B(B), .C(C), .D(D), .E(E), .CLK(CLK), .TL(3'd{code['L']}), "
@@ -138,7 +140,7 @@ def main():
             line("total delay", kt, ot)
             line("energy / cycle", k[3][0] * PERIOD * 1e-9 * 1e12, o[3][0] * PERIOD * 1e-9 * 1e12)
             line("leakage", k[3][1] * 1e9, o[3][1] * 1e9, "{:.3f}")
-        f.write("\n## Targets (issue 6)\n\n"
+        f.write("\n## Targets\n\n"
                 "| cell | quantity | corner | ours/kit | target | met |\n|---|---|---|---:|---:|---|\n")
         for cell, corner, ka, oa, k, o, kt, ot, osu in rows:
             ta, td = TARGETS.get(cell, (None, None))
@@ -167,15 +169,6 @@ def main():
                           for c in cells for k in CORNERS if os.path.exists(f"lib/scv_{CORNERS[k][1]}.lib")) +
                 ").\nThe paper's total delay (logic + setup + clock-to-Q) does not count hold; a negative setup shortens it, as it would\nshorten the cycle. Leakage is the mean of the Liberty's four CLK/Y states, each measured 45-50 us after the last\nclock edge (flow/liberty/char.py, leakage()): earlier, the foot node NT is still charging through the legs.\n")
     print(f"PPA report: {out_md}")
-
-
-def _trimcodes(cell):
-    code = {"L": 0, "R": 0}
-    for line in open(f"cells/{cell}/fingers.txt"):
-        f = line.split("#")[0].split()
-        if f and f[0] == "trimcode":
-            code[f[1]] = int(f[2])
-    return code
 
 
 def _lib_cell_block(lib, cell):

@@ -87,12 +87,7 @@ except cons.SearchError:
 import char  # noqa: E402
 from cellinfo import Cell, MINTERMS  # noqa: E402
 for cell in ("scv_tlff5_maj3_1", "scv_tlff5_seed4_1"):
-    c = Cell.__new__(Cell)
-    c.w, c.t = {}, None
-    for line in open(os.path.join(ROOT, "cells", cell, "fingers.txt")):
-        f = line.split("#")[0].split()
-        if f and f[0] == "function":
-            c.w, c.t = dict(zip("ABCDE", map(int, f[1:6]))), int(f[6])
+    c = Cell(cell, None, "typ", os.path.join(ROOT, "cells"))
     seq = char.function_sequence(c)
     y, ok = 0, True
     for prev, m in seq:

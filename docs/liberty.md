@@ -56,10 +56,10 @@ transitions, 10 % on energies; the constraint searches resolve 4 ps).
 | `leakage_power` per CLK/Y state | static power averaged 45-50 us after the clock pulse that set the state | |
 
 **CLK->Y candidates.** A survey simulates every switching case at the four table corners (smallest and largest
-CLK slew x smallest and largest load). At each corner the slowest case by delay and every case within 0.1 % of it
-are candidates, and the slowest by transition where its transition exceeds the delay-worst's by more than 0.5 %
-(the output stage is shared, so the transitions of different minterms differ by fractions of a percent). Every
-table point is the maximum over the candidates. The survey is kept in the record and is a test
+CLK slew x smallest and largest load). At each corner the slowest case by delay is a candidate, and so is the
+slowest by transition where its transition exceeds the delay-worst's by more than 0.5 % (the output stage is
+shared, so the transitions of different minterms differ by fractions of a percent). Every table point is the
+maximum over the candidates. The survey is kept in the record and is a test
 (`tests/flow/t_views_char.sh`): the tables at the four corners equal the worst surveyed case, and the smallest
 corner is simulated again on the cell re-extracted from source.
 

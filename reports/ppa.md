@@ -42,7 +42,7 @@ characterised again.
 | `scv_tlff5_seed4_1` | slow | energy / cycle | 0.0553 | 0.2228 | 4.03 |
 | `scv_tlff5_seed4_1` | slow | leakage | 3.733 | 7.512 | 2.01 |
 
-## Targets (issue 6)
+## Targets
 
 | cell | quantity | corner | ours/kit | target | met |
 |---|---|---|---:|---:|---|
