@@ -144,19 +144,19 @@ library (scv_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "-0.08165, -0.20753, -0.30274, -0.40489", \
-          "0.05889, -0.07007, -0.15902, -0.26598", \
-          "0.16343, 0.03127, -0.06290, -0.16706", \
-          "0.26797, 0.13536, 0.04122, -0.06615");
+          "-0.08247, -0.20853, -0.30071, -0.40601", \
+          "0.05804, -0.06912, -0.16227, -0.26743", \
+          "0.16256, 0.03008, -0.06239, -0.16736", \
+          "0.26707, 0.13452, 0.03950, -0.06829");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "-0.08904, -0.21995, -0.30920, -0.41027", \
-          "0.07266, -0.05782, -0.15294, -0.25479", \
-          "0.19036, 0.05913, -0.03341, -0.13730", \
-          "0.31807, 0.18215, 0.08748, -0.01582");
+          "-0.08729, -0.21874, -0.30767, -0.40972", \
+          "0.07208, -0.06024, -0.15128, -0.25287", \
+          "0.19144, 0.06001, -0.03087, -0.13602", \
+          "0.31881, 0.18293, 0.08882, -0.01117");
         }
       }
       timing () {
@@ -166,19 +166,19 @@ library (scv_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "0.15929, 0.28041, 0.36572, 0.46264", \
-          "0.13180, 0.24396, 0.32929, 0.42453", \
-          "0.13894, 0.24385, 0.32177, 0.41577", \
-          "0.17660, 0.26373, 0.33419, 0.42498");
+          "0.15972, 0.27805, 0.36354, 0.46273", \
+          "0.13362, 0.24579, 0.33162, 0.42660", \
+          "0.14208, 0.24664, 0.32430, 0.42149", \
+          "0.18104, 0.26806, 0.33838, 0.43206");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "0.12524, 0.24732, 0.33341, 0.43149", \
-          "-0.00290, 0.11700, 0.20397, 0.29988", \
-          "-0.07803, 0.04268, 0.12638, 0.22143", \
-          "-0.13919, -0.02364, 0.05592, 0.14747");
+          "0.12776, 0.24546, 0.33315, 0.43284", \
+          "-0.00493, 0.11842, 0.20327, 0.29912", \
+          "-0.07858, 0.03938, 0.12469, 0.22038", \
+          "-0.13832, -0.02366, 0.05499, 0.14565");
         }
       }
       internal_power () {
@@ -216,19 +216,19 @@ library (scv_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "-0.07036, -0.19743, -0.28719, -0.39336", \
-          "0.06650, -0.06240, -0.15358, -0.25819", \
-          "0.16335, 0.03523, -0.05690, -0.16152", \
-          "0.26821, 0.13607, 0.04150, -0.06586");
+          "-0.06966, -0.19644, -0.29009, -0.39175", \
+          "0.06468, -0.06169, -0.15349, -0.25902", \
+          "0.16303, 0.03526, -0.05852, -0.16229", \
+          "0.26737, 0.13494, 0.04142, -0.06556");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "-0.08326, -0.21810, -0.30793, -0.40826", \
-          "0.07138, -0.06126, -0.15380, -0.25339", \
-          "0.18802, 0.05578, -0.03767, -0.13702", \
-          "0.31467, 0.17644, 0.08246, -0.02164");
+          "-0.08545, -0.21501, -0.30540, -0.40710", \
+          "0.07122, -0.05812, -0.15114, -0.25323", \
+          "0.18789, 0.05649, -0.03629, -0.13937", \
+          "0.31255, 0.17737, 0.08251, -0.01751");
         }
       }
       timing () {
@@ -238,19 +238,19 @@ library (scv_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "0.15524, 0.27647, 0.36169, 0.45724", \
-          "0.13650, 0.25188, 0.33145, 0.43127", \
-          "0.14885, 0.25324, 0.33137, 0.42621", \
-          "0.19336, 0.27845, 0.35038, 0.44089");
+          "0.15730, 0.27473, 0.36142, 0.45730", \
+          "0.13734, 0.25114, 0.33498, 0.42942", \
+          "0.15044, 0.25450, 0.33573, 0.42817", \
+          "0.19579, 0.28162, 0.35312, 0.44379");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "0.12632, 0.24683, 0.33335, 0.43386", \
-          "-0.00089, 0.11894, 0.20493, 0.30068", \
-          "-0.07505, 0.04506, 0.12846, 0.22077", \
-          "-0.13531, -0.02083, 0.05965, 0.14812");
+          "0.12601, 0.24607, 0.33214, 0.43220", \
+          "-0.00083, 0.11846, 0.20465, 0.30060", \
+          "-0.07255, 0.04486, 0.12680, 0.22202", \
+          "-0.13450, -0.02075, 0.05901, 0.14677");
         }
       }
       internal_power () {
@@ -288,19 +288,19 @@ library (scv_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "-0.08970, -0.22032, -0.31365, -0.42202", \
-          "0.05711, -0.07335, -0.16582, -0.27309", \
-          "0.16393, 0.03177, -0.06240, -0.17179", \
-          "0.27875, 0.14426, 0.04703, -0.06883");
+          "-0.09115, -0.22188, -0.31513, -0.42416", \
+          "0.05569, -0.07309, -0.16787, -0.27534", \
+          "0.16253, 0.03197, -0.06259, -0.17464", \
+          "0.27737, 0.14284, 0.04470, -0.07164");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "-0.09127, -0.21960, -0.31194, -0.41027", \
-          "0.07672, -0.05516, -0.14816, -0.24892", \
-          "0.20470, 0.07019, -0.02215, -0.12557", \
-          "0.33469, 0.19923, 0.10475, 0.00178");
+          "-0.08949, -0.22012, -0.31075, -0.40937", \
+          "0.07805, -0.05369, -0.14773, -0.24976", \
+          "0.20360, 0.07112, -0.02072, -0.12388", \
+          "0.33514, 0.20014, 0.10629, 0.00387");
         }
       }
       timing () {
@@ -310,19 +310,19 @@ library (scv_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "0.16101, 0.28031, 0.36904, 0.46406", \
-          "0.13381, 0.24464, 0.32979, 0.42472", \
-          "0.14130, 0.24586, 0.32310, 0.41983", \
-          "0.18015, 0.26828, 0.33952, 0.43121");
+          "0.16074, 0.27984, 0.36584, 0.46464", \
+          "0.13471, 0.24544, 0.33043, 0.42892", \
+          "0.14269, 0.24706, 0.32499, 0.42118", \
+          "0.18286, 0.27023, 0.34080, 0.43476");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "0.12717, 0.24700, 0.33282, 0.43265", \
-          "-0.00803, 0.11522, 0.19919, 0.29606", \
-          "-0.08209, 0.03345, 0.11813, 0.21117", \
-          "-0.14642, -0.03432, 0.04577, 0.13587");
+          "0.12514, 0.24505, 0.33297, 0.43088", \
+          "-0.00624, 0.11315, 0.19868, 0.29448", \
+          "-0.08291, 0.03325, 0.11690, 0.21222", \
+          "-0.14899, -0.03466, 0.04367, 0.13401");
         }
       }
       internal_power () {
@@ -360,19 +360,19 @@ library (scv_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "-0.08272, -0.20903, -0.30140, -0.40765", \
-          "0.06610, -0.06308, -0.15426, -0.26012", \
-          "0.17642, 0.04287, -0.04918, -0.15373", \
-          "0.28573, 0.15450, 0.05990, -0.04702");
+          "-0.08123, -0.20993, -0.30220, -0.40895", \
+          "0.06564, -0.06064, -0.15493, -0.25967", \
+          "0.17251, 0.04318, -0.05015, -0.15562", \
+          "0.28738, 0.15348, 0.05863, -0.04975");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "-0.08522, -0.21497, -0.30582, -0.40712", \
-          "0.08356, -0.04935, -0.14241, -0.24519", \
-          "0.21234, 0.07606, -0.01672, -0.11925", \
-          "0.34312, 0.20679, 0.10882, 0.00668");
+          "-0.08352, -0.21403, -0.30424, -0.40652", \
+          "0.08274, -0.04629, -0.14144, -0.24436", \
+          "0.20900, 0.07685, -0.01580, -0.11820", \
+          "0.34327, 0.20511, 0.10973, 0.00797");
         }
       }
       timing () {
@@ -382,19 +382,19 @@ library (scv_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "0.16375, 0.28507, 0.37019, 0.47041", \
-          "0.13091, 0.24396, 0.32923, 0.42643", \
-          "0.13723, 0.24238, 0.32011, 0.41409", \
-          "0.17323, 0.26139, 0.33169, 0.42292");
+          "0.16375, 0.28473, 0.36929, 0.46906", \
+          "0.13141, 0.24535, 0.33042, 0.42816", \
+          "0.13963, 0.24443, 0.32242, 0.41882", \
+          "0.17679, 0.26439, 0.33553, 0.42691");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "0.13137, 0.25318, 0.33900, 0.43682", \
-          "-0.00862, 0.11102, 0.19667, 0.29431", \
-          "-0.08863, 0.02886, 0.11033, 0.20173", \
-          "-0.15661, -0.04672, 0.02399, 0.07529");
+          "0.13131, 0.25084, 0.33837, 0.43589", \
+          "-0.00767, 0.11098, 0.19860, 0.29370", \
+          "-0.08858, 0.02913, 0.10891, 0.19869", \
+          "-0.15364, -0.04252, 0.03218, 0.08908");
         }
       }
       internal_power () {
@@ -432,19 +432,19 @@ library (scv_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "-0.05000, -0.17926, -0.27161, -0.37344", \
-          "0.10866, -0.01997, -0.11260, -0.21724", \
-          "0.22732, 0.09686, 0.00842, -0.09904", \
-          "0.35398, 0.22218, 0.12943, 0.02316");
+          "-0.05000, -0.17975, -0.27324, -0.37624", \
+          "0.10880, -0.02052, -0.11384, -0.21715", \
+          "0.22760, 0.09636, 0.00782, -0.10007", \
+          "0.35441, 0.22330, 0.12883, 0.02302");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "-0.04385, -0.17829, -0.27218, -0.37434", \
-          "0.13273, -0.00143, -0.09359, -0.19514", \
-          "0.26932, 0.13595, 0.04499, -0.05517", \
-          "0.41391, 0.27818, 0.18358, 0.08342");
+          "-0.04244, -0.17656, -0.27073, -0.37288", \
+          "0.13384, -0.00030, -0.09245, -0.19259", \
+          "0.27013, 0.13677, 0.04584, -0.05431", \
+          "0.41441, 0.27906, 0.18612, 0.08398");
         }
       }
       timing () {
@@ -454,19 +454,19 @@ library (scv_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "0.16131, 0.28284, 0.36941, 0.46745", \
-          "0.12512, 0.23571, 0.32030, 0.41836", \
-          "0.13097, 0.23182, 0.30910, 0.40465", \
-          "0.16673, 0.24956, 0.31914, 0.41035");
+          "0.16129, 0.28251, 0.36917, 0.46710", \
+          "0.12579, 0.23934, 0.32152, 0.41888", \
+          "0.13257, 0.23313, 0.31057, 0.40613", \
+          "0.16879, 0.25179, 0.32075, 0.41173");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "0.11687, 0.23718, 0.32221, 0.41887", \
-          "-0.03947, 0.07886, 0.16264, 0.25904", \
-          "-0.13581, -0.02782, 0.04018, 0.12018", \
-          "-0.21717, -0.17403, -0.10303, -0.01717");
+          "0.11687, 0.23593, 0.32087, 0.41687", \
+          "-0.04012, 0.07742, 0.16213, 0.25761", \
+          "-0.13699, -0.03004, 0.03503, 0.11751", \
+          "-0.22017, -0.17598, -0.10415, -0.02017");
         }
       }
       internal_power () {
@@ -684,19 +684,19 @@ library (scv_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "0.05687, -0.07456, -0.16549, -0.26467", \
-          "0.22516, 0.10045, 0.00774, -0.09696", \
-          "0.37296, 0.24233, 0.14897, 0.04474", \
-          "0.53773, 0.40213, 0.30984, 0.20245");
+          "0.05379, -0.07288, -0.16449, -0.26623", \
+          "0.22878, 0.09849, 0.00630, -0.09589", \
+          "0.37085, 0.24158, 0.14815, 0.04444", \
+          "0.53646, 0.40048, 0.30600, 0.20277");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "-0.02294, -0.15898, -0.25156, -0.35387", \
-          "0.16839, 0.03559, -0.05521, -0.16001", \
-          "0.34106, 0.20597, 0.11314, 0.01385", \
-          "0.52706, 0.38775, 0.29349, 0.19170");
+          "-0.02216, -0.15740, -0.25237, -0.35548", \
+          "0.16918, 0.03607, -0.05704, -0.15814", \
+          "0.34120, 0.20656, 0.11430, 0.01119", \
+          "0.52784, 0.38866, 0.29563, 0.19452");
         }
       }
       timing () {
@@ -706,19 +706,19 @@ library (scv_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "0.17639, 0.29960, 0.38881, 0.49202", \
-          "0.19494, 0.31188, 0.39750, 0.49745", \
-          "0.27038, 0.37745, 0.45856, 0.55575", \
-          "0.42633, 0.50260, 0.57734, 0.66947");
+          "0.17687, 0.29904, 0.38921, 0.48937", \
+          "0.19563, 0.31222, 0.39802, 0.49800", \
+          "0.27225, 0.37876, 0.45897, 0.55653", \
+          "0.42871, 0.50568, 0.57885, 0.67154");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "0.12625, 0.24946, 0.33867, 0.44188", \
-          "0.00629, 0.12649, 0.21469, 0.30890", \
-          "-0.02467, 0.09147, 0.17272, 0.26192", \
-          "-0.01763, 0.08256, 0.15518, 0.23494");
+          "0.12625, 0.25042, 0.33858, 0.43875", \
+          "0.00592, 0.12719, 0.21246, 0.30972", \
+          "-0.02617, 0.08955, 0.17033, 0.25870", \
+          "-0.01875, 0.08073, 0.15389, 0.23167");
         }
       }
       internal_power () {
@@ -756,19 +756,19 @@ library (scv_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "-0.06465, -0.19698, -0.28875, -0.39837", \
-          "0.07640, -0.05458, -0.14600, -0.25654", \
-          "0.18545, 0.05390, -0.04000, -0.15272", \
-          "0.30449, 0.16814, 0.07157, -0.04489");
+          "-0.06559, -0.19714, -0.29103, -0.40076", \
+          "0.07692, -0.05432, -0.14957, -0.25681", \
+          "0.18544, 0.05177, -0.04409, -0.15486", \
+          "0.30195, 0.16576, 0.06938, -0.04690");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "-0.09487, -0.22224, -0.31452, -0.41676", \
-          "0.07077, -0.06663, -0.15904, -0.25889", \
-          "0.20244, 0.06447, -0.02862, -0.13015", \
-          "0.33910, 0.20106, 0.10569, 0.00716");
+          "-0.09346, -0.22307, -0.31367, -0.41646", \
+          "0.07193, -0.06550, -0.15847, -0.25792", \
+          "0.20440, 0.06666, -0.02746, -0.12642", \
+          "0.34133, 0.20413, 0.10809, 0.00659");
         }
       }
       timing () {
@@ -778,19 +778,19 @@ library (scv_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "0.14498, 0.25873, 0.34303, 0.44298", \
-          "0.13042, 0.24109, 0.32533, 0.42598", \
-          "0.13858, 0.23897, 0.31724, 0.41894", \
-          "0.17323, 0.25410, 0.32607, 0.42946");
+          "0.14563, 0.26015, 0.34359, 0.44363", \
+          "0.13175, 0.24308, 0.32701, 0.42849", \
+          "0.14289, 0.24247, 0.32118, 0.42352", \
+          "0.17818, 0.26012, 0.33223, 0.43353");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "0.12200, 0.24513, 0.33225, 0.43138", \
-          "-0.01488, 0.10691, 0.19469, 0.29124", \
-          "-0.09196, 0.02870, 0.11017, 0.20223", \
-          "-0.15665, -0.03951, 0.03764, 0.12278");
+          "0.12000, 0.24417, 0.33233, 0.43250", \
+          "-0.01666, 0.10575, 0.19356, 0.28858", \
+          "-0.09228, 0.02734, 0.11053, 0.20010", \
+          "-0.15799, -0.04507, 0.03584, 0.12075");
         }
       }
       internal_power () {
@@ -828,19 +828,19 @@ library (scv_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "-0.06968, -0.20090, -0.29546, -0.40632", \
-          "0.08628, -0.04726, -0.14080, -0.24906", \
-          "0.20023, 0.06937, -0.02749, -0.13635", \
-          "0.32619, 0.19023, 0.09381, -0.02237");
+          "-0.07053, -0.20067, -0.29684, -0.40777", \
+          "0.08325, -0.04842, -0.14209, -0.25274", \
+          "0.19904, 0.06811, -0.02881, -0.13807", \
+          "0.32482, 0.18788, 0.09046, -0.02372");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "-0.08534, -0.21847, -0.31001, -0.41034", \
-          "0.09405, -0.04351, -0.13707, -0.23714", \
-          "0.23744, 0.09759, 0.00387, -0.09691", \
-          "0.38083, 0.24096, 0.14580, 0.04480");
+          "-0.08293, -0.21457, -0.30760, -0.40793", \
+          "0.09573, -0.04156, -0.13685, -0.23533", \
+          "0.23639, 0.09953, 0.00590, -0.09635", \
+          "0.38104, 0.24395, 0.14822, 0.04744");
         }
       }
       timing () {
@@ -850,19 +850,19 @@ library (scv_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "0.15448, 0.27520, 0.36318, 0.46365", \
-          "0.12208, 0.23438, 0.31782, 0.41919", \
-          "0.12657, 0.22403, 0.30660, 0.40901", \
-          "0.15248, 0.23220, 0.30688, 0.40965");
+          "0.15511, 0.27528, 0.36327, 0.46239", \
+          "0.12340, 0.23605, 0.31928, 0.42249", \
+          "0.12852, 0.22729, 0.30592, 0.40908", \
+          "0.15711, 0.23984, 0.31271, 0.41439");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "0.12000, 0.24113, 0.33025, 0.42938", \
-          "-0.02594, 0.09490, 0.18138, 0.27754", \
-          "-0.11214, 0.00668, 0.09080, 0.17773", \
-          "-0.18581, -0.07155, 0.01071, 0.08498");
+          "0.11687, 0.24000, 0.32913, 0.42625", \
+          "-0.02852, 0.09303, 0.18086, 0.27577", \
+          "-0.11249, 0.00605, 0.08802, 0.17548", \
+          "-0.18731, -0.07300, 0.00712, 0.05385");
         }
       }
       internal_power () {
@@ -900,19 +900,19 @@ library (scv_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "-0.09129, -0.24739, -0.34645, -0.45379", \
-          "0.06859, -0.06578, -0.16700, -0.37708", \
-          "0.18846, 0.05251, -0.04944, -0.32074", \
-          "0.31634, 0.17941, 0.07457, -0.27446");
+          "-0.09501, -0.24911, -0.34659, -0.45438", \
+          "0.06615, -0.06901, -0.17258, -0.38075", \
+          "0.18731, 0.04933, -0.05296, -0.32845", \
+          "0.31647, 0.17549, 0.07262, -0.28049");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "-0.10733, -0.23605, -0.32626, -0.42839", \
-          "0.05450, -0.07926, -0.17386, -0.27442", \
-          "0.19034, 0.04804, -0.04590, -0.14845", \
-          "0.34217, 0.19600, 0.10129, 0.00352");
+          "-0.10625, -0.23319, -0.32542, -0.42707", \
+          "0.05345, -0.08040, -0.17246, -0.27341", \
+          "0.19114, 0.05002, -0.04570, -0.14574", \
+          "0.34284, 0.20140, 0.10402, 0.00392");
         }
       }
       timing () {
@@ -922,19 +922,19 @@ library (scv_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "0.16255, 0.28425, 0.37267, 0.47465", \
-          "0.12640, 0.24208, 0.32704, 0.42775", \
-          "0.12840, 0.23079, 0.31226, 0.41289", \
-          "0.14787, 0.23782, 0.31512, 0.41771");
+          "0.16271, 0.28401, 0.37235, 0.47380", \
+          "0.12748, 0.24344, 0.32812, 0.43147", \
+          "0.13025, 0.23335, 0.31370, 0.41703", \
+          "0.15158, 0.24335, 0.31954, 0.41999");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "0.13250, 0.25562, 0.34275, 0.44188", \
-          "-0.00721, 0.11638, 0.20290, 0.29833", \
-          "-0.08700, 0.03313, 0.11496, 0.20821", \
-          "-0.15463, -0.04211, 0.03841, 0.12293");
+          "0.13250, 0.25362, 0.34275, 0.44188", \
+          "-0.00807, 0.11525, 0.20188, 0.29792", \
+          "-0.08704, 0.03087, 0.11438, 0.20655", \
+          "-0.15720, -0.04150, 0.03419, 0.11788");
         }
       }
       internal_power () {
@@ -972,19 +972,19 @@ library (scv_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "0.00788, -0.12380, -0.21529, -0.32590", \
-          "0.16541, 0.03667, -0.06388, -0.17643", \
-          "0.27257, 0.13726, 0.04289, -0.06895", \
-          "0.39591, 0.25705, 0.16118, 0.05052");
+          "0.00849, -0.12526, -0.21707, -0.32766", \
+          "0.16051, 0.02759, -0.06933, -0.17825", \
+          "0.27054, 0.13478, 0.04095, -0.07084", \
+          "0.39256, 0.25482, 0.15723, 0.04857");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "0.00207, -0.13926, -0.23143, -0.33054", \
-          "0.15500, 0.02045, -0.07492, -0.17030", \
-          "0.27359, 0.14090, 0.04782, -0.05006", \
-          "0.39734, 0.26545, 0.17457, 0.07819");
+          "0.00345, -0.13468, -0.23094, -0.32622", \
+          "0.15643, 0.02233, -0.07243, -0.16719", \
+          "0.27274, 0.14178, 0.05148, -0.04816", \
+          "0.39838, 0.26667, 0.17538, 0.07888");
         }
       }
       timing () {
@@ -994,19 +994,19 @@ library (scv_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "0.15303, 0.21333, 0.29470, 0.39375", \
-          "0.12141, 0.23647, 0.32091, 0.42244", \
-          "0.11790, 0.22147, 0.30552, 0.40656", \
-          "0.13746, 0.22722, 0.30399, 0.40780");
+          "0.15434, 0.21515, 0.29370, 0.39256", \
+          "0.12127, 0.23774, 0.32163, 0.42246", \
+          "0.11975, 0.22386, 0.30746, 0.40871", \
+          "0.14125, 0.23092, 0.30833, 0.41026");
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-          "0.10559, 0.22612, 0.31380, 0.40890", \
-          "-0.06006, 0.05604, 0.13729, 0.22350", \
-          "-0.19891, -0.08462, 0.00148, 0.08713", \
-          "-0.32088, -0.20728, -0.12567, -0.04007");
+          "0.10363, 0.22439, 0.31096, 0.40563", \
+          "-0.06086, 0.05426, 0.13584, 0.22407", \
+          "-0.19964, -0.08378, 0.00008, 0.08692", \
+          "-0.32127, -0.20982, -0.12836, -0.04091");
         }
       }
       internal_power () {

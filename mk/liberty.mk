@@ -8,6 +8,7 @@
 #                      three Liberty files
 #   make char-typ      re-characterise both cells at typ
 #   make char-all      re-characterise everything
+#   make char-cons-typ re-make only the setup/hold tables of the typ records
 # A committed JSON is a record, not a build product: it is made only when missing (the netlist is an order-only
 # prerequisite), so a fresh clone, whose files all carry the checkout time, never re-characterises by itself.
 # After a layout change run `make char-all`; t_views_liberty re-simulates one arc per cell and fails a stale table.
@@ -52,6 +53,14 @@ ALL_TARGETS += liberty
 reports/ppa.md: $(LIB_FILES) flow/ppa/ppa.py flow/ppa/kit_cone.py $(foreach c,$(TLFF_CELLS),cells/$(c)/fingers.txt)
 	@TMPDIR=/tmp $(PYTHON_EXE) flow/ppa/ppa.py $@ $(BUILD) $(TLFF_CELLS)
 ALL_TARGETS += reports/ppa.md
+
+# re-make only the setup/hold tables of the committed typ records (char.py --cons-only; CHAR_CELLS to pick cells)
+CHAR_CELLS ?= $(TLFF_CELLS)
+char-cons-typ: $(foreach c,$(TLFF_CELLS),$(call CHAR_NETLIST,$(c)))
+	@mkdir -p $(BUILD)/char
+	@for c in $(CHAR_CELLS); do \
+	  $(PYTHON_EXE) flow/liberty/char.py $$c $(call CHAR_NETLIST,$$c) typ lib/char/$${c}_typ.json --cons-only --jobs $(NPROC) || exit 1; done
+.PHONY: char-cons-typ
 
 # re-measure only the leakage entries of the committed characterisation (char.py --leakage-only, about 5 s a file)
 .PHONY: char-leakage

@@ -22,7 +22,8 @@ of the evaluation cycle (whole, and split at the start of the falling ramp).
 """
 from dataclasses import dataclass, field
 
-from spicerun import OPTIONS, TSTEP, TMAX
+import spicerun
+from spicerun import OPTIONS, TSTEP
 
 INPUTS = "ABCDE"
 DATA_SLEW = 0.0966   # ns: slew of data moves that no table varies (index_1[1] of the kit's delay tables)
@@ -62,8 +63,9 @@ class Chain:
     high: CLK high time of the evaluation cycle after its rising ramp (None: long enough for Y to switch fully
     into the load); the other slot times are the module's defaults unless given."""
 
-    def __init__(self, load, vdd, header, high=None, setup_high=None, low=LOW, low_end=LOW_END):
+    def __init__(self, load, vdd, header, high=None, setup_high=None, low=LOW, low_end=LOW_END, tmax=None):
         self.load, self.vdd, self.header = load, vdd, header  # header: deck lines (models, supplies, the cell)
+        self.tmax = spicerun.TMAX if tmax is None else tmax
         # Y's delay plus a full output ramp into the load (about 9 ns/pF of ramp on the output inverter)
         self.high = 1.3 + 10.0 * load if high is None else high
         # the set-up cycle too must leave Y settled into the load before the evaluation window opens: a Y still
@@ -125,7 +127,7 @@ class Chain:
         d = list(self.header) + [f"CL Y 0 {self.load}p"]
         for p, ev in wave.items():
             d.append(pwl(p, ev, v))
-        d += [OPTIONS, f".tran {TSTEP} {t0 + 0.1:.5f}n 0 {TMAX}"] + meas + [".end", ""]
+        d += [OPTIONS, f".tran {TSTEP} {t0 + 0.1:.5f}n 0 {self.tmax}"] + meas + [".end", ""]
         need = [c.names[k] for c in cases for k in ("ypre", "ymax", "ymin", "yend", "e", "er", "ef")]
         return "\n".join(d), need
 

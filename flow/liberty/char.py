@@ -3,13 +3,14 @@
 history.
 
 usage: char.py CELL NETLIST.sp CORNER OUT.json [--jobs N]
-               [--quick | --leakage-only | --arcs-only | --survey-only [--survey-smallest]]
+               [--quick | --leakage-only | --arcs-only | --cons-only | --survey-only [--survey-smallest]]
   NETLIST.sp  a SPICE subcircuit of CELL (ports A B C D E CLK TL_k.. TR_k.. Y VDD VSS [N1 N2]), the extracted one
   CORNER      typ | slow | fast  (mos_tt 1.20 V 25 C, mos_ss 1.08 V 125 C, mos_ff 1.32 V -40 C)
   --quick        CLK->Y at one grid point (index_1[1], index_2[1]), worst over every switching case (check_arc.py)
   --survey-only  the CLK->Y survey at the four table corners (with --survey-smallest: the smallest corner only),
                  every switching case (the survey test)
   --arcs-only    re-make the survey and every CLK->Y table of an existing OUT.json, keep the rest
+  --cons-only    re-make the setup/hold tables of an existing OUT.json, keep the rest
   --leakage-only re-measure the leakage entries of an existing OUT.json
 
 All pins are driven by ideal ramps (the Liberty convention: index slews are 20-80 %); the trim pins sit at the trained
@@ -28,7 +29,9 @@ all processes from one pool of --jobs workers. What is measured, and how the wor
   * CLK internal energy (7x1 over CLK slew) per Y state: the high and the low part of those hold cycles;
   * setup and hold of every data pin and data edge on the kit's 4x4 constraint index (data slew x CLK slew), by the
     push-out criterion of constraints.py: every case (sensitising minterm x previous output) searched at the
-    smallest point; the worst ones (within CAND_MARGIN, at most CAND_MAX) at the 15 others;
+    smallest point; the worst ones (within CAND_MARGIN, at most CAND_MAX) at the three other corners, where every
+    case is then simulated at the value found and any that fails is searched too and joins the cases of the inner
+    points; searches and their push-out references with a 5 ps maximum step (spicerun.TMAX_CONS);
   * data-pin internal energy (7x1 over data slew) with CLK held low and held high;
   * pin capacitance (charge drawn over a full swing / VDD); leakage in the four CLK/Y states after 45 us.
 """
@@ -242,7 +245,7 @@ def cons_groups(cell):
 def cons_chain(cell):
     """Slots of the constraint decks and their push-out references: shorter set-up and end phases than the arc
     decks (Y drives CONS_LOAD only), the same CLK low time before the evaluation edge."""
-    return Chain(CONS_LOAD, cell.vdd, cell.header(), high=0.9, setup_high=0.7, low_end=0.5)
+    return Chain(CONS_LOAD, cell.vdd, cell.header(), high=0.9, setup_high=0.7, low_end=0.5, tmax=spicerun.TMAX_CONS)
 
 
 def references(cell, pool, groups):
@@ -301,6 +304,30 @@ def search_point(cell, pool, group, cases, sd, sc, ref, u0, step, margin):
                     f.write(f"{group} {sd} {sc} {bits(d['m'])}/{d['prev']} u={us[k]:.5f} ok={ok} g={g}\n")
 
 
+def fails_at(cell, pool, group, cases, sd, sc, ref, value):
+    """Indices of the cases that fail with the data edge at the constraint value `value` (one deck per CHUNK)."""
+    pin, new, kind = group
+    ch = cons_chain(cell)
+    dt = -value if kind == "setup" else value
+    runs = []
+    for k0 in range(0, len(cases), CHUNK):
+        part = cases[k0:k0 + CHUNK]
+        batch = [Case(Z if d["prev"] == 0 else O, d["m"], sc, pin=pin, new=new, dt=dt, sd=sd, fs=DATA_SLEW)
+                 for d in part]
+        runs.append((k0, part, ch.run(pool, batch)))
+    bad = []
+    for k0, part, f in runs:
+        for k, (d, r) in enumerate(zip(part, f.result())):
+            rf = ref[(sc, d["ref"])] if d["expect"] != d["prev"] else None
+            try:
+                ok, _ = cons.verdict(r, d["expect"], d["prev"], rf, cell.vdd)
+            except cons.SearchError as e:
+                raise SystemExit(f"char.py: {cell.name} {group} case {bits(d['m'])}/Y0={d['prev']}: {e}")
+            if not ok:
+                bad.append(k0 + k)
+    return bad
+
+
 def constraint_tables(cell, pool, ex):
     groups = cons_groups(cell)
     ref = references(cell, pool, groups)
@@ -322,24 +349,46 @@ def constraint_tables(cell, pool, ex):
     tables = {g: [[None] * 4 for _ in CONS] for g in groups}
     which = {g: [[None] * 4 for _ in CONS] for g in groups}
 
-    def point(g, i, j, guess, step):
-        lst = [groups[g][k] for k in cand[g]]
+    def point(g, i, j, guess, step, idx=None):
+        idx = cand[g] if idx is None else idx
+        lst = [groups[g][k] for k in idx]
         us = search_point(cell, pool, g, lst, CONS[i], CONS[j], ref, [guess] * len(lst), step, 0.0)
         k = min((x for x in range(len(us)) if not isinstance(us[x], tuple)), key=lambda x: us[x])
         return -us[k], f"{bits(lst[k]['m'])}/Y0={lst[k]['prev']}"
+
+    def corner(g, i, j, guess, step):
+        """A table corner: the candidates searched, then every case of the group simulated at the value found; a
+        case that fails there is searched too and joins the candidates of the inner points (the order of the cases
+        changes with the slews: maj3 D hold fall, 00101 after Y = 0, is not among the worst at the smallest point
+        but is the worst at the far corner)."""
+        v, w = point(g, i, j, guess, step)
+        bad = [k for k in fails_at(cell, pool, g, groups[g], CONS[i], CONS[j], ref, v) if k not in cand[g]]
+        if bad:
+            v2, w2 = point(g, i, j, -v, 0.05, bad)
+            if v2 > v:
+                v, w = v2, w2
+        return v, w, bad
+
+    def corners(pts, guess, step):
+        fut = {(g, i, j): ex.submit(corner, g, i, j, guess(g), step) for g in groups for i, j in pts}
+        extra = {g: set() for g in groups}
+        for (g, i, j), f in fut.items():
+            tables[g][i][j], which[g][i][j], bad = f.result()
+            extra[g].update(bad)
+        for g, b in extra.items():
+            if b:
+                names = [f"{bits(groups[g][k]['m'])}/Y0={groups[g][k]['prev']}" for k in sorted(b)]
+                log(cell, f"constraints: {g}: {', '.join(names)} fail at a corner's value, searched there and inside")
+            cand[g] = cand[g] + sorted(b)
 
     for g in groups:
         k0 = cand[g][0]
         tables[g][0][0] = sweep[g][k0]["value"]
         which[g][0][0] = f"{sweep[g][k0]['m']}/Y0={sweep[g][k0]['prev']}"
     # the other three corners from the first point's value, then the inner points from the corners
-    fut = {(g, i, j): ex.submit(point, g, i, j, -tables[g][0][0], 0.1) for g in groups for i, j in ((0, 3), (3, 0))}
-    for (g, i, j), f in fut.items():
-        tables[g][i][j], which[g][i][j] = f.result()
+    corners(((0, 3), (3, 0)), lambda g: -tables[g][0][0], 0.1)
     # the far corner from the two others (the slews' effects add, nearly)
-    fut = {g: ex.submit(point, g, 3, 3, -(tables[g][0][3] + tables[g][3][0] - tables[g][0][0]), 0.05) for g in groups}
-    for g, f in fut.items():
-        tables[g][3][3], which[g][3][3] = f.result()
+    corners(((3, 3),), lambda g: -(tables[g][0][3] + tables[g][3][0] - tables[g][0][0]), 0.05)
     log(cell, "constraints: table corners done")
     fut = {}
     for g in groups:
@@ -463,6 +512,11 @@ def arcs(cell, pool, res):
 
 
 # ---------------------------------------------------------------- main
+def method():
+    return {"pushout": cons.PUSHOUT, "glitch": cons.GLITCH, "res_ns": cons.RES, "cons_load_pf": CONS_LOAD,
+            "spice": f"{spicerun.OPTIONS}; tmax {spicerun.TMAX}, setup/hold {spicerun.TMAX_CONS}"}
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("cell")
@@ -479,6 +533,9 @@ def main():
     g.add_argument("--arcs-only", action="store_true",
                    help="re-make the survey and the CLK->Y tables (delays, transitions, energies, CLK energy) of an "
                         "existing OUT.json and keep the rest")
+    g.add_argument("--cons-only", action="store_true",
+                   help="re-make the setup/hold tables, their worst cases and the first-point sweep of an existing "
+                        "OUT.json and keep the rest")
     a = ap.parse_args()
     wd = os.path.abspath(os.path.join("build", "char", f"sim-{a.cell}-{a.corner}-{os.getpid()}"))  # never in lib/
     pool = spicerun.Pool(a.jobs, wd)
@@ -496,6 +553,10 @@ def main():
         elif a.arcs_only:
             res = json.load(open(a.out))
             arcs(cell, pool, res)
+        elif a.cons_only:
+            res = json.load(open(a.out))
+            res["constraints"], res["cons_worst"], res["cons_sweep"] = constraint_tables(cell, pool, ex)
+            res["method"] = method()
         elif a.quick or a.survey_only:
             pts = ([(SLEW[1], LOAD[1])] if a.quick else [(SLEW[0], LOAD[0])] if a.survey_smallest else
                    [(SLEW[i], LOAD[j]) for i in (0, 6) for j in (0, 6)])
@@ -510,9 +571,7 @@ def main():
                 res["df"] = max(x[0] for x in d["fall"].values())
         else:
             res = {"cell": a.cell, "corner": a.corner, "lib": cell.lib, "vdd": cell.vdd, "temp": cell.temp,
-                   "slew": SLEW, "load": LOAD, "cons_index": CONS, "netlist": a.netlist,
-                   "method": {"pushout": cons.PUSHOUT, "glitch": cons.GLITCH, "res_ns": cons.RES,
-                              "cons_load_pf": CONS_LOAD, "spice": f"{spicerun.OPTIONS}; tmax {spicerun.TMAX}"}}
+                   "slew": SLEW, "load": LOAD, "cons_index": CONS, "netlist": a.netlist, "method": method()}
             res["clk_max_transition"] = function_check(cell, pool)
             arcs(cell, pool, res)
             res["constraints"], res["cons_worst"], res["cons_sweep"] = constraint_tables(cell, pool, ex)

@@ -28,12 +28,12 @@ Z, O = (0,) * 5, (1,) * 5
 
 
 def run_setting(cell, pool, opts, tmax):
-    benches.OPTIONS, benches.TMAX = opts, tmax  # the chain writes these into every deck
+    benches.OPTIONS = opts  # the chain writes it into every deck
     out, t0 = {}, time.time()
     for s, c in POINTS:
         cases = ([Case(Z, m, s) for m in cell.on_set()] + [Case(O, m, s) for m in cell.off_set()] +
                  [Case(Z, Z, s), Case(O, O, s)])
-        ch = Chain(c, cell.vdd, cell.header())
+        ch = Chain(c, cell.vdd, cell.header(), tmax=tmax)
         futs = [ch.run(pool, cases[k:k + 8]) for k in range(0, len(cases), 8)]
         out[(s, c)] = [r for f in futs for r in f.result()]
     return out, time.time() - t0

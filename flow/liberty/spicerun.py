@@ -16,6 +16,11 @@ import tempfile
 # every clk->Y within 0.32 ps; 8 ps exactly aborts, 50 ps gives wrong logic values).
 OPTIONS = ".options method=trap vntol=1e-5 abstol=1e-10"
 TSTEP, TMAX = "2p", "10p"
+# Setup and hold searches: 5 ps. Where the data ramp is slow the push-out curve is shallow (seed4 C hold at 2.5 ns
+# data and CLK slews: clk->Y moves 4 ps over 35 ps of data timing), so a delay error becomes a constraint error many
+# times as large: at 10 ps the limit came out 35 ps late and not monotonic in the data timing; 5 ps is within 5 ps
+# of 3 ps and of gear at 1.5 ps (which agree to 0.1 ps in clk->Y); 2 ps aborts on a PWL corner.
+TMAX_CONS = "5p"
 
 _MEAS = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 

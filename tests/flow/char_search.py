@@ -4,7 +4,11 @@
     inside (passes) and just past (fails), and a wrong captured value or a broken set-up cycle;
   * the boundary search on model margins: the bracket closes to RES, the result is its passing end (never past
     the true boundary), from a start on either side; a margin that never turns is refused after MAX_STEPS;
-  * the function check's sequence holds every minterm after both previous outputs.
+  * the function check's sequence holds every minterm after both previous outputs;
+  * the table search of char.constraint_tables on a model of every case's boundary (linear in the index position,
+    one case worst at the smallest point, another 40 ps better there but the worst at the far corner): every table
+    point must be the worst case's value; planted, the same search without the check of every case at the table
+    corners must miss the far corner's worst case.
 Prints one PASS/FAIL line per check; exit 1 on any failure."""
 import os
 import sys
@@ -95,4 +99,58 @@ for cell in ("scv_tlff5_maj3_1", "scv_tlff5_seed4_1"):
         y = c.f(m)
     check(f"function_sequence_{cell}", ok and {(p, m) for p, m in seq} == {(p, m) for p in (0, 1) for m in MINTERMS},
           f"{len(seq)} steps")
+
+# the table search on a model: u*(case) = base + a * i + b * j at index point (i, j) of the 4x4 constraint index
+import concurrent.futures as cf  # noqa: E402
+import random  # noqa: E402
+
+
+def model_tables(cell, verify=True):
+    rnd = random.Random(7)
+    groups = char.cons_groups(cell)
+    model = {}
+    for g, lst in groups.items():
+        for k, d in enumerate(lst):
+            model[(g, d["m"], d["prev"])] = (-0.20 + 0.04 * rnd.random(), 0.01 * rnd.random(), 0.01 * rnd.random())
+        first, last = lst[0], lst[-1]
+        model[(g, first["m"], first["prev"])] = (-0.25, 0.0, 0.0)       # the worst at the smallest point
+        model[(g, last["m"], last["prev"])] = (-0.21, -0.03, -0.03)      # 40 ps better there, the worst far out
+
+    def ustar(g, d, sd, sc):
+        b, a, c = model[(g, d["m"], d["prev"])]
+        return b + a * char.CONS.index(sd) + c * char.CONS.index(sc)
+
+    def search_point(cell, pool, group, cases, sd, sc, ref, u0, step, margin):
+        us = [ustar(group, d, sd, sc) for d in cases]
+        lo = min(us)
+        return [("above", u) if u > lo + margin else u for u in us]
+
+    def fails_at(cell, pool, group, cases, sd, sc, ref, value):
+        return [k for k, d in enumerate(cases) if ustar(group, d, sd, sc) < -value - 1e-12] if verify else []
+
+    saved = char.references, char.search_point, char.fails_at
+    char.references, char.search_point, char.fails_at = (lambda cell, pool, groups: {}), search_point, fails_at
+    try:
+        with cf.ThreadPoolExecutor(8) as ex:
+            out, _, _ = char.constraint_tables(cell, None, ex)
+    finally:
+        char.references, char.search_point, char.fails_at = saved
+    bad = []
+    for (pin, new, kind), lst in groups.items():
+        t = out[f"{kind}_{pin}_{'rise' if new else 'fall'}"]
+        for i, sd in enumerate(char.CONS):
+            for j, sc in enumerate(char.CONS):
+                want = max(-ustar((pin, new, kind), d, sd, sc) for d in lst)
+                if abs(t[i][j] - want) > 1e-9:
+                    bad.append(f"{kind}_{pin}_{new} [{i}][{j}] {t[i][j]:.4f} worst {want:.4f}")
+    return bad
+
+
+c = Cell("scv_tlff5_maj3_1", None, "typ", os.path.join(ROOT, "cells"))
+char.log = lambda cell, msg: None
+bad = model_tables(c)
+check("table_search_model_worst_everywhere", not bad, "; ".join(bad[:3]))
+bad = model_tables(c, verify=False)
+check("planted_table_search_without_corner_check_caught", any("[3][3]" in b for b in bad),
+      "the far corner's worst case was found without the check of every case")
 sys.exit(1 if fails else 0)

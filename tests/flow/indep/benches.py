@@ -21,6 +21,17 @@ def low_time(rc):
     return max(0.25, LOW - 0.37 * rc)
 
 
+# Constraint decks: CLK is low LOW before every edge (not low_time: near a push-out limit the cell is far more
+# sensitive to the recovery of its inner node than with the data far from the edge: seed4 C hold at 2.5 ns data and
+# CLK slews, 0.25 ns against 1.2 ns of low, moved clk->Y 4.5 ps near the limit but 1.3 ps far from it, and so the
+# limit by about 10 ps), and the maximum step is 5 ps: where the data ramp is slow the push-out curve is so shallow
+# (clk->Y 4 ps over 35 ps of data timing) that the 10 ps step's clk->Y noise (2-3 ps, not monotonic in the data
+# timing) moved that limit by 35 ps; at 5 ps it lies within 5 ps of its value at 3 ps and gear at 1.5 ps.
+CON_TMAX = "5p"
+# the far-field reference of a constraint case: the same case with the data edge this long after the CLK edge
+# (Y has switched by then at every point: clk->Y <= 0.95 ns at 1 fF)
+FAR_HOLD = 1.5
+
 # other inputs settle at least this long before the CLK 50 % point ("settled long before the edge"): moving the
 # data from 0.2 ns to 3.5 ns before the edge changed clk->Y by under 2 ps.
 LEAD = 0.6
@@ -298,7 +309,8 @@ def constraint_deck(cell, seq, sd, sc, reset_each=False):
     """A deck of constraint cases at data slew sd and CLK slew sc, Y load 1 fF. seq: cases (None = a reset cycle
     that sets Y to the next case's previous output with a far-from-edge minterm). With reset_each, every case gets
     its reset cycle. Each case's timing adapts to its offset: other inputs and the pin's old value settle LEAD
-    before the edge; CLK stays high until the data ramp has ended; CLK is low low_time() before every edge."""
+    before the edge; CLK stays high until the data ramp has ended; CLK is low LOW before every edge. Maximum step
+    CON_TMAX."""
     b = Bench(cell.name, cell.netlist, loads_pf=(0.001,), trims=cell.trims)
     w = b.w[0]
     rc, rd = full_ramp(sc), full_ramp(sd)
@@ -328,7 +340,7 @@ def constraint_deck(cell, seq, sd, sc, reset_each=False):
         t_set = t
         for i, p in enumerate(PINS):
             w[p].ramp(t_set, VDD * bit(m_set, i), RF)
-        T = max(t_set + RF + LEAD, prev_fall_end + low_time(rc) + rc / 2, t_set + RF + 0.1 + rc / 2)
+        T = max(t_set + RF + LEAD, prev_fall_end + LOW + rc / 2, t_set + RF + 0.1 + rc / 2)
         if c is not None:
             if c.kind == "setup":
                 T = max(T, t_set + RF + 0.05 + c.offset + rd / 2)
@@ -355,9 +367,30 @@ def constraint_deck(cell, seq, sd, sc, reset_each=False):
         meta[k]["end"] = nxt_rs
     # the last cycle ends LOW after its fall
     last = meta[-1]
-    last["end"] = last["F"] + RF + low_time(rc)
+    last["end"] = last["F"] + RF + LOW
     b.stop = last["end"] + 0.05
+    b.tmax = CON_TMAX
     return b, meta
+
+
+def far_cases(cell):
+    """One case per far-field reference a constraint case is measured against (captured minterm m, previous
+    output p, Y switching): a hold case that captures m with the data edge FAR_HOLD after the CLK edge."""
+    out = {}
+    for c in all_cases(cell, {(p, k, d): FAR_HOLD for p in PINS for k in ("setup", "hold") for d in ("rise", "fall")}):
+        if c.kind == "hold" and c.cap != c.p:
+            out.setdefault((c.m_old, c.p), c)
+    return out
+
+
+def read_far(cell, wf, meta):
+    """far(m, p) from a deck of far_cases: clk->Y of each case that had its previous output and captured m."""
+    tab = {}
+    for r in read_constraints(cell, wf, meta, lambda m, p: 1.0):
+        c = r["case"]
+        if r["prev_ok"] and r["delay"] is not None and r["got"] == c.cap:
+            tab[(c.m_old, c.p)] = r["delay"]
+    return tab
 
 
 def read_constraints(cell, wf, meta, far, push=1.10):

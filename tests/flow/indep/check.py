@@ -152,16 +152,13 @@ class CellCheck:
         b, last = B.leak_deck(c)
         self.decks["leak"] = (self.pool.submit(f"{self.name}_leak", b,
                                                lambda wf, la=last: B.read_leak(wf, la, c)), None)
-        # far-from-edge references for constraint points whose CLK slew has no arc deck at 1 fF
-        for di, ci in CON_POINTS:
-            sc = CON_INDEX[ci]
-            if sc not in (SC_INDEX[0], SC_INDEX[6]) and ("far", sc) not in self.decks:
-                tm = B.clock_timing(sc, 0.001)
-                cyc = B.blocks_to_cycles(c, [(m, 1, False) for m in allm])
-                b, meta = B.clocked_deck(c, cyc, tm)
-                self.decks[("far", sc)] = (self.pool.submit(f"{self.name}_far_{sc}", b,
-                                                            lambda wf, m=meta, t=tm: B.read_clocked(c, wf, m, t)),
-                                           tm)
+        # far-field references of the constraint cases, per CLK slew of the constraint points: the constraint
+        # deck's own timing (CLK low time, maximum step), the data edge far after the CLK edge
+        fc = list(B.far_cases(c).values())
+        for sc in sorted({CON_INDEX[ci] for _, ci in CON_POINTS}):
+            b, meta = B.constraint_deck(c, B.chain_cases(fc), B.FAST, sc)
+            self.decks[("far", sc)] = (self.pool.submit(f"{self.name}_far_{sc}", b,
+                                                        lambda wf, m=meta: B.read_far(c, wf, m)), None)
         # constraint pass decks (the Liberty's stated values, data edge CON_TOL inside)
         self.con_pass = {}
         for pt in CON_POINTS:
@@ -211,12 +208,7 @@ class CellCheck:
         """far(m, p): clk->Y of minterm m switching from p at CLK slew sc, 1 fF, data far from the edge."""
         if sc in self.far_cache:
             return self.far_cache[sc]
-        key = ("arc", 0, 0) if sc == SC_INDEX[0] else ("arc", 6, 0) if sc == SC_INDEX[6] else ("far", sc)
-        recs, _ = self.records(key)
-        tab = {}
-        for r in recs:
-            if r["switch"] and r["prev_ok"] and r["delay"] is not None and r["got"] == r["exp"]:
-                tab.setdefault((r["m"], r["prev"]), r["delay"])
+        tab, _ = self.records(("far", sc))
 
         def f(m, p):
             if (m, p) not in tab:

@@ -191,8 +191,9 @@ which are the fastest) and are re-made with this method when the cells change ci
 
 The committed JSON files in `lib/char/` are the record the Liberty is written from; they are made only when missing
 (`make liberty`, one cell at a time with all `NPROC` workers). `make char-typ` re-characterises both cells at typ
-(measured on this 8-core machine while it ran other jobs: maj3 46 min on 4
-workers, seed4 27 min on 6; the setup/hold searches are 70 % of it, docs/liberty.md "Cost"), `make char-leakage` only the leakage entries (seconds). `make test` rewrites the three
+(measured on this 8-core machine: the setup/hold tables alone, `make char-cons-typ`, took 73 min for maj3 on 4
+workers and 77 min for seed4 on 3, about 85 % of the whole; docs/liberty.md "Cost"), `make char-leakage` only the
+leakage entries (seconds). `make test` rewrites the three
 Liberty files from the records and the regenerated layouts and requires them equal to the committed files, reads
 each with OpenSTA (no warning) and Yosys `read_liberty -lib`, re-simulates the CLK->Y arcs at one grid point on the
 cell re-extracted from source (worst of all switching cases, within 10 % of the table: `flow/liberty/check_arc.py`),

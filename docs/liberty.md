@@ -74,30 +74,50 @@ from the CLK 50 % point, the other inputs hold a minterm on which P alone decide
 The boundary in `dt` is searched per case, with the continuous margin (delay ratio less 1.10, or glitch less 10 %)
 for secant steps and bisection where the margin is unknown, until the bracket is at most 4 ps wide; the value is
 the bracket's passing end (the safe side). At the first index point (both slews 0.0186 ns) every case is searched;
-the worst ones (within 10 ps of the worst, at most two) are searched at the other 15 points: first the three other
-corners of the index, then the inner points from the corners' bilinear estimate. The first point's full sweep is
-kept in the record (`cons_sweep`), and the worst case of every table entry (`cons_worst`).
+the worst ones (within 10 ps of the worst, at most two) are searched at the three other corners of the index, and
+there every case of the table is then simulated once at the value found: a case that fails there is searched at
+that corner too (the table takes the worse value) and joins the cases searched at the inner points, which start
+from the corners' bilinear estimate. The order of the cases changes with the slews (maj3 D hold, falling: 01100
+after Y = 0 is the worst at the smallest point, 00101 after Y = 0 at the far corner). A case that would be the worst
+only at an inner point and at no corner is not sought; the independent check brackets the inner point (1, 1) with
+every case. `tests/flow/char_search.py` runs this table search on a model of every case's boundary (a case 40 ps
+better at the first point but the worst at the far corner must be found; without the corner check it is not). The
+first point's full sweep is kept in the record (`cons_sweep`), and the worst case of every table entry
+(`cons_worst`).
+
+The searches and their far-field references run with a 5 ps maximum step (10 ps elsewhere). Where the data ramp is
+slow the push-out curve is shallow: seed4 C hold, falling, at 2.5074 ns data and CLK slews, clk->Y moves 4 ps over
+35 ps of data timing, so a delay error becomes a constraint error many times as large. Measured on that case
+(clk->Y of the far-field reference / of the case 50 ps after the edge / limit found):
+
+| setting | reference | case at +50 ps | limit |
+|---|---:|---:|---:|
+| trap, 10 ps | 0.8597 ns | 0.9512 ns | about 0.083 ns, not monotonic in the data timing |
+| trap, 5 ps (used) | 0.8585 ns | 0.9443 ns | 0.050 ns |
+| trap, 3 ps | 0.8583 ns | 0.9435 ns | 0.045 ns |
+| gear, 1.5 ps | 0.8583 ns | 0.9436 ns | 0.045 ns |
+
+A 5 ps step costs 1.8x the 10 ps step per simulated ns (3 ps: 2.9x). The CLK low time before the edge matters here
+too: with 0.25 ns of low instead of 1.2 ns the same case read 0.9398 ns (4.5 ps less) while its reference read only
+1.3 ps less, which moves the limit by about 10 ps; the characteriser keeps 1.2 ns before every edge, references
+included.
 Setup is how long before the edge the data must arrive (negative: it may arrive after the edge); hold how long
 after the edge it must stay. The Y load during the searches is 0.001 pF.
 
-## Known deviations (independent check with every table at every point)
+## Independent check with every table at every point
 
 `INDEP_CONSTRAINT_FULL=1 bash tests/flow/t_views_indep.sh` brackets all 20 setup/hold tables of each cell at all five
 checked points (make test brackets all of them at the smallest point and a quarter at each other point). On the
-committed typ Liberty it passes every entry but two, both at the far corner (data slew 2.5074 ns, CLK slew 2.5074 ns)
-and both hold of a falling data pin:
+committed typ Liberty every entry passes (4,972 ngspice core-seconds, 947 s on 8 cores). It found two entries
+outside its tolerance on the earlier tables (10 ps step, only the first point's worst cases searched at the other
+points), both hold of a falling data pin at the far corner (data and CLK slew 2.5074 ns):
 
-* `scv_tlff5_maj3_1` D: stated 0.0753 ns; 10 ps later one case (other inputs 00101, previous Y = 0) still misses the
-  push-out limit by 0.7 ps (0.9169 ns against 1.1 x 0.8329 ns). The characteriser searched only the worst cases of
-  the smallest point (01100 after Y = 0) at the other points; this case is not among them. Optimistic by about
-  10 ps.
-* `scv_tlff5_seed4_1` C: stated 0.0850 ns; 10 ps earlier neither case fails in the independent bench (pessimistic,
-  both cases were searched): the two benches disagree by more than 10 ps at this corner, where a 4 ns data ramp
-  makes the push-out curve shallow, so that a small difference in the far-field reference moves the limit far.
+* `scv_tlff5_maj3_1` D: stated 0.0753 ns, optimistic: the worst case there (other inputs 00101 after Y = 0) was not
+  among the worst cases of the smallest point. With the check of every case at the corners: 0.0891 ns.
+* `scv_tlff5_seed4_1` C: stated 0.0850 ns, pessimistic by more than 10 ps: the 10 ps step's clk->Y noise on a
+  shallow push-out curve (table above). With the 5 ps step: 0.0539 ns.
 
-The fix for the first is a sweep of every case at the stated value of each table corner (one deck per table and
-corner), adding any case that fails there to the searched set before the inner points; the second needs the two
-benches' far-field references compared at CLK slew 2.5 ns.
+No other setup/hold entry moved by more than 10 ps (`make char-cons-typ`: mean change +0.3 ps maj3, -0.1 ps seed4).
 
 ## Cost
 
@@ -109,8 +129,18 @@ ran other jobs (so per worker slower than on an idle machine):
 | maj3 | 4 | 90 s | 68 s | 166 s | 451 s / 616 s / 1266 s | 2740 s |
 | seed4 | 6 | 135 s | 81 s | 178 s | 197 s / 318 s / 634 s | 1630 s |
 
-The CLK->Y part alone (`--arcs-only`: survey and tables) took 115 s for seed4 on 8 idle workers. The target of about
-30 minutes for both cells on 4 cores is not met: the constraint searches cost about 1,500 case simulations per cell
-(bisection on a push-out curve so steep that secant steps rarely help: 10 ps inside the limit clk->Y is still within
-2 % of its far-field value, 5 ps further the capture fails), each a 4-12 ns slot of a chained transient at about
-0.25 core-seconds per simulated ns. `make liberty` runs one cell at a time with all `NPROC` workers.
+Those setup/hold figures are with the 10 ps step and without the check of every case at the corners. With both
+(`make char-cons-typ`, i.e. `char.py ... --cons-only`, the two cells at once on 4 + 3 of the 8 cores):
+
+| cell | workers | references | first point | corners (with the check of every case) | inner points | total |
+|---|---:|---:|---:|---:|---:|---:|
+| maj3 | 4 | 75 s | 654 s | 1250 s | 2379 s | 4358 s |
+| seed4 | 3 | 133 s | 525 s | 1338 s | 2625 s | 4621 s |
+
+That is about 17,400 (maj3) and 13,900 (seed4) worker-seconds of setup/hold alone, 1.9x the 10 ps figures. The
+CLK->Y part alone (`--arcs-only`: survey and tables) took 115 s for seed4 on 8 idle workers. The target of about
+30 minutes for both cells on 4 cores is not met (about 2.4 hours): the constraint searches cost about 1,500 case
+simulations per cell (bisection on a push-out curve so steep at small slews that secant steps rarely help: 10 ps
+inside the limit clk->Y is still within 2 % of its far-field value, 5 ps further the capture fails), each a 4-12 ns
+slot of a chained transient at about 0.45 core-seconds per simulated ns with the 5 ps step. `make liberty` runs one
+cell at a time with all `NPROC` workers.

@@ -15,9 +15,9 @@ characterised again.
 |---|---|---|---:|---:|---:|
 | `scv_tlff5_maj3_1` | typ | area | 130.64 | 293.93 | 2.25 |
 | `scv_tlff5_maj3_1` | typ | logic delay | 0.4248 | 0.0000 | 0.00 |
-| `scv_tlff5_maj3_1` | typ | setup | 0.1277 | -0.0112 | -0.09 |
+| `scv_tlff5_maj3_1` | typ | setup | 0.1277 | -0.0098 | -0.08 |
 | `scv_tlff5_maj3_1` | typ | clock-to-Q | 0.2396 | 0.5900 | 2.46 |
-| `scv_tlff5_maj3_1` | typ | total delay | 0.7921 | 0.5788 | 0.73 |
+| `scv_tlff5_maj3_1` | typ | total delay | 0.7921 | 0.5802 | 0.73 |
 | `scv_tlff5_maj3_1` | typ | energy / cycle | 0.1166 | 0.2480 | 2.13 |
 | `scv_tlff5_maj3_1` | typ | leakage | 1.520 | 1.593 | 1.05 |
 | `scv_tlff5_maj3_1` | slow | area | 130.64 | 293.93 | 2.25 |
@@ -29,9 +29,9 @@ characterised again.
 | `scv_tlff5_maj3_1` | slow | leakage | 6.775 | 7.484 | 1.10 |
 | `scv_tlff5_seed4_1` | typ | area | 72.58 | 337.48 | 4.65 |
 | `scv_tlff5_seed4_1` | typ | logic delay | 0.2244 | 0.0000 | 0.00 |
-| `scv_tlff5_seed4_1` | typ | setup | 0.1260 | 0.0881 | 0.70 |
+| `scv_tlff5_seed4_1` | typ | setup | 0.1260 | 0.0860 | 0.68 |
 | `scv_tlff5_seed4_1` | typ | clock-to-Q | 0.2396 | 0.6140 | 2.56 |
-| `scv_tlff5_seed4_1` | typ | total delay | 0.5900 | 0.7021 | 1.19 |
+| `scv_tlff5_seed4_1` | typ | total delay | 0.5900 | 0.7000 | 1.19 |
 | `scv_tlff5_seed4_1` | typ | energy / cycle | 0.0688 | 0.2806 | 4.08 |
 | `scv_tlff5_seed4_1` | typ | leakage | 0.789 | 1.638 | 2.08 |
 | `scv_tlff5_seed4_1` | slow | area | 72.58 | 337.48 | 4.65 |
@@ -65,7 +65,7 @@ diffusion rows of the double-height site, so a cell of F fingers is at least cei
 Notes, read off the tables above and lib/scv_*.lib: our hold times are positive and our setup times small (at the smallest slews
 negative on most pins) because the cell samples its inputs behind its internal clock buffer (docs/train.md, "Clock buffer"): the sampling instant
 lies about 0.1 ns after the CLK pin edge, which the hold constraint of every data pin carries (largest hold at the smallest slews:
-`scv_tlff5_maj3_1` 0.1638 ns at typ, `scv_tlff5_maj3_1` 0.2305 ns at slow, `scv_tlff5_seed4_1` 0.1764 ns at typ, `scv_tlff5_seed4_1` 0.2539 ns at slow).
+`scv_tlff5_maj3_1` 0.1638 ns at typ, `scv_tlff5_maj3_1` 0.2305 ns at slow, `scv_tlff5_seed4_1` 0.1769 ns at typ, `scv_tlff5_seed4_1` 0.2539 ns at slow).
 The paper's total delay (logic + setup + clock-to-Q) does not count hold; a negative setup shortens it, as it would
 shorten the cycle. Leakage is the mean of the Liberty's four CLK/Y states, each measured 45-50 us after the last
 clock edge (flow/liberty/char.py, leakage()): earlier, the foot node NT is still charging through the legs.
