@@ -29,8 +29,9 @@ $(SV): $(shell find src tests/unit -name '*.cpp' -o -name '*.h') CMakeLists.txt
 
 include $(sort $(wildcard mk/*.mk))
 
+# the verification summary, then the one list of unmet targets and owed items (spec/scint.yaml, flow/unmet.py)
 summary: $(ALL_TARGETS)
-	@$(PYTHON_EXE) flow/summary.py $(BUILD)
+	@$(PYTHON_EXE) flow/summary.py $(BUILD); rc=$$?; $(PYTHON_EXE) flow/unmet.py --build $(BUILD); exit $$rc
 
 test: $(SV)
 	@python3 tests/run.py

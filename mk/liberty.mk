@@ -49,8 +49,8 @@ char-typ:
 	@$(MAKE) --no-print-directory -j1 liberty
 ALL_TARGETS += liberty
 
-# PPA comparison with the kit's cone + sg13g2_dfrbp_1 (reports/ppa.md, flow/ppa/ppa.py)
-reports/ppa.md: $(LIB_FILES) flow/ppa/ppa.py flow/ppa/kit_cone.py $(foreach c,$(TLFF_CELLS),cells/$(c)/fingers.txt)
+# PPA comparison with the kit's cone + sg13g2_dfrbp_1 (reports/ppa.md and its figures reports/ppa.json, flow/ppa/ppa.py)
+reports/ppa.md: $(LIB_FILES) flow/ppa/ppa.py flow/ppa/kit_cone.py spec/scint.yaml flow/spec.py $(foreach c,$(TLFF_CELLS),cells/$(c)/fingers.txt)
 	@TMPDIR=/tmp $(PYTHON_EXE) flow/ppa/ppa.py $@ $(BUILD) $(TLFF_CELLS)
 ALL_TARGETS += reports/ppa.md
 

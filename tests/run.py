@@ -3,7 +3,8 @@
 
 Runs the C++ unit tests (build/bin/scint-vote-tests, one PASS/FAIL line per case) and every flow test
 tests/flow/t_<stage>_<name>.sh (exit 0 = pass), flow tests in parallel on all cores. Prints per-stage
-wall times and closes with the line 'N passed, N failed'. Exit status 1 if anything failed or nothing ran.
+wall times, then the list of unmet targets and owed items (flow/unmet.py), and closes with the line
+'N passed, N failed'. Exit status 1 if anything failed or nothing ran.
 usage: tests/run.py [SUBSTRING]   (only tests whose name contains SUBSTRING)
 """
 import concurrent.futures as cf
@@ -93,6 +94,9 @@ def main():
     print("stage times (s, summed over tests): " + ", ".join(f"{k} {v:.1f}" for k, v in stage_time.items()))
     passed = sum(1 for r in results if r[2])
     failed = len(results) - passed
+    # the one list of unmet targets and owed items (flow/unmet.py): printed, never a failure by itself
+    sys.stdout.flush()
+    subprocess.call([sys.executable, os.path.join(ROOT, "flow", "unmet.py")], cwd=ROOT)
     print(f"{passed} passed, {failed} failed")
     return 0 if failed == 0 and passed > 0 else 1
 

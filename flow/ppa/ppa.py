@@ -10,7 +10,7 @@ clock edge with a 0.0966 ns transition, Y drives 0.0234 pF, ideal clock of PERIO
   the paper's measure; energy per cycle = OpenSTA report_power total at 20 % input activity x PERIOD;
   leakage from the same report. Area: Yosys `stat -liberty` (kit) and our Liberty area.
 """
-import os, re, subprocess, sys
+import json, os, re, subprocess, sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "klayout"))
 from cdl import finger_count  # noqa: E402  (fingers of a schematic, as reports/cells.md counts them)
@@ -22,8 +22,8 @@ KIT = f"{PDK}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_%s.lib"
 CORNERS = {"typ": ("typ_1p20V_25C", "typ_1p20V_25C"), "slow": ("slow_1p08V_125C", "slow_1p08V_125C")}
 PERIOD = 10.0
 SLEW, LOAD = 0.0966, 0.0234
-# the project's targets, ours/kit: (area, total delay)
-TARGETS = {"scv_tlff5_maj3_1": (0.5, 0.4), "scv_tlff5_seed4_1": (0.9, 0.5)}
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import spec  # noqa: E402  (the project's targets: spec/scint.yaml)
 SITE_W, ROW_PAIR_H, DIFF_ROWS = 0.48, 7.56, 4
 
 
@@ -140,15 +140,15 @@ def main():
             line("total delay", kt, ot)
             line("energy / cycle", k[3][0] * PERIOD * 1e-9 * 1e12, o[3][0] * PERIOD * 1e-9 * 1e12)
             line("leakage", k[3][1] * 1e9, o[3][1] * 1e9, "{:.3f}")
-        f.write("\n## Targets\n\n"
+        f.write("\n## Targets (spec/scint.yaml)\n\n"
                 "| cell | quantity | corner | ours/kit | target | met |\n|---|---|---|---:|---:|---|\n")
-        for cell, corner, ka, oa, k, o, kt, ot, osu in rows:
-            ta, td = TARGETS.get(cell, (None, None))
-            if ta is None:
-                continue
-            if corner == "typ":
-                f.write(f"| `{cell}` | area | - | {oa / ka:.2f} | {ta} | {'yes' if oa / ka <= ta else 'no'} |\n")
-            f.write(f"| `{cell}` | total delay | {corner} | {ot / kt:.2f} | {td} | {'yes' if ot / kt <= td else 'no'} |\n")
+        got = {(cell, corner): {"area_ratio": oa / ka, "total_delay_ratio": ot / kt}
+               for cell, corner, ka, oa, k, o, kt, ot, osu in rows}
+        for t in spec.load()["targets"]:
+            r = got.get((t.get("cell"), t.get("corner")), {}).get(t["figure"])
+            if r is not None:
+                f.write(f"| `{t['cell']}` | {t['figure'].replace('_ratio', '').replace('_', ' ')} | {t['corner']} | "
+                        f"{r:.2f} | <= {t['max']} | {'yes' if r <= t['max'] else 'no'} |\n")
         f.write("\nArea floor of this architecture: every transistor finger needs its own 0.48 um gate slot in one of "
                 "the four\ndiffusion rows of the double-height site, so a cell of F fingers is at least ceil(F / 4) sites "
                 "wide\n(fingers counted in the committed schematic):\n\n"
@@ -168,6 +168,13 @@ def main():
                 ", ".join(f"`{c}` {max(_lib_constraints(f'lib/scv_{CORNERS[k][1]}.lib', c, 'hold')):.4f} ns at {k}"
                           for c in cells for k in CORNERS if os.path.exists(f"lib/scv_{CORNERS[k][1]}.lib")) +
                 ").\nThe paper's total delay (logic + setup + clock-to-Q) does not count hold; a negative setup shortens it, as it would\nshorten the cycle. Leakage is the mean of the Liberty's four CLK/Y states, each measured 45-50 us after the last\nclock edge (flow/liberty/char.py, leakage()): earlier, the foot node NT is still charging through the legs.\n")
+    # the figures, for flow/unmet.py: per cell and corner, [kit, ours]
+    fig = {}
+    for cell, corner, ka, oa, k, o, kt, ot, osu in rows:
+        fig.setdefault(cell, {})[corner] = {"area": [ka, oa], "total_delay": [kt, ot],
+                                            "energy_sta_pj": [k[3][0] * PERIOD * 1e3, o[3][0] * PERIOD * 1e3]}
+    with open(os.path.splitext(out_md)[0] + ".json", "w") as f:
+        json.dump(fig, f, indent=1, sort_keys=True)
     print(f"PPA report: {out_md}")
 
 

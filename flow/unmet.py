@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+"""The one list of unmet targets: every target of spec/scint.yaml that its measured figure does not meet, and every
+owed cell, block, corner, sweep and planted fault the spec names that is not built yet. `make test` prints it just
+before its closing line and `make` after its summary. It is empty only when all are met.
+
+usage: unmet.py [--spec FILE] [--root DIR] [--build DIR]
+  --root   where the records are read (reports/, lib/, cells/, tests/): the repository by default
+  --build  where the sign-off results are read (BUILD/check/<cell>/result.txt): ROOT/build by default
+Always exits 0 (the list does not fail a run); a record that cannot be read is itself a row.
+
+Where each figure comes from (the command that measures it):
+  area_ratio, total_delay_ratio      reports/ppa.json               make reports/ppa.md (flow/ppa/ppa.py)
+  energy_ratio_same_bench            reports/energy_bench.json      the kit netlist and ours in one ngspice bench
+  mc_yield_design_code               reports/postlayout.md          make post-report (Monte Carlo at the committed
+                                                                    trim code, 'yield (32/32)' of the robust variant)
+  make_test_s_2core                  tests/flow/durations.txt       taskset -c 0,1 bash .ci/run on a clean clone
+  make_s_2core                       reports/make_time.txt          taskset -c 0,1 make on a clean clone
+"""
+import json
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spec as specmod  # noqa: E402
+
+MODEL = {"typ": "mos_tt", "slow": "mos_ss", "fast": "mos_ff"}
+
+
+def ppa_figure(root, t):
+    p = os.path.join(root, "reports", "ppa.json")
+    if not os.path.exists(p):
+        return None, "reports/ppa.json missing (make reports/ppa.md)"
+    d = json.load(open(p))
+    row = d.get(t["cell"], {}).get(t["corner"])
+    if row is None:
+        return None, f"no {t['corner']} row for {t['cell']} in reports/ppa.json"
+    key = {"area_ratio": "area", "total_delay_ratio": "total_delay"}[t["figure"]]
+    kit, ours = row[key]
+    return ours / kit, "make reports/ppa.md"
+
+
+def energy_figure(root, t):
+    p = os.path.join(root, "reports", "energy_bench.json")
+    if not os.path.exists(p):
+        return None, "not built: the same-bench energy comparison (kit netlist and ours in one ngspice bench)"
+    row = json.load(open(p)).get(t["cell"], {}).get(t["corner"])
+    if row is None:
+        return None, f"no {t['corner']} row for {t['cell']} in reports/energy_bench.json"
+    return row["ours_pj"] / row["kit_pj"], "the same-bench energy comparison"
+
+
+def mc_figure(root, t):
+    """(yield, samples) of the robust variant at the committed trim code, from the Monte Carlo table of the
+    corner's mismatch model in reports/postlayout.md."""
+    p = os.path.join(root, "reports", "postlayout.md")
+    if not os.path.exists(p):
+        return None, "reports/postlayout.md missing (make post-report)"
+    text = open(p).read()
+    model = MODEL[t["corner"]]
+    m = re.search(rf"^## Monte Carlo, {model}_mismatch.*?\n(.*?)(?=^## |\Z)", text, re.S | re.M)
+    if not m:
+        return None, f"not built: Monte Carlo at {model} (no '## Monte Carlo, {model}_mismatch' table)"
+    for line in m.group(1).splitlines():
+        cols = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cols) > 3 and cols[0] == t["cell"] and cols[1] == "robust":
+            y = re.match(r"(\d+)/(\d+)", cols[3])
+            if not y:
+                return None, f"not run: Monte Carlo at {model} for {t['cell']}"
+            return (int(y.group(1)) / int(y.group(2)), int(y.group(2))), "make post-report"
+    return None, f"no robust row for {t['cell']} in the {model} Monte Carlo table"
+
+
+def time_figure(root, t):
+    if t["figure"] == "make_test_s_2core":
+        p, what = os.path.join(root, "tests", "flow", "durations.txt"), "taskset -c 0,1 bash .ci/run"
+    else:
+        p, what = os.path.join(root, "reports", "make_time.txt"), "taskset -c 0,1 make"
+    if not os.path.exists(p):
+        return None, f"not measured: {what} on a clean clone"
+    m = re.search(r"(\d+) s in all", open(p).read())
+    if not m:
+        return None, f"not measured: {what} on a clean clone ({os.path.relpath(p, root)} states no total)"
+    return float(m.group(1)), what
+
+
+FIGURE = {"area_ratio": ppa_figure, "total_delay_ratio": ppa_figure, "energy_ratio_same_bench": energy_figure,
+          "mc_yield_design_code": mc_figure, "make_test_s_2core": time_figure, "make_s_2core": time_figure}
+
+
+def target_rows(S, root):
+    rows = []
+    for t in S["targets"]:
+        name = " ".join(x for x in (t["figure"], t.get("cell"), t.get("corner")) if x)
+        v, how = FIGURE[t["figure"]](root, t)
+        if v is None:
+            rows.append(f"{name}: {how}")
+            continue
+        if t["figure"] == "mc_yield_design_code":
+            y, n = v
+            need = t.get("min_samples", 0)
+            if y < t["min"] or n < need:
+                rows.append(f"{name}: measured {y:.1%} of {n} samples, target >= {t['min']:.0%} of >= {need} ({how})")
+            continue
+        if "max" in t and v > t["max"]:
+            rows.append(f"{name}: measured {v:.4g}, target <= {t['max']} ({how})")
+        elif "min" in t and v < t["min"]:
+            rows.append(f"{name}: measured {v:.4g}, target >= {t['min']} ({how})")
+    return rows
+
+
+def signed_off(build, cell):
+    p = os.path.join(build, "check", cell, "result.txt")
+    if not os.path.exists(p):
+        return False, f"no sign-off result ({os.path.relpath(p)}: make)"
+    kv = dict(l.split(None, 1) for l in open(p).read().splitlines() if " " in l)
+    ok = kv.get("drc", "-1").strip() == "0" and kv.get("lvs", "").strip() == "match"
+    return ok, "" if ok else f"DRC {kv.get('drc', '?').strip()} / LVS {kv.get('lvs', '?').strip()}"
+
+
+def owed_rows(S, root, build):
+    rows = []
+    for c in S["owed_cells"]:
+        if not os.path.isdir(os.path.join(root, "cells", c["name"])):
+            rows.append(f"owed cell {c['name']} ({c['function']}): not built")
+            continue
+        ok, why = signed_off(build, c["name"])
+        if not ok:
+            rows.append(f"owed cell {c['name']}: not signed off ({why})")
+    for b in S["owed_blocks"]:
+        if not os.path.exists(os.path.join(root, b["report"])):
+            rows.append(f"owed block {b['name']} ({b['what']}): not built ({b['report']} missing)")
+    sw = S["sweep"]
+    p = os.path.join(root, sw["report"])
+    n = None
+    if os.path.exists(p):
+        m = re.search(r"(\d+) of (\d+) functions built", open(p).read())
+        n = int(m.group(1)) if m else None
+    if n is None or n < sw["functions"]:
+        rows.append(f"function sweep: {0 if n is None else n} of {sw['functions']} threshold functions built "
+                    f"({sw['report']}{' missing' if not os.path.exists(p) else ''})")
+    return rows
+
+
+def corner_rows(S, root):
+    rows = []
+    tlffs = sorted(c["name"] for c in S["owed_cells"] if c["name"].startswith("scv_tlff")
+                   and os.path.isdir(os.path.join(root, "cells", c["name"])))
+    indep = os.path.join(root, "tests", "flow", "t_views_indep.sh")
+    indep_text = open(indep).read() if os.path.exists(indep) else ""
+    for k in S["liberty"]["independently_checked"]:
+        lib = f"lib/scv_{S['corners'][k]['liberty']}.lib"
+        if not os.path.exists(os.path.join(root, lib)):
+            rows.append(f"corner {k}: {lib} not built")
+            continue
+        old = []
+        for c in tlffs:
+            p = os.path.join(root, "lib", "char", f"{c}_{k}.json")
+            if not os.path.exists(p) or "cons_worst" not in json.load(open(p)):
+                old.append(c)
+        if old:
+            rows.append(f"corner {k}: Liberty not worst case for {', '.join(old)} (lib/char/*_{k}.json from the "
+                        f"earlier characteriser; make char-all)")
+        if lib not in indep_text:
+            rows.append(f"corner {k}: {lib} not checked by the independent simulation (tests/flow/t_views_indep.sh)")
+    return rows
+
+
+def planted_rows(S, root):
+    return [f"planted fault {p['name']}: not built ({p['test']} missing)" for p in S["planted"]
+            if not os.path.exists(os.path.join(root, p["test"]))]
+
+
+def unmet(S, root, build):
+    return target_rows(S, root) + owed_rows(S, root, build) + corner_rows(S, root) + planted_rows(S, root)
+
+
+def main(argv):
+    args = {"--spec": None, "--root": specmod.ROOT, "--build": None}
+    it = iter(argv)
+    for a in it:
+        if a not in args:
+            print(__doc__, file=sys.stderr)
+            return 2
+        args[a] = next(it, None)
+    root = os.path.abspath(args["--root"])
+    build = os.path.abspath(args["--build"] or os.path.join(root, "build"))
+    try:
+        S = specmod.load(args["--spec"])
+        rows = unmet(S, root, build)
+    except specmod.SpecError as e:
+        rows = [f"the specification cannot be read: {e}"]
+    print(f"\nunmet targets and owed items (spec/scint.yaml): {len(rows)}")
+    for r in rows:
+        print(f"  UNMET {r}")
+    if not rows:
+        print("  none: every target is met and every owed item is built")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+"""The specification reader (flow/spec.py) and the unmet list (flow/unmet.py) on the cases of tests/cases/spec/.
+  * a bad file is refused naming FILE:LINE of the fault (syntax, unknown figure, a corner paired with no RC corner, a
+    key given twice, an unknown key asked for), with no value printed;
+  * every target kind just inside its limit is not listed and just past it is, on each side (max and min), the Monte
+    Carlo sample count just short of its minimum is listed; a record that is missing is listed as not built;
+  * an owed cell absent, present but not signed off, and signed off; a corner where one cell of two is not worst
+    case names that cell only; a planted fault whose test is missing is listed.
+Prints one PASS/FAIL line per check; exit 1 on any failure."""
+import json
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "flow"))
+import spec  # noqa: E402
+import unmet  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "spec")
+fails = 0
+
+
+def check(name, ok, why=""):
+    global fails
+    print(f"{'PASS' if ok else 'FAIL'} {name}{'' if ok else ': ' + why}")
+    fails += not ok
+
+
+# ---- the reader: FILE:LINE errors, nothing printed on stdout
+for case, line in (("bad_syntax.yaml", 3), ("bad_figure.yaml", 15), ("bad_rc_pair.yaml", 7),
+                   ("bad_twice.yaml", 6)):
+    p = subprocess.run([sys.executable, "flow/spec.py", "get", "corners.typ.vdd", "--spec",
+                        os.path.join(CASES, case)], cwd=ROOT, capture_output=True, text=True)
+    want = f"{case}:{line}:"
+    check(f"spec_refuses_{case[:-5]}", p.returncode == 2 and want in p.stderr and not p.stdout,
+          f"exit {p.returncode}, stdout {p.stdout!r}, stderr {p.stderr.strip()!r} (want '{want}')")
+p = subprocess.run([sys.executable, "flow/spec.py", "get", "corners.nokit.vdd", "--spec",
+                    os.path.join(CASES, "minimal.yaml")], cwd=ROOT, capture_output=True, text=True)
+check("spec_unknown_key_refused", p.returncode == 2 and "minimal.yaml:3:" in p.stderr and not p.stdout,
+      f"exit {p.returncode}, {p.stderr.strip()!r}")
+p = subprocess.run([sys.executable, "flow/spec.py", "get", "corners.slow.temp", "--spec",
+                    os.path.join(CASES, "minimal.yaml")], cwd=ROOT, capture_output=True, text=True)
+check("spec_get_value", p.returncode == 0 and p.stdout.strip() == "125", f"{p.stdout!r} {p.stderr!r}")
+p = subprocess.run([sys.executable, "flow/spec.py", "check"], cwd=ROOT, capture_output=True, text=True)
+check("spec_committed_file_valid", p.returncode == 0, p.stderr.strip())
+
+# ---- the unmet list on a made-up tree of records
+S = spec.load(os.path.join(CASES, "minimal.yaml"))
+EPS = 1e-4
+
+
+def tree(area=0.45, delay=0.40, energy=0.90, mc=(1000, 1000), make_s=3600, cells=("a", "b"), drc=(0, 0),
+         worst=("typ", "slow"), indep=("typ", "slow"), demo=True, sweep=117, planted=True):
+    d = tempfile.mkdtemp(prefix="unmet-")
+    os.makedirs(os.path.join(d, "reports"))
+    os.makedirs(os.path.join(d, "lib", "char"))
+    os.makedirs(os.path.join(d, "tests", "flow"))
+    json.dump({"scv_tlff5_a_1": {"typ": {"area": [1.0, area], "total_delay": [1.0, 0.3]},
+                                 "slow": {"area": [1.0, area], "total_delay": [1.0, delay]}}},
+              open(os.path.join(d, "reports", "ppa.json"), "w"))
+    if energy is not None:
+        json.dump({"scv_tlff5_a_1": {"typ": {"kit_pj": 1.0, "ours_pj": energy}}},
+                  open(os.path.join(d, "reports", "energy_bench.json"), "w"))
+    if mc is not None:
+        open(os.path.join(d, "reports", "postlayout.md"), "w").write(
+            "## Monte Carlo, mos_tt_mismatch 1.2 V 25 C\n\n| cell | variant | samples | yield (32/32) |\n|---|---|---|---|\n"
+            f"| scv_tlff5_a_1 | robust | {mc[1]} | {mc[0]}/{mc[1]} ({100 * mc[0] / mc[1]:.1f}%) |\n")
+    open(os.path.join(d, "tests", "flow", "durations.txt"), "w").write(f"# (2 cores: {make_s} s in all)\n")
+    for k, c in enumerate(cells):
+        name = f"scv_tlff5_{c}_1"
+        os.makedirs(os.path.join(d, "cells", name))
+        os.makedirs(os.path.join(d, "build", "check", name))
+        open(os.path.join(d, "build", "check", name, "result.txt"), "w").write(f"drc {drc[k]}\nlvs match\n")
+        for corner in ("typ", "slow"):
+            rec = {"cons_worst": {}} if corner in worst or (corner, c) in worst else {}
+            json.dump(rec, open(os.path.join(d, "lib", "char", f"{name}_{corner}.json"), "w"))
+    for corner in ("typ", "slow"):
+        open(os.path.join(d, "lib", f"scv_{S['corners'][corner]['liberty']}.lib"), "w").write("")
+    open(os.path.join(d, "tests", "flow", "t_views_indep.sh"), "w").write(
+        " ".join(f"lib/scv_{S['corners'][k]['liberty']}.lib" for k in indep))
+    if demo:
+        open(os.path.join(d, "reports", "demo.md"), "w").write("demo\n")
+    if sweep is not None:
+        open(os.path.join(d, "reports", "sweep.md"), "w").write(f"{sweep} of 117 functions built\n")
+    if planted:
+        open(os.path.join(d, "tests", "flow", "t_planted_drc.sh"), "w").write("")
+    return d
+
+
+def rows(**kw):
+    d = tree(**kw)
+    try:
+        return unmet.unmet(S, d, os.path.join(d, "build"))
+    finally:
+        shutil.rmtree(d)
+
+
+base = rows()
+check("unmet_all_at_limit_empty", base == [], "; ".join(base))
+for name, kw, key in (
+        ("area_just_past", {"area": 0.45 + EPS}, "area_ratio"),
+        ("delay_just_past", {"delay": 0.40 + EPS}, "total_delay_ratio"),
+        ("energy_just_past", {"energy": 0.90 + EPS}, "energy_ratio_same_bench"),
+        ("energy_not_built", {"energy": None}, "energy_ratio_same_bench scv_tlff5_a_1 typ: not built"),
+        ("mc_yield_just_short", {"mc": (999, 1000)}, "mc_yield_design_code"),
+        ("mc_samples_just_short", {"mc": (999, 999)}, "mc_yield_design_code"),
+        ("mc_not_built", {"mc": None}, "mc_yield_design_code scv_tlff5_a_1 typ: reports/postlayout.md missing"),
+        ("make_test_just_past", {"make_s": 3601}, "make_test_s_2core"),
+        ("owed_cell_absent", {"cells": ("a",)}, "owed cell scv_tlff5_b_1"),
+        ("owed_cell_not_signed_off", {"drc": (0, 1)}, "owed cell scv_tlff5_b_1: not signed off (DRC 1"),
+        ("corner_one_cell_not_worst", {"worst": ("typ", ("slow", "a"))}, "corner slow: Liberty not worst case for "
+                                                                          "scv_tlff5_b_1 ("),
+        ("corner_not_checked", {"indep": ("typ",)}, "corner slow: lib/scv_slow_1p08V_125C.lib not checked"),
+        ("block_not_built", {"demo": False}, "owed block demo"),
+        ("sweep_one_short", {"sweep": 116}, "function sweep: 116 of 117"),
+        ("planted_test_missing", {"planted": False}, "planted fault drc_damage")):
+    r = rows(**kw)
+    check(f"unmet_{name}_listed", len(r) == 1 and r[0].startswith(key), "; ".join(r) or "nothing listed")
+for name, kw in (("area_just_inside", {"area": 0.45 - EPS}), ("delay_just_inside", {"delay": 0.40 - EPS}),
+                 ("energy_just_inside", {"energy": 0.90 - EPS}), ("make_test_just_inside", {"make_s": 3599})):
+    r = rows(**kw)
+    check(f"unmet_{name}_not_listed", r == [], "; ".join(r))
+sys.exit(1 if fails else 0)

@@ -49,6 +49,23 @@ cell and of the abutment array, GDS round trip, command-line errors, planted dam
 `N passed, N failed`. `.ci/run` runs `make test` from a clean clone (measured 2026-12-17: 238 passed in 2707 s on 2
 cores, `taskset -c 0,1 bash .ci/run`; 968 s on 6).
 
+## Specification and the unmet list
+
+`spec/scint.yaml` is the one place where the project's corners (kit model section, voltage, temperature, Liberty
+name), the corner-RC pairs of the block, the block's SDC values, derates, limits, Liberty thresholds and index
+sets, the cells and blocks the library owes, the planted faults, and every target with its limit are typed. It is
+YAML because the targets and owed items are lists of small records that a Make include would flatten into
+variables; it is read by one module, `flow/spec.py` (Python: `import spec`; Make and Tcl:
+`flow/spec.py get block_sdc.clock_period_ns`), which names `FILE:LINE` for a bad file or an unknown key and prints
+nothing else. It needs PyYAML (in the machine's Python and in `$PYTHON_EXE`).
+
+`make test` (just before its closing line) and `make` (after its summary) print ONE list, `flow/unmet.py`: every
+target not met (figure, measured value, target, the command that measured it) and every owed cell, block, corner,
+sweep and planted fault not yet built. It is empty only when all are met; it does not fail a run. **No release is
+tagged while the list holds a row.** Today it holds 23: area and total delay above their targets, the same-bench
+energy comparison, the 1,000-sample Monte Carlo at tt and ss, the bounded `make`, the four pixel cells, the 4x4
+demonstrator, the 117-function sweep, and worst-case, independently checked Liberty at slow and fast.
+
 ## Cells
 
 | cell | site | what |

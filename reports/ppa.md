@@ -42,16 +42,16 @@ characterised again.
 | `scv_tlff5_seed4_1` | slow | energy / cycle | 0.0553 | 0.2228 | 4.03 |
 | `scv_tlff5_seed4_1` | slow | leakage | 3.733 | 7.512 | 2.01 |
 
-## Targets
+## Targets (spec/scint.yaml)
 
 | cell | quantity | corner | ours/kit | target | met |
 |---|---|---|---:|---:|---|
-| `scv_tlff5_maj3_1` | area | - | 2.25 | 0.5 | no |
-| `scv_tlff5_maj3_1` | total delay | typ | 0.73 | 0.4 | no |
-| `scv_tlff5_maj3_1` | total delay | slow | 0.59 | 0.4 | no |
-| `scv_tlff5_seed4_1` | area | - | 4.65 | 0.9 | no |
-| `scv_tlff5_seed4_1` | total delay | typ | 1.19 | 0.5 | no |
-| `scv_tlff5_seed4_1` | total delay | slow | 1.01 | 0.5 | no |
+| `scv_tlff5_maj3_1` | area | typ | 2.25 | <= 0.45 | no |
+| `scv_tlff5_seed4_1` | area | typ | 4.65 | <= 0.8 | no |
+| `scv_tlff5_maj3_1` | total delay | typ | 0.73 | <= 0.4 | no |
+| `scv_tlff5_maj3_1` | total delay | slow | 0.59 | <= 0.4 | no |
+| `scv_tlff5_seed4_1` | total delay | typ | 1.19 | <= 0.7 | no |
+| `scv_tlff5_seed4_1` | total delay | slow | 1.01 | <= 0.7 | no |
 
 Area floor of this architecture: every transistor finger needs its own 0.48 um gate slot in one of the four
 diffusion rows of the double-height site, so a cell of F fingers is at least ceil(F / 4) sites wide
