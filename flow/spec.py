@@ -5,6 +5,7 @@ Python:  import spec; S = spec.load(); S["corners"]["typ"]["vdd"]; spec.where(("
 Make:    $(shell $(PYTHON_EXE) flow/spec.py get block_sdc.clock_period_ns)
 Tcl:     set period [exec $::env(PYTHON_EXE) flow/spec.py get block_sdc.clock_period_ns]
 usage: spec.py get KEY [--spec FILE]     KEY dotted (list items by index); a list prints space-separated
+       spec.py keys KEY [--spec FILE]    the keys of a mapping, space-separated (e.g. keys corners)
        spec.py check [--spec FILE]       validate; errors as FILE:LINE: why
 A bad file or key is an error naming FILE:LINE (exit 2), never a partial value."""
 import os
@@ -67,6 +68,8 @@ def validate(s):
                 raise SpecError(f"{s.where(('corners', name))}: corner '{name}' lacks '{f}'")
         if s["corner_rc"].get(name) not in s["rc_corners"]:
             raise SpecError(f"{s.where(('corner_rc', name))}: corner '{name}' pairs with no RC corner of rc_corners")
+    if s["block_sdc"].get("corner") not in s["corners"]:
+        raise SpecError(f"{s.where(('block_sdc', 'corner'))}: the block's corner is not one of corners")
     for i, t in enumerate(s["targets"]):
         if t.get("figure") not in FIGURES:
             raise SpecError(f"{s.where(('targets', i))}: unknown figure '{t.get('figure')}' (known: "
@@ -129,10 +132,14 @@ def main(argv):
         if args[:1] == ["check"] and len(args) == 1:
             print(f"{s.where()}: ok")
             return 0
-        if args[:1] != ["get"] or len(args) != 2:
+        if args[:1] not in (["get"], ["keys"]) or len(args) != 2:
             print(__doc__, file=sys.stderr)
             return 2
         v = get(s, args[1])
+        if args[0] == "keys":
+            if not isinstance(v, dict):
+                raise SpecError(f"{s.where(tuple(args[1].split('.')))}: '{args[1]}' is not a mapping")
+            v = list(v)
     except SpecError as e:
         print(f"spec: {e}", file=sys.stderr)
         return 2

@@ -24,10 +24,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spec as specmod  # noqa: E402
 
-MODEL = {"typ": "mos_tt", "slow": "mos_ss", "fast": "mos_ff"}
 
-
-def ppa_figure(root, t):
+def ppa_figure(S, root, t):
     p = os.path.join(root, "reports", "ppa.json")
     if not os.path.exists(p):
         return None, "reports/ppa.json missing (make reports/ppa.md)"
@@ -40,7 +38,7 @@ def ppa_figure(root, t):
     return ours / kit, "make reports/ppa.md"
 
 
-def energy_figure(root, t):
+def energy_figure(S, root, t):
     p = os.path.join(root, "reports", "energy_bench.json")
     if not os.path.exists(p):
         return None, "not built: the same-bench energy comparison (kit netlist and ours in one ngspice bench)"
@@ -50,14 +48,14 @@ def energy_figure(root, t):
     return row["ours_pj"] / row["kit_pj"], "the same-bench energy comparison"
 
 
-def mc_figure(root, t):
+def mc_figure(S, root, t):
     """(yield, samples) of the robust variant at the committed trim code, from the Monte Carlo table of the
     corner's mismatch model in reports/postlayout.md."""
     p = os.path.join(root, "reports", "postlayout.md")
     if not os.path.exists(p):
         return None, "reports/postlayout.md missing (make post-report)"
     text = open(p).read()
-    model = MODEL[t["corner"]]
+    model = S["corners"][t["corner"]]["model"]
     m = re.search(rf"^## Monte Carlo, {model}_mismatch.*?\n(.*?)(?=^## |\Z)", text, re.S | re.M)
     if not m:
         return None, f"not built: Monte Carlo at {model} (no '## Monte Carlo, {model}_mismatch' table)"
@@ -71,7 +69,7 @@ def mc_figure(root, t):
     return None, f"no robust row for {t['cell']} in the {model} Monte Carlo table"
 
 
-def time_figure(root, t):
+def time_figure(S, root, t):
     if t["figure"] == "make_test_s_2core":
         p, what = os.path.join(root, "tests", "flow", "durations.txt"), "taskset -c 0,1 bash .ci/run"
     else:
@@ -92,7 +90,7 @@ def target_rows(S, root):
     rows = []
     for t in S["targets"]:
         name = " ".join(x for x in (t["figure"], t.get("cell"), t.get("corner")) if x)
-        v, how = FIGURE[t["figure"]](root, t)
+        v, how = FIGURE[t["figure"]](S, root, t)
         if v is None:
             rows.append(f"{name}: {how}")
             continue
@@ -146,8 +144,10 @@ def corner_rows(S, root):
     rows = []
     tlffs = sorted(c["name"] for c in S["owed_cells"] if c["name"].startswith("scv_tlff")
                    and os.path.isdir(os.path.join(root, "cells", c["name"])))
+    # the corners the independent check covers: its line corners="..."
     indep = os.path.join(root, "tests", "flow", "t_views_indep.sh")
-    indep_text = open(indep).read() if os.path.exists(indep) else ""
+    m = re.search(r'^corners="([^"]*)"', open(indep).read(), re.M) if os.path.exists(indep) else None
+    checked = m.group(1).split() if m else []
     for k in S["liberty"]["independently_checked"]:
         lib = f"lib/scv_{S['corners'][k]['liberty']}.lib"
         if not os.path.exists(os.path.join(root, lib)):
@@ -161,7 +161,7 @@ def corner_rows(S, root):
         if old:
             rows.append(f"corner {k}: Liberty not worst case for {', '.join(old)} (lib/char/*_{k}.json from the "
                         f"earlier characteriser; make char-all)")
-        if lib not in indep_text:
+        if k not in checked:
             rows.append(f"corner {k}: {lib} not checked by the independent simulation (tests/flow/t_views_indep.sh)")
     return rows
 

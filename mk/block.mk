@@ -23,10 +23,16 @@ $(BLK)/scv_route.lef: $(BLK)/scv.lef flow/openroad/pin_access_lef.py
 	@mkdir -p $(@D)
 	@python3 flow/openroad/pin_access_lef.py $< $@ > $(BLK)/pin_access.log || { cat $(BLK)/pin_access.log; exit 1; }
 
+# the block's SDC and sign-off corner (Liberty name, RC file) from spec/scint.yaml
+$(BLK)/block.sdc: spec/scint.yaml flow/spec.py flow/openroad/block_sdc.py
+	@mkdir -p $(@D)
+	@$(PYTHON_EXE) flow/openroad/block_sdc.py $@ $(BLK)/block.corner
+$(BLK)/block.corner: $(BLK)/block.sdc
+
 # place and route: DEF, ODB, netlist, SPEF, key = value numbers
-$(BLK)/pnr/block_pnr.rpt: tests/cases/block_pixels.v flow/openroad/block.tcl $(BLK)/scv_route.lef
+$(BLK)/pnr/block_pnr.rpt: tests/cases/block_pixels.v flow/openroad/block.tcl $(BLK)/scv_route.lef $(BLK)/block.corner
 	@rm -rf $(@D) && mkdir -p $(@D) && date +%s > $(BLK)/t_start
-	@start=$$(date +%s.%N); BLOCK_OUT=$(@D) SCV_ROUTE_LEF=$(BLK)/scv_route.lef \
+	@start=$$(date +%s.%N); BLOCK_OUT=$(@D) SCV_ROUTE_LEF=$(BLK)/scv_route.lef BLOCK_CORNER=$(BLK)/block.corner \
 	  $(OPENROAD) -exit -no_init -threads 2 flow/openroad/block.tcl > $(@D)/pnr.log 2>&1; rc=$$?; \
 	  if [ $$rc -ne 0 ] || ! grep -q '^pnr_seconds' $(@D)/block_pnr.rpt 2>/dev/null; then \
 	    tail -20 $(@D)/pnr.log; echo "block: OpenROAD failed (exit $$rc), log $(@D)/pnr.log"; rm -f $@; exit 1; fi; \
@@ -38,8 +44,9 @@ $(BLK)/block.gds: $(BLK)/pnr/block_pnr.rpt $(BLK)/scv.lef $(BLOCK_GDS) flow/open
 $(BLK)/block.cdl: $(BLK)/pnr/block_pnr.rpt flow/openroad/v2cdl.py $(wildcard cells/*/*.cdl)
 	@python3 flow/openroad/v2cdl.py $(BLK)/pnr/block.v $@ $(KIT_REF)/cdl/sg13g2_stdcell.cdl $(wildcard cells/*/*.cdl)
 
-$(BLK)/sta.rpt: $(BLK)/pnr/block_pnr.rpt flow/openroad/sta.tcl
-	@BLOCK_OUT=$(BLK)/pnr $(STA) -no_init -exit flow/openroad/sta.tcl > $@ 2>&1 || { tail -20 $@; exit 1; }
+$(BLK)/sta.rpt: $(BLK)/pnr/block_pnr.rpt flow/openroad/sta.tcl $(BLK)/block.sdc $(BLK)/block.corner
+	@BLOCK_OUT=$(BLK)/pnr BLOCK_SDC=$(BLK)/block.sdc BLOCK_CORNER=$(BLK)/block.corner \
+	  $(STA) -no_init -exit flow/openroad/sta.tcl > $@ 2>&1 || { tail -20 $@; exit 1; }
 
 $(BLK)/block.png: $(BLK)/block.gds flow/klayout/png.py
 	@$(PYTHON_EXE) flow/klayout/png.py $< block_pixels $@ 1600 > /dev/null 2>&1 || echo "block: no picture"

@@ -12,11 +12,10 @@
 # A committed JSON is a record, not a build product: it is made only when missing (the netlist is an order-only
 # prerequisite), so a fresh clone, whose files all carry the checkout time, never re-characterises by itself.
 # After a layout change run `make char-all`; t_views_liberty re-simulates one arc per cell and fails a stale table.
-LIB_CORNERS   := typ slow fast
+# the corners and their Liberty names: spec/scint.yaml
+LIB_CORNERS   := $(shell $(PYTHON_EXE) flow/spec.py keys corners)
 VIEWS         ?= $(BUILD)/views
-LIB_NAME_typ  := typ_1p20V_25C
-LIB_NAME_slow := slow_1p08V_125C
-LIB_NAME_fast := fast_1p32V_m40C
+$(foreach k,$(LIB_CORNERS),$(eval LIB_NAME_$(k) := $(shell $(PYTHON_EXE) flow/spec.py get corners.$(k).liberty)))
 CHAR_NETLIST   = $(BUILD)/post/$(1)/robust/x/sim.spice
 CHAR_CELL      = $(shell echo $(1) | sed 's/_\(typ\|slow\|fast\)$$//')
 CHAR_CORNER    = $(shell echo $(1) | sed 's/.*_//')
@@ -28,7 +27,7 @@ lib/char/%.json: | $$(call CHAR_NETLIST,$$(call CHAR_CELL,$$*))
 	@flock $(BUILD)/char/.lock $(PYTHON_EXE) flow/liberty/char.py $(call CHAR_CELL,$*) $(call CHAR_NETLIST,$(call CHAR_CELL,$*)) $(call CHAR_CORNER,$*) $@ --jobs $(NPROC)
 
 define LIB_RULE
-lib/scv_$(LIB_NAME_$(1)).lib: $(foreach c,$(TLFF_CELLS),lib/char/$(c)_$(1).json) flow/liberty/write_lib.py $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
+lib/scv_$(LIB_NAME_$(1)).lib: $(foreach c,$(TLFF_CELLS),lib/char/$(c)_$(1).json) flow/liberty/write_lib.py spec/scint.yaml $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
 	@$(PYTHON_EXE) flow/liberty/write_lib.py $(1) $$@ cells $(BUILD)/gds $(foreach c,$(TLFF_CELLS),lib/char/$(c)_$(1).json)
 # the test's copy: written from the committed characterisation data, compared with the committed file
 $(VIEWS)/scv_$(LIB_NAME_$(1)).lib: flow/liberty/write_lib.py $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds) FORCE
@@ -36,6 +35,9 @@ $(VIEWS)/scv_$(LIB_NAME_$(1)).lib: flow/liberty/write_lib.py $(foreach c,$(CELLS
 	@$(PYTHON_EXE) flow/liberty/write_lib.py $(1) $$@ cells $(BUILD)/gds $(foreach c,$(TLFF_CELLS),lib/char/$(c)_$(1).json)
 endef
 $(foreach k,$(LIB_CORNERS),$(eval $(call LIB_RULE,$(k))))
+ifeq ($(strip $(LIB_CORNERS)),)
+$(error spec/scint.yaml names no corners (flow/spec.py keys corners failed))
+endif
 .PHONY: FORCE liberty char-all char-typ
 FORCE:
 

@@ -23,11 +23,12 @@ of the evaluation cycle (whole, and split at the start of the falling ramp).
 from dataclasses import dataclass, field
 
 import spicerun
+from cellinfo import SPEC
 from spicerun import OPTIONS, TSTEP
 
 INPUTS = "ABCDE"
-DATA_SLEW = 0.0966   # ns: slew of data moves that no table varies (index_1[1] of the kit's delay tables)
-SLEW_SETUP = 0.0186  # ns: CLK slew of the set-up cycle (only sets the previous output)
+DATA_SLEW = SPEC["liberty"]["delay_slew_ns"][1]   # ns: slew of data moves that no table varies
+SLEW_SETUP = SPEC["liberty"]["delay_slew_ns"][0]  # ns: CLK slew of the set-up cycle (only sets the previous output)
 SETUP_HIGH = 0.9     # ns: CLK high time of the set-up cycle (Y has switched into LOAD[0] by then)
 LOW = 1.2            # ns: CLK low before the evaluation ramp starts
 LOW_END = 1.0        # ns: CLK low after the evaluation cycle before the next slot

@@ -2,9 +2,15 @@
 corner's model section, supply and temperature, and the deck lines that instantiate the cell."""
 import itertools
 import os
+import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import spec  # noqa: E402  (spec/scint.yaml)
+
+SPEC = spec.load()
 INPUTS = "ABCDE"
-CORNERS = {"typ": ("mos_tt", 1.20, 25), "slow": ("mos_ss", 1.08, 125), "fast": ("mos_ff", 1.32, -40)}
+# corner -> (kit model section, VDD, temperature)
+CORNERS = {k: (c["model"], c["vdd"], c["temp"]) for k, c in SPEC["corners"].items()}
 MINTERMS = list(itertools.product((0, 1), repeat=5))
 
 

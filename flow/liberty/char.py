@@ -5,7 +5,7 @@ history.
 usage: char.py CELL NETLIST.sp CORNER OUT.json [--jobs N]
                [--quick | --leakage-only | --arcs-only | --cons-only | --survey-only [--survey-smallest]]
   NETLIST.sp  a SPICE subcircuit of CELL (ports A B C D E CLK TL_k.. TR_k.. Y VDD VSS [N1 N2]), the extracted one
-  CORNER      typ | slow | fast  (mos_tt 1.20 V 25 C, mos_ss 1.08 V 125 C, mos_ff 1.32 V -40 C)
+  CORNER      a corner of spec/scint.yaml (typ, slow, fast: its model section, VDD and temperature)
   --quick        CLK->Y at one grid point (index_1[1], index_2[1]), worst over every switching case (check_arc.py)
   --survey-only  the CLK->Y survey at the four table corners (with --survey-smallest: the smallest corner only),
                  every switching case (the survey test)
@@ -47,13 +47,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import constraints as cons  # noqa: E402
 import spicerun  # noqa: E402
 from benches import Case, Chain, DATA_SLEW, pwl, ramp  # noqa: E402
-from cellinfo import Cell, INPUTS, MINTERMS, bits  # noqa: E402
+from cellinfo import Cell, INPUTS, MINTERMS, SPEC, bits  # noqa: E402
 
-SLEW = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]  # ns, kit index_1 of the delay/power tables
-LOAD = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]         # pF, kit index_2
-CONS = [0.0186, 0.51636, 1.263, 2.5074]                          # ns, kit CONSTRAINT_4x4 index (both axes)
+SLEW = SPEC["liberty"]["delay_slew_ns"]        # ns, the kit's index_1 of the delay/power tables
+LOAD = SPEC["liberty"]["delay_load_pf"]        # pF, the kit's index_2
+CONS = SPEC["liberty"]["constraint_slew_ns"]   # ns, the kit's CONSTRAINT_4x4 index (both axes)
 CONS_LOAD = LOAD[0]      # Y load while constraints are searched
-MIN_CLK_SLEW = 0.3294    # ns: a cell wrong at a CLK slew up to this index point is not characterised
+MIN_CLK_SLEW = SLEW[3]   # ns: a cell wrong at a CLK slew up to this index point is not characterised
 TRAN_TIE = 0.005         # relative: a transition-worst case joins only when this much above the delay-worst's
 CAND_MARGIN = 0.010      # ns: constraint cases within this of the worst at the first point are searched everywhere
 CAND_MAX = 2

@@ -18,12 +18,14 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benches  # noqa: E402
 import spicerun  # noqa: E402
 from benches import Case, Chain  # noqa: E402
-from cellinfo import Cell  # noqa: E402
+from cellinfo import Cell, SPEC  # noqa: E402
+
+SLEW, LOAD = SPEC["liberty"]["delay_slew_ns"], SPEC["liberty"]["delay_load_pf"]
 
 SETTINGS = {"trap 10 ps (characteriser)": (spicerun.OPTIONS, "10p"),
             "gear 5 ps (earlier default)": (".options method=gear", "5p"),
             "trap 5 ps (reference)": (spicerun.OPTIONS, "5p")}
-POINTS = [(0.0186, 0.001), (2.5074, 0.3)]
+POINTS = [(SLEW[0], LOAD[0]), (SLEW[-1], LOAD[-1])]   # the smallest and the largest table point
 Z, O = (0,) * 5, (1,) * 5
 
 

@@ -13,10 +13,12 @@ import itertools, json, os, sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cellinfo import INPUTS, read_fingers  # noqa: E402
+from cellinfo import INPUTS, SPEC, read_fingers  # noqa: E402
 
-CORNERS = {"typ": ("typ_1p20V_25C", 1.20, 25), "slow": ("slow_1p08V_125C", 1.08, 125),
-           "fast": ("fast_1p32V_m40C", 1.32, -40)}
+# corner -> (Liberty name, VDD, temperature)
+CORNERS = {k: (c["liberty"], c["vdd"], c["temp"]) for k, c in SPEC["corners"].items()}
+TH = SPEC["liberty"]["thresholds_pct"]
+LIM = SPEC["limits"]
 
 
 def area(gds_dir, cell):
@@ -55,18 +57,18 @@ def main():
     name, vdd, temp = CORNERS[corner]
     slew, load = res[0]["slew"], res[0]["load"]
     # the kit's CONSTRAINT_4x4 index; older characterisation records (scalar constraints) do not carry it
-    cons_idx = res[0].get("cons_index", [0.0186, 0.51636, 1.263, 2.5074])
+    cons_idx = res[0].get("cons_index", SPEC["liberty"]["constraint_slew_ns"])
     o = [f"/* scint-vote library, corner {corner}: written by flow/liberty/write_lib.py from ngspice runs of",
          " * flow/liberty/char.py on the netlists named per cell below; do not edit. */",
          f"library (scv_{name}) {{",
          '  delay_model : table_lookup;', '  capacitive_load_unit (1,pf);', '  current_unit : "1uA";',
          '  leakage_power_unit : "1pW";', '  pulling_resistance_unit : "1kohm";', '  time_unit : "1ns";',
          '  voltage_unit : "1V";', '  default_cell_leakage_power : 0;', '  default_fanout_load : 1;',
-         '  default_inout_pin_cap : 0.006;', '  default_input_pin_cap : 0.006;', '  default_max_transition : 2.5074;',
-         '  default_output_pin_cap : 0;', '  input_threshold_pct_fall : 50;', '  input_threshold_pct_rise : 50;',
-         '  output_threshold_pct_fall : 50;', '  output_threshold_pct_rise : 50;', '  slew_derate_from_library : 1;',
-         '  slew_lower_threshold_pct_fall : 20;', '  slew_lower_threshold_pct_rise : 20;',
-         '  slew_upper_threshold_pct_fall : 80;', '  slew_upper_threshold_pct_rise : 80;',
+         '  default_inout_pin_cap : 0.006;', '  default_input_pin_cap : 0.006;', f'  default_max_transition : {LIM["default_max_transition_ns"]};',
+         '  default_output_pin_cap : 0;', f'  input_threshold_pct_fall : {TH["input"]};', f'  input_threshold_pct_rise : {TH["input"]};',
+         f'  output_threshold_pct_fall : {TH["output"]};', f'  output_threshold_pct_rise : {TH["output"]};', '  slew_derate_from_library : 1;',
+         f'  slew_lower_threshold_pct_fall : {TH["slew_lower"]};', f'  slew_lower_threshold_pct_rise : {TH["slew_lower"]};',
+         f'  slew_upper_threshold_pct_fall : {TH["slew_upper"]};', f'  slew_upper_threshold_pct_rise : {TH["slew_upper"]};',
          f'  nom_process : 1;', f'  nom_temperature : {temp};', f'  nom_voltage : {vdd};',
          f'  operating_conditions (scv_{name}) {{', '    process : 1;', f'    temperature : {temp};',
          f'    voltage : {vdd};', '  }', f'  default_operating_conditions : scv_{name};',
@@ -146,7 +148,7 @@ def main():
             for k in range(ntrim[side]):
                 o += [f"      pin (T{side}[{k}]) {{", f"        capacitance : {r['cap'][f'T{side}_{k}']:.5f};", "      }"]
             o.append("    }")
-        o += ["    pin (Y) {", "      direction : output;", '      function : "IQ";', "      max_capacitance : 0.3;",
+        o += ["    pin (Y) {", "      direction : output;", '      function : "IQ";', f"      max_capacitance : {LIM['y_max_capacitance_pf']};",
               '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";', "      timing () {",
               '        related_pin : "CLK";', "        timing_type : rising_edge;", "        timing_sense : non_unate;",
               table("cell_rise", "delay_template_7x7", r["dr"], slew, load),

@@ -1,5 +1,6 @@
 # Place and route of the issue-7 block (tests/cases/block_pixels.v) with plain OpenROAD.
-# usage: openroad -exit -no_init flow/openroad/block.tcl   (env: BLOCK_OUT, PDK_ROOT, FLOW_HOME; run from the repo root)
+# usage: openroad -exit -no_init flow/openroad/block.tcl
+#   (env: BLOCK_OUT, BLOCK_CORNER (flow/openroad/block_sdc.py), PDK_ROOT, FLOW_HOME; run from the repo root)
 # Mixed rows: kit CoreSite rows (3.78 um) and our CoreSiteDbl rows (7.56 um). The threshold flops sit on the double
 # rows between our tap cells; the rest of each double row is filled with our fill cells and taps at most
 # TAP_PITCH sites apart. Kit cells (self-tapped) are placed by global/detailed placement on the other rows.
@@ -16,9 +17,13 @@ read_lef $kit/lef/sg13g2_tech.lef
 read_lef $kit/lef/sg13g2_stdcell.lef
 # routing abstract of lib/scv.lef (flow/openroad/pin_access_lef.py): our signal pins reached on their Metal2 pads
 read_lef $::env(SCV_ROUTE_LEF)
-read_liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-# our Liberty, when the characterisation issue has written it
-foreach lib [lsort [glob -nocomplain lib/scv_typ_1p20V_25C.lib]] { read_liberty $lib; kv scv_liberty $lib }
+# the sign-off corner's Liberty name and RC file (flow/openroad/block_sdc.py from spec/scint.yaml)
+set cf [open $::env(BLOCK_CORNER)]
+foreach l [split [read $cf] "\n"] { if {[llength $l] == 2} { set corner([lindex $l 0]) [lindex $l 1] } }
+close $cf
+read_liberty $kit/lib/sg13g2_stdcell_$corner(liberty).lib
+# our Liberty of that corner, when it exists
+foreach lib [lsort [glob -nocomplain lib/scv_$corner(liberty).lib]] { read_liberty $lib; kv scv_liberty $lib }
 read_verilog tests/cases/block_pixels.v
 link_design block_pixels
 
@@ -125,7 +130,8 @@ filler_placement {sg13g2_fill_2 sg13g2_fill_1}
 check_placement -verbose
 
 # ---- routing ----
-source $plat/setRC.tcl
+source $::env(FLOW_HOME)/$corner(rc_file)
+kv rc_corner $corner(rc)
 set_routing_layers -signal Metal2-Metal5
 global_route -allow_congestion
 detailed_route -output_drc $out/drt.rpt -verbose 1

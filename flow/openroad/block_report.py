@@ -38,7 +38,7 @@ def main():
     o.append(f"| detailed routing (OpenROAD DRT) | {r.get('drt_violations')} violations |")
     o.append(f"| kit DRC, merged GDS, `--no_density` | {'clean' if r.get('drc') == '0' else r.get('drc') + ' errors'} |")
     o.append(f"| kit LVS, merged GDS vs routed netlist (kit CDL + cells/*/*.cdl) | {r.get('lvs')} |")
-    o.append(f"| OpenSTA, clock {r.get('sta_clock_period_ns')} ns, typ 1.20 V 25 C, RCX parasitics | "
+    o.append(f"| OpenSTA, clock {r.get('sta_clock_period_ns')} ns, corner {r.get('sta_corner')}, RCX parasitics | "
              f"setup WNS {r.get('sta_wns_ns')} ns, hold WHS {r.get('sta_whs_ns')} ns |")
     o.append(f"| overall | {r.get('verdict')} |\n")
     o.append("## Floorplan and cells\n")
@@ -60,7 +60,7 @@ def main():
         f"Without it the {r.get('sta_untimed_scv_instances')} threshold flops are black boxes: their outputs are not "
         "startpoints and their inputs not endpoints, so what is timed now is the kit logic and kit flops "
         "(inputs/outputs at 20 % of the period, kit buffer drivers, 10 fF loads, propagated clock through the clock "
-        "buffer). sta.tcl reads lib/scv_typ_1p20V_25C.lib as soon as it exists." if lib == "none" else
+        "buffer). sta.tcl reads our Liberty of the block's corner as soon as it exists." if lib == "none" else
         f"The threshold flops are timed with it: worst slack of the paths they launch (CLK->Y into kit logic) "
         f"{r.get('sta_scv_launch_slack_ns')} ns; their setup and hold against the pixel inputs are checked too."))
     worst = re.findall(r"^\s*(-?[\d.]+)\s+slack \((MET|VIOLATED)\)", sta_txt, re.M)

@@ -79,6 +79,7 @@ def main():
              f"drc_seconds {t_drc:.1f}", f"total_seconds {total}", f"lvs_seconds {t_lvs:.1f}",
              f"sta_wns_ns {sta.get('wns_ns', 'missing')}", f"sta_whs_ns {sta.get('whs_ns', 'missing')}",
              f"sta_clock_period_ns {sta.get('clock_period_ns', 'missing')}",
+             f"sta_corner {sta.get('corner', 'missing')}",
              f"sta_scv_liberty {sta.get('scv_liberty', 'missing')}",
              f"sta_untimed_scv_instances {sta.get('untimed_scv_instances', 'missing')}",
              f"sta_scv_launch_slack_ns {sta.get('scv_launch_slack_ns', 'missing')}",

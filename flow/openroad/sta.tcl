@@ -1,24 +1,24 @@
-# OpenSTA on the routed block: kit Liberty (typ 1.20 V 25 C), our lib/scv_typ_1p20V_25C.lib when it exists,
-# routed netlist and RCX parasitics from flow/openroad/block.tcl.   usage: BLOCK_OUT=DIR sta -no_init -exit sta.tcl
+# OpenSTA on the routed block at its sign-off corner: the kit's Liberty and ours (when it exists) of that corner,
+# routed netlist and RCX parasitics from flow/openroad/block.tcl, the constraints of spec/scint.yaml.
+# usage: BLOCK_OUT=DIR BLOCK_SDC=FILE BLOCK_CORNER=FILE sta -no_init -exit sta.tcl
+#   (BLOCK_SDC, BLOCK_CORNER: written by flow/openroad/block_sdc.py)
 # Prints 'sta: key = value' lines read by flow/openroad/check_block.py.
 set out $::env(BLOCK_OUT)
 set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-set period 5.0
-read_liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-set scv_lib lib/scv_typ_1p20V_25C.lib
+set cf [open $::env(BLOCK_CORNER)]
+foreach l [split [read $cf] "\n"] { if {[llength $l] == 2} { set corner([lindex $l 0]) [lindex $l 1] } }
+close $cf
+read_liberty $kit/lib/sg13g2_stdcell_$corner(liberty).lib
+set scv_lib lib/scv_$corner(liberty).lib
 set have_scv [file exists $scv_lib]
 if {$have_scv} { read_liberty $scv_lib }
 puts "sta: scv_liberty = [expr {$have_scv ? $scv_lib : "none"}]"
 read_verilog $out/block_nopg.v
 link_design block_pixels
 read_spef $out/block.spef
-create_clock -name clk -period $period [get_ports clk]
-set_propagated_clock [all_clocks]
-set_input_delay [expr 0.2 * $period] -clock clk [delete_from_list [all_inputs] [get_ports clk]]
-set_output_delay [expr 0.2 * $period] -clock clk [all_outputs]
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [delete_from_list [all_inputs] [get_ports clk]]
-set_load 0.01 [all_outputs]
-puts "sta: clock_period_ns = $period"
+read_sdc $::env(BLOCK_SDC)
+puts "sta: corner = $corner(corner)"
+puts "sta: clock_period_ns = [format %g [get_property [get_clocks clk] period]]"
 report_checks -path_delay max -fields {slew cap input_pins} -digits 3
 report_checks -path_delay min -fields {slew cap input_pins} -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators

@@ -44,7 +44,7 @@ done; done
 echo
 echo "Simulation rate (transient bench, one minterm per deck): $(for c in $cells; do for v in $variants; do [[ ! -f $post/$c/$v/table.txt ]] || sed -n 's/^# \([0-9]*\) simulations in \(.*\) s (\(.*\) \/s)/\3/p' $post/$c/$v/table.txt; done; done | tr '\n' ' ')minterm simulations/s."
 echo
-echo "## Monte Carlo, mos_tt_mismatch 1.2 V 25 C, on the extracted netlist"
+echo "## Monte Carlo, $(python3 flow/spec.py get corners.typ.model)_mismatch $(python3 flow/spec.py get corners.typ.vdd) V $(python3 flow/spec.py get corners.typ.temp) C, on the extracted netlist"
 echo
 mc_table mc.txt
 echo

@@ -31,16 +31,6 @@ int usable_cores() {
   return int(std::max(1u, std::thread::hardware_concurrency()));
 }
 
-Corner parse_corner(const std::string& s) {
-  if (s == "tt") return {"tt", "mos_tt", 1.2, 25};
-  if (s == "ss") return {"ss", "mos_ss", 1.08, 125};
-  if (s == "ff") return {"ff", "mos_ff", 1.32, -40};
-  std::smatch m;
-  static const std::regex re(R"((mos_\w+):([0-9.]+):(-?[0-9.]+))");
-  if (std::regex_match(s, m, re)) return {s, m[1], std::stod(m[2]), std::stod(m[3])};
-  throw Error("unknown corner '" + s + "' (tt, ss, ff or LIB:VDD:TEMP like mos_ss:1.2:25)");
-}
-
 std::vector<Corner> parse_corners(const std::string& list) {
   std::vector<Corner> v;
   std::stringstream ss(list);

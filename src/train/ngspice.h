@@ -16,11 +16,17 @@ int usable_cores();
 struct Corner {
   std::string name;  // e.g. "tt"
   std::string lib;   // mos_tt / mos_ss / mos_ff ...
-  double vdd = 1.2, temp = 25;
+  double vdd = 0, temp = 0;  // set by parse_corner
 };
-// "tt" (mos_tt 1.2 V 25 C), "ss" (mos_ss 1.08 V 125 C), "ff" (mos_ff 1.32 V -40 C), or "LIB:VDD:TEMP"
-// such as "mos_ss:1.2:25". Throws sv::Error on an unknown name.
+// "tt", "ss", "ff": the corner of spec/scint.yaml whose model is mos_tt / mos_ss / mos_ff (its vdd and temp), or
+// "LIB:VDD:TEMP" such as "mos_ss:1.2:25". Throws sv::Error on an unknown name (train/corners.cpp).
 Corner parse_corner(const std::string& s);
+struct SpecCorner {
+  std::string name, model;  // e.g. "slow", "mos_ss"
+  double vdd = 0, temp = 0;
+};
+// The `corners:` mapping of a specification file; errors name FILE:LINE.
+std::vector<SpecCorner> spec_corners(const std::string& path);
 std::vector<Corner> parse_corners(const std::string& comma_list);
 
 struct MintermRun {

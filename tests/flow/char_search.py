@@ -17,7 +17,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 sys.path.insert(0, os.path.join(ROOT, "flow", "liberty"))
 import constraints as cons  # noqa: E402
 
-V = 1.2
+from cellinfo import CORNERS  # noqa: E402
+V = CORNERS["typ"][1]   # VDD of the typ corner
 fails = 0
 
 

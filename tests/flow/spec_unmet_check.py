@@ -49,6 +49,7 @@ check("spec_committed_file_valid", p.returncode == 0, p.stderr.strip())
 
 # ---- the unmet list on a made-up tree of records
 S = spec.load(os.path.join(CASES, "minimal.yaml"))
+TT = S["corners"]["typ"]
 EPS = 1e-4
 
 
@@ -66,7 +67,8 @@ def tree(area=0.45, delay=0.40, energy=0.90, mc=(1000, 1000), make_s=3600, cells
                   open(os.path.join(d, "reports", "energy_bench.json"), "w"))
     if mc is not None:
         open(os.path.join(d, "reports", "postlayout.md"), "w").write(
-            "## Monte Carlo, mos_tt_mismatch 1.2 V 25 C\n\n| cell | variant | samples | yield (32/32) |\n|---|---|---|---|\n"
+            f"## Monte Carlo, {TT['model']}_mismatch {TT['vdd']} V {TT['temp']} C\n\n"
+            "| cell | variant | samples | yield (32/32) |\n|---|---|---|---|\n"
             f"| scv_tlff5_a_1 | robust | {mc[1]} | {mc[0]}/{mc[1]} ({100 * mc[0] / mc[1]:.1f}%) |\n")
     open(os.path.join(d, "tests", "flow", "durations.txt"), "w").write(f"# (2 cores: {make_s} s in all)\n")
     for k, c in enumerate(cells):
@@ -79,8 +81,7 @@ def tree(area=0.45, delay=0.40, energy=0.90, mc=(1000, 1000), make_s=3600, cells
             json.dump(rec, open(os.path.join(d, "lib", "char", f"{name}_{corner}.json"), "w"))
     for corner in ("typ", "slow"):
         open(os.path.join(d, "lib", f"scv_{S['corners'][corner]['liberty']}.lib"), "w").write("")
-    open(os.path.join(d, "tests", "flow", "t_views_indep.sh"), "w").write(
-        " ".join(f"lib/scv_{S['corners'][k]['liberty']}.lib" for k in indep))
+    open(os.path.join(d, "tests", "flow", "t_views_indep.sh"), "w").write(f'corners="{" ".join(indep)}"\n')
     if demo:
         open(os.path.join(d, "reports", "demo.md"), "w").write("demo\n")
     if sweep is not None:

@@ -33,7 +33,7 @@ done
 grep -q "count:master:scv_tapdbl_1" $B/pnr/block_pnr.rpt && ok cells_used
 awk '$1 ~ /^sta_w[nh]s_ns$/ { if ($2 + 0 < 0 || $2 == "missing") exit 1 }' $R && ok sta_no_negative_slack || bad sta_no_negative_slack "$(grep sta_ $R)"
 # with our Liberty, every threshold flop is timed (none a black box) and the paths they launch meet timing
-[ "$(v sta_scv_liberty)" = lib/scv_typ_1p20V_25C.lib ] && [ "$(v sta_untimed_scv_instances)" = 0 ] \
+[ "$(v sta_scv_liberty)" = lib/scv_$(python3 flow/spec.py get corners.$(python3 flow/spec.py get block_sdc.corner).liberty).lib ] && [ "$(v sta_untimed_scv_instances)" = 0 ] \
   && awk '$1 == "sta_scv_launch_slack_ns" { exit !($2 + 0 >= 0 && $2 != "missing") }' $R \
   && ok sta_scv_timed || bad sta_scv_timed "$(grep 'sta_scv\|untimed' $R | tr '\n' ' ')"
 # negative control: exchange hit[0] (pixel 0) and hit[5] (pixel 1) in the reference

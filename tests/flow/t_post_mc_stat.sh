@@ -16,7 +16,8 @@ for suf in _stat _mismatch _stat_mismatch; do
     --chain --lib-suffix $suf --csv $w/$suf.csv --work $w/run$suf > $w/$suf.txt
   cat $w/$suf.txt
 done
-grep -q '^# mc mos_tt_stat_mismatch 1.2 V 25 C: yield [01]/1 ' $w/_stat_mismatch.txt
+tt="$(python3 flow/spec.py get corners.typ.model)_stat_mismatch $(python3 flow/spec.py get corners.typ.vdd) V $(python3 flow/spec.py get corners.typ.temp) C"
+grep -q "^# mc $tt: yield [01]/1 " $w/_stat_mismatch.txt
 d() { tail -1 $w/$1.csv | cut -d, -f5,6; }
 echo "worst delay,table: stat $(d _stat) mismatch $(d _mismatch) stat+mismatch $(d _stat_mismatch)"
 [[ $(d _stat_mismatch) != "$(d _stat)" ]] || { echo "stat+mismatch equals stat alone: no mismatch drawn"; exit 1; }

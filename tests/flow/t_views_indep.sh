@@ -1,4 +1,4 @@
-# Independent check of the typ Liberty (lib/scv_typ_1p20V_25C.lib) of both threshold flip-flops: its own decks,
+# Independent check of the typ Liberty (lib/scv_<typ Liberty name of spec/scint.yaml>.lib) of both threshold flip-flops: its own decks,
 # stimuli and measurement (tests/flow/indep/, nothing from flow/liberty or src/train) on the cells re-extracted from
 # source now. Every entry type is compared at the table corners and one inner point (constraints by bracketing at
 # the smallest point), the function over 32 minterms x both previous outputs, then planted copies of the Liberty
@@ -10,6 +10,8 @@ export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 d=build/test/indep
 rm -rf $d; mkdir -p $d
 cells="scv_tlff5_maj3_1 scv_tlff5_seed4_1"
+# the corners this check covers (flow/unmet.py reads this line): check.py simulates at the typ corner of the spec
+corners="typ"
 args=""
 for c in $cells; do
   net=build/post/$c/robust/x/sim.spice
@@ -21,4 +23,4 @@ for c in $cells; do
     { echo "FAIL indep_${c}_netlist: $net lacks subckt ${c}_sim with the expected ports"; exit 1; }
   args="$args $c:$PWD/$net"
 done
-python3 tests/flow/indep/check.py lib/scv_typ_1p20V_25C.lib $d $args
+python3 tests/flow/indep/check.py lib/scv_$(python3 flow/spec.py get corners.$corners.liberty).lib $d $args

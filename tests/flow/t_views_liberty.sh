@@ -7,8 +7,9 @@ set -uo pipefail
 fail=0
 make --no-print-directory check-cells > /dev/null 2>&1 || true
 mkdir -p build/views
-for corner in typ slow fast; do
-  case $corner in typ) n=typ_1p20V_25C;; slow) n=slow_1p08V_125C;; fast) n=fast_1p32V_m40C;; esac
+typ=$(python3 flow/spec.py get corners.typ.liberty) || exit 1
+for corner in $(python3 flow/spec.py keys corners); do
+  n=$(python3 flow/spec.py get corners.$corner.liberty) || exit 1
   [ -f lib/scv_$n.lib ] || { echo "FAIL lib_$corner: lib/scv_$n.lib missing"; fail=1; continue; }
   make --no-print-directory build/views/scv_$n.lib > /dev/null
   if diff -q lib/scv_$n.lib build/views/scv_$n.lib > /dev/null; then echo "PASS lib_${corner}_regenerated"
@@ -23,7 +24,7 @@ for corner in typ slow fast; do
 done
 for j in lib/char/*_typ.json; do
   cell=$(basename $j _typ.json)
-  if flow/liberty/check_arc.py $cell lib/scv_typ_1p20V_25C.lib build/views/arc_$cell; then echo "PASS arc_resim_$cell"
+  if flow/liberty/check_arc.py $cell lib/scv_$typ.lib build/views/arc_$cell; then echo "PASS arc_resim_$cell"
   else echo "FAIL arc_resim_$cell"; fail=1; fi
 done
 exit $fail

@@ -7,6 +7,7 @@
 
 #include "geom/error.h"
 #include "train/fingers.h"
+#include "train/ngspice.h"
 #include "train/perceptron.h"
 #include "train/schematic.h"
 #include "train/threshold.h"
@@ -240,4 +241,34 @@ TEST(train_fingers_file_roundtrip_and_schematic) {
     threw = true;
   }
   CHECK(threw);
+}
+
+// The corners come from the specification: on a made-up file, the short names resolve by model section to its
+// values, an unknown short name is refused, and a corner line that is not a flow mapping is refused naming FILE:LINE.
+TEST(corners_from_the_specification) {
+  namespace fs = std::filesystem;
+  auto write = [](const fs::path& p, const char* text) {
+    FILE* f = std::fopen(p.string().c_str(), "w");
+    std::fputs(text, f);
+    std::fclose(f);
+  };
+  fs::path good = fs::temp_directory_path() / "scint_corners.yaml";
+  write(good, "# made-up values\ncorners:\n  a: {model: mos_tt, vdd: 1.11, temp: 33, liberty: x}\n"
+              "  b: {model: mos_xy, vdd: 0.95, temp: -7}\ntargets: []\n");
+  auto cs = spec_corners(good.string());
+  CHECK(cs.size() == 2 && cs[1].name == "b" && cs[1].model == "mos_xy" && cs[1].vdd == 0.95 && cs[1].temp == -7);
+  setenv("SCINT_SPEC", good.string().c_str(), 1);
+  Corner xy = parse_corner("xy");
+  CHECK(xy.lib == "mos_xy" && xy.vdd == 0.95 && xy.temp == -7);
+  bool refused = false;
+  try { parse_corner("zz"); } catch (const sv::Error&) { refused = true; }
+  CHECK(refused);
+  unsetenv("SCINT_SPEC");
+  fs::path bad = fs::temp_directory_path() / "scint_bad_corners.yaml";
+  write(bad, "corners:\n  a: {model: mos_tt, vdd: 1.11, temp: 33}\n  b: mos_xy 0.95 -7\n");
+  std::string msg;
+  try { spec_corners(bad.string()); } catch (const sv::Error& e) { msg = e.what(); }
+  CHECK(msg.find("scint_bad_corners.yaml:3:") != std::string::npos);
+  fs::remove(good);
+  fs::remove(bad);
 }

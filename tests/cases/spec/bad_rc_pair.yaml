@@ -5,7 +5,7 @@ rc_corners: {nominal: setRC.tcl}
 corner_rc:
   typ: nominal
   slow: worst
-block_sdc: {clock_period_ns: 5.0}
+block_sdc: {corner: typ, clock_period_ns: 5.0}
 derates: {late: 1.0, early: 1.0}
 limits: {}
 liberty: {independently_checked: [typ]}

@@ -4,7 +4,7 @@ corners:
   slow: {model: mos_ss, vdd: 1.08, temp: 125, liberty: slow_1p08V_125C}
 rc_corners: {nominal: setRC.tcl}
 corner_rc: {typ: nominal, slow: nominal}
-block_sdc: {clock_period_ns: 5.0, input_delay_frac: 0.2, output_delay_frac: 0.2, clock_uncertainty_ns: 0.0,
+block_sdc: {corner: typ, clock_period_ns: 5.0, input_delay_frac: 0.2, output_delay_frac: 0.2, clock_uncertainty_ns: 0.0,
             driving_cell: sg13g2_buf_1, driving_pin: X, output_load_pf: 0.01}
 derates: {late: 1.0, early: 1.0}
 limits: {default_max_transition_ns: 2.5074, y_max_capacitance_pf: 0.3}

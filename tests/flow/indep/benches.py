@@ -4,9 +4,9 @@ and the reading of each from the waveforms.
 
 Minterm convention: an integer m whose bit (4 - i) is the value of input i (A = most significant bit).
 """
-from spice import Bench, PINS, VDD, full_ramp
+from spice import Bench, PINS, SPEC, VDD, full_ramp
 
-FAST = 0.0186           # the smallest slew index (ns): used where a slew is not what is measured
+FAST = SPEC["liberty"]["delay_slew_ns"][0]   # the smallest slew index (ns): where a slew is not what is measured
 RF = full_ramp(FAST)    # its full ramp, 31 ps
 # CLK low time before every evaluation edge. clk->Y grows slowly with it (a node inside the cell recovers after
 # precharge): measured on maj3 minterm 00111, 0.5160 / 0.5203 / 0.5219 / 0.5255 ns for 0.75 / 1.0 / 1.5 / 4.0 ns
@@ -497,7 +497,7 @@ def read_data_power(wf, windows):
 # ------------------------------------------------------------------------------------------------ capacitance
 
 def cap_deck(cell, settle=0.4):
-    """Every data and trim pin swings away from its value and back (slew 0.0186 ns), first with CLK low after an
+    """Every data and trim pin swings away from its value and back (the smallest slew index), first with CLK low after an
     evaluation of 00000 (Y = 0), then with CLK high after the next evaluation of 00000; between the two, CLK makes
     its rising edge (a hold of 00000) and at the end its falling edge. Charge from each pin's own source per swing;
     the trim pins sit on leg gates whose channel follows the CLK state, so both states are read."""

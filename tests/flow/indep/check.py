@@ -60,9 +60,9 @@ CON_TOL = 0.010
 PUSH = 1.10          # push-out criterion: clk->Y <= 1.10 x clk->Y with the data far from the edge
 Y_RAIL = 0.1         # held Y within 10 % of VDD of its rail
 
-SC_INDEX = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
-LOAD_INDEX = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
-CON_INDEX = [0.0186, 0.51636, 1.263, 2.5074]
+SC_INDEX = S.SPEC["liberty"]["delay_slew_ns"]        # the index sets the Liberty must use (spec/scint.yaml)
+LOAD_INDEX = S.SPEC["liberty"]["delay_load_pf"]
+CON_INDEX = S.SPEC["liberty"]["constraint_slew_ns"]
 ARC_POINTS = [(0, 0), (0, 6), (2, 2), (6, 0), (6, 6)]   # 7x7 corners and one inner point
 POWER_SLEWS = [SC_INDEX[0], SC_INDEX[2], SC_INDEX[6]]    # 7x1 ends and one inner point
 # constraint points (data-slew index, CLK-slew index): the four corners of the 4x4 index and one inner point. At the
@@ -300,7 +300,7 @@ class CellCheck:
             gr.errors.append(f"next_state differs from fingers.txt function on {len(wrong_lib)} minterms: "
                              + " ".join(wrong_lib[:8]))
         if wrong_cell:
-            gr.errors.append(f"simulated cell captures wrongly (slew 0.0186): " + ", ".join(wrong_cell[:6]))
+            gr.errors.append(f"simulated cell captures wrongly (slew {SC_INDEX[0]}): " + ", ".join(wrong_cell[:6]))
         if not_eval:
             gr.errors.append(f"not evaluated: {', '.join(not_eval[:6])}")
         if wrong_sim_lib:
@@ -311,7 +311,7 @@ class CellCheck:
         gr.rows.append(("simulated capture vs next_state (32 minterms x 2 prev)", "-",
                         "-" if fexpr is None else f"{64 - len(wrong_sim_lib) - len(not_eval)}/64 agree",
                         "ok" if fexpr is not None and not (wrong_sim_lib or not_eval) else "WRONG"))
-        gr.rows.append(("simulated capture (32 minterms x 2 prev, slew 0.0186)", "-",
+        gr.rows.append((f"simulated capture (32 minterms x 2 prev, slew {SC_INDEX[0]})", "-",
                         f"{64 - len(wrong_cell) - len(not_eval)}/64 right", "ok" if not (wrong_cell or not_eval)
                         else "WRONG"))
         self.fexpr = fexpr
@@ -687,7 +687,7 @@ def plant_logic(cc, outdir, text, lib):
 
 
 def plant_constraint(cc, outdir, text, lib):
-    """One pin, one point ((0.0186, 0.0186), hold_rising rise_constraint), decks of that pin's cases only: the
+    """One pin, one point (the smallest of the constraint index, hold_rising rise_constraint), decks of that pin's cases only: the
     limit is bracketed to 2 ps; copies with the value just past the tolerance on either side must FAIL, just inside
     must PASS; a copy with that pin's hold at half (every other pin as stated) must FAIL and name that pin."""
     lines = []
@@ -802,7 +802,7 @@ def plant_constraint(cc, outdir, text, lib):
                      f"{'PASS' if ok else 'FAIL naming ' + ', '.join(bad)}")
     if others:
         log(f"  planted half copy: other tables already fail in the file under test: {', '.join(others)}")
-    lines.append(f"# planted hold limit {cc.name} {pin} rise at (0.0186, 0.0186): {L_fail:+.5f}..{L_pass:+.5f} ns "
+    lines.append(f"# planted hold limit {cc.name} {pin} rise at ({CON_INDEX[0]}, {CON_INDEX[0]}): {L_fail:+.5f}..{L_pass:+.5f} ns "
                  f"(stated {S0:+.5f})")
     return lines
 

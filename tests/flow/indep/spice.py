@@ -14,7 +14,12 @@ import time
 
 import numpy as np
 
-VDD = 1.2
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "..", "flow"))
+import spec  # noqa: E402  (spec/scint.yaml: the corner checked and the index sets; no characteriser code)
+
+SPEC = spec.load()
+TYP = SPEC["corners"]["typ"]
+VDD = TYP["vdd"]
 PINS = ["A", "B", "C", "D", "E"]
 TRIM = ["TL_0", "TL_1", "TL_2", "TR_0", "TR_1", "TR_2"]
 PORTS = PINS + ["CLK"] + TRIM + ["Y", "VDD", "VSS", "N1", "N2"]
@@ -64,7 +69,8 @@ class Wave:
 class Bench:
     """One deck: `n` instances of the cell, each with its own sources, supply and load."""
 
-    def __init__(self, cell, netlist, n=1, loads_pf=(0.001,), trims=None, temp=25, corner="mos_tt"):
+    def __init__(self, cell, netlist, n=1, loads_pf=(0.001,), trims=None, temp=TYP["temp"],
+                 corner=TYP["model"]):
         self.cell, self.netlist, self.n, self.temp, self.corner = cell, netlist, n, temp, corner
         self.loads = list(loads_pf) if len(loads_pf) == n else [loads_pf[0]] * n
         trims = trims or {}

@@ -1,0 +1,92 @@
+// The simulation corners of the trainer and benches, read from the project's specification (spec/scint.yaml,
+// its `corners:` mapping): a short name "tt" / "ss" / "ff" is the corner whose kit model section is mos_tt /
+// mos_ss / mos_ff, so no voltage or temperature is typed here. Only the flow-mapping form the file uses is read
+// (`  typ: {model: mos_tt, vdd: 1.20, temp: 25, liberty: ...}`); anything else under `corners:` is an error naming
+// FILE:LINE.
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <regex>
+#include <sstream>
+
+#include "geom/error.h"
+#include "train/ngspice.h"
+
+namespace fs = std::filesystem;
+
+namespace sv::train {
+
+// $SCINT_SPEC, else spec/scint.yaml in the working directory or the nearest parent that has one
+static std::string spec_path() {
+  if (const char* e = std::getenv("SCINT_SPEC"); e && *e) return e;
+  for (fs::path d = fs::current_path(); !d.empty(); d = d.parent_path()) {
+    if (fs::exists(d / "spec" / "scint.yaml")) return (d / "spec" / "scint.yaml").string();
+    if (d == d.parent_path()) break;
+  }
+  throw Error("spec/scint.yaml not found from " + fs::current_path().string() + " upwards (set SCINT_SPEC)");
+}
+
+static std::string trim(const std::string& s) {
+  size_t a = s.find_first_not_of(" \t"), b = s.find_last_not_of(" \t");
+  return a == std::string::npos ? "" : s.substr(a, b - a + 1);
+}
+
+std::vector<SpecCorner> spec_corners(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw Error(path + ":1: cannot read the specification");
+  std::vector<SpecCorner> out;
+  std::string line;
+  bool inside = false;
+  static const std::regex entry(R"(^\s+(\w+):\s*\{(.*)\}\s*(#.*)?$)");
+  for (int n = 1; std::getline(in, line); ++n) {
+    std::string t = trim(line);
+    if (t.empty() || t[0] == '#') continue;
+    bool top = line[0] != ' ' && line[0] != '\t';
+    if (top) {
+      if (inside) break;
+      inside = t.rfind("corners:", 0) == 0;
+      continue;
+    }
+    if (!inside) continue;
+    std::smatch m;
+    if (!std::regex_match(line, m, entry))
+      throw Error(path + ":" + std::to_string(n) + ": a corner is 'name: {model: .., vdd: .., temp: ..}'");
+    SpecCorner c;
+    c.name = m[1];
+    std::stringstream fields(m[2].str());
+    std::string f;
+    while (std::getline(fields, f, ',')) {
+      auto colon = f.find(':');
+      if (colon == std::string::npos) throw Error(path + ":" + std::to_string(n) + ": '" + trim(f) + "' is not key: value");
+      std::string k = trim(f.substr(0, colon)), v = trim(f.substr(colon + 1));
+      try {
+        if (k == "model") c.model = v;
+        else if (k == "vdd") c.vdd = std::stod(v);
+        else if (k == "temp") c.temp = std::stod(v);
+      } catch (const std::exception&) {
+        throw Error(path + ":" + std::to_string(n) + ": " + k + " '" + v + "' is not a number");
+      }
+    }
+    if (c.model.empty() || c.vdd <= 0) throw Error(path + ":" + std::to_string(n) + ": corner '" + c.name + "' lacks model or vdd");
+    out.push_back(c);
+  }
+  if (out.empty()) throw Error(path + ":1: no corners");
+  return out;
+}
+
+Corner parse_corner(const std::string& s) {
+  std::smatch m;
+  static const std::regex re(R"((mos_\w+):([0-9.]+):(-?[0-9.]+))");
+  if (std::regex_match(s, m, re)) return {s, m[1], std::stod(m[2]), std::stod(m[3])};
+  static const std::regex shortname(R"([a-z]{2})");
+  if (std::regex_match(s, shortname)) {
+    std::string path = spec_path();
+    for (const auto& c : spec_corners(path))
+      if (c.model == "mos_" + s) return {s, c.model, c.vdd, c.temp};
+    throw Error("unknown corner '" + s + "': no corner of " + path + " has model mos_" + s);
+  }
+  throw Error("unknown corner '" + s + "' (tt, ss, ff: the corners of spec/scint.yaml by model section, or "
+              "LIB:VDD:TEMP: a model section of the kit, a supply in V and a temperature in C)");
+}
+
+}  // namespace sv::train

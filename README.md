@@ -57,7 +57,13 @@ sets, the cells and blocks the library owes, the planted faults, and every targe
 YAML because the targets and owed items are lists of small records that a Make include would flatten into
 variables; it is read by one module, `flow/spec.py` (Python: `import spec`; Make and Tcl:
 `flow/spec.py get block_sdc.clock_period_ns`), which names `FILE:LINE` for a bad file or an unknown key and prints
-nothing else. It needs PyYAML (in the machine's Python and in `$PYTHON_EXE`).
+nothing else. It needs PyYAML (in the machine's Python and in `$PYTHON_EXE`; `.ci/run` installs `requirements.txt`
+into a venv). The characteriser, the Liberty writer, the PPA report, the block's SDC and RC
+(`flow/openroad/block_sdc.py`), the trainer's corners (`src/train/corners.cpp`) and the independent check read it;
+`tests/flow/t_spec_values.sh` checks that the block's SDC, derates, corner-RC pairs and every Liberty header equal
+the spec (planted: the clock period one digit off, a derate just past its value on each side, one corner's
+temperature wrong, two RC pairs swapped), and `tests/flow/t_spec_literals.sh` finds no corner voltage or temperature,
+corner model section, Liberty corner name, index-set value or clock period typed in code outside `spec/`.
 
 `make test` (just before its closing line) and `make` (after its summary) print ONE list, `flow/unmet.py`: every
 target not met (figure, measured value, target, the command that measured it) and every owed cell, block, corner,
