@@ -68,7 +68,8 @@ corner model section, Liberty corner name, index-set value or clock period typed
 `make test` (just before its closing line) and `make` (after its summary) print ONE list, `flow/unmet.py`: every
 target not met (figure, measured value, target, the command that measured it) and every owed cell, block, corner,
 sweep and planted fault not yet built. It is empty only when all are met; it does not fail a run. **No release is
-tagged while the list holds a row.** Today it holds 23: area and total delay above their targets, the same-bench
+tagged while the list holds a row.** A figure that gets worse than its committed value fails `make test`
+(`tests/flow/t_spec_figures.sh`: the PPA ratios made again against `reports/ppa.json`, 0.5 %). Today it holds 23: area and total delay above their targets, the same-bench
 energy comparison, the 1,000-sample Monte Carlo at tt and ss, the bounded `make`, the four pixel cells, the 4x4
 demonstrator, the 117-function sweep, and worst-case, independently checked Liberty at slow and fast.
 
