@@ -4,13 +4,15 @@
 #   plain  = trained from all-ones without handicap (`scint-vote train CELL`, schematic level)
 #   robust = the committed fingers (trained with the handicap sweep, reports/train.md)
 # Everything goes to build/post/; the summary is build/post/postlayout_report.md (copied to reports/postlayout.md
-# by `make post-report-commit`). MC_SAMPLES per variant (make: 1000; tests use a small count), run in chunks of MC_CHUNK
+# by `make post-report-commit`). MC_SAMPLES per variant (make: 4; post-mc-full: 1000), run in chunks of MC_CHUNK
 # samples, MC_COPIES samples per deck (1: measured fastest, docs/postlayout.md), MC_CHAIN=1 the chained bench (every
 # minterm of a sample in one deck, two cycles each: 2.1x faster than a deck per minterm).
 POST_CELLS   := scv_tlff5_maj3_1 scv_tlff5_seed4_1
 POST         := $(BUILD)/post
-MC_SAMPLES   ?= 1000
-MC_CHUNK     ?= 25
+# `make` runs a modest count (MC_SAMPLES, MC_STAT_SAMPLES below) so that it ends in bounded time; `make post-mc-full`
+# the 1,000 + 200 samples the post-layout targets ask for (hours; resumes by chunk)
+MC_SAMPLES   ?= 4
+MC_CHUNK     ?= $(shell echo $$(( $(MC_SAMPLES) < 25 ? $(MC_SAMPLES) : 25 )))
 MC_COPIES    ?= 1
 MC_CHAIN     ?= 1
 MC_SEED      ?= 1
@@ -23,7 +25,7 @@ MC_TRTOL     ?= 0
 MC_TRIM      ?= 3
 MC_JOBS      ?= 1
 # global process variation plus mismatch (--lib-suffix _stat_mismatch, docs/postlayout.md): a smaller count
-MC_STAT_SAMPLES ?= 200
+MC_STAT_SAMPLES ?= 2
 POST_VARIANTS := plain robust
 ALL_TARGETS  += post-report
 .PHONY: post-report post-tables post-mc post-report-commit
@@ -87,6 +89,10 @@ post-mc: $(POST_MC) $(foreach c,$(POST_CELLS),$(POST)/$(c)_mc.png)
 post-report: post-tables post-mc flow/postlayout/report.sh
 	@flow/postlayout/report.sh $(POST) "$(POST_CELLS)" "$(POST_VARIANTS)" > $(POST)/postlayout_report.md
 	@echo "post: report in $(POST)/postlayout_report.md, histograms $(POST)/*_mc.png"
+
+post-mc-full:
+	@$(MAKE) --no-print-directory post-report MC_SAMPLES=1000 MC_STAT_SAMPLES=200 MC_CHUNK=25
+.PHONY: post-mc-full
 
 post-report-commit: post-report
 	@cp $(POST)/postlayout_report.md reports/postlayout.md

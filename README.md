@@ -30,14 +30,18 @@ DRC and LVS verdicts, and a closing table:
 
 It exits non-zero when any check fails. Pictures of each cell are written to `build/png/<cell>.png`.
 
-What `make` runs, and roughly how long on 4 idle cores: the cells, their checks and views (about 2 min); the
-threshold flip-flop training with the robustness sweep (`make train-report`, 10-15 min per cell); the OpenROAD
-block (`make block`, 1-3 min); the post-layout tables and Monte Carlo (`make post-report`). The Monte Carlo is the
-long part: one mismatch sample (every minterm of it, chained in one deck, docs/postlayout.md) takes about 57 s of
-one core, so the 1,000 samples per variant that the post-layout issue asks for are about 4 h per variant on 4
-cores, plus the per-sample trim search (it re-runs only the wrong samples, up to `MC_TRIM=3` more times) and 200
-samples of global process variation with mismatch (`MC_STAT_SAMPLES`). `make MC_SAMPLES=25 MC_STAT_SAMPLES=25` is
-the quick form; chunks of 25 samples resume where a stopped run left off. Each part is also a target of its own.
+What `make` runs: the cells, their checks and views; the Liberty files from the committed characterisation records;
+the OpenROAD block (`make block`); the PPA report; the post-layout tables (truth table at tt/ss/ff on the extracted
+netlists) and a Monte Carlo of a modest count (`MC_SAMPLES=4` per variant, `MC_STAT_SAMPLES=2`), then the summary
+and the unmet list. Its bound is a target of the specification (30 minutes on 2 cores, `make_s_2core`); until a
+clean-clone run has measured it (`taskset -c 0,1 make`, the figure goes to `reports/make_time.txt`) it is a row of
+the unmet list. The long runs are targets of their own, each resuming where a stopped run left off:
+
+| target | what | how long (measured) |
+|---|---|---|
+| `make post-mc-full` | Monte Carlo, 1,000 mismatch samples per variant and 200 of process plus mismatch, trim search | one sample (every minterm chained in one deck) takes about 57 s of one core: about 4 h per variant on 4 cores |
+| `make train-report` | training of both threshold flip-flops with the robustness sweep | 36-44 min a cell on 2 cores |
+| `make char-typ`, `make char-cons-typ` | the typ characterisation, its setup/hold tables only | 73-77 min a cell for the setup/hold tables on 3-4 cores (docs/liberty.md "Cost") |
 
 `make` runs as many jobs as `nproc` reports; `make NPROC=4` caps them. On a machine whose throughput stops growing
 before its core count, cap it: the machine of 2026-12-16 reported 8 cores but ran 4 decks at once 3.7x faster than
