@@ -25,7 +25,7 @@ MC_TRTOL     ?= 0
 MC_TRIM      ?= 3
 MC_JOBS      ?= 1
 # global process variation plus mismatch (--lib-suffix _stat_mismatch, docs/postlayout.md): a smaller count
-MC_STAT_SAMPLES ?= 2
+MC_STAT_SAMPLES ?= 4
 POST_VARIANTS := plain robust
 ALL_TARGETS  += post-report
 .PHONY: post-report post-tables post-mc post-report-commit

@@ -32,7 +32,7 @@ It exits non-zero when any check fails. Pictures of each cell are written to `bu
 
 What `make` runs: the cells, their checks and views; the Liberty files from the committed characterisation records;
 the OpenROAD block (`make block`); the PPA report; the post-layout tables (truth table at tt/ss/ff on the extracted
-netlists) and a Monte Carlo of a modest count (`MC_SAMPLES=4` per variant, `MC_STAT_SAMPLES=2`), then the summary
+netlists) and a Monte Carlo of a modest count (`MC_SAMPLES=4` per variant, `MC_STAT_SAMPLES=4`), then the summary
 and the unmet list. Its bound is a target of the specification (30 minutes on 2 cores, `make_s_2core`); until a
 clean-clone run has measured it (`taskset -c 0,1 make`, the figure goes to `reports/make_time.txt`) it is a row of
 the unmet list. The long runs are targets of their own, each resuming where a stopped run left off:
@@ -50,8 +50,10 @@ before its core count, cap it: the machine of 2026-12-16 reported 8 cores but ra
 `make test` prints one `PASS`/`FAIL` line per test (unit tests of the parser and router; flow tests, the longest first
 (`tests/flow/durations.txt`, measured on 2 cores): DRC/LVS of every
 cell and of the abutment array, GDS round trip, command-line errors, planted damage), the time per stage, and
-`N passed, N failed`. `.ci/run` runs `make test` from a clean clone (measured 2026-12-17: 238 passed in 2707 s on 2
-cores, `taskset -c 0,1 bash .ci/run`; 968 s on 6).
+the unmet list, and `N passed, N failed`. `.ci/run` runs `make test` from a clean clone (`taskset -c 0,1 bash
+.ci/run`, 2026-12-17: 240 passed in 4320 s on 2 cores while the machine ran other jobs, the unchanged tests 1.4-1.5x
+slower than in an unloaded run of the previous commit, 2707 s; the independent Liberty check grew to about 1.7x with
+its 5 ps constraint decks. The 60-minute bound is a row of the unmet list until an unloaded run meets it).
 
 ## Specification and the unmet list
 
