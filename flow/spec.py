@@ -53,7 +53,7 @@ def _convert(node, path, lines, fname):
 # what every file must hold (key: type); the targets' and owed items' fields are checked in validate()
 REQUIRED = {"corners": dict, "rc_corners": dict, "corner_rc": dict, "block_sdc": dict, "derates": dict,
             "limits": dict, "liberty": dict, "owed_cells": list, "owed_blocks": list, "sweep": dict,
-            "planted": list, "targets": list}
+            "planted": list, "targets": list, "transient": dict, "transient_check": dict}
 FIGURES = {"area_ratio", "total_delay_ratio", "energy_ratio_same_bench", "mc_yield_design_code",
            "make_test_s_2core", "make_s_2core"}
 
@@ -78,6 +78,13 @@ def validate(s):
             raise SpecError(f"{s.where(('targets', i))}: a target has exactly one of 'max' and 'min'")
         if "corner" in t and t["corner"] not in s["corners"]:
             raise SpecError(f"{s.where(('targets', i, 'corner'))}: unknown corner '{t['corner']}'")
+    for block, fields in (("transient", ("method", "maxstep_ps")),
+                          ("transient_check", ("method", "maxstep_ps", "delay_tolerance_ps"))):
+        for f in fields:
+            if f not in s[block]:
+                raise SpecError(f"{s.where((block,))}: '{block}' lacks '{f}'")
+        if s[block]["method"] not in ("gear", "trap"):
+            raise SpecError(f"{s.where((block, 'method'))}: method '{s[block]['method']}' is not gear or trap")
     for i, p in enumerate(s["planted"]):
         if "name" not in p or "test" not in p:
             raise SpecError(f"{s.where(('planted', i))}: a planted fault needs 'name' and 'test'")

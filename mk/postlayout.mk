@@ -1,8 +1,10 @@
 # Post-layout (docs/postlayout.md): every threshold cell is regenerated from fingers, extracted with Magic in its tap
 # context (all parasitic capacitances), and benched on the extracted netlist: truth table at tt/ss/ff against the
-# Verilog model, and Monte Carlo with device mismatch (yield and clk->Y) for two finger sets per cell:
-#   plain  = trained from all-ones without handicap (`scint-vote train CELL`, schematic level)
-#   robust = the committed fingers (trained with the handicap sweep, reports/train.md)
+# Verilog model, and Monte Carlo with device mismatch (yield and clk->Y) for up to two finger sets per cell:
+#   robust = the committed fingers (trained with the handicap sweep, reports/train.md): the library's cells
+#   plain  = trained from all-ones without handicap (`scint-vote train CELL`, schematic level): the comparison that
+#            shows why the handicap sweep exists; `make post-mc-full` and `make POST_VARIANTS="plain robust"` run it,
+#            plain `make` does not (its training takes 3-10 min a cell on 2 cores)
 # Everything goes to build/post/; the summary is build/post/postlayout_report.md (copied to reports/postlayout.md
 # by `make post-report-commit`). MC_SAMPLES per variant (make: 4; post-mc-full: 1000), run in chunks of MC_CHUNK
 # samples, MC_COPIES samples per deck (1: measured fastest, docs/postlayout.md), MC_CHAIN=1 the chained bench (every
@@ -17,16 +19,16 @@ MC_COPIES    ?= 1
 MC_CHAIN     ?= 1
 MC_SEED      ?= 1
 MC_TSTEP     ?= 20
-# time-step control of the Monte Carlo transient: maximum step MC_MAXSTEP ps, ngspice truncation-error factor
-# MC_TRTOL (0 = ngspice's default, 7). 20 ps with trtol 1 runs 2.4x faster but turned a sample that the 2 ps and 5 ps
-# runs find wrong into a right one (docs/postlayout.md, "Time step"), so 5 ps stays
-MC_MAXSTEP   ?= 5
+# the transient's method and maximum step are the benches' settings of spec/scint.yaml (`transient:`); they name the
+# chunk folder, so chunks run with other settings are never merged. MC_TRTOL: ngspice's truncation-error factor
+# (0 = its default, 7; docs/postlayout.md "Time step")
+MC_TRAN      := $(shell $(PYTHON_EXE) flow/spec.py get transient.method)$(shell $(PYTHON_EXE) flow/spec.py get transient.maxstep_ps)
 MC_TRTOL     ?= 0
 MC_TRIM      ?= 3
 MC_JOBS      ?= 1
 # global process variation plus mismatch (--lib-suffix _stat_mismatch, docs/postlayout.md): a smaller count
 MC_STAT_SAMPLES ?= 4
-POST_VARIANTS := plain robust
+POST_VARIANTS ?= robust
 ALL_TARGETS  += post-report
 .PHONY: post-report post-tables post-mc post-report-commit
 
@@ -56,7 +58,7 @@ $(POST)/%/table.txt: $(POST)/%/x/sim.spice $(POST)/%/fingers.txt
 # + g, so chunks never share a seed), one file per chunk, merged by flow/postlayout/mc_merge.py into what one run
 # would print: a stopped 1,000-sample run resumes at the next chunk.
 MC_CHUNKS    = $(shell seq 0 $$(( ($(MC_SAMPLES) + $(MC_CHUNK) - 1) / $(MC_CHUNK) - 1 )))
-MC_TAG       := mc$(MC_CHUNK)c$(MC_COPIES)$(if $(filter 1,$(MC_CHAIN)),chain)s$(MC_MAXSTEP)t$(MC_TRTOL)
+MC_TAG       := mc$(MC_CHUNK)c$(MC_COPIES)$(if $(filter 1,$(MC_CHAIN)),chain)$(MC_TRAN)t$(MC_TRTOL)
 $(POST)/%/mc.txt: $$(foreach k,$$(MC_CHUNKS),$(POST)/$$*/$(MC_TAG)/$$(k).chunk) flow/postlayout/mc_merge.py
 	@c=$$(echo $* | cut -d/ -f1); $(PYTHON_EXE) flow/postlayout/mc_merge.py $$(flow/ngspice/verilog_table.sh $$c) \
 	  $@.tmp $(@D)/mc.csv $(filter %.chunk,$^) && mv $@.tmp $@ && cat $@
@@ -73,7 +75,7 @@ $(POST)/%.chunk: $(POST)/$$(dir $$(*D))x/sim.spice $(POST)/$$(dir $$(*D))fingers
 	  lib=$$(case $* in */$(MC_TAG)stat/*) echo _stat_mismatch;; *) echo _mismatch;; esac) && \
 	  echo "post: $$(dirname $*): Monte Carlo chunk $$k (mos_tt$$lib, seeds from $$s, $(MC_CHUNK) samples)" && \
 	  $(SV) bench $$c --corners tt --table $$t --netlist $< --fingers $(word 2,$^) --mc $(MC_CHUNK) --copies $(MC_COPIES) \
-	    $(if $(filter 1,$(MC_CHAIN)),--chain) --lib-suffix $$lib --seed $$s --tstep $(MC_TSTEP) --maxstep $(MC_MAXSTEP) --trtol $(MC_TRTOL) --trim-search $(MC_TRIM) --jobs $(MC_JOBS) \
+	    $(if $(filter 1,$(MC_CHAIN)),--chain) --lib-suffix $$lib --seed $$s --tstep $(MC_TSTEP) --trtol $(MC_TRTOL) --trim-search $(MC_TRIM) --jobs $(MC_JOBS) \
 	    --csv $(@D)/$$k.csv --work $(@D)/run$$k > $@.tmp 2> $(@D)/$$k.log \
 	  && mv $@.tmp $@ || { tail -5 $(@D)/$$k.log; exit 1; }
 
@@ -91,7 +93,7 @@ post-report: post-tables post-mc flow/postlayout/report.sh
 	@echo "post: report in $(POST)/postlayout_report.md, histograms $(POST)/*_mc.png"
 
 post-mc-full:
-	@$(MAKE) --no-print-directory post-report MC_SAMPLES=1000 MC_STAT_SAMPLES=200 MC_CHUNK=25
+	@$(MAKE) --no-print-directory post-report MC_SAMPLES=1000 MC_STAT_SAMPLES=200 MC_CHUNK=25 POST_VARIANTS="plain robust"
 .PHONY: post-mc-full
 
 post-report-commit: post-report

@@ -26,7 +26,19 @@ S = spec.load()
 CORNERS = {k: (S["corners"][k]["liberty"], S["corners"][k]["liberty"]) for k in S["ppa"]["corners"]}
 PERIOD = S["ppa"]["clock_period_ns"]
 SLEW, LOAD = S["liberty"]["delay_slew_ns"][1], S["liberty"]["delay_load_pf"][1]   # index_1[1], index_2[1]
-SITE_W, ROW_PAIR_H, DIFF_ROWS = 0.48, 7.56, 4
+
+
+def tech_param(name, path=os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "tech", "sg13g2.tech")):
+    """A `param NAME VALUE` of the technology file (the site geometry is typed there once)."""
+    for n, line in enumerate(open(path), 1):
+        p = line.split()
+        if len(p) >= 3 and p[0] == "param" and p[1] == name:
+            return float(p[2])
+    sys.exit(f"{os.path.relpath(path)}:1: no param {name}")
+
+
+# the double-height site: its width, two kit rows; four diffusion rows (two per row) hold the fingers
+SITE_W, ROW_PAIR_H, DIFF_ROWS = tech_param("site.width"), 2 * tech_param("site.row"), 4
 
 
 def sh(cmd, **kw):
@@ -151,7 +163,7 @@ def main():
             if r is not None:
                 f.write(f"| `{t['cell']}` | {t['figure'].replace('_ratio', '').replace('_', ' ')} | {t['corner']} | "
                         f"{r:.2f} | <= {t['max']} | {'yes' if r <= t['max'] else 'no'} |\n")
-        f.write("\nArea floor of this architecture: every transistor finger needs its own 0.48 um gate slot in one of "
+        f.write(f"\nArea floor of this architecture: every transistor finger needs its own {SITE_W:g} um gate slot in one of "
                 "the four\ndiffusion rows of the double-height site, so a cell of F fingers is at least ceil(F / 4) sites "
                 "wide\n(fingers counted in the committed schematic):\n\n"
                 "| cell | fingers | floor (sites) | floor area (um2) | floor / kit area | ours (sites) |\n"

@@ -181,6 +181,18 @@ int cmd_schematic(int argc, char** argv) {
   return 0;
 }
 
+// The benches' transient settings: the specification's, with --method and --maxstep (ps) overriding them
+static Transient transient_of(const Args& a) {
+  Transient t = default_transient();
+  if (a.has("method")) t.method = a.get("method", "");
+  if (t.method != "gear" && t.method != "trap") throw Error("--method '" + t.method + "' is not gear or trap");
+  if (a.has("maxstep")) {
+    try { t.maxstep_ps = std::stod(a.get("maxstep", "")); } catch (const std::exception&) { t.maxstep_ps = 0; }
+    if (t.maxstep_ps <= 0) throw Error("--maxstep '" + a.get("maxstep", "") + "' is not a step > 0 (ps)");
+  }
+  return t;
+}
+
 // "mean M ps sigma S ps min A max B ps" of the measured (>= 0) worst-minterm delays, as mc_merge.py prints it
 static std::string delay_stats(const std::vector<double>& d) {
   double mean = 0, var = 0, mn = 1e99, mx = -1;
@@ -209,9 +221,9 @@ int bench_mc(const Args& a, const std::string& cell, const Fingers& f, const Tab
   o.corner = corners[0];
   o.lib_suffix = a.get("lib-suffix", "_mismatch");
   o.tstep_ps = std::stod(a.get("tstep", "2"));
-  o.maxstep_ps = std::stod(a.get("maxstep", "5"));
+  o.tran = transient_of(a);
   o.trtol = std::stod(a.get("trtol", "0"));
-  if (o.maxstep_ps <= 0 || o.trtol < 0) throw Error("bench: --maxstep must be > 0 and --trtol >= 0");
+  if (o.trtol < 0) throw Error("bench: --trtol must be >= 0");
   std::string text;
   if (a.has("netlist") || a.has("post")) {
     NgspiceSim tmp(cell, corners, work, 1);
@@ -236,7 +248,7 @@ int bench_mc(const Args& a, const std::string& cell, const Fingers& f, const Tab
   };
   std::cerr << "mc " << cell << ": " << o.samples << " samples at " << o.corner.lib << o.lib_suffix << " "
             << o.corner.vdd << " V " << o.corner.temp << " C, " << o.copies << " copies per deck, seeds " << o.base_seed
-            << ".." << o.base_seed + (o.samples + o.copies - 1) / o.copies - 1 << ", maximum step " << fmt(o.maxstep_ps, 3)
+            << ".." << o.base_seed + (o.samples + o.copies - 1) / o.copies - 1 << ", " << o.tran.method << " maximum step " << fmt(o.tran.maxstep_ps, 3)
             << " ps, trtol " << (o.trtol > 0 ? fmt(o.trtol, 3) : std::string("7 (ngspice default)")) << "\n";
   auto r = monte_carlo(cell, text, f, ref, o, work + "/mc");
   if (r.max_init_spread_ps > 0.5)
@@ -310,8 +322,9 @@ int cmd_bench(int argc, char** argv) {
   Args a = parse(argc, argv, {"post", "chain"});
   if (a.pos.size() != 1)
     throw Error("usage: scint-vote bench CELL [--corners tt,ss,ff] [--jobs N] [--handicap FF] [--table T] [--work DIR]\n"
+                "       [--method gear|trap] [--maxstep PS] (default: spec/scint.yaml transient:)\n"
                 "       [--fingers FILE (default cells/CELL/fingers.txt)] [--netlist CELL_sim.spice | --post]\n"
-                "       [--mc SAMPLES [--copies K] [--seed S] [--csv FILE] [--lib-suffix _mismatch] [--tstep PS] [--maxstep PS] [--trtol X] [--chain]\n"
+                "       [--mc SAMPLES [--copies K] [--seed S] [--csv FILE] [--lib-suffix _mismatch] [--tstep PS] [--trtol X] [--chain]\n"
                 "        [--trim-search STEPS]]");
   std::string cell = a.pos[0], dir = cell_dir(a, cell);
   Fingers f = read_fingers(a.get("fingers", dir + "/fingers.txt"));
@@ -320,6 +333,7 @@ int cmd_bench(int argc, char** argv) {
   std::string work = a.get("work", "build/train/" + cell + "/bench");
   if (a.has("mc")) return bench_mc(a, cell, f, ref, corners, work);
   NgspiceSim sim(cell, corners, work, std::stoi(a.get("jobs", "0")));
+  sim.tran = transient_of(a);
   set_netlist(a, sim, cell, work, nullptr);
   auto t0 = std::chrono::steady_clock::now();
   auto runs = sim.run_all(f, ref, std::stod(a.get("handicap", "0")));
@@ -351,7 +365,8 @@ int cmd_train(int argc, char** argv) {
     throw Error(
         "usage: scint-vote train CELL [--corners tt,ss] [--jobs N] [--init file|ones] [--max-iter N] [--table T]\n"
         "       [--robust] [--steps 0.1,0.2,...] [--sweep-max-iter N] [--write] [--report FILE] [--csv FILE]\n"
-        "       [--work DIR] [--quiet] [--fingers-out FILE] [--post] [--modes batch,single,trim]");
+        "       [--work DIR] [--quiet] [--fingers-out FILE] [--post] [--modes batch,single,trim]\n"
+        "       [--method gear|trap] [--maxstep PS] (default: spec/scint.yaml transient:)");
   auto wall0 = std::chrono::steady_clock::now();
   std::string cell = a.pos[0], dir = cell_dir(a, cell), ffile = dir + "/fingers.txt";
   Fingers f = read_fingers(ffile);
@@ -361,6 +376,7 @@ int cmd_train(int argc, char** argv) {
   if (jobs <= 0) jobs = train::usable_cores();
   std::string work = a.get("work", "build/train/" + cell);
   NgspiceSim sim(cell, corners, work + "/sim", jobs);
+  sim.tran = transient_of(a);
   long extractions = 0;
   set_netlist(a, sim, cell, work, &extractions);
   bool quiet = a.has("quiet");

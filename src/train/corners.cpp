@@ -2,7 +2,7 @@
 // its `corners:` mapping): a short name "tt" / "ss" / "ff" is the corner whose kit model section is mos_tt /
 // mos_ss / mos_ff, so no voltage or temperature is typed here. Only the flow-mapping form the file uses is read
 // (`  typ: {model: mos_tt, vdd: 1.20, temp: 25, liberty: ...}`); anything else under `corners:` is an error naming
-// FILE:LINE.
+// FILE:LINE. The benches' transient settings come from its `transient:` block.
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -72,6 +72,54 @@ std::vector<SpecCorner> spec_corners(const std::string& path) {
   }
   if (out.empty()) throw Error(path + ":1: no corners");
   return out;
+}
+
+// The `transient:` block: `  key: value` lines (a value may be quoted), method and maxstep_ps required.
+Transient spec_transient(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw Error(path + ":1: cannot read the specification");
+  Transient t;
+  std::string line;
+  bool inside = false, seen = false;
+  int head = 1;
+  static const std::regex kv(R"re(^\s+(\w+):\s*("([^"]*)"|[^#\s]+)\s*(#.*)?$)re");
+  for (int n = 1; std::getline(in, line); ++n) {
+    std::string s = trim(line);
+    if (s.empty() || s[0] == '#') continue;
+    if (line[0] != ' ' && line[0] != '\t') {
+      if (inside) break;
+      inside = s.rfind("transient:", 0) == 0;
+      if (inside) seen = true, head = n;
+      continue;
+    }
+    if (!inside) continue;
+    std::smatch m;
+    if (!std::regex_match(line, m, kv)) throw Error(path + ":" + std::to_string(n) + ": a transient setting is 'key: value'");
+    std::string k = m[1], v = m[3].matched ? m[3].str() : m[2].str();
+    if (k == "method") {
+      if (v != "gear" && v != "trap") throw Error(path + ":" + std::to_string(n) + ": method '" + v + "' is not gear or trap");
+      t.method = v;
+    } else if (k == "maxstep_ps") {
+      try { t.maxstep_ps = std::stod(v); } catch (const std::exception&) { t.maxstep_ps = 0; }
+      if (t.maxstep_ps <= 0) throw Error(path + ":" + std::to_string(n) + ": maxstep_ps '" + v + "' is not a step > 0");
+    } else if (k == "options") {
+      t.options = v;
+    } else {
+      throw Error(path + ":" + std::to_string(n) + ": unknown transient setting '" + k + "' (method, maxstep_ps, options)");
+    }
+  }
+  if (!seen) throw Error(path + ":1: no transient: block (the benches' ngspice settings)");
+  if (t.method.empty() || t.maxstep_ps <= 0) throw Error(path + ":" + std::to_string(head) + ": transient: needs method and maxstep_ps");
+  return t;
+}
+
+const Transient& default_transient() {
+  static const Transient t = spec_transient(spec_path());
+  return t;
+}
+
+std::string Transient::options_line() const {
+  return ".options method=" + method + (options.empty() ? "" : " " + options);
 }
 
 Corner parse_corner(const std::string& s) {

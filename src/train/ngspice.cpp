@@ -198,7 +198,7 @@ std::vector<std::vector<MintermRun>> NgspiceSim::run_all(const Fingers& f, const
       std::ostringstream d;
       d << "* " << cell_ << " minterms " << g0 << ".." << g0 + kGroup - 1 << " corner " << c.name << "\n";
       d << ".lib cornerMOSlv.lib " << c.lib << "\n" << cell_sp << kDriver;
-      d << ".temp " << c.temp << "\n.options method=gear\n";
+      d << ".temp " << c.temp << "\n" << tran.options_line() << "\n";
       d << "VDD vdd 0 " << v << "\n";
       d << "VCK ck0 0 PULSE(" << v << " 0 " << t1 << " " << tr << " " << tr << " " << per / 2 - tr << " " << per << ")\n";
       std::string pins;
@@ -232,7 +232,7 @@ std::vector<std::vector<MintermRun>> NgspiceSim::run_all(const Fingers& f, const
         d << ".meas tran tcq" << x << " trig v(clk" << x << ") val=" << v / 2 << " td=" << t1 + per / 2 + 200e-12
           << " rise=1 targ v(y" << x << ") val=" << v / 2 << " td=" << t1 + per - 10e-12 << " cross=1\n";
       }
-      d << ".tran 2p " << tend << " 0 5p\n.end\n";
+      d << ".tran 2p " << tend << " 0 " << tran.maxstep_ps << "p\n.end\n";
       decks.push_back(d.str());
     }
   }
@@ -411,7 +411,7 @@ McResult monte_carlo(const std::string& cell, const std::string& cell_sp, const 
         d << "* " << cell << " monte carlo group " << g << " minterms";
         for (auto& e : sq.evals) d << " " << e.first;
         d << " corner " << o.corner.name << " pass " << pass << "\n";
-        d << ".lib " << lib_file << " " << o.corner.lib << o.lib_suffix << "\n.options seed=" << o.base_seed + g << " method=gear";
+        d << ".lib " << lib_file << " " << o.corner.lib << o.lib_suffix << "\n.options seed=" << o.base_seed + g << "\n" << o.tran.options_line();
         if (o.trtol > 0) d << " trtol=" << o.trtol;
         d << "\n" << cell_sp << kDriver << ".temp " << o.corner.temp << "\nVDD vdd 0 " << v << "\n";
         d << "VCK ck0 0 PULSE(" << v << " 0 " << t1 << " " << tr << " " << tr << " " << per / 2 - tr << " " << per
@@ -459,7 +459,7 @@ McResult monte_carlo(const std::string& cell, const std::string& cell_sp, const 
               << " td=" << t1 + ce * per - 10e-12 << " cross=1\n";
           }
         }
-        d << ".tran " << o.tstep_ps << "p " << tend << " 0 " << o.maxstep_ps << "p\n.end\n";
+        d << ".tran " << o.tstep_ps << "p " << tend << " 0 " << o.tran.maxstep_ps << "p\n.end\n";
         const std::string base = "mc" + std::to_string(pass) + "_" + std::to_string(j);
         {
           std::ofstream of(dir + "/" + base + ".cir");

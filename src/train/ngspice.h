@@ -29,6 +29,20 @@ struct SpecCorner {
 std::vector<SpecCorner> spec_corners(const std::string& path);
 std::vector<Corner> parse_corners(const std::string& comma_list);
 
+// Transient settings of every bench deck (training, truth tables, Monte Carlo): the `transient:` block of
+// spec/scint.yaml (integration method, maximum internal step, further .options). A command may override method and
+// step (--method, --maxstep) to compare settings; errors name FILE:LINE.
+struct Transient {
+  std::string method;      // ngspice .options method= (gear, trap)
+  double maxstep_ps = 0;   // .tran maximum internal step
+  std::string options;     // further .options, e.g. "vntol=1e-5 abstol=1e-10" (may be empty)
+  // ".options method=.. <options>" without the line end
+  std::string options_line() const;
+};
+Transient spec_transient(const std::string& path);
+// the specification's settings (spec_path(): $SCINT_SPEC or spec/scint.yaml upwards), read once
+const Transient& default_transient();
+
 struct MintermRun {
   int y = -1;          // Y after the evaluating edge (-1 = bench failed)
   bool init_ok = false;
@@ -52,6 +66,8 @@ class NgspiceSim : public Simulator {
   // given fingers. Empty: the generated schematic (cell_spice). Post-layout: an extracted netlist (docs/postlayout.md).
   std::function<std::string(const Fingers&)> netlist;
 
+  Transient tran = default_transient();  // settings of the decks run_all writes
+
   long sims = 0;        // minterm benches simulated so far (+ G_L/G_R op runs)
   long decks_run = 0;   // ngspice transient decks run so far
   double sim_wall = 0;  // wall seconds spent in simulation sweeps
@@ -73,7 +89,7 @@ struct McOptions {
   Corner corner;              // its lib gets the suffix below (mos_tt -> mos_tt_mismatch)
   std::string lib_suffix = "_mismatch";
   double tstep_ps = 2;        // .tran print step
-  double maxstep_ps = 5;      // .tran maximum internal step
+  Transient tran = default_transient();
   double trtol = 0;           // ngspice truncation-error factor (.options trtol); 0 = ngspice's default, 7
   // Per-sample trim search: at most this many passes after the first, each moving every still-wrong sample one
   // trim step (docs/postlayout.md); 0 = off.

@@ -17,10 +17,12 @@ msg=$(build/bin/scint-vote layout --desc tests/cases/unroutable.scell -o $d/u.gd
 case "$msg" in *"tests/cases/unroutable.scell"*"'b'"*"unroutable"*) echo "ok unroutable: $msg";; *) echo "FAIL unroutable: $msg"; fail=1;; esac
 [ $rc -ne 0 ] || { echo "FAIL unroutable: exit 0"; fail=1; }
 [ ! -e $d/u.gds ] || { echo "FAIL unroutable: output written"; fail=1; }
-# Monte Carlo step options out of range: refused before any simulation
-for opt in "--trtol -1" "--maxstep 0"; do
+# transient options out of range: refused before any simulation, naming the option
+for opt in "--trtol -1:--trtol must be >= 0" "--maxstep 0:--maxstep '0' is not a step > 0" \
+           "--maxstep x:--maxstep 'x' is not a step > 0" "--method euler:--method 'euler' is not gear or trap"; do
+  want=${opt#*:}; opt=${opt%%:*}
   msg=$(build/bin/scint-vote bench scv_tlff5_maj3_1 --mc 1 $opt --work $d/mc 2>&1); rc=$?
-  case "$msg" in *"--maxstep must be > 0 and --trtol >= 0"*) echo "ok bench $opt: $msg";; *) echo "FAIL bench $opt: $msg"; fail=1;; esac
+  case "$msg" in *"$want"*) echo "ok bench $opt: $msg";; *) echo "FAIL bench $opt: $msg"; fail=1;; esac
   [ $rc -ne 0 ] || { echo "FAIL bench $opt: exit 0"; fail=1; }
 done
 exit $fail

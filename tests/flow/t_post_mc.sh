@@ -3,9 +3,12 @@
 # the run completes with a yield line and a CSV of one row per sample, the samples really differ (delay sigma > 0),
 # and each sample is the same mismatch draw in all 32 minterm decks (identity spread 0.000 ps). A second run with the
 # same seeds, run as two chunks of one deck group each (seeds 7 and 8, as `make` runs 1,000 samples) and merged by
-# flow/postlayout/mc_merge.py, reproduces the CSV and the summary exactly.
+# flow/postlayout/mc_merge.py, reproduces the CSV and the summary exactly. The benches' transient settings
+# (spec/scint.yaml `transient:`) give every sample of the chained bench the same outputs as the reference settings
+# (`transient_check:`), on both cells, a wrong sample and a right one each (tests/flow/transient_check.py).
 set -euo pipefail
 SV=build/bin/scint-vote
+PYTHON_EXE=${PYTHON_EXE:-/opt/eda/bin/python3}
 cell=scv_tlff5_seed4_1
 w=build/test-post/mc
 rm -rf $w && mkdir -p $w
@@ -64,3 +67,23 @@ for ra, rb in zip(a, b):
         assert d <= 2.0, f"seed {ra['seed']}: worst delay {ra['max_delay_ps']} vs {rb['max_delay_ps']} ps"
 print("chained bench agrees with the per-minterm bench on seeds 2 and 3")
 PY
+# The spec's transient settings against the reference settings, chained bench, a wrong and a right sample of each
+# cell (measured with both: seed4 seed 2 wrong, 3 right; maj3 seed 3 wrong, 4 right)
+ref=(--method "$($PYTHON_EXE flow/spec.py get transient_check.method)" --maxstep "$($PYTHON_EXE flow/spec.py get transient_check.maxstep_ps)")
+for c in scv_tlff5_seed4_1:2 scv_tlff5_maj3_1:3; do
+  cl=${c%:*}; seed=${c#*:}; t=$(flow/ngspice/verilog_table.sh $cl)
+  [[ $cl == $cell ]] || flow/postlayout/extract.sh $cl cells/$cl/fingers.txt $w/x
+  for run in bench ref; do
+    [[ $run == bench && $cl == $cell ]] && { cp $w/chain.csv $w/$cl.bench.csv; continue; }
+    extra=(); [[ $run == ref ]] && extra=("${ref[@]}")
+    $SV bench $cl --corners tt --table "$t" --netlist $w/x/${cl}_sim.spice --mc 2 --copies 1 --seed $seed --tstep 20 \
+      --chain "${extra[@]}" --csv $w/$cl.$run.csv --work $w/$cl.$run > $w/$cl.$run.txt
+  done
+  cat $w/$cl.ref.csv $w/$cl.bench.csv
+  $PYTHON_EXE tests/flow/transient_check.py mc $w/$cl.ref.csv $w/$cl.bench.csv
+  $PYTHON_EXE - $w/$cl.bench.csv <<'PY'
+import csv, sys
+r = list(csv.DictReader(open(sys.argv[1])))
+assert sorted(int(x["correct"]) == 32 for x in r) == [False, True], "want one wrong and one right sample"
+PY
+done

@@ -272,3 +272,32 @@ TEST(corners_from_the_specification) {
   fs::remove(good);
   fs::remove(bad);
 }
+
+// The benches' transient settings come from the specification's `transient:` block: read from a made-up file; an
+// unknown method, a step of 0, an unknown key and a missing block are refused naming FILE:LINE.
+TEST(transient_from_the_specification) {
+  namespace fs = std::filesystem;
+  auto write = [](const fs::path& p, const char* text) {
+    FILE* f = std::fopen(p.string().c_str(), "w");
+    std::fputs(text, f);
+    std::fclose(f);
+  };
+  fs::path p = fs::temp_directory_path() / "scint_transient.yaml";
+  write(p, "corners:\n  a: {model: mos_tt, vdd: 1.11, temp: 33}\ntransient:   # x\n  method: gear\n"
+           "  maxstep_ps: 7.5\n  options: \"vntol=1e-6\"\nppa:\n  method: trap\n");
+  Transient t = spec_transient(p.string());
+  CHECK(t.method == "gear" && t.maxstep_ps == 7.5 && t.options == "vntol=1e-6");
+  CHECK(t.options_line() == ".options method=gear vntol=1e-6");
+  auto refused_at = [&](const char* text, const char* where) {
+    write(p, text);
+    std::string msg;
+    try { spec_transient(p.string()); } catch (const sv::Error& e) { msg = e.what(); }
+    return msg.find(std::string("scint_transient.yaml:") + where) != std::string::npos;
+  };
+  CHECK(refused_at("transient:\n  method: euler\n  maxstep_ps: 10\n", "2:"));
+  CHECK(refused_at("transient:\n  method: trap\n  maxstep_ps: 0\n", "3:"));
+  CHECK(refused_at("transient:\n  method: trap\n  maxstep_ps: 10\n  reltol: 1e-3\n", "4:"));
+  CHECK(refused_at("transient:\n  method: trap\n", "1:"));
+  CHECK(refused_at("corners: {}\n", "1:"));
+  fs::remove(p);
+}

@@ -6,6 +6,8 @@ corner_rc:
   typ: nominal
   slow: worst
 block_sdc: {corner: typ, clock_period_ns: 5.0}
+transient: {method: trap, maxstep_ps: 10, options: "vntol=1e-5 abstol=1e-10"}
+transient_check: {method: gear, maxstep_ps: 5, delay_tolerance_ps: 2.0}
 derates: {late: 1.0, early: 1.0}
 limits: {}
 liberty: {independently_checked: [typ]}

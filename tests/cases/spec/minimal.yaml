@@ -6,6 +6,8 @@ rc_corners: {nominal: setRC.tcl}
 corner_rc: {typ: nominal, slow: nominal}
 block_sdc: {corner: typ, clock_period_ns: 5.0, input_delay_frac: 0.2, output_delay_frac: 0.2, clock_uncertainty_ns: 0.0,
             driving_cell: sg13g2_buf_1, driving_pin: X, output_load_pf: 0.01}
+transient: {method: trap, maxstep_ps: 10, options: "vntol=1e-5 abstol=1e-10"}
+transient_check: {method: gear, maxstep_ps: 5, delay_tolerance_ps: 2.0}
 derates: {late: 1.0, early: 1.0}
 limits: {default_max_transition_ns: 2.5074, y_max_capacitance_pf: 0.3}
 liberty:

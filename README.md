@@ -32,16 +32,36 @@ It exits non-zero when any check fails. Pictures of each cell are written to `bu
 
 What `make` runs: the cells, their checks and views; the Liberty files from the committed characterisation records;
 the OpenROAD block (`make block`); the PPA report; the post-layout tables (truth table at tt/ss/ff on the extracted
-netlists) and a Monte Carlo of a modest count (`MC_SAMPLES=4` per variant, `MC_STAT_SAMPLES=4`), then the summary
-and the unmet list. Its bound is a target of the specification (30 minutes on 2 cores, `make_s_2core`); until a
-clean-clone run has measured it (`taskset -c 0,1 make`, the figure goes to `reports/make_time.txt`) it is a row of
-the unmet list. The long runs are targets of their own, each resuming where a stopped run left off:
+netlists) and a Monte Carlo of a modest count (`MC_SAMPLES=4`, `MC_STAT_SAMPLES=4`) of the committed cells (the
+robust variant), then the summary and the unmet list. Its bound is a target of the specification (30 minutes on 2
+cores, `make_s_2core`), measured on a clean clone (`taskset -c 0,1 make`, the figure in `reports/make_time.txt`).
+The long runs are targets of their own, each resuming where a stopped run left off:
 
 | target | what | how long (measured) |
 |---|---|---|
-| `make post-mc-full` | Monte Carlo, 1,000 mismatch samples per variant and 200 of process plus mismatch, trim search | one sample (every minterm chained in one deck) takes about 57 s of one core: about 4 h per variant on 4 cores |
-| `make train-report` | training of both threshold flip-flops with the robustness sweep | 36-44 min a cell on 2 cores |
+| `make post-mc-full` | Monte Carlo, 1,000 mismatch samples per variant and 200 of process plus mismatch, trim search, of the committed cells and of the cells trained without the handicap sweep (`plain`, the comparison of docs/postlayout.md) | one sample (every minterm chained in one deck) takes about 16-19 s of one core (trap, 10 ps; 31-34 s with gear at 5 ps): about 1.2 h per variant on 4 cores |
+| `make train-report` | training of both threshold flip-flops with the robustness sweep | 36-44 min a cell on 2 cores (gear, 5 ps; the trap settings take about 0.6x) |
 | `make char-typ`, `make char-cons-typ` | the typ characterisation, its setup/hold tables only | 73-77 min a cell for the setup/hold tables on 3-4 cores (docs/liberty.md "Cost") |
+
+**ngspice settings.** Every deck of the C++ benches (training, truth tables, Monte Carlo) uses the transient settings
+of `spec/scint.yaml` (`transient:`, the cookbook's "ngspice speed": trap, 10 ps maximum step, `vntol=1e-5
+abstol=1e-10`). `t_post_tables` simulates both cells' tables at tt/ss/ff again with the reference settings
+(`transient_check:`, gear at 5 ps, the settings before) and `t_post_mc` a wrong and a right Monte Carlo sample of each
+cell: every logic value equal, every clk->Y of a right result within 2 ps (`tests/flow/transient_check.py`, with
+planted tables just past and just inside the tolerance on each side, and a flipped output in one corner). Measured
+(2026-12-17, 6 workers, `scint-vote bench` on the extracted netlists; before -> after):
+
+| bench | maj3 | seed4 |
+|---|---|---|
+| truth tables tt/ss/ff (96 one-minterm decks) | 28.8 -> 18.7 s | 33.3 -> 20.5 s |
+| Monte Carlo, 6 chained samples (`--mc 6 --copies 1 --chain`) | 30.7 -> 16.5 s | 34.3 -> 19.3 s |
+| training from all-ones at tt, ss (`--init ones`, same fingers found) | 32 -> 21 s (1 iteration) | 168 -> 100 s (5 iterations) |
+| largest clk->Y difference, tables (right minterms) | 1.5 ps (ff) | 0.7 ps |
+| `make` on a clean clone, 2 cores (`taskset -c 0,1 make`) | 2024 s before (with the `plain` variants) | MAKE_AFTER |
+
+Against gear at 1 ps the trap settings' tables are within 1.2 ps at tt and 3.6 ps at ff (gear at 5 ps: 1.4 and 2.1
+ps); the Monte Carlo verdicts of 24 samples per cell at trap 10 ps against gear at 2 ps: docs/postlayout.md "Time
+step". The Liberty's characteriser and the independent check keep their own step settings (docs/liberty.md).
 
 `make` runs as many jobs as `nproc` reports; `make NPROC=4` caps them. On a machine whose throughput stops growing
 before its core count, cap it: the machine of 2026-12-16 reported 8 cores but ran 4 decks at once 3.7x faster than
@@ -75,7 +95,7 @@ corner model section, Liberty corner name, index-set value or clock period typed
 target not met (figure, measured value, target, the command that measured it) and every owed cell, block, corner,
 sweep and planted fault not yet built. It is empty only when all are met; it does not fail a run. **No release is
 tagged while the list holds a row.** A figure that gets worse than its committed value fails `make test`
-(`tests/flow/t_spec_figures.sh`: the PPA ratios made again against `reports/ppa.json`, 0.5 %). Today it holds 23: area and total delay above their targets, the same-bench
+(`tests/flow/t_spec_figures.sh`: the PPA ratios made again against `reports/ppa.json`, 0.5 %). Today its rows are: area and total delay above their targets, the same-bench
 energy comparison, the 1,000-sample Monte Carlo at tt and ss, the bounded `make`, the four pixel cells, the 4x4
 demonstrator, the 117-function sweep, and worst-case, independently checked Liberty at slow and fast.
 

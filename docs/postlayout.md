@@ -81,22 +81,21 @@ by `sg13g2_moslv_mismatch.lib` and `sg13g2_moslv_mod_mismatch.lib` (nothing of t
 draw is once per deck, so this needs `--copies 1` (refused otherwise). `t_post_mc_stat` checks that one sample
 differs from both `_stat` alone and `_mismatch` alone. The kit has a statistical section for tt only.
 
-**Time step.** The transient's maximum internal step is 5 ps (`--maxstep`, make `MC_MAXSTEP`); `--trtol` (make
-`MC_TRTOL`) sets ngspice's truncation-error factor (0: its default, 7). `flow/postlayout/step_study.sh` runs the same
-samples at several settings and compares each with the first. Seed4, robust fingers, samples 1-12, 4 jobs
-(`flow/postlayout/step_study.sh scv_tlff5_seed4_1 build/post/scv_tlff5_seed4_1/robust/x/sim.spice
-cells/scv_tlff5_seed4_1/fingers.txt 12 "2:0 5:0 20:1" 4`, 2026-12-16; sample numbers from 0):
+**Time step.** Every bench deck takes its transient settings from `spec/scint.yaml` (`transient:`): trap, 10 ps
+maximum step, `vntol=1e-5 abstol=1e-10` (the cookbook's "ngspice speed"); `--method` and `--maxstep` override them
+for a study, `--trtol` (make `MC_TRTOL`) sets ngspice's truncation-error factor (0: its default, 7). Until
+2026-12-17 the benches ran gear at 5 ps. `flow/postlayout/step_study.sh` runs the same samples at several settings
+(`METHOD:MAXSTEP:TRTOL`) and compares each with the first. 24 samples per cell, committed fingers, 6 jobs
+(`flow/postlayout/step_study.sh CELL build/post/CELL/robust/x/sim.spice cells/CELL/fingers.txt 24
+"gear:2:0 gear:5:0 trap:10:0" 6`, 2026-12-17; sample numbers from 0):
 
-| maximum step / trtol | wall (s) | speed vs 2 ps | yield | samples with another verdict | samples with another table | worst clk->Y vs 2 ps: max abs / mean (ps), samples right in both |
-|---|---:|---:|---|---|---|---|
-| 2 ps / 7 (default) | 410 | 1.00x | 9/12 | none | none | 0.0 / +0.0 (9) |
-| 5 ps / 7 (default) | 184 | 2.22x | 9/12 | none | none | 3.0 / +1.4 (9) |
-| 20 ps / 1 | 78 | 5.24x | 10/12 | 11 | 1 11 | 11.0 / +4.4 (9) |
+STEP_TABLES
 
-5 ps gives the 2 ps tables on every sample and worst delays within 3 ps. 20 ps with trtol 1 is 2.4x faster than
-5 ps but turns sample 11, which 2 ps and 5 ps find wrong on the off-set minterm 10000, into a right one: a marginal
-sample judged optimistically, which a yield figure must not do. (The previous session found 10 ps alone flipping 2
-of 25 marginal samples.) So 5 ps stays; the faster settings remain options, not the default.
+Trap at 10 ps gives the 2 ps tables and verdicts on every sample of both cells, 3.8x faster than the 2 ps reference
+and 1.7x faster than gear at 5 ps, which judged one marginal seed4 sample (23) otherwise. The earlier study (gear,
+2026-12-16, seed4 samples 1-12: 20 ps with trtol 1 turned sample 11, wrong at 2 ps and 5 ps, into a right one; gear
+at 10 ps flipped 2 of 25 marginal samples) is why no coarser setting is used. `t_post_tables` and `t_post_mc` compare
+the spec's settings with gear at 5 ps on every run (`transient_check:` in the spec).
 
 **Per-sample trim search (`--trim-search P`, make: `MC_TRIM`, default 3).** The trim banks exist for tuning after
 fabrication, so beside the design-time yield the bench reports the yield after a per-die trim: every copy has its
@@ -123,9 +122,9 @@ build/post/<cell>/plain/mc.txt`): design-time 0/10 for both, after the trim sear
 
 **Chunks.** `make` runs `MC_SAMPLES` as chunks of `MC_CHUNK` (25) samples, `MC_COPIES` (1) per deck, chained
 (`MC_CHAIN=1`): chunk k is `bench --mc 25 --copies 1 --chain --seed MC_SEED+25k`, so no two chunks share a seed,
-kept as `build/post/<cell>/<variant>/mc25c1chains5t0/k.chunk` (+ `k.csv`; global plus mismatch in `mc25c1chains5t0stat/`;
-the folder names the chunk size, copies, chaining and the step settings `MC_MAXSTEP`/`MC_TRTOL`, so runs of other
-settings never mix).
+kept as `build/post/<cell>/<variant>/mc25c1chaintrap10t0/k.chunk` (+ `k.csv`; global plus mismatch in
+`mc25c1chaintrap10t0stat/`; the folder names the chunk size, copies, chaining, the spec's transient method and step,
+and `MC_TRTOL`, so runs of other settings never mix).
 Each chunk runs one ngspice at a time (`MC_JOBS=1`) and make runs as many chunks as `NPROC` (default: `nproc`).
 `flow/postlayout/mc_merge.py` writes the merged `mc.csv` and `mc.txt` with the bench's own summary lines, plus the
 run's elapsed time (first chunk start to last chunk end, from the chunk files' times: the summed chunk wall time is
