@@ -243,15 +243,18 @@ TEST(train_fingers_file_roundtrip_and_schematic) {
   CHECK(threw);
 }
 
+// a made-up specification file for the tests below
+static void write_spec_file(const std::filesystem::path& p, const char* text) {
+  FILE* f = std::fopen(p.string().c_str(), "w");
+  std::fputs(text, f);
+  std::fclose(f);
+}
+
 // The corners come from the specification: on a made-up file, the short names resolve by model section to its
 // values, an unknown short name is refused, and a corner line that is not a flow mapping is refused naming FILE:LINE.
 TEST(corners_from_the_specification) {
   namespace fs = std::filesystem;
-  auto write = [](const fs::path& p, const char* text) {
-    FILE* f = std::fopen(p.string().c_str(), "w");
-    std::fputs(text, f);
-    std::fclose(f);
-  };
+  auto write = write_spec_file;
   fs::path good = fs::temp_directory_path() / "scint_corners.yaml";
   write(good, "# made-up values\ncorners:\n  a: {model: mos_tt, vdd: 1.11, temp: 33, liberty: x}\n"
               "  b: {model: mos_xy, vdd: 0.95, temp: -7}\ntargets: []\n");
@@ -277,11 +280,7 @@ TEST(corners_from_the_specification) {
 // unknown method, a step of 0, an unknown key and a missing block are refused naming FILE:LINE.
 TEST(transient_from_the_specification) {
   namespace fs = std::filesystem;
-  auto write = [](const fs::path& p, const char* text) {
-    FILE* f = std::fopen(p.string().c_str(), "w");
-    std::fputs(text, f);
-    std::fclose(f);
-  };
+  auto write = write_spec_file;
   fs::path p = fs::temp_directory_path() / "scint_transient.yaml";
   write(p, "corners:\n  a: {model: mos_tt, vdd: 1.11, temp: 33}\ntransient:   # x\n  method: gear\n"
            "  maxstep_ps: 7.5\n  options: \"vntol=1e-6\"\nppa:\n  method: trap\n");
