@@ -89,10 +89,19 @@ for a study, `--trtol` (make `MC_TRTOL`) sets ngspice's truncation-error factor 
 (`flow/postlayout/step_study.sh CELL build/post/CELL/robust/x/sim.spice cells/CELL/fingers.txt 24
 "gear:2:0 gear:5:0 trap:10:0" 6`, 2026-12-17; sample numbers from 0):
 
-STEP_TABLES
+| cell | method, maximum step / trtol | wall (s) | speed vs reference | yield | samples with another verdict | samples with another table | worst clk->Y vs reference: max abs / mean (ps), samples right in both |
+|---|---|---:|---:|---|---|---|---|
+| seed4 | gear, 2 ps / 7 (default) | 312 | 1.00x | 21/24 | none | none | 0.0 / +0.0 (21) |
+| seed4 | gear, 5 ps / 7 (default) | 143 | 2.18x | 20/24 | 23 | 23 | 5.6 / +1.8 (20) |
+| seed4 | trap, 10 ps / 7 (default) | 83 | 3.76x | 21/24 | none | none | 6.1 / +1.6 (21) |
+| maj3 | gear, 2 ps / 7 (default) | 397 | 1.00x | 23/24 | none | none | 0.0 / +0.0 (23) |
+| maj3 | gear, 5 ps / 7 (default) | 140 | 2.83x | 23/24 | none | none | 5.0 / +1.7 (23) |
+| maj3 | trap, 10 ps / 7 (default) | 97 | 4.10x | 23/24 | none | none | 3.0 / +1.3 (23) |
 
-Trap at 10 ps gives the 2 ps tables and verdicts on every sample of both cells, 3.8x faster than the 2 ps reference
-and 1.7x faster than gear at 5 ps, which judged one marginal seed4 sample (23) otherwise. The earlier study (gear,
+Trap at 10 ps gives the 2 ps tables and verdicts on every sample of both cells, 3.8-4.1x faster than the 2 ps
+reference and 1.4-1.7x faster than gear at 5 ps, which judged one marginal seed4 sample (23) otherwise; its worst
+clk->Y is as close to the reference as gear at 5 ps is (3-6 ps at most, +1.3 to +1.6 ps on average). (The maj3 gear
+2 ps run shared the machine with other runs for part of its time, so its speed ratios are high.) The earlier study (gear,
 2026-12-16, seed4 samples 1-12: 20 ps with trtol 1 turned sample 11, wrong at 2 ps and 5 ps, into a right one; gear
 at 10 ps flipped 2 of 25 marginal samples) is why no coarser setting is used. `t_post_tables` and `t_post_mc` compare
 the spec's settings with gear at 5 ps on every run (`transient_check:` in the spec).
