@@ -57,7 +57,9 @@ planted tables just past and just inside the tolerance on each side, and a flipp
 | Monte Carlo, 6 chained samples (`--mc 6 --copies 1 --chain`) | 30.7 -> 16.5 s | 34.3 -> 19.3 s |
 | training from all-ones at tt, ss (`--init ones`, same fingers found) | 32 -> 21 s (1 iteration) | 168 -> 100 s (5 iterations) |
 | largest clk->Y difference, tables (right minterms) | 1.5 ps (ff) | 0.7 ps |
-| `make` on a clean clone, 2 cores (`taskset -c 0,1 make`) | 2024 s before (with the `plain` variants) | MAKE_AFTER |
+
+`make` on a clean clone on 2 cores (`taskset -c 0,1 make`): 2024 s before (gear at 5 ps, with the `plain` variants
+and their training), 521 s after (`reports/make_time.txt`).
 
 Against gear at 1 ps the trap settings' tables are within 1.2 ps at tt and 3.6 ps at ff (gear at 5 ps: 1.4 and 2.1
 ps); the Monte Carlo verdicts of 24 samples per cell at trap 10 ps against gear at 2 ps: docs/postlayout.md "Time
@@ -96,7 +98,7 @@ target not met (figure, measured value, target, the command that measured it) an
 sweep and planted fault not yet built. It is empty only when all are met; it does not fail a run. **No release is
 tagged while the list holds a row.** A figure that gets worse than its committed value fails `make test`
 (`tests/flow/t_spec_figures.sh`: the PPA ratios made again against `reports/ppa.json`, 0.5 %). Today its rows are: area and total delay above their targets, the same-bench
-energy comparison, the 1,000-sample Monte Carlo at tt and ss, the bounded `make`, the four pixel cells, the 4x4
+energy comparison, the 1,000-sample Monte Carlo at tt and ss, the four pixel cells, the 4x4
 demonstrator, the 117-function sweep, and worst-case, independently checked Liberty at slow and fast.
 
 ## Cells
