@@ -48,6 +48,8 @@ DeviceResult draw_devices(const CellDesc& d, const Tech& t, const TrackGrid& tg,
   std::set<std::pair<Strip, int>> diff_done;
   std::map<std::pair<bool, int>, Strip> diff_cols;  // half, column -> strip of a diffusion column
   std::set<std::pair<bool, int>> strap_right;       // gate pads joined to the pad two columns to the right
+  // antenna data: each diffusion column's Activ between its gates, each finger's gate over Activ, per net
+  std::map<std::string, std::vector<Rect>> diff_rects, gate_rects;
 
   for (const auto& m : d.mos) {
     if (m.w < min_w)
@@ -64,6 +66,9 @@ DeviceResult draw_devices(const CellDesc& d, const Tech& t, const TrackGrid& tg,
     for (int k = 0; k <= m.fingers; ++k) {
       const int col = m.col + 2 * k;
       const std::string& net = m.diff_net(k);
+      const Coord dx0 = k == 0 ? ax0 : g.col_x(col - 1) + gl / 2, dx1 = k == m.fingers ? ax1 : g.col_x(col + 1) - gl / 2;
+      diff_rects[net].push_back(place(up, Rect(dx0, ay.y0, dx1, ay.y1)));
+      if (k < m.fingers) gate_rects[m.g].push_back(place(up, Rect(g.col_x(col + 1) - gl / 2, ay.y0, g.col_x(col + 1) + gl / 2, ay.y1)));
       diff_cols[{up, col}] = m.strip;
       if (!diff_done.insert({m.strip, col}).second) continue;  // shared with the neighbouring device
       for (int c = 0; c < ncnt; ++c) {
@@ -150,6 +155,8 @@ DeviceResult draw_devices(const CellDesc& d, const Tech& t, const TrackGrid& tg,
       res.terminals.push_back({gn.first, {point}, m1, true});
     }
   }
+  for (const auto& [net, rs] : gate_rects) out.gate_area[net] = union_area_um2(rs);
+  for (const auto& [net, rs] : diff_rects) out.diff_area[net] = union_area_um2(rs);
   return res;
 }
 

@@ -2,6 +2,7 @@
 #pragma once
 #include <algorithm>
 #include <string>
+#include <vector>
 #include "geom/units.h"
 
 namespace sv {
@@ -26,4 +27,6 @@ struct Rect {
   }
 };
 std::string to_string(const Rect& r);
+// Area of the union of rectangles (overlaps counted once), in um2: coordinate compression over the edges.
+double union_area_um2(const std::vector<Rect>& rs);
 }  // namespace sv

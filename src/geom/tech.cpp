@@ -1,5 +1,6 @@
 #include "geom/tech.h"
 
+#include <algorithm>
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
@@ -13,6 +14,26 @@ std::string to_string(const Rect& r) {
   std::ostringstream s;
   s << "(" << to_um(r.x0) << "," << to_um(r.y0) << ";" << to_um(r.x1) << "," << to_um(r.y1) << ")";
   return s.str();
+}
+
+double union_area_um2(const std::vector<Rect>& rs) {
+  std::vector<Coord> xs, ys;
+  for (const auto& r : rs) xs.insert(xs.end(), {r.x0, r.x1}), ys.insert(ys.end(), {r.y0, r.y1});
+  std::sort(xs.begin(), xs.end());
+  xs.erase(std::unique(xs.begin(), xs.end()), xs.end());
+  std::sort(ys.begin(), ys.end());
+  ys.erase(std::unique(ys.begin(), ys.end()), ys.end());
+  double a = 0;
+  for (size_t i = 0; i + 1 < xs.size(); ++i)
+    for (size_t j = 0; j + 1 < ys.size(); ++j) {
+      const Rect cell(xs[i], ys[j], xs[i + 1], ys[j + 1]);
+      for (const auto& r : rs)
+        if (r.x0 <= cell.x0 && cell.x1 <= r.x1 && r.y0 <= cell.y0 && cell.y1 <= r.y1) {
+          a += to_um(cell.width()) * to_um(cell.height());
+          break;
+        }
+    }
+  return a;
 }
 
 #ifndef SV_DEFAULT_TECH

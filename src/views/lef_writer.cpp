@@ -19,6 +19,15 @@ std::string um_str(Coord c) {
   if (r.back() == '.') r.pop_back();
   return r;
 }
+// an area in um2 to 4 decimals, as the kit's LEF writes them
+std::string area_str(double a) {
+  std::ostringstream s;
+  s << std::fixed << std::setprecision(4) << a;
+  std::string r = s.str();
+  while (r.back() == '0') r.pop_back();
+  if (r.back() == '.') r.pop_back();
+  return r;
+}
 std::string rect(const Rect& r) {
   return "RECT " + um_str(r.x0) + " " + um_str(r.y0) + " " + um_str(r.x1) + " " + um_str(r.y1) + " ;";
 }
@@ -56,6 +65,17 @@ void write_lef(const std::string& path, const std::vector<LefCell>& cells, const
       o << "  PIN " << lef_pin_name(p.name) << "\n    DIRECTION " << dir << " ;\n    USE "
         << (power ? "POWER" : ground ? "GROUND" : "SIGNAL") << " ;\n";
       if (power || ground) o << "    SHAPE ABUTMENT ;\n";
+      // antenna data as the kit's LEF gives it, on the pin's lowest port layer: the gate area an input drives,
+      // the diffusion area an output connects (both from the drawn devices)
+      std::string port_layer;
+      for (const char* layer : {"Metal2", "Metal1"})
+        for (const auto& s : l.shapes)
+          if (s.layer == std::string(layer) + ".pin" && s.net == p.name) port_layer = layer;
+      auto area = [&](const std::map<std::string, double>& m) { auto it = m.find(p.name); return it == m.end() ? 0.0 : it->second; };
+      if (p.dir == PinDir::Input && area(l.gate_area) > 0 && !port_layer.empty())
+        o << "    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA " << area_str(area(l.gate_area)) << " LAYER " << port_layer << " ;\n";
+      if (p.dir == PinDir::Output && area(l.diff_area) > 0 && !port_layer.empty())
+        o << "    ANTENNADIFFAREA " << area_str(area(l.diff_area)) << " LAYER " << port_layer << " ;\n";
       o << "    PORT\n";
       for (const char* layer : {"Metal1", "Metal2"}) {
         std::vector<Rect> rs;
