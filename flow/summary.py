@@ -4,18 +4,26 @@ Exit 1 when any check failed or is missing."""
 import glob, os, sys
 
 
+def read_result(path):
+    """A build/check/<cell>/result.txt as (DRC error count, -1 when no report; LVS verdict; all its key-value lines)."""
+    kv = {k: v.strip() for k, v in (l.split(None, 1) for l in open(path).read().splitlines() if " " in l)}
+    try:
+        drc = int(kv.get("drc", "-1"))
+    except ValueError:
+        drc = -1
+    return drc, kv.get("lvs", "missing"), kv
+
+
 def main():
     build = sys.argv[1] if len(sys.argv) > 1 else "build"
     rows, bad = [], 0
     for res in sorted(glob.glob(os.path.join(build, "check", "*", "result.txt"))):
         name = os.path.basename(os.path.dirname(res))
-        kv = dict(l.split(None, 1) for l in open(res).read().splitlines() if " " in l)
-        drc = int(kv.get("drc", "-1"))
-        lvs = kv.get("lvs", "missing").strip()
+        drc, lvs, kv = read_result(res)
         ok = drc == 0 and lvs in ("match", "n/a")
         bad += not ok
         rows.append((name, "clean" if drc == 0 else ("no report" if drc < 0 else f"{drc} errors"), lvs,
-                     kv.get("lvs_context", "-").strip(), "ok" if ok else "FAIL"))
+                     kv.get("lvs_context", "-"), "ok" if ok else "FAIL"))
     extra = sorted(glob.glob(os.path.join(build, "summary.d", "*.txt")))  # other stages add their lines here
     print("\nscint-vote verification summary")
     print(f"{'cell':<22} {'DRC (kit deck)':<16} {'LVS (kit deck)':<15} {'LVS context':<24} verdict")

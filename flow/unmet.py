@@ -23,6 +23,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spec as specmod  # noqa: E402
+from summary import read_result  # noqa: E402  (the one reader of build/check/*/result.txt)
 
 
 def ppa_figure(S, root, t):
@@ -111,9 +112,9 @@ def signed_off(build, cell):
     p = os.path.join(build, "check", cell, "result.txt")
     if not os.path.exists(p):
         return False, f"no sign-off result ({os.path.relpath(p)}: make)"
-    kv = dict(l.split(None, 1) for l in open(p).read().splitlines() if " " in l)
-    ok = kv.get("drc", "-1").strip() == "0" and kv.get("lvs", "").strip() == "match"
-    return ok, "" if ok else f"DRC {kv.get('drc', '?').strip()} / LVS {kv.get('lvs', '?').strip()}"
+    drc, lvs, _ = read_result(p)
+    ok = drc == 0 and lvs == "match"
+    return ok, "" if ok else f"DRC {drc if drc >= 0 else 'no report'} / LVS {lvs}"
 
 
 def owed_rows(S, root, build):

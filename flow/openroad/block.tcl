@@ -18,9 +18,8 @@ read_lef $kit/lef/sg13g2_stdcell.lef
 # routing abstract of lib/scv.lef (flow/openroad/pin_access_lef.py): our signal pins reached on their Metal2 pads
 read_lef $::env(SCV_ROUTE_LEF)
 # the sign-off corner's Liberty name and RC file (flow/openroad/block_sdc.py from spec/scint.yaml)
-set cf [open $::env(BLOCK_CORNER)]
-foreach l [split [read $cf] "\n"] { if {[llength $l] == 2} { set corner([lindex $l 0]) [lindex $l 1] } }
-close $cf
+source [file join [file dirname [info script]] corner.tcl]
+read_block_corner $::env(BLOCK_CORNER) corner
 read_liberty $kit/lib/sg13g2_stdcell_$corner(liberty).lib
 # our Liberty of that corner, when it exists
 foreach lib [lsort [glob -nocomplain lib/scv_$corner(liberty).lib]] { read_liberty $lib; kv scv_liberty $lib }

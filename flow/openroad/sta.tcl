@@ -5,9 +5,8 @@
 # Prints 'sta: key = value' lines read by flow/openroad/check_block.py.
 set out $::env(BLOCK_OUT)
 set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-set cf [open $::env(BLOCK_CORNER)]
-foreach l [split [read $cf] "\n"] { if {[llength $l] == 2} { set corner([lindex $l 0]) [lindex $l 1] } }
-close $cf
+source [file join [file dirname [info script]] corner.tcl]
+read_block_corner $::env(BLOCK_CORNER) corner
 read_liberty $kit/lib/sg13g2_stdcell_$corner(liberty).lib
 set scv_lib lib/scv_$corner(liberty).lib
 set have_scv [file exists $scv_lib]

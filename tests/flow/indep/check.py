@@ -112,7 +112,6 @@ class CellCheck:
         self.groups = {g: GroupResult(g) for g in GROUPS}
         self.em = self.cell.energy_minterms()
         self.con = {}        # (point, table) -> dict(stated, pass_ok, fail_found, details)
-        self.far_cache = {}
 
     # ------------------------------------------------------------------ wave 1
     def submit(self):
@@ -206,15 +205,12 @@ class CellCheck:
 
     def far(self, sc):
         """far(m, p): clk->Y of minterm m switching from p at CLK slew sc, 1 fF, data far from the edge."""
-        if sc in self.far_cache:
-            return self.far_cache[sc]
         tab, _ = self.records(("far", sc))
 
         def f(m, p):
             if (m, p) not in tab:
                 raise RuntimeError(f"no far-from-edge clk->Y for minterm {B.mstr(m)} from {p}")
             return tab[(m, p)]
-        self.far_cache[sc] = f
         return f
 
     def analyse(self):
