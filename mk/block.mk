@@ -39,7 +39,8 @@ $(BLK)/pnr/block_pnr.rpt: tests/cases/block_pixels.v flow/openroad/block.tcl $(B
 	  grep '^drt_violations\|^pnr_seconds' $@ | sed 's/^/block: /'
 
 $(BLK)/block.gds: $(BLK)/pnr/block_pnr.rpt $(BLK)/scv.lef $(BLOCK_GDS) flow/openroad/merge_gds.py
-	@$(PYTHON_EXE) flow/openroad/merge_gds.py $(BLK)/pnr/block.def $@ block_pixels $(BLK)/scv.lef $(KIT_REF)/gds/sg13g2_stdcell.gds $(BLOCK_GDS)
+	@$(PYTHON_EXE) flow/openroad/merge_gds.py $(BLK)/pnr/block.def $@ block_pixels $(BLK)/scv.lef $(KIT_REF)/gds/sg13g2_stdcell.gds $(BLOCK_GDS) \
+	  --labelled $(BLK)/block_labelled.gds
 
 $(BLK)/block.cdl: $(BLK)/pnr/block_pnr.rpt flow/openroad/v2cdl.py $(wildcard cells/*/*.cdl)
 	@python3 flow/openroad/v2cdl.py $(BLK)/pnr/block.v $@ $(KIT_REF)/cdl/sg13g2_stdcell.cdl $(wildcard cells/*/*.cdl)

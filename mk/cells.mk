@@ -5,10 +5,10 @@ SCELL_CELLS := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.scell)
 TLFF_CELLS  := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/scv_tlff5_*/fingers.txt)))))
 CELLS       := $(SCELL_CELLS) $(TLFF_CELLS)
 TAP        := scv_tapdbl_1
-PROBE      := t_inv2
+PROBE      := t_probe
 TECH       := tech/sg13g2.tech
 GDS        = $(BUILD)/gds/$(1).gds
-CHECK_DEPS := $(call GDS,$(TAP)) cells/$(TAP)/$(TAP).cdl $(call GDS,$(PROBE)) tests/cases/inv2.cdl flow/klayout/check_cell.py
+CHECK_DEPS := $(call GDS,$(TAP)) cells/$(TAP)/$(TAP).cdl $(call GDS,$(PROBE)) tests/cases/probe/t_probe.cdl flow/klayout/check_cell.py
 
 .SECONDEXPANSION:
 $(BUILD)/gds/%.gds: cells/$$*/$$*.scell $(SV) $(TECH)
@@ -23,7 +23,7 @@ $(BUILD)/gds/scv_tlff5_%.gds: $(BUILD)/scell/scv_tlff5_%.scell $(SV) $(TECH)
 	@mkdir -p $(@D)
 	@$(SV) layout --desc $< -o $@
 
-$(BUILD)/gds/$(PROBE).gds: tests/cases/inv2.scell $(SV) $(TECH)
+$(BUILD)/gds/$(PROBE).gds: tests/cases/probe/t_probe.scell $(SV) $(TECH)
 	@mkdir -p $(@D)
 	@$(SV) layout --desc $< -o $@
 
@@ -35,7 +35,7 @@ $(BUILD)/png/%.png: $(BUILD)/gds/%.gds flow/klayout/png.py
 $(BUILD)/check/%/result.txt: $(BUILD)/gds/%.gds cells/$$*/$$*.cdl $(CHECK_DEPS)
 	@rm -rf $(@D) && mkdir -p $(@D)
 	@$(PYTHON_EXE) flow/klayout/check_cell.py $* $< cells/$*/$*.cdl $(@D) \
-	  --tap $(call GDS,$(TAP)) cells/$(TAP)/$(TAP).cdl --probe $(call GDS,$(PROBE)) tests/cases/inv2.cdl > $(@D)/check.log 2>&1; \
+	  --tap $(call GDS,$(TAP)) cells/$(TAP)/$(TAP).cdl --probe $(call GDS,$(PROBE)) tests/cases/probe/t_probe.cdl > $(@D)/check.log 2>&1; \
 	  rc=$$?; cat $(@D)/check.log; test -f $@ || echo "drc -1" > $@
 
 ARRAY_KIT := sg13g2_inv_1

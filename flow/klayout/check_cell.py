@@ -3,13 +3,15 @@
 
 usage: check_cell.py CELL GDS CDL OUT_DIR --tap GDS CDL --probe GDS CDL
 
-- A cell with transistors has no ties of its own (the tap cell serves the row), so it is checked as
-  tap | CELL | tap, as the latch-up rules LU.a/LU.b and the device bulk connections need.
+- A cell with transistors carries its own substrate and NWell ties under its rails, so it is checked alone: kit DRC,
+  and kit LVS flat and in the deck's deep (hierarchical) mode. A cell without its ties fails there (LU.a/LU.b in
+  DRC; a floating substrate or well in LVS).
 - A cell without transistors (tap, fill) is DRC-checked alone. The kit LVS deck extracts no circuit from a cell
   without devices, so its LVS runs in a harness: probe | CELL | tap, where the probe (a two-inverter test cell
   with no ties) reaches the supplies, the substrate tie and the NWell tie only through CELL: a broken rail, a
   missing NWell or a missing tie in CELL gives the probe a supply or bulk net of its own, and LVS fails.
-Writes OUT_DIR/result.txt ('drc N' / 'lvs match|MISMATCH') and exits 0 only when both pass.
+Writes OUT_DIR/result.txt ('drc N' / 'lvs match|MISMATCH', match only when every LVS run matched; 'lvs_flat',
+'lvs_deep' for a transistor cell) and exits 0 only when all pass.
 """
 import argparse, os, sys
 
@@ -42,24 +44,24 @@ def main():
     probe_pins, _, probe_text = probe_subs[probe_name]
 
     if has_devices:
-        ctx = f"ctx_{a.cell}"
-        row = [(a.tap[0], tap_name, ""), (a.gds, a.cell, ""), (a.tap[0], tap_name, "")]
-        parts = [(tap_name, tap_pins, {}), (a.cell, pins, {}), (tap_name, tap_pins, {})]
-        ctx_pins = pins
-        defs = text + (tap_text if tap_name != a.cell else "")
-        drc_gds = os.path.join(a.out, ctx + ".gds")
-        place.build(drc_gds, ctx, [row])
-        drc_top = ctx
-    else:
-        ctx = f"lvs_{a.cell}"
-        row = [(a.probe[0], probe_name, ""), (a.gds, a.cell, "")]
-        parts = [(probe_name, probe_pins, {}), (a.cell, pins, {})]
-        if a.cell != tap_name:
-            row.append((a.tap[0], tap_name, ""))
-            parts.append((tap_name, tap_pins, {}))
-        ctx_pins = sorted(set(probe_pins) | set(pins))
-        defs = probe_text + text + (tap_text if a.cell != tap_name else "")
-        drc_gds, drc_top = a.gds, a.cell
+        n = run_drc(a.gds, a.cell, os.path.join(a.out, "drc"))
+        flat = run_lvs(a.gds, a.cdl, a.cell, os.path.join(a.out, "lvs"))
+        deep = run_lvs(a.gds, a.cdl, a.cell, os.path.join(a.out, "lvs_deep"), deep=True)
+        verdict = lambda ok: "match" if ok else "MISMATCH"  # noqa: E731
+        with open(os.path.join(a.out, "result.txt"), "w") as f:
+            f.write(f"drc {n}\ndrc_context {a.cell}\nlvs {verdict(flat and deep)}\nlvs_flat {verdict(flat)}\n"
+                    f"lvs_deep {verdict(deep)}\nlvs_context alone\n")
+        return 0 if n == 0 and flat and deep else 1
+    # no devices: DRC alone, LVS in the probe harness
+    ctx = f"lvs_{a.cell}"
+    row = [(a.probe[0], probe_name, ""), (a.gds, a.cell, "")]
+    parts = [(probe_name, probe_pins, {}), (a.cell, pins, {})]
+    if a.cell != tap_name:
+        row.append((a.tap[0], tap_name, ""))
+        parts.append((tap_name, tap_pins, {}))
+    ctx_pins = sorted(set(probe_pins) | set(pins))
+    defs = probe_text + text + (tap_text if a.cell != tap_name else "")
+    drc_gds, drc_top = a.gds, a.cell
     lvs_gds = os.path.join(a.out, ctx + ".gds")
     if not os.path.exists(lvs_gds):
         place.build(lvs_gds, ctx, [row])

@@ -2,12 +2,14 @@
 """Sign-off of the routed block: router violations, kit DRC and kit LVS of the merged GDS, STA numbers.
 
 usage: check_block.py BLOCK_DIR     (BLOCK_DIR = build/block, written by mk/block.mk)
-       check_block.py --lvs-only GDS CDL RUN_DIR   (the strict LVS verdict alone; exit 0 on match)
+       check_block.py --lvs-only GDS CDL RUN_DIR [--deep]   (the strict LVS verdict alone; exit 0 on match)
 Reads BLOCK_DIR/pnr/block_pnr.rpt (drt_violations from the router's own DRC report, counted by block.tcl),
 runs flow/klayout/drc.py and lvs.py (verdicts from the report databases, never from exit codes) on
-BLOCK_DIR/block.gds against BLOCK_DIR/block.cdl, reads 'sta: key = value' lines of BLOCK_DIR/sta.rpt.
+BLOCK_DIR/block.gds (deep LVS: block_labelled.gds, the same geometry with the cells' pin labels) against
+BLOCK_DIR/block.cdl, reads 'sta: key = value' lines of BLOCK_DIR/sta.rpt.
 Writes BLOCK_DIR/result.txt (key value lines) and build/summary.d/block.txt; exit 0 only if the router reports
-0 violations, DRC counts 0 errors, LVS matches and STA has no negative setup/hold slack.
+0 violations, DRC counts 0 errors, LVS matches flat and in the deck's deep mode (the cells' own ties join their
+rails and wells inside each cell) and STA has no negative setup/hold slack.
 """
 import glob, os, re, shutil, sys, time
 
@@ -27,10 +29,11 @@ def kv_file(path, prefix=""):
     return out
 
 
-def strict_lvs(gds, cdl, lvs_dir):
-    """kit LVS of the merged GDS; True only if the xref matches AND the deck's own verdict is a match"""
+def strict_lvs(gds, cdl, lvs_dir, deep=False):
+    """kit LVS of the merged GDS, flat or in the deck's deep (hierarchical) mode, where every cell is compared as a
+    subcircuit of its own; True only if the xref matches AND the deck's own verdict is a match"""
     shutil.rmtree(lvs_dir, ignore_errors=True)
-    lvs = run_lvs(gds, cdl, "block_pixels", lvs_dir)
+    lvs = run_lvs(gds, cdl, "block_pixels", lvs_dir, deep=deep)
     # flow/klayout/lvs.py reads the circuit cross-reference only; the kit deck's strict port check
     # (flag_missing_ports: every schematic port net must carry the same name in the layout) writes error entries
     # to the lvsdb log and 'Netlists don't match' to the log while the xref still says Match. Require both.
@@ -40,14 +43,14 @@ def strict_lvs(gds, cdl, lvs_dir):
     logf = os.path.join(lvs_dir, "lvs.log")
     log = open(logf).read() if os.path.exists(logf) else ""
     deck_says = "Congratulations! Netlists match." in log and "Netlists don't match" not in log
-    print(f"LVS block_pixels: xref {'match' if lvs else 'MISMATCH'}, {lvs_errors} error entries, "
+    print(f"LVS block_pixels{' (deep)' if deep else ''}: xref {'match' if lvs else 'MISMATCH'}, {lvs_errors} error entries, "
           f"deck verdict {'match' if deck_says else 'no match'}")
     return lvs and lvs_errors == 0 and deck_says
 
 
 def main():
-    if len(sys.argv) == 5 and sys.argv[1] == "--lvs-only":
-        return 0 if strict_lvs(*sys.argv[2:]) else 1
+    if len(sys.argv) in (5, 6) and sys.argv[1] == "--lvs-only":
+        return 0 if strict_lvs(*sys.argv[2:5], deep=sys.argv[5:] == ["--deep"]) else 1
     if len(sys.argv) != 2:
         sys.exit(__doc__)
     d = sys.argv[1]
@@ -62,7 +65,10 @@ def main():
     ndrc = run_drc(os.path.join(d, "block.gds"), "block_pixels", os.path.join(d, "drc"))
     t_drc = time.time() - t0
     t0 = time.time()
-    lvs = strict_lvs(os.path.join(d, "block.gds"), os.path.join(d, "block.cdl"), os.path.join(d, "lvs"))
+    flat = strict_lvs(os.path.join(d, "block.gds"), os.path.join(d, "block.cdl"), os.path.join(d, "lvs"))
+    deep = strict_lvs(os.path.join(d, "block_labelled.gds"), os.path.join(d, "block.cdl"), os.path.join(d, "lvs_deep"),
+                      deep=True)
+    lvs = flat and deep
     t_lvs = time.time() - t0
 
     def slack(k):
@@ -76,6 +82,7 @@ def main():
     sta_ok = wns is not None and whs is not None and wns >= 0 and whs >= 0
     ok = drt == 0 and ndrc == 0 and lvs and sta_ok
     lines = [f"drt_violations {drt}", f"drc {ndrc}", f"lvs {'match' if lvs else 'MISMATCH'}",
+             f"lvs_flat {'match' if flat else 'MISMATCH'}", f"lvs_deep {'match' if deep else 'MISMATCH'}",
              f"drc_seconds {t_drc:.1f}", f"total_seconds {total}", f"lvs_seconds {t_lvs:.1f}",
              f"sta_wns_ns {sta.get('wns_ns', 'missing')}", f"sta_whs_ns {sta.get('whs_ns', 'missing')}",
              f"sta_clock_period_ns {sta.get('clock_period_ns', 'missing')}",

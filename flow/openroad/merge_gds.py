@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 """Merge the routed block into one GDS: routing, vias and pins from the DEF (kit layer map), cell views from GDS.
 
-usage: merge_gds.py DEF OUT_GDS TOPCELL SCV_LEF GDS...
+usage: merge_gds.py DEF OUT_GDS TOPCELL SCV_LEF GDS... [--labelled OUT2_GDS]
 Reads the DEF with the kit's LEF/DEF layer map ($PDK_ROOT/.../klayout/tech/sg13g2.map) and the LEFs (kit tech,
 kit cells, SCV_LEF: our cells' LEF), cells as empty placeholders; then fills every placed cell from the first GDS that holds
 it (kit GDS, build/gds/<scv cell>.gds). Fails if a placed cell has no GDS view.
+OUT_GDS has the placed cells' own pin labels removed (for DRC and the kit's flat LVS, see below); --labelled also
+writes the same geometry with them kept, for the kit's deep LVS, which compares every cell as a subcircuit of its own
+and needs its pin names where the cell's inputs are symmetric (a threshold flip-flop of equal weights).
 """
 import os, sys
 
@@ -16,9 +19,17 @@ LEFS = [os.path.join(REF, "lef/sg13g2_tech.lef"), os.path.join(REF, "lef/sg13g2_
 
 
 def main():
-    if len(sys.argv) < 6:
+    args = sys.argv[1:]
+    labelled = None
+    if "--labelled" in args:
+        i = args.index("--labelled")
+        if i + 1 >= len(args):
+            sys.exit("merge_gds: --labelled needs a file name")
+        labelled = args[i + 1]
+        del args[i:i + 2]
+    if len(args) < 5:
         sys.exit(__doc__)
-    def_file, out, top, scv_lef, gdss = sys.argv[1], sys.argv[2], sys.argv[3], sys.argv[4], sys.argv[5:]
+    def_file, out, top, scv_lef, gdss = args[0], args[1], args[2], args[3], args[4:]
     opt = db.LoadLayoutOptions()
     cfg = opt.lefdef_config
     cfg.map_file = os.path.join(KIT, "libs.tech/klayout/tech/sg13g2.map")
@@ -66,6 +77,9 @@ def main():
     # kit's flat-mode LVS into the block's net names ('A,hit[5]'), and the deck's strict port check compares
     # those names with the schematic's ports. Net names of the block come from its own pin labels (DEF PINS,
     # Metal*/PIN text, written at the top); connectivity is extracted from geometry either way.
+    if labelled:
+        ly.write(labelled)
+        print(f"merge_gds: {top} with the placed cells' pin labels -> {labelled}")
     n_text = 0
     for ci in topc.each_child_cell():
         c = ly.cell(ci)

@@ -1,8 +1,9 @@
 #!/bin/bash
 # Flow test (issue 7): the block tests/cases/block_pixels.v placed and routed by OpenROAD from scratch in its own
 # folder, then checked: router violations 0 (its DRC report and its log), kit DRC of the merged GDS 0 errors
-# (count from the lyrdb), kit LVS match (xref, lvsdb error entries and the deck's own verdict), no negative slack;
-# and the checks can fail: LVS against a netlist with two pixel inputs exchanged must not match.
+# (count from the lyrdb), kit LVS match flat and deep (xref, lvsdb error entries and the deck's own verdict), no
+# negative slack; and the checks can fail: LVS (flat and deep) against a netlist with two pixel inputs exchanged
+# must not match.
 set -u
 export PYTHON_EXE=${PYTHON_EXE:-/opt/eda/bin/python3} PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 cd "$(dirname "$0")/../.."
@@ -25,7 +26,9 @@ last=$(grep -o 'Number of violations = [0-9]*' $B/pnr/pnr.log | tail -1 | awk '{
 [ -f $B/pnr/drt.rpt ] && [ "$n" = 0 ] && [ "$last" = 0 ] && [ "$(v drt_violations)" = 0 ] \
   && ok drt_zero || bad drt_zero "report $n, log '$last'"
 [ "$(v drc)" = 0 ] && ls $B/drc/*_full.lyrdb > /dev/null 2>&1 && ok drc_clean || bad drc_clean "drc $(v drc)"
-[ "$(v lvs)" = match ] && grep -q 'Congratulations! Netlists match.' $B/lvs/lvs.log && ok lvs_match || bad lvs_match "lvs $(v lvs)"
+[ "$(v lvs_flat)" = match ] && grep -q 'Congratulations! Netlists match.' $B/lvs/lvs.log && ok lvs_match || bad lvs_match "lvs $(v lvs_flat)"
+[ "$(v lvs_deep)" = match ] && grep -q 'Congratulations! Netlists match.' $B/lvs_deep/lvs.log && ok lvs_deep_match \
+  || bad lvs_deep_match "lvs_deep $(v lvs_deep)"
 # every scv_ cell is in the routed block
 for c in $(ls cells | grep '^scv_'); do
   grep -q "^ *$c " $B/pnr/block.v || bad cells_used "$c not placed"
@@ -42,4 +45,7 @@ if cmp -s $B/block.cdl $B/swapped.cdl; then bad lvs_detects_swap "mutation did n
 elif $PYTHON_EXE flow/openroad/check_block.py --lvs-only $B/block.gds $B/swapped.cdl $B/lvs_swapped; then
   bad lvs_detects_swap "swapped netlist matched"
 else ok lvs_detects_swap; fi
+if $PYTHON_EXE flow/openroad/check_block.py --lvs-only $B/block_labelled.gds $B/swapped.cdl $B/lvs_deep_swapped --deep; then
+  bad lvs_deep_detects_swap "swapped netlist matched in deep mode"
+else ok lvs_deep_detects_swap; fi
 exit $fail

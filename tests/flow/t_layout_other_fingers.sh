@@ -12,7 +12,7 @@ $S schematic $c --cells $d/cells -o $d/$c.cdl
 $S place $c --cdl $d/$c.cdl --floorplan cells/tlff5.floorplan -o $d/$c.scell
 $S layout --desc $d/$c.scell -o $d/$c.gds -v
 $S layout scv_tapdbl_1 -o $d/scv_tapdbl_1.gds > /dev/null
-$S layout --desc tests/cases/inv2.scell -o $d/t_inv2.gds > /dev/null
+$S layout --desc tests/cases/probe/t_probe.scell -o $d/t_probe.gds > /dev/null
 grep -c '^mos' $d/$c.scell
 $PYTHON_EXE flow/klayout/check_cell.py $c $d/$c.gds $d/$c.cdl $d/check \
-  --tap $d/scv_tapdbl_1.gds cells/scv_tapdbl_1/scv_tapdbl_1.cdl --probe $d/t_inv2.gds tests/cases/inv2.cdl
+  --tap $d/scv_tapdbl_1.gds cells/scv_tapdbl_1/scv_tapdbl_1.cdl --probe $d/t_probe.gds tests/cases/probe/t_probe.cdl

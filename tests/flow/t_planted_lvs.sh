@@ -7,6 +7,7 @@ S=build/bin/scint-vote
 $S layout scv_tapdbl_1 -o $d/scv_tapdbl_1.gds > /dev/null
 $S layout scv_filldbl_2 -o $d/scv_filldbl_2.gds > /dev/null
 $S layout --desc tests/cases/inv2.scell -o $d/t_inv2.gds > /dev/null
+$S layout --desc tests/cases/probe/t_probe.scell -o $d/t_probe.gds > /dev/null
 $PYTHON_EXE - "$d" <<'PY'
 import sys, klayout.db as db
 d = sys.argv[1]
@@ -26,7 +27,7 @@ c.shapes(cont).erase(gone[0])
 ly.write(f"{d}/inv2_nocont.gds")
 PY
 fail=0
-chk() { $PYTHON_EXE flow/klayout/check_cell.py "$@" --tap $d/scv_tapdbl_1.gds cells/scv_tapdbl_1/scv_tapdbl_1.cdl --probe $d/t_inv2.gds tests/cases/inv2.cdl; }
+chk() { $PYTHON_EXE flow/klayout/check_cell.py "$@" --tap $d/scv_tapdbl_1.gds cells/scv_tapdbl_1/scv_tapdbl_1.cdl --probe $d/t_probe.gds tests/cases/probe/t_probe.cdl; }
 chk scv_filldbl_2 $d/scv_filldbl_2.gds cells/scv_filldbl_2/scv_filldbl_2.cdl $d/fill_ok > $d/fill_ok.log && grep -qx "lvs match" $d/fill_ok/result.txt \
   || { echo "FAIL undamaged_fill"; fail=1; }
 # caught = the cell check's own verdict: it exits non-zero and its result file says the LVS failed (a log line

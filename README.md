@@ -118,7 +118,11 @@ every cell among kit cells, with DRC/LVS of the merged GDS and OpenSTA: `docs/bl
 The double-height site `CoreSiteDbl` is 0.48 x 7.56 um: VSS rail at y = 0, VDD at 3.78, VSS at 7.56, i.e. a kit row
 pair (one normal row and one flipped above it). Rails (Metal1, 0.44 um), NWell (1.75 to 5.81 um, 0.24 um past the cell
 sides) and the pSD bands are drawn where the kit's own cells draw them, so our cells abut kit cells in a row pair.
-Cells with transistors carry no ties; `scv_tapdbl_1` is placed along the rows within the latch-up distance (20 um).
+Every cell with transistors carries its own ties across its width, as the kit's cells do: substrate ties under both
+VSS rails and an NWell tie under the VDD rail (the placer writes them, `src/cellgen/placer.cpp`), so it needs no tap
+cell for the latch-up rules (LU.a/LU.b) and passes the kit LVS alone, flat and deep. No cell of the library needs
+`scv_tapdbl_1` any more; it stays for flows that insert taps by rule (a tapcell step) and for a user who wants the
+substrate and NWell tied under a long run of fill cells (fills carry no ties).
 
 ## Symbolic cell description (`cells/<cell>/<cell>.scell`)
 
@@ -146,7 +150,7 @@ The parser rejects, with `FILE:LINE: what is wrong`, a non-zero exit and no outp
 overlapping devices, finger counts outside `1..mos.fingers.max`, finger widths outside the strip's limits, missing
 `VDD`/`VSS` pins, declared nets that connect to nothing, unknown keywords. Examples: `tests/cases/bad_*.scell`.
 
-Example (`tests/cases/inv2.scell`, two inverters in series, one per row):
+Example (`tests/cases/inv2.scell`, two inverters in series, one per row, with its ties under the three rails):
 
     cell  t_inv2
     width 6
@@ -159,6 +163,9 @@ Example (`tests/cases/inv2.scell`, two inverters in series, one per row):
     mos   MP0 pmos p0 2 nf=1 w=1.12 g=A  s=VDD d=n1
     mos   MP1 pmos p1 2 nf=1 w=1.12 g=n1 s=VDD d=Y
     mos   MN1 nmos n1 2 nf=1 w=0.74 g=n1 s=VSS d=Y
+    tie   vss0 0 5 VSS
+    tie   vdd  0 5 VDD
+    tie   vss1 0 5 VSS
 
 ## Threshold flip-flop layout: from finger counts to GDS
 
@@ -263,10 +270,11 @@ at 20 % input activity, leakage. Today maj3 is 2.25x the kit's area and 0.58x it
 - **DRC**: the kit deck `libs.tech/klayout/tech/drc/run_drc.py --no_density`; the verdict is counted from the
   report database (`flow/klayout/drc.py`), never taken from an exit code alone.
 - **LVS**: the kit deck `run_lvs.py`, which exits 0 even when netlists differ, so `flow/klayout/lvs.py` reads the
-  cross-reference of the `.lvsdb`. Cells with transistors are checked as `tap | cell | tap` (their bulks reach the
-  supplies through the tap cells, as in a placed row; the latch-up rules need the taps too). The kit deck extracts no
+  cross-reference of the `.lvsdb`. Cells with transistors are checked alone, flat and in the deck's deep mode
+  (`--run_mode=deep`): their own ties connect substrate and NWell (`tests/flow/t_self_tap.sh`, planted: the upper
+  VSS ties or the NWell ties removed must fail). The kit deck extracts no
   circuit from a cell without transistors, so tap and fill cells are checked in a harness `probe | cell | tap`: the
-  probe (`tests/cases/inv2.scell`) has no ties and reaches the supplies, the NWell and the substrate ties only
+  probe (`tests/cases/probe/t_probe.scell`, the only transistor cell without ties) reaches the supplies, the NWell and the substrate ties only
   through the cell under test, so a broken rail or a missing NWell or tie shows as a mismatch. Schematics are
   hand-written in `cells/<cell>/<cell>.cdl`.
 - **Abutment array** (`flow/klayout/array.py`): every cell beside every other and itself, plain and mirrored, three

@@ -21,8 +21,9 @@ cell's trained `trimcode`. Tap and fill cells are added by the flow.
    (kit DRC V1.a, V1.b, M2.c1). Liberty: kit typ; `lib/scv_typ_1p20V_25C.lib` too when it exists.
 2. `initialize_floorplan -site CoreSite -additional_sites CoreSiteDbl`: 5 row pairs, 210 sites wide.
 3. Double rows 1 and 3 are laid out by a Tcl loop (`place_inst ... -status FIRM`): tap, 11 columns of our fill, tap,
-   maj3 flop, tap, seed4 flop, tap, then fill with a tap every 40 sites (19.2 um < LU.a/LU.b 20 um). Every flop
-   thus has a tap at both edges, as the cells are designed. Our fill goes on these rows before placement, so kit
+   maj3 flop, tap, seed4 flop, tap, then fill with a tap every 40 sites (19.2 um < LU.a/LU.b 20 um). The flops
+   carry their own ties (README, "Cells") and need no taps; the taps stay so that the block places every cell of
+   the library. Our fill goes on these rows before placement, so kit
    cells cannot land there; the other double rows (pairs 0, 2, 4) overlap the kit rows and stay free of our cells.
 4. Power: Metal1 follow-pins on every 3.78 um rail (our VSS-VDD-VSS rails lie on the same lines), one TopMetal1
    stripe per net, TopMetal2 stripes. The Metal1-to-TopMetal1 via stacks carry Metal2..Metal5 squares on the rails;
@@ -36,13 +37,18 @@ cell's trained `trimcode`. Tap and fill cells are added by the flow.
 - `merge_gds.py`: KLayout reads the DEF with the kit's LEF/DEF layer map, cells as placeholders, fills them from the
   kit GDS and `build/gds/scv_*.gds` (fails on any cell without a view). The pin labels inside the placed cells are
   removed: the kit deck runs LVS flat, and flat, a cell's label ('A') joins the block's net name ('A,hit[5]'); the
-  deck's strict port check then fails on every port. The block's own labels (DEF pins) are kept.
+  deck's strict port check then fails on every port. The block's own labels (DEF pins) are kept. A second file,
+  `block_labelled.gds`, keeps the cells' labels for the deck's deep (hierarchical) mode, which compares each cell as
+  a subcircuit: maj3's five inputs are symmetric, and without its pin names the comparer paired layout pin A with
+  schematic pin B, so the block's ports hit[6..8] came out rotated (every circuit matched; the strict port check
+  failed).
 - `v2cdl.py`: the routed netlist to the LVS reference: X lines in the port order of the kit CDL and
   `cells/*/*.cdl` (Verilog `TL[k]` = CDL `TL<k>`). Deviceless cells (our tap and fill, kit fill) are left out: the
   deck extracts nothing from them, so they are absent from the extracted netlist too; their count is printed.
-- `check_block.py`: kit DRC through `flow/klayout/drc.py` (count from the lyrdb), kit LVS through
-  `flow/klayout/lvs.py` plus two more conditions: no error entry in the lvsdb log and the deck's own
+- `check_block.py`: kit DRC through `flow/klayout/drc.py` (count from the lyrdb), kit LVS flat (`block.gds`) and
+  deep (`--run_mode=deep`, `block_labelled.gds`; it matches since every transistor cell ties its own substrate and
+  NWell) through `flow/klayout/lvs.py`, each with two more conditions: no error entry in the lvsdb log and the deck's own
   "Netlists match" (the xref alone said Match while the deck's port check failed). Writes `result.txt` only when the
-  router has 0 violations, DRC 0, LVS matches and no slack is negative; otherwise `result.fail`.
+  router has 0 violations, DRC 0, both LVS runs match and no slack is negative; otherwise `result.fail`.
 - `sta.tcl` (OpenSTA): 5 ns clock on `clk`, propagated; I/O delays 20 % of the period; RCX parasitics.
   Without our Liberty the threshold flops are black boxes and only kit paths are timed.
