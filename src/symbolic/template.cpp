@@ -28,7 +28,13 @@ void draw_template(const CellDesc& d, const Tech& t, CellLayout& out) {
   const Rect pband(-ov, t.param("psd.pstrip.y0"), W + ov, t.param("psd.pstrip.y1"));
   out.add("pSD", pband);
   out.add("pSD", pband.mirrored_y(g.mirror2));
-  const Rect ptie(-ov, t.param("psd.ptie.y0"), W + ov, t.param("psd.ptie.y1"));
+  // The band over a VSS rail is the kit's (psd.ptie.y0..y1): a neighbour's N+ diffusion lies just above it. A band
+  // that short, psd.overhang past the sides, is below pSD.k in a one-site cell; there it reaches the kit's widest
+  // overhang instead, which a neighbour's own band (kit or ours, full width at the same height) covers.
+  const Coord ty0 = t.param("psd.ptie.y0"), ty1 = t.param("psd.ptie.y1");
+  const double band_um2 = to_um(W + 2 * ov) * to_um(ty1 - ty0);
+  const Coord tov = band_um2 < t.rule_value("pSD.k") ? t.param("psd.ptie.overhang.wide") : ov;
+  const Rect ptie(-tov, ty0, W + tov, ty1);
   out.add("pSD", ptie);
   out.add("pSD", ptie.mirrored_y(g.mirror2));  // the upper row mirrors the lower one
 

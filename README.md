@@ -117,7 +117,10 @@ every cell among kit cells, with DRC/LVS of the merged GDS and OpenSTA: `docs/bl
 
 The double-height site `CoreSiteDbl` is 0.48 x 7.56 um: VSS rail at y = 0, VDD at 3.78, VSS at 7.56, i.e. a kit row
 pair (one normal row and one flipped above it). Rails (Metal1, 0.44 um), NWell (1.75 to 5.81 um, 0.24 um past the cell
-sides) and the pSD bands are drawn where the kit's own cells draw them, so our cells abut kit cells in a row pair.
+sides) and the pSD bands are drawn where the kit's own cells draw them, so our cells abut kit cells in a row pair:
+`tests/flow/t_bands_vs_kit.sh` measures the bands on the sides of every kit cell type (`flow/klayout/bands.py kit`)
+and requires each side of each of our cells to equal them. The one-site cells' VSS bands reach further past the
+sides (as the kit's `sg13g2_ebufn_2` does) so that they meet pSD.k on their own.
 Every cell with transistors carries its own ties across its width, as the kit's cells do: substrate ties under both
 VSS rails and an NWell tie under the VDD rail (the placer writes them, `src/cellgen/placer.cpp`), so it needs no tap
 cell for the latch-up rules (LU.a/LU.b) and passes the kit LVS alone, flat and deep. No cell of the library needs
