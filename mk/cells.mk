@@ -38,10 +38,9 @@ $(BUILD)/check/%/result.txt: $(BUILD)/gds/%.gds cells/$$*/$$*.cdl $(CHECK_DEPS)
 	  --tap $(call GDS,$(TAP)) cells/$(TAP)/$(TAP).cdl --probe $(call GDS,$(PROBE)) tests/cases/probe/t_probe.cdl > $(@D)/check.log 2>&1; \
 	  rc=$$?; cat $(@D)/check.log; test -f $@ || echo "drc -1" > $@
 
-ARRAY_KIT := sg13g2_inv_1
 $(BUILD)/check/array/result.txt: $(foreach c,$(CELLS) $(PROBE),$(call GDS,$(c))) flow/klayout/array.py
 	@rm -rf $(@D) && mkdir -p $(@D)
-	@$(PYTHON_EXE) flow/klayout/array.py $(@D)/scv_array.gds scv_array $(ARRAY_KIT) \
+	@$(PYTHON_EXE) flow/klayout/array.py $(@D)/scv_array.gds scv_array \
 	  $(call GDS,$(TAP)):$(TAP) $(foreach c,$(filter-out $(TAP),$(CELLS)) $(PROBE),$(call GDS,$(c)):$(c))
 	@$(PYTHON_EXE) flow/klayout/drc.py $(@D)/scv_array.gds scv_array $(@D)/drc > $(@D)/check.log 2>&1; \
 	  cat $(@D)/check.log; n=$$(sed -n 's/^DRC scv_array: \(-*[0-9]*\) error.*/\1/p' $(@D)/check.log); \

@@ -1,22 +1,38 @@
 #!/usr/bin/env python3
-"""Abutment array: every cell beside every other and itself, plain and mirrored, three double rows stacked
-(the middle one flipped, so rows share VSS rails both ways), and a kit 3.78 um row pair at the end of each row.
+"""Abutment array: our cells beside each other and beside every kit cell type, three double rows stacked (the
+middle one flipped, so rows share VSS rails both ways).
 
-usage: array.py OUT.gds TOPCELL KIT_CELL GDS:CELL...
-The tap cell (the first GDS:CELL given) starts each row and repeats often enough for the latch-up rules.
+usage: array.py OUT.gds TOPCELL [--kit NAME,NAME...] GDS:CELL...
+(--kit: only these kit cell types, for small planted arrays; the default is every one)
+- our cells against each other: three double rows (the middle one flipped), every cell beside every other and
+  itself, plain and mirrored; the tap cell (the first GDS:CELL given) starts each row and repeats often enough for
+  the latch-up rules;
+- our cells against the kit, in stacked double rows above: every cell type of the kit's sg13g2_stdcell library
+  with a boundary, as a row pair (the cell, and the cell flipped above it: VSS-VDD-VSS like our site), on both
+  sides of each of our cells (see below). Kit cells carry their own ties under their rails.
 """
 import os, sys
 
 import klayout.db as db
 
 ROW = 7560  # nm, the double-height site
+PIECE = 60000     # nm, longest piece of a kit chain (a piece may hold one wider cell of ours)
+ROW_LEN = 600000  # nm, length of a double row of pieces
+SITE = 480        # nm, the site width: every cell sits on this grid, as a placer puts it
+GAP = 6 * SITE    # between pieces: past every spacing rule, so pieces meet only through the rows above and below
+KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 
 
 def main():
-    if len(sys.argv) < 5:
+    if len(sys.argv) < 4:
         sys.exit(__doc__)
-    out, top, kit_cell = sys.argv[1:4]
-    specs = [s.split(":") for s in sys.argv[4:]]
+    out, top = sys.argv[1:3]
+    args = sys.argv[3:]
+    only = None
+    if args[:1] == ["--kit"]:
+        only = set(args[1].split(","))
+        args = args[2:]
+    specs = [s.split(":") for s in args]
     lay = db.Layout()
     lay.dbu = 0.001
     topc = lay.create_cell(top)
@@ -28,10 +44,20 @@ def main():
         c.copy_tree(src.cell(name))
         cells[name] = (c, src.cell(name).bbox_per_layer(src.find_layer(189, 4)).width())
     kit = db.Layout()
-    kit.read(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
-    kc = lay.create_cell(kit_cell)
-    kc.copy_tree(kit.cell(kit_cell))
-    kw = kit.cell(kit_cell).bbox_per_layer(kit.find_layer(189, 4)).width()
+    kit.read(os.path.join(os.environ["PDK_ROOT"], KIT_GDS))
+    kb = kit.find_layer(189, 4)
+    kits = []
+    for kc_src in sorted(kit.each_cell(), key=lambda c: c.name):
+        bb = kc_src.bbox_per_layer(kb)
+        if bb.empty() or (only is not None and kc_src.name not in only):
+            continue
+        if bb.height() * 2 != ROW or bb.left != 0 or bb.bottom != 0:
+            sys.exit(f"array.py: kit cell {kc_src.name} has boundary {bb}, not a row of half the double site")
+        kc = lay.create_cell(kc_src.name)
+        kc.copy_tree(kc_src)
+        kits.append((kc, bb.width()))
+    if not kits or (only is not None and len(kits) != len(only)):
+        sys.exit(f"array.py: kit cells asked for {sorted(only or [])}, found {[k[0].name for k in kits]} in {KIT_GDS}")
 
     names = [n for _, n in specs]
     tap = names[0]
@@ -52,6 +78,11 @@ def main():
             t = db.Trans(x, y)
         topc.insert(db.CellInstArray(c[0].cell_index(), t))
 
+    def place_kit(k, x, y):
+        # a normal row and a flipped one above it; the pair is its own image when the double row is flipped
+        topc.insert(db.CellInstArray(k[0].cell_index(), db.Trans(x, y)))
+        topc.insert(db.CellInstArray(k[0].cell_index(), db.Trans(db.Trans.M0, x, y + ROW)))
+
     for r in range(3):
         y, flip = r * ROW, (r == 1)
         x, since_tap = 0, 0
@@ -70,11 +101,36 @@ def main():
             since_tap += c[1]
         place(cells[tap], x, y, flip_x=flip)
         x += cells[tap][1]
-        # kit row pair: a normal row and a flipped one above it, VSS-VDD-VSS like our site
-        topc.insert(db.CellInstArray(kc.cell_index(), db.Trans(x, y)))
-        topc.insert(db.CellInstArray(kc.cell_index(), db.Trans(db.Trans.M0, x, y + ROW)))
-        # our tap right of the kit pair, so the kit cells have neighbours on both sides
-        place(cells[tap], x + kw, y, flip_x=flip)
+    # Our cells against the kit, above those rows: for each cell of ours the chain kit0 | cell | kit1 | cell | ... |
+    # cell | kitN, so that the cell's left side meets every kit type's right side and its right side every kit type's
+    # left side. The chain is cut into pieces that start and end on a kit pair (a cut repeats that pair), laid side by
+    # side with gaps in stacked double rows, our cells normal and flipped in turn from piece to piece (a double row is
+    # VSS-VDD-VSS either way): merged rails and bands stay short, which keeps the deck's time low.
+    pieces = []
+    for name in names:
+        c = cells[name]
+        piece, width = [("kit", kits[0])], kits[0][1]
+        for j in range(len(kits)):
+            nxt = kits[(j + 1) % len(kits)]
+            if len(piece) > 1 and width + c[1] + nxt[1] > PIECE:
+                pieces.append(piece)
+                piece, width = [("kit", kits[j])], kits[j][1]
+            piece += [("ours", c), ("kit", nxt)]
+            width += c[1] + nxt[1]
+        pieces.append(piece)
+    y0, r, x = 3 * ROW, 0, 0
+    for i, piece in enumerate(pieces):
+        w = sum(e[1][1] for e in piece)
+        if x > 0 and x + w > ROW_LEN:
+            r, x = r + 1, 0
+        y, flip = y0 + r * ROW, i % 2 == 1
+        for kind, e in piece:
+            if kind == "kit":
+                place_kit(e, x, y)
+            else:
+                place(e, x, y, flip_x=flip)
+            x += e[1]
+        x += GAP
     lay.write(out)
 
 

@@ -281,8 +281,13 @@ at 20 % input activity, leakage. Today maj3 is 2.25x the kit's area and 0.58x it
   through the cell under test, so a broken rail or a missing NWell or tie shows as a mismatch. Schematics are
   hand-written in `cells/<cell>/<cell>.cdl`.
 - **Abutment array** (`flow/klayout/array.py`): every cell beside every other and itself, plain and mirrored, three
-  double rows stacked (the middle one flipped), and a kit row pair (`sg13g2_inv_1`, normal and flipped) at the end
-  of each row, with taps; DRC must be clean.
+  double rows stacked (the middle one flipped), with taps; and every cell of ours between row pairs (normal and
+  flipped) of every kit cell type of `sg13g2_stdcell` (each cell's left side meets every kit type's right side,
+  its right side every kit type's left side; stacked double rows, our cells normal and flipped from one piece of
+  the chain to the next); DRC must be clean. Its kit DRC took
+  182 s on 3 cores (the array of our cells with `sg13g2_inv_1` alone took 31 s). `tests/flow/t_array_vs_kit.sh`
+  plants bands that do not match the kit's into small arrays of the same builder (the VSS band one grid step past
+  the kit's edge; one cell with the old 0.27 um band among right cells) and requires pSD.d errors.
 
 ## Repository
 
