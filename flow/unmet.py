@@ -172,8 +172,43 @@ def planted_rows(S, root):
             if not os.path.exists(os.path.join(root, p["test"]))]
 
 
+def has_devices(cdl):
+    """A schematic with transistors (M lines, or X lines of the kit's MOS models)."""
+    for line in open(cdl):
+        t = line.split()
+        if t and (t[0][0] in "Mm" or (t[0][0] in "Xx" and any(w.startswith("sg13_") for w in t))):
+            return True
+    return False
+
+
+def library_rows(root, build):
+    """Every transistor cell of cells/ self-tapped (its check ran alone and matched in deep LVS too), and the abutment
+    array beside every kit cell type (its result's kit_types N/M, written by mk/cells.mk from flow/klayout/array.py)."""
+    rows = []
+    for name in sorted(os.listdir(os.path.join(root, "cells"))):
+        cdl = os.path.join(root, "cells", name, f"{name}.cdl")
+        if not os.path.exists(cdl) or not has_devices(cdl):
+            continue
+        p = os.path.join(build, "check", name, "result.txt")
+        if not os.path.exists(p):
+            continue    # owed_rows and the summary report a cell without a result
+        _, _, kv = read_result(p)
+        if kv.get("lvs_context") != "alone" or kv.get("lvs_deep") != "match":
+            rows.append(f"cell {name}: not self-tapped (LVS context {kv.get('lvs_context', '?')}, deep LVS "
+                        f"{kv.get('lvs_deep', 'not run')}; make check-cells)")
+    p = os.path.join(build, "check", "array", "result.txt")
+    if os.path.exists(p):
+        kv = read_result(p)[2]
+        m = re.fullmatch(r"(\d+)/(\d+)", kv.get("kit_types", ""))
+        if not m or int(m.group(1)) < int(m.group(2)):
+            rows.append(f"abutment array: beside {kv.get('kit_types', 'no record of the')} kit cell types, not every "
+                        "one (make check-cells)")
+    return rows
+
+
 def unmet(S, root, build):
-    return target_rows(S, root) + owed_rows(S, root, build) + corner_rows(S, root) + planted_rows(S, root)
+    return (target_rows(S, root) + owed_rows(S, root, build) + library_rows(root, build) + corner_rows(S, root)
+            + planted_rows(S, root))
 
 
 def main(argv):

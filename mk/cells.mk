@@ -40,11 +40,11 @@ $(BUILD)/check/%/result.txt: $(BUILD)/gds/%.gds cells/$$*/$$*.cdl $(CHECK_DEPS)
 
 $(BUILD)/check/array/result.txt: $(foreach c,$(CELLS) $(PROBE),$(call GDS,$(c))) flow/klayout/array.py
 	@rm -rf $(@D) && mkdir -p $(@D)
-	@$(PYTHON_EXE) flow/klayout/array.py $(@D)/scv_array.gds scv_array \
-	  $(call GDS,$(TAP)):$(TAP) $(foreach c,$(filter-out $(TAP),$(CELLS)) $(PROBE),$(call GDS,$(c)):$(c))
+	@set -o pipefail; $(PYTHON_EXE) flow/klayout/array.py $(@D)/scv_array.gds scv_array \
+	  $(call GDS,$(TAP)):$(TAP) $(foreach c,$(filter-out $(TAP),$(CELLS)) $(PROBE),$(call GDS,$(c)):$(c)) | tee $(@D)/array.log
 	@$(PYTHON_EXE) flow/klayout/drc.py $(@D)/scv_array.gds scv_array $(@D)/drc > $(@D)/check.log 2>&1; \
 	  cat $(@D)/check.log; n=$$(sed -n 's/^DRC scv_array: \(-*[0-9]*\) error.*/\1/p' $(@D)/check.log); \
-	  echo "drc $${n:--1}" > $@; echo "lvs n/a" >> $@
+	  echo "drc $${n:--1}" > $@; echo "lvs n/a" >> $@; sed -n 's/^array: \(kit_types [0-9]*\/[0-9]*\):.*/\1/p' $(@D)/array.log >> $@
 
 CELL_RESULTS := $(foreach c,$(CELLS),$(BUILD)/check/$(c)/result.txt) $(BUILD)/check/array/result.txt
 CELL_PNGS    := $(foreach c,$(CELLS),$(BUILD)/png/$(c).png)

@@ -15,10 +15,13 @@ import os, sys
 
 import klayout.db as db
 
-ROW = 7560  # nm, the double-height site
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import tech  # noqa: E402  (tech/sg13g2.tech)
+
+ROW = 2 * tech.param_nm("site.row")  # nm, the double-height site
 PIECE = 60000     # nm, longest piece of a kit chain (a piece may hold one wider cell of ours)
 ROW_LEN = 600000  # nm, length of a double row of pieces
-SITE = 480        # nm, the site width: every cell sits on this grid, as a placer puts it
+SITE = tech.param_nm("site.width")  # nm: every cell sits on this grid, as a placer puts it
 GAP = 6 * SITE    # between pieces: past every spacing rule, so pieces meet only through the rows above and below
 KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 
@@ -46,9 +49,10 @@ def main():
     kit = db.Layout()
     kit.read(os.path.join(os.environ["PDK_ROOT"], KIT_GDS))
     kb = kit.find_layer(189, 4)
-    kits = []
+    kits, n_types = [], 0
     for kc_src in sorted(kit.each_cell(), key=lambda c: c.name):
         bb = kc_src.bbox_per_layer(kb)
+        n_types += not bb.empty()
         if bb.empty() or (only is not None and kc_src.name not in only):
             continue
         if bb.height() * 2 != ROW or bb.left != 0 or bb.bottom != 0:
@@ -132,6 +136,9 @@ def main():
             x += e[1]
         x += GAP
     lay.write(out)
+    # read by mk/cells.mk into the array's result (flow/unmet.py lists an array that misses kit cell types)
+    print(f"array: kit_types {len(kits)}/{n_types}: {len(names)} cells of ours beside each other and on both sides "
+          f"of {len(kits)} of the kit's {n_types} cell types -> {out}")
 
 
 if __name__ == "__main__":

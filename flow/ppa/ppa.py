@@ -21,6 +21,7 @@ PDK = os.environ["PDK_ROOT"]
 KIT = f"{PDK}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_%s.lib"
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 import spec  # noqa: E402  (spec/scint.yaml: corners, the bench's clock and index points, the targets)
+import tech  # noqa: E402  (tech/sg13g2.tech: the site)
 S = spec.load()
 # corner -> (the kit's Liberty name, ours): the same corner name in both libraries
 CORNERS = {k: (S["corners"][k]["liberty"], S["corners"][k]["liberty"]) for k in S["ppa"]["corners"]}
@@ -28,17 +29,8 @@ PERIOD = S["ppa"]["clock_period_ns"]
 SLEW, LOAD = S["liberty"]["delay_slew_ns"][1], S["liberty"]["delay_load_pf"][1]   # index_1[1], index_2[1]
 
 
-def tech_param(name, path=os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "tech", "sg13g2.tech")):
-    """A `param NAME VALUE` of the technology file (the site geometry is typed there once)."""
-    for n, line in enumerate(open(path), 1):
-        p = line.split()
-        if len(p) >= 3 and p[0] == "param" and p[1] == name:
-            return float(p[2])
-    sys.exit(f"{os.path.relpath(path)}:1: no param {name}")
-
-
 # the double-height site: its width, two kit rows; four diffusion rows (two per row) hold the fingers
-SITE_W, ROW_PAIR_H, DIFF_ROWS = tech_param("site.width"), 2 * tech_param("site.row"), 4
+SITE_W, ROW_PAIR_H, DIFF_ROWS = tech.param("site.width"), 2 * tech.param("site.row"), 4
 
 
 def sh(cmd, **kw):

@@ -54,7 +54,8 @@ EPS = 1e-4
 
 
 def tree(area=0.45, delay=0.40, energy=0.90, mc=(1000, 1000), make_s=3600, cells=("a", "b"), drc=(0, 0),
-         worst=("typ", "slow"), indep=("typ", "slow"), demo=True, sweep=117, planted=True):
+         worst=("typ", "slow"), indep=("typ", "slow"), demo=True, sweep=117, planted=True,
+         ctx=("alone", "alone"), deep=("match", "match"), kit_types="80/80"):
     d = tempfile.mkdtemp(prefix="unmet-")
     os.makedirs(os.path.join(d, "reports"))
     os.makedirs(os.path.join(d, "lib", "char"))
@@ -75,12 +76,18 @@ def tree(area=0.45, delay=0.40, energy=0.90, mc=(1000, 1000), make_s=3600, cells
         name = f"scv_tlff5_{c}_1"
         os.makedirs(os.path.join(d, "cells", name))
         os.makedirs(os.path.join(d, "build", "check", name))
-        open(os.path.join(d, "build", "check", name, "result.txt"), "w").write(f"drc {drc[k]}\nlvs match\n")
+        open(os.path.join(d, "build", "check", name, "result.txt"), "w").write(
+            f"drc {drc[k]}\nlvs match\nlvs_context {ctx[k]}\nlvs_deep {deep[k]}\n")
+        open(os.path.join(d, "cells", name, f"{name}.cdl"), "w").write(
+            f".SUBCKT {name} A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ENDS\n")
         for corner in ("typ", "slow"):
             rec = {"cons_worst": {}} if corner in worst or (corner, c) in worst else {}
             json.dump(rec, open(os.path.join(d, "lib", "char", f"{name}_{corner}.json"), "w"))
     for corner in ("typ", "slow"):
         open(os.path.join(d, "lib", f"scv_{S['corners'][corner]['liberty']}.lib"), "w").write("")
+    os.makedirs(os.path.join(d, "build", "check", "array"))
+    open(os.path.join(d, "build", "check", "array", "result.txt"), "w").write(
+        "drc 0\nlvs n/a\n" + (f"kit_types {kit_types}\n" if kit_types else ""))
     open(os.path.join(d, "tests", "flow", "t_views_indep.sh"), "w").write(f'corners="{" ".join(indep)}"\n')
     if demo:
         open(os.path.join(d, "reports", "demo.md"), "w").write("demo\n")
@@ -117,7 +124,11 @@ for name, kw, key in (
         ("corner_not_checked", {"indep": ("typ",)}, "corner slow: lib/scv_slow_1p08V_125C.lib not checked"),
         ("block_not_built", {"demo": False}, "owed block demo"),
         ("sweep_one_short", {"sweep": 116}, "function sweep: 116 of 117"),
-        ("planted_test_missing", {"planted": False}, "planted fault drc_damage")):
+        ("planted_test_missing", {"planted": False}, "planted fault drc_damage"),
+        ("one_cell_in_tap_context", {"ctx": ("alone", "ctx_scv_tlff5_b_1")}, "cell scv_tlff5_b_1: not self-tapped"),
+        ("one_cell_deep_lvs_fails", {"deep": ("MISMATCH", "match")}, "cell scv_tlff5_a_1: not self-tapped"),
+        ("array_one_kit_type_short", {"kit_types": "79/80"}, "abutment array: beside 79/80"),
+        ("array_without_record", {"kit_types": None}, "abutment array: beside no record")):
     r = rows(**kw)
     check(f"unmet_{name}_listed", len(r) == 1 and r[0].startswith(key), "; ".join(r) or "nothing listed")
 for name, kw in (("area_just_inside", {"area": 0.45 - EPS}), ("delay_just_inside", {"delay": 0.40 - EPS}),

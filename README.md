@@ -73,9 +73,9 @@ before its core count, cap it: the machine of 2026-12-16 reported 8 cores but ra
 (`tests/flow/durations.txt`, measured on 2 cores): DRC/LVS of every
 cell and of the abutment array, GDS round trip, command-line errors, planted damage), the time per stage, and
 the unmet list, and `N passed, N failed`. `.ci/run` runs `make test` from a clean clone (`taskset -c 0,1 bash
-.ci/run`, 2026-12-17: 240 passed in 4320 s on 2 cores while the machine ran other jobs, the unchanged tests 1.4-1.5x
-slower than in an unloaded run of the previous commit, 2707 s; the independent Liberty check grew to about 1.7x with
-its 5 ps constraint decks. The 60-minute bound is a row of the unmet list until an unloaded run meets it).
+.ci/run`, 2026-12-17, commit 9f2a822: 302 passed in 2553 s on 2 cores while other runs shared the machine,
+within the specification's 60 minutes; before the benches moved to the trap settings, 4320 s). Per test:
+`tests/flow/durations.txt`.
 
 ## Specification and the unmet list
 
@@ -287,7 +287,9 @@ at 20 % input activity, leakage. Today maj3 is 2.25x the kit's area and 0.58x it
   the chain to the next); DRC must be clean. Its kit DRC took
   182 s on 3 cores (the array of our cells with `sg13g2_inv_1` alone took 31 s). `tests/flow/t_array_vs_kit.sh`
   plants bands that do not match the kit's into small arrays of the same builder (the VSS band one grid step past
-  the kit's edge; one cell with the old 0.27 um band among right cells) and requires pSD.d errors.
+  the kit's edge; one cell with the old 0.27 um band among right cells) and requires pSD.d errors. The array's
+  result records how many kit cell types it holds (`kit_types N/M`); an array short of any, and a transistor cell
+  not checked alone or not matching in deep LVS, are rows of the unmet list (`flow/unmet.py`).
 
 ## Repository
 
