@@ -90,23 +90,21 @@ def check_cell(lef, cell, spice):
     def near(a, b):
         return abs(a - b) <= TOL_REL * max(abs(b), 1e-9)
 
+    # an input carries the gate area it drives, an output the diffusion area it connects, and neither the other
+    kinds = {"INPUT": ("gate", "diff", gate, "drives {:.4f} um2 of gate"),
+             "OUTPUT": ("diff", "gate", diff, "connects {:.4f} um2 of diffusion")}
     for name, pin in lef[cell].items():
-        if pin["dir"] == "INPUT":
-            want = gate.get(name, 0.0)
-            if pin["diff"] is not None:
-                bad.append(f"{name}: an input with ANTENNADIFFAREA")
-            if want > 0 and pin["gate"] is None:
-                bad.append(f"{name}: drives {want:.4f} um2 of gate, no ANTENNAGATEAREA")
-            elif pin["gate"] is not None and not near(pin["gate"], want):
-                bad.append(f"{name}: ANTENNAGATEAREA {pin['gate']} vs {want:.4f} um2 extracted")
-        elif pin["dir"] == "OUTPUT":
-            want = diff.get(name, 0.0)
-            if pin["gate"] is not None:
-                bad.append(f"{name}: an output with ANTENNAGATEAREA")
-            if want > 0 and pin["diff"] is None:
-                bad.append(f"{name}: connects {want:.4f} um2 of diffusion, no ANTENNADIFFAREA")
-            elif pin["diff"] is not None and not near(pin["diff"], want):
-                bad.append(f"{name}: ANTENNADIFFAREA {pin['diff']} vs {want:.4f} um2 extracted")
+        if pin["dir"] not in kinds:
+            continue
+        key, other, extracted, what = kinds[pin["dir"]]
+        want = extracted.get(name, 0.0)
+        kw = {"gate": "ANTENNAGATEAREA", "diff": "ANTENNADIFFAREA"}
+        if pin[other] is not None:
+            bad.append(f"{name}: an {pin['dir'].lower()} with {kw[other]}")
+        if want > 0 and pin[key] is None:
+            bad.append(f"{name}: {what.format(want)}, no {kw[key]}")
+        elif pin[key] is not None and not near(pin[key], want):
+            bad.append(f"{name}: {kw[key]} {pin[key]} vs {want:.4f} um2 extracted")
     return bad
 
 
