@@ -40,7 +40,7 @@ def tech_grid(path):
 
 
 def side_profiles(cell, ly, grid, row_pair_of=None):
-    """{(layer, 'left'|'right'): frozenset of boxes in the side frame (x: nm past the side, y: nm)}.
+    """{(layer, 'left'|'right'): the merged Region in the side frame (x: nm past the side, y: nm)}.
     row_pair_of: the kit row height; the cell is taken with its flipped copy above it."""
     bi = ly.find_layer(*BOUNDARY)
     b = cell.bbox_per_layer(bi) if bi is not None else db.Box()
@@ -54,7 +54,8 @@ def side_profiles(cell, ly, grid, row_pair_of=None):
             h = row_pair_of
             reg = reg + reg.transformed(db.Trans(db.Trans.M0, 0, 2 * h))
         reg.merge()
-        ylo, yhi = b.bottom - PAST - 5000, b.top + PAST + 5000
+        whole = reg.bbox() + b
+        ylo, yhi = whole.bottom, whole.top
         right = (reg & db.Region(db.Box(b.right - grid, ylo, b.right + PAST, yhi))).moved(-b.right, 0)
         left = (reg & db.Region(db.Box(b.left - PAST, ylo, b.left + grid, yhi))).transformed(
             db.Trans(db.Trans.M90, b.left, 0))
