@@ -172,9 +172,10 @@ std::string fingers_line(const Fingers& f) {
 
 int cmd_schematic(int argc, char** argv) {
   Args a = parse(argc, argv, {"spice"});
-  if (a.pos.size() != 1) throw Error("usage: scint-vote schematic CELL [--cells DIR] [-o FILE] [--spice]");
+  if (a.pos.size() != 1)
+    throw Error("usage: scint-vote schematic CELL [--cells DIR] [--fingers FILE (default cells/CELL/fingers.txt)] [-o FILE] [--spice]");
   std::string cell = a.pos[0], dir = cell_dir(a, cell);
-  Fingers f = read_fingers(dir + "/fingers.txt");
+  Fingers f = read_fingers(a.get("fingers", dir + "/fingers.txt"));
   std::string out = a.get("o", dir + "/" + cell + (a.has("spice") ? ".sp" : ".cdl"));
   write_text(out, a.has("spice") ? cell_spice(cell, f, false) : cell_cdl(cell, f));
   std::cout << "wrote " << out << " (" << cell_devices(f).size() << " transistors)\n";
@@ -365,10 +366,10 @@ int cmd_train(int argc, char** argv) {
     throw Error(
         "usage: scint-vote train CELL [--corners tt,ss] [--jobs N] [--init file|ones] [--max-iter N] [--table T]\n"
         "       [--robust] [--steps 0.1,0.2,...] [--sweep-max-iter N] [--write] [--report FILE] [--csv FILE]\n"
-        "       [--work DIR] [--quiet] [--fingers-out FILE] [--post] [--modes batch,single,trim]\n"
+        "       [--work DIR] [--quiet] [--fingers FILE] [--fingers-out FILE] [--post] [--modes batch,single,trim]\n"
         "       [--method gear|trap] [--maxstep PS] (default: spec/scint.yaml transient:)");
   auto wall0 = std::chrono::steady_clock::now();
-  std::string cell = a.pos[0], dir = cell_dir(a, cell), ffile = dir + "/fingers.txt";
+  std::string cell = a.pos[0], dir = cell_dir(a, cell), ffile = a.get("fingers", dir + "/fingers.txt");
   Fingers f = read_fingers(ffile);
   Table ref = reference_table(a, f, ffile);
   auto corners = parse_corners(a.get("corners", "tt,ss"));
@@ -506,8 +507,9 @@ int cmd_train(int argc, char** argv) {
     write_fingers(best.f, ffile,
                   "Trained by `scint-vote train " + cell + " --corners " + a.get("corners", "tt,ss") +
                       (a.has("robust") ? " --robust" : "") + "`; handicap kept " + fmt(best_c, 1) + " fF.");
-    write_text(dir + "/" + cell + ".cdl", cell_cdl(cell, best.f));
-    std::cerr << "wrote " << ffile << " and " << dir << "/" << cell << ".cdl\n";
+    const std::string cdl = fs::path(ffile).parent_path().string() + "/" + cell + (f.arch == "tlff5" ? "" : "_" + f.arch) + ".cdl";
+    write_text(cdl, cell_cdl(cell, best.f));
+    std::cerr << "wrote " << ffile << " and " << cdl << "\n";
   }
 
   rep << "## " << cell << "\n\n";

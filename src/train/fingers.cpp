@@ -18,7 +18,7 @@ int Fingers::trim_fingers(int side, int c) const {
 }
 
 bool Fingers::operator==(const Fingers& o) const {
-  return w == o.w && thr[0] == o.thr[0] && thr[1] == o.thr[1] && code[0] == o.code[0] && code[1] == o.code[1] &&
+  return arch == o.arch && w == o.w && thr[0] == o.thr[0] && thr[1] == o.thr[1] && code[0] == o.code[0] && code[1] == o.code[1] &&
          trim[0] == o.trim[0] && trim[1] == o.trim[1] && finger_wn == o.finger_wn && finger_wt == o.finger_wt &&
          finger_wp == o.finger_wp;
 }
@@ -91,6 +91,9 @@ Fingers read_fingers(const std::string& path) {
       int sd = side_of(s, where);
       if (k != int(f.trim[sd].size())) throw Error(where, "trim legs must be listed in order 0,1,2,...");
       f.trim[sd].push_back(v);
+    } else if (key == "arch") {
+      need(bool(is >> f.arch));
+      if (f.arch != "tlff5" && f.arch != "compact") throw Error(where, "arch '" + f.arch + "' is not tlff5 or compact");
     } else if (key == "trimcode") {
       std::string s;
       int v;
@@ -114,8 +117,11 @@ bool finger_width_ok(double fw, bool pmos) {
 
 void validate(const Fingers& f, const std::string& where) {
   if (f.wmin < 1 || f.wmax < f.wmin) throw Error(where, "bad weight bounds");
-  if (!finger_width_ok(f.finger_wn, false) || !finger_width_ok(f.finger_wt, false) ||
-      !finger_width_ok(f.finger_wp, true))
+  // compact: finger_w T is the unit of the trim legs' graded widths; each trim device is checked by the schematic
+  const double q = f.finger_wt / 0.005;
+  const bool t_ok = f.arch == "compact" ? f.finger_wt > 0 && std::fabs(q - std::round(q)) < 1e-6
+                                        : finger_width_ok(f.finger_wt, false);
+  if (!finger_width_ok(f.finger_wn, false) || !t_ok || !finger_width_ok(f.finger_wp, true))
     throw Error(where, "finger width out of range (NMOS 0.30..0.87 um, PMOS 0.30..1.24 um, on a 0.005 um grid)");
   for (int i = 0; i < kInputs; ++i)
     if (f.w[i] < f.wmin || f.w[i] > f.wmax)
@@ -142,6 +148,7 @@ std::string fingers_to_string(const Fingers& f, const std::string& header) {
     std::string l;
     while (std::getline(h, l)) o << "# " << l << "\n";
   }
+  if (f.arch != "tlff5") o << "arch " << f.arch << "\n";
   if (f.has_fn) {
     o << "function";
     for (int x : f.fn_w) o << " " << x;

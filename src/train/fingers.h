@@ -8,6 +8,9 @@
 //   threshold L|R N                  fingers of the always-on threshold leg of LIN / RIN
 //   trim L|R K N                     trim leg K of side L/R has N fingers, gated by pin TL<K> / TR<K>
 //   trimcode L|R C                   trained setting of TL / TR (bit K of C drives TL<K>)
+//   arch tlff5|compact               the circuit (default tlff5, the library cells' circuit; compact: the
+//                                    StrongARM-type core of docs/arch.md). In compact, trim leg K is ONE finger of
+//                                    width N x finger_w T (graded widths, each 0.30..0.87 um)
 #pragma once
 #include <array>
 #include <string>
@@ -19,6 +22,7 @@ constexpr int kInputs = 5;
 extern const char* const kInputNames[kInputs];  // "A".."E"
 
 struct Fingers {
+  std::string arch = "tlff5";       // circuit: "tlff5" or "compact"
   std::array<int, kInputs> fn_w{};  // reference function weights
   int fn_t = 0;                     // reference function threshold
   bool has_fn = false;

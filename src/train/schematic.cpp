@@ -12,6 +12,7 @@ namespace {
 // Per-finger widths obey the layout generator's limits (finger_width_ok): NMOS 0.30..0.87 um, PMOS 0.30..1.24 um.
 constexpr double kInvN = 0.74, kInvP = 1.12, kPre = 1.0, kFootW = 0.87, kDisW = 0.66;
 constexpr int kFootNf = 9, kDisNf = 3;
+constexpr int kCompactFootNf = 2;  // the compact circuit's foot (docs/arch.md)
 // Internal clock buffer CLK -> CKN -> CKI (two inverters of sg13g2_inv_1 size): the buffer, not the block's clock
 // tree, sets the edge on the foot and the precharge gates, so the race between LIN and RIN does not depend on the CLK
 // slew. With the foot on the CLK pin, a 20 ps edge discharged N5B and N6B within 10 ps of each other and the sense
@@ -44,7 +45,8 @@ std::vector<std::string> cell_pins(const Fingers& f) {
   return p;
 }
 
-std::vector<Device> cell_devices(const Fingers& f) {
+namespace {
+std::vector<Device> tlff5_devices(const Fingers& f) {
   std::vector<Device> v;
   auto n = [&](std::string nm, std::string d, std::string g, std::string s, int nf, double fw, bool net = false) {
     v.push_back({std::move(nm), false, std::move(d), std::move(g), std::move(s), "VSS", nf, fw, net});
@@ -101,6 +103,56 @@ std::vector<Device> cell_devices(const Fingers& f) {
   n("MQBN1", "QB", "Q", "XQB", 1, kInvN);
   n("MQBN2", "XQB", "N2", "VSS", 1, kInvN);
   inv("Y", "Y", "QB");
+  return v;
+}
+
+// The compact circuit (arch compact, docs/arch.md): a StrongARM-type core. CLK drives the foot and the precharge
+// directly (no clock buffer). The legs hang under the latch's cross-coupled NMOS: LIN (N5B..NT) under M5 (output N1),
+// RIN (N6B..NT) under M6 (N2); all four nodes precharge high while CLK is low. LIN's legs take the input pins
+// themselves, RIN's the one inverter per input (R_i = not x_i), sized by the input's weight (it drives that many
+// leg fingers). Each trim bit is ONE finger of graded width. The SR latch of two NAND2 (N1, N2 on their bottom
+// NMOS) drives Y itself: Y = NAND(QB, N1), so N1 falling (LIN wins) sets Y = 1, as in tlff5.
+std::vector<Device> compact_devices(const Fingers& f) {
+  std::vector<Device> v;
+  auto n = [&](std::string nm, std::string d, std::string g, std::string s, int nf, double fw, bool net = false) {
+    v.push_back({std::move(nm), false, std::move(d), std::move(g), std::move(s), "VSS", nf, fw, net});
+  };
+  auto p = [&](std::string nm, std::string d, std::string g, std::string s, int nf, double fw) {
+    v.push_back({std::move(nm), true, std::move(d), std::move(g), std::move(s), "VDD", nf, fw, false});
+  };
+  const double fw = f.finger_wn;
+  for (int i = 0; i < kInputs; ++i) {
+    const std::string x = kInputNames[i];
+    const int k = (f.w[i] + 1) / 2;  // one inverter finger pair per two leg fingers it drives
+    n("MNR" + x, "R" + x, x, "VSS", k, kInvN);
+    p("MPR" + x, "R" + x, x, "VDD", k, kInvP);
+    n("MWL" + x, "N5B", x, "NT", f.w[i], fw, true);
+    n("MWR" + x, "N6B", "R" + x, "NT", f.w[i], fw, true);
+  }
+  if (f.thr[0] > 0) n("MTHL", "N5B", "VDD", "NT", f.thr[0], fw, true);
+  if (f.thr[1] > 0) n("MTHR", "N6B", "VDD", "NT", f.thr[1], fw, true);
+  for (size_t k = 0; k < f.trim[0].size(); ++k) n("MTRL" + std::to_string(k), "N5B", tl(int(k)), "NT", 1, f.trim[0][k] * f.finger_wt, true);
+  for (size_t k = 0; k < f.trim[1].size(); ++k) n("MTRR" + std::to_string(k), "N6B", tr(int(k)), "NT", 1, f.trim[1][k] * f.finger_wt, true);
+  n("MFOOT", "NT", "CLK", "VSS", kCompactFootNf, kFootW);
+  for (const char* node : {"N5B", "N6B", "N1", "N2"}) p(std::string("MPC") + node, node, "CLK", "VDD", 1, kPre);
+  p("M1", "N1", "N2", "VDD", 1, kPre);
+  p("M2", "N2", "N1", "VDD", 1, kPre);
+  n("M5", "N1", "N2", "N5B", 2, 0.5);
+  n("M6", "N2", "N1", "N6B", 2, 0.5);
+  p("MQP1", "Y", "QB", "VDD", 1, kInvP);
+  p("MQP2", "Y", "N1", "VDD", 1, kInvP);
+  n("MQN1", "Y", "QB", "XQ", 1, kInvN);
+  n("MQN2", "XQ", "N1", "VSS", 1, kInvN);
+  p("MQBP1", "QB", "Y", "VDD", 1, kInvP);
+  p("MQBP2", "QB", "N2", "VDD", 1, kInvP);
+  n("MQBN1", "QB", "Y", "XQB", 1, kInvN);
+  n("MQBN2", "XQB", "N2", "VSS", 1, kInvN);
+  return v;
+}
+}  // namespace
+
+std::vector<Device> cell_devices(const Fingers& f) {
+  std::vector<Device> v = f.arch == "compact" ? compact_devices(f) : tlff5_devices(f);
   for (auto& d : v)
     if (!finger_width_ok(d.fw, d.pmos) || d.nf < 1)
       throw Error("device " + d.name + ": finger width " + um(d.fw) + " outside the layout limits (NMOS 0.30..0.87 um, "
@@ -173,6 +225,8 @@ std::string network_spice(const std::string& cell, const Fingers& f) {
   o << header_line(cell + "_net", pins);
   for (auto d : cell_devices(f)) {
     if (!d.network) continue;
+    for (int i = 0; i < kInputs; ++i)  // the compact circuit's LIN legs take the input pin itself
+      if (d.g == kInputNames[i]) d.g = std::string("L") + kInputNames[i];
     d.g = spice_pin(d.g);
     o << dev_line(d, true);
   }

@@ -4,6 +4,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
 
 #include "geom/error.h"
 #include "train/fingers.h"
@@ -299,4 +300,40 @@ TEST(transient_from_the_specification) {
   CHECK(refused_at("transient:\n  method: trap\n", "1:"));
   CHECK(refused_at("corners: {}\n", "1:"));
   fs::remove(p);
+}
+
+// The compact circuit (arch compact): the committed study files read and write back unchanged, the schematic has
+// the StrongARM-type core (legs under the cross-coupled NMOS, CLK on the 2-finger foot, LIN legs on the input pins,
+// one-finger graded trim legs, Y from the SR NAND), and a trim width outside the layout limits or an unknown arch
+// is refused.
+TEST(compact_circuit_schematic) {
+  Fingers f = read_fingers(unit::src("cells/scv_tlff5_maj3_1/compact/fingers.txt"));
+  CHECK(f.arch == "compact");
+  std::string tmp = std::filesystem::temp_directory_path() / "sv_fingers_compact.txt";
+  write_fingers(f, tmp, "test");
+  Fingers g = read_fingers(tmp);
+  CHECK(f == g);
+  auto devs = cell_devices(f);
+  int fingers = 0;
+  for (auto& d : devs) fingers += d.nf;
+  CHECK_MSG(devs.size() == 45 && fingers == 48, devs.size() << " devices, " << fingers << " fingers");
+  std::string cdl = cell_cdl("scv_tlff5_maj3_1", f);
+  CHECK(cdl.find("M5 N1 N2 N5B VSS sg13_lv_nmos") != std::string::npos);
+  CHECK(cdl.find("MFOOT NT CLK VSS VSS sg13_lv_nmos m=1 w=1.74u l=130.00n ng=2") != std::string::npos);
+  CHECK(cdl.find("MWLA N5B A NT VSS") != std::string::npos && cdl.find("MWRA N6B RA NT VSS") != std::string::npos);
+  CHECK(cdl.find("MTRL2 N5B TL<2> NT VSS sg13_lv_nmos m=1 w=0.8u l=130.00n ng=1") != std::string::npos);
+  CHECK(cdl.find("MQN2 XQ N1 VSS VSS") != std::string::npos && cdl.find("MQP1 Y QB VDD VDD") != std::string::npos);
+  CHECK(network_spice("c", f).find("XMWLA N5B LA NT VSS") != std::string::npos);
+  g.trim[0][2] = 9;  // 0.90 um: wider than an NMOS finger may be
+  bool refused = false;
+  try { cell_devices(g); } catch (const sv::Error&) { refused = true; }
+  CHECK(refused);
+  {
+    std::ofstream o(tmp);
+    o << "arch strongarm\n";
+  }
+  std::string msg;
+  try { read_fingers(tmp); } catch (const sv::Error& e) { msg = e.what(); }
+  CHECK_MSG(msg.find(":1: arch 'strongarm' is not tlff5 or compact") != std::string::npos, msg);
+  std::remove(tmp.c_str());
 }
