@@ -55,7 +55,8 @@ REQUIRED = {"corners": dict, "rc_corners": dict, "corner_rc": dict, "block_sdc":
             "limits": dict, "liberty": dict, "owed_cells": list, "owed_blocks": list, "sweep": dict,
             "planted": list, "targets": list, "transient": dict, "transient_check": dict}
 FIGURES = {"area_ratio", "total_delay_ratio", "energy_ratio_same_bench", "mc_yield_design_code",
-           "make_test_s_2core", "make_s_2core"}
+           "make_test_s_2core", "make_s_2core", "arch_fingers", "arch_mc_yield", "arch_clk_to_y_load_ps",
+           "arch_energy_ratio"}
 
 
 def validate(s):

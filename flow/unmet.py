@@ -10,11 +10,16 @@ Always exits 0 (the list does not fail a run); a record that cannot be read is i
 
 Where each figure comes from (the command that measures it):
   area_ratio, total_delay_ratio      reports/ppa.json               make reports/ppa.md (flow/ppa/ppa.py)
-  energy_ratio_same_bench            reports/energy_bench.json      the kit netlist and ours in one ngspice bench
+  energy_ratio_same_bench            reports/energy_bench.json      make reports/energy_bench.json (flow/ppa/
+                                                                    energy_bench.py: the kit netlist and ours in
+                                                                    one ngspice bench)
   mc_yield_design_code               reports/postlayout.md          make post-report (Monte Carlo at the committed
                                                                     trim code, 'yield (32/32)' of the robust variant)
   make_test_s_2core                  tests/flow/durations.txt       taskset -c 0,1 bash .ci/run on a clean clone
   make_s_2core                       reports/make_time.txt          taskset -c 0,1 make on a clean clone
+  arch_fingers, arch_mc_yield,       reports/arch.json              make arch-mc-full arch-report-commit (the
+  arch_clk_to_y_load_ps,                                            compact circuit, schematic level, docs/arch.md)
+  arch_energy_ratio
 """
 import json
 import os
@@ -42,11 +47,11 @@ def ppa_figure(S, root, t):
 def energy_figure(S, root, t):
     p = os.path.join(root, "reports", "energy_bench.json")
     if not os.path.exists(p):
-        return None, "not built: the same-bench energy comparison (kit netlist and ours in one ngspice bench)"
+        return None, "reports/energy_bench.json missing (make reports/energy_bench.json)"
     row = json.load(open(p)).get(t["cell"], {}).get(t["corner"])
     if row is None:
         return None, f"no {t['corner']} row for {t['cell']} in reports/energy_bench.json"
-    return row["ours_pj"] / row["kit_pj"], "the same-bench energy comparison"
+    return row["ours_pj"] / row["kit_pj"], "make reports/energy_bench.json"
 
 
 def mc_figure(S, root, t):
@@ -83,8 +88,34 @@ def time_figure(S, root, t):
     return float(m.group(1)), what
 
 
+def arch_figure(S, root, t):
+    """The compact circuit's figures (flow/arch_report.py): fingers, Monte Carlo (right, samples) at the corner's
+    model, worst clk->Y at tt with the Liberty's second load, energy ratio (not built yet)."""
+    how = "make arch-mc-full arch-report-commit"
+    p = os.path.join(root, "reports", "arch.json")
+    if not os.path.exists(p):
+        return None, f"reports/arch.json missing ({how})"
+    c = json.load(open(p)).get(t["cell"], {}).get("compact", {})
+    if t["figure"] == "arch_fingers":
+        return (c["fingers"], how) if "fingers" in c else (None, f"no compact fingers for {t['cell']} ({how})")
+    if t["figure"] == "arch_energy_ratio":
+        return (c["energy_ratio"], how) if "energy_ratio" in c else (None, f"not run: the compact circuit's energy "
+                                                                             f"beside the kit in one bench ({how})")
+    model = S["corners"][t["corner"]]["model"]
+    if t["figure"] == "arch_mc_yield":
+        m = c.get(f"mc_{model[4:]}")
+        if not m:
+            return None, f"not run: Monte Carlo of the compact circuit at {model} ({how})"
+        return (m["right"] / m["samples"], m["samples"]), how
+    if model != "mos_tt" or "clk_to_y_tt_load_ps" not in c:
+        return None, f"not run: clk->Y of the compact circuit at {model} with the Liberty's second load ({how})"
+    return c["clk_to_y_tt_load_ps"], how
+
+
 FIGURE = {"area_ratio": ppa_figure, "total_delay_ratio": ppa_figure, "energy_ratio_same_bench": energy_figure,
-          "mc_yield_design_code": mc_figure, "make_test_s_2core": time_figure, "make_s_2core": time_figure}
+          "mc_yield_design_code": mc_figure, "make_test_s_2core": time_figure, "make_s_2core": time_figure,
+          "arch_fingers": arch_figure, "arch_mc_yield": arch_figure, "arch_clk_to_y_load_ps": arch_figure,
+          "arch_energy_ratio": arch_figure}
 
 
 def target_rows(S, root):
@@ -95,11 +126,11 @@ def target_rows(S, root):
         if v is None:
             rows.append(f"{name}: {how}")
             continue
-        if t["figure"] == "mc_yield_design_code":
+        if t["figure"] in ("mc_yield_design_code", "arch_mc_yield"):
             y, n = v
             need = t.get("min_samples", 0)
-            if y < t["min"] or n < need:
-                rows.append(f"{name}: measured {y:.1%} of {n} samples, target >= {t['min']:.0%} of >= {need} ({how})")
+            if y < t["min"] - 1e-12 or n < need:
+                rows.append(f"{name}: measured {y:.1%} of {n} samples, target >= {t['min']:.1%} of >= {need} ({how})")
             continue
         if "max" in t and v > t["max"]:
             rows.append(f"{name}: measured {v:.4g}, target <= {t['max']} ({how})")

@@ -56,6 +56,15 @@ reports/ppa.md: $(LIB_FILES) flow/ppa/ppa.py flow/ppa/kit_cone.py spec/scint.yam
 	@TMPDIR=/tmp $(PYTHON_EXE) flow/ppa/ppa.py $@ $(BUILD) $(TLFF_CELLS)
 ALL_TARGETS += reports/ppa.md
 
+# Energy per cycle of each library cell (its extracted netlist, trim pins at the committed codes) and of the kit's
+# cone + sg13g2_dfrbp_1 in one ngspice bench (flow/ppa/energy_bench.py), merged into reports/energy_bench.json
+$(BUILD)/energy/%/library.json: $$(call CHAR_NETLIST,$$*) cells/$$*/fingers.txt flow/ppa/energy_bench.py spec/scint.yaml
+	@mkdir -p $(@D)
+	@$(PYTHON_EXE) flow/ppa/energy_bench.py $* $< cells/$*/fingers.txt $@
+reports/energy_bench.json: $(foreach c,$(TLFF_CELLS),$(BUILD)/energy/$(c)/library.json)
+	@$(PYTHON_EXE) flow/ppa/energy_bench.py merge $@ $^
+ALL_TARGETS += reports/energy_bench.json
+
 # re-make only the setup/hold tables of the committed typ records (char.py --cons-only; CHAR_CELLS to pick cells)
 CHAR_CELLS ?= $(TLFF_CELLS)
 char-cons-typ: $(foreach c,$(TLFF_CELLS),$(call CHAR_NETLIST,$(c)))

@@ -323,7 +323,7 @@ int cmd_bench(int argc, char** argv) {
   Args a = parse(argc, argv, {"post", "chain"});
   if (a.pos.size() != 1)
     throw Error("usage: scint-vote bench CELL [--corners tt,ss,ff] [--jobs N] [--handicap FF] [--table T] [--work DIR]\n"
-                "       [--method gear|trap] [--maxstep PS] (default: spec/scint.yaml transient:)\n"
+                "       [--method gear|trap] [--maxstep PS] (default: spec/scint.yaml transient:) [--load FF (on Y, default 2)]\n"
                 "       [--fingers FILE (default cells/CELL/fingers.txt)] [--netlist CELL_sim.spice | --post]\n"
                 "       [--mc SAMPLES [--copies K] [--seed S] [--csv FILE] [--lib-suffix _mismatch] [--tstep PS] [--trtol X] [--chain]\n"
                 "        [--trim-search STEPS]]");
@@ -335,6 +335,8 @@ int cmd_bench(int argc, char** argv) {
   if (a.has("mc")) return bench_mc(a, cell, f, ref, corners, work);
   NgspiceSim sim(cell, corners, work, std::stoi(a.get("jobs", "0")));
   sim.tran = transient_of(a);
+  sim.load_fF = std::stod(a.get("load", "2"));
+  if (sim.load_fF <= 0) throw Error("bench: --load must be > 0 (fF on Y)");
   set_netlist(a, sim, cell, work, nullptr);
   auto t0 = std::chrono::steady_clock::now();
   auto runs = sim.run_all(f, ref, std::stod(a.get("handicap", "0")));
@@ -554,4 +556,90 @@ int cmd_train(int argc, char** argv) {
   return 0;
 }
 
+}  // namespace sv
+
+namespace sv {
+// Window centring (docs/arch.md): the trim banks move the decision between LIN and RIN along one axis, the bias
+// b = (trim width switched on in L) - (in R), in um of trim-leg width. The window is the run of trim settings around
+// the current one where every minterm is right at every corner; the command moves the codes to the setting nearest
+// the window's middle and reports the half-width in weight units (one weight = one leg finger of finger_w N).
+int cmd_window(int argc, char** argv) {
+  Args a = parse(argc, argv, {"post"});
+  if (a.pos.size() != 1)
+    throw Error("usage: scint-vote window CELL [--fingers FILE] [--corners tt,ss] [--table T] [--jobs N] [--work DIR]\n"
+                "       [--netlist CELL_sim.spice] [--method gear|trap] [--maxstep PS] [--fingers-out FILE]");
+  std::string cell = a.pos[0], dir = cell_dir(a, cell), ffile = a.get("fingers", dir + "/fingers.txt");
+  Fingers f = read_fingers(ffile);
+  Table ref = reference_table(a, f, ffile);
+  auto corners = parse_corners(a.get("corners", "tt,ss"));
+  std::string work = a.get("work", "build/window/" + cell);
+  NgspiceSim sim(cell, corners, work, std::stoi(a.get("jobs", "0")));
+  sim.tran = transient_of(a);
+  set_netlist(a, sim, cell, work, nullptr);
+  // trim unit width: finger_w T for the compact circuit's graded one-finger legs, finger_w T per finger in tlff5
+  auto width = [&](int side, int code) { return f.trim_fingers(side, code) * f.finger_wt; };
+  struct Point { int cl, cr; double bias; int right = -1; };
+  std::vector<Point> axis;
+  // every pair of codes, one setting per bias (the one with the least trim width switched on): pairs with both sides
+  // on reach biases between the single legs' steps (0.30 um in L against 0.40 um in R is -0.10 um)
+  for (int cl = f.tmin; cl <= f.tmax; ++cl)
+    for (int cr = f.tmin; cr <= f.tmax; ++cr) axis.push_back({cl, cr, width(0, cl) - width(1, cr)});
+  auto total = [&](const Point& p) { return width(0, p.cl) + width(1, p.cr); };
+  std::sort(axis.begin(), axis.end(), [&](const Point& x, const Point& y) {
+    return std::fabs(x.bias - y.bias) > 1e-9 ? x.bias < y.bias : total(x) < total(y);
+  });
+  axis.erase(std::unique(axis.begin(), axis.end(), [](const Point& x, const Point& y) { return std::fabs(x.bias - y.bias) < 1e-9; }),
+             axis.end());
+  // the current setting's place on the axis: its bias (another pair of codes may stand for it)
+  const double b0 = width(0, f.code[0]) - width(1, f.code[1]);
+  size_t start = 0;
+  for (size_t i = 0; i < axis.size(); ++i)
+    if (std::fabs(axis[i].bias - b0) < std::fabs(axis[start].bias - b0)) start = i;
+  axis[start].cl = f.code[0], axis[start].cr = f.code[1];
+  auto evaluate = [&](Point& p) {
+    if (p.right >= 0) return p.right;
+    Fingers g = f;
+    g.code[0] = p.cl, g.code[1] = p.cr;
+    auto tabs = sim.classify(g, ref, 0);
+    p.right = 1;
+    for (auto& t : tabs) p.right &= t == ref;
+    std::cerr << "  window " << cell << ": codes L/R " << p.cl << "/" << p.cr << ", bias " << fmt(p.bias, 3) << " um: "
+              << (p.right ? "every minterm right" : "a minterm wrong") << " at " << a.get("corners", "tt,ss") << "\n";
+    return p.right;
+  };
+  if (!evaluate(axis[start])) throw Error(ffile, "the current trim codes " + std::to_string(f.code[0]) + "/" +
+                                                     std::to_string(f.code[1]) + " are not right at every corner: train first");
+  size_t lo = start, hi = start;
+  while (lo > 0 && evaluate(axis[lo - 1])) --lo;
+  while (hi + 1 < axis.size() && evaluate(axis[hi + 1])) ++hi;
+  // window edges half-way to the first wrong setting; a window that reaches the end of the banks is open there
+  const bool open_lo = lo == 0, open_hi = hi + 1 == axis.size();
+  const double e_lo = open_lo ? axis[lo].bias : (axis[lo - 1].bias + axis[lo].bias) / 2;
+  const double e_hi = open_hi ? axis[hi].bias : (axis[hi].bias + axis[hi + 1].bias) / 2;
+  const double mid = (e_lo + e_hi) / 2;
+  size_t best = lo;
+  for (size_t i = lo; i <= hi; ++i)
+    if (std::fabs(axis[i].bias - mid) < std::fabs(axis[best].bias - mid)) best = i;
+  Fingers out = f;
+  out.code[0] = axis[best].cl, out.code[1] = axis[best].cr;
+  const double unit = f.finger_wn;  // um of leg width per weight unit
+  std::vector<double> gl0, gr0, gl1, gr1;
+  sim.conductances(f, corners[0], gl0, gr0);
+  sim.conductances(out, corners[0], gl1, gr1);
+  auto g0 = gap_of(ref, gl0, gr0), g1 = gap_of(ref, gl1, gr1);
+  auto margin = [&](double b) { return std::min(b - e_lo, e_hi - b) / unit; };
+  std::cout << "# window " << cell << " (" << out.arch << "), corners " << a.get("corners", "tt,ss") << "\n";
+  std::cout << "# window bias " << fmt(e_lo, 3) << (open_lo ? " (end of the banks)" : "") << " .. " << fmt(e_hi, 3)
+            << (open_hi ? " (end of the banks)" : "") << " um, half-width " << fmt((e_hi - e_lo) / 2 / unit, 3)
+            << " weight units\n";
+  std::cout << "# window before: codes L/R " << f.code[0] << "/" << f.code[1] << ", bias " << fmt(b0, 3)
+            << " um, margin " << fmt(margin(b0), 3) << " weight units, G_L-G_R gap " << fmt(g0.gap, 1) << " uS\n";
+  std::cout << "# window after: codes L/R " << out.code[0] << "/" << out.code[1] << ", bias " << fmt(axis[best].bias, 3)
+            << " um, margin " << fmt(margin(axis[best].bias), 3) << " weight units, G_L-G_R gap " << fmt(g1.gap, 1)
+            << " uS\n";
+  if (a.has("fingers-out"))
+    write_fingers(out, a.get("fingers-out", ""), "Trim codes centred in their window by `scint-vote window " + cell +
+                                                     " --corners " + a.get("corners", "tt,ss") + "`.");
+  return 0;
+}
 }  // namespace sv

@@ -7,4 +7,5 @@ int cmd_lef(int argc, char** argv);
 int cmd_schematic(int argc, char** argv);
 int cmd_bench(int argc, char** argv);
 int cmd_train(int argc, char** argv);
+int cmd_window(int argc, char** argv);
 }  // namespace sv

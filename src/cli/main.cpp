@@ -19,6 +19,7 @@ const Sub kSubs[] = {
     {"schematic", sv::cmd_schematic, "schematic CELL [-o OUT.cdl] [--spice]   threshold flip-flop schematic from fingers.txt"},
     {"bench", sv::cmd_bench, "bench CELL [--corners tt,ss,ff]   ngspice truth table and clk->Y delay"},
     {"train", sv::cmd_train, "train CELL [--corners tt,ss] [--robust] [--write]   perceptron finger training"},
+    {"window", sv::cmd_window, "window CELL [--fingers F] [--fingers-out F]   centre the trim codes in their window"},
 };
 
 void usage() {

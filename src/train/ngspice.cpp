@@ -225,7 +225,7 @@ std::vector<std::vector<MintermRun>> NgspiceSim::run_all(const Fingers& f, const
         d << "XC" << x << ins << " clk" << x << pins << " y" << x << " vdd 0 n1" << x << " n2" << x << " " << cell_
           << "_sim\n";
         if (handicap_fF > 0) d << "CH" << x << " " << (expect[m] ? "n1" : "n2") << x << " 0 " << handicap_fF << "f\n";
-        d << "CLOAD" << x << " y" << x << " 0 2f\n";
+        d << "CLOAD" << x << " y" << x << " 0 " << load_fF << "f\n";
         d << ".meas tran yinit" << x << " find v(y" << x << ") at=" << t1 + per - 50e-12 << "\n";
         d << ".meas tran yeval" << x << " find v(y" << x << ") at=" << t1 + 2 * per - 50e-12 << "\n";
         d << ".meas tran yhold" << x << " find v(y" << x << ") at=" << tend - 50e-12 << "\n";

@@ -67,6 +67,7 @@ class NgspiceSim : public Simulator {
   std::function<std::string(const Fingers&)> netlist;
 
   Transient tran = default_transient();  // settings of the decks run_all writes
+  double load_fF = 2;                     // capacitance on Y in run_all's benches
 
   long sims = 0;        // minterm benches simulated so far (+ G_L/G_R op runs)
   long decks_run = 0;   // ngspice transient decks run so far

@@ -46,14 +46,38 @@ std::vector<std::string> cell_pins(const Fingers& f) {
 }
 
 namespace {
+// Appends one device: NMOS (bulk VSS) or PMOS (bulk VDD); `net` marks a leg of LIN/RIN.
+struct Adder {
+  std::vector<Device>& v;
+  bool pmos;
+  void operator()(std::string nm, std::string d, std::string g, std::string s, int nf, double fw, bool net = false) const {
+    v.push_back({std::move(nm), pmos, std::move(d), std::move(g), std::move(s), pmos ? "VDD" : "VSS", nf, fw, net});
+  }
+};
+
+// The sense amplifier's cross-coupled pair: PMOS M1/M2 on N1/N2, NMOS M5/M6 with their sources on s5/s6.
+void cross_coupled(const Adder& n, const Adder& p, const std::string& s5, const std::string& s6) {
+  p("M1", "N1", "N2", "VDD", 1, kPre);
+  p("M2", "N2", "N1", "VDD", 1, kPre);
+  n("M5", "N1", "N2", s5, 2, 0.5);
+  n("M6", "N2", "N1", s6, 2, 0.5);
+}
+
+// SR latch of two NAND2, N1 and N2 on their bottom NMOS: q = NAND(QB, N1) (set by N1 low), QB = NAND(q, N2).
+void sr_latch(const Adder& n, const Adder& p, const std::string& q) {
+  p("MQP1", q, "QB", "VDD", 1, kInvP);
+  p("MQP2", q, "N1", "VDD", 1, kInvP);
+  n("MQN1", q, "QB", "XQ", 1, kInvN);
+  n("MQN2", "XQ", "N1", "VSS", 1, kInvN);
+  p("MQBP1", "QB", q, "VDD", 1, kInvP);
+  p("MQBP2", "QB", "N2", "VDD", 1, kInvP);
+  n("MQBN1", "QB", q, "XQB", 1, kInvN);
+  n("MQBN2", "XQB", "N2", "VSS", 1, kInvN);
+}
+
 std::vector<Device> tlff5_devices(const Fingers& f) {
   std::vector<Device> v;
-  auto n = [&](std::string nm, std::string d, std::string g, std::string s, int nf, double fw, bool net = false) {
-    v.push_back({std::move(nm), false, std::move(d), std::move(g), std::move(s), "VSS", nf, fw, net});
-  };
-  auto p = [&](std::string nm, std::string d, std::string g, std::string s, int nf, double fw) {
-    v.push_back({std::move(nm), true, std::move(d), std::move(g), std::move(s), "VDD", nf, fw, false});
-  };
+  Adder n{v, false}, p{v, true};
   auto inv = [&](const std::string& nm, const std::string& out, const std::string& in) {
     n("MN" + nm, out, in, "VSS", 1, kInvN);
     p("MP" + nm, out, in, "VDD", 1, kInvP);
@@ -87,21 +111,11 @@ std::vector<Device> tlff5_devices(const Fingers& f) {
   // Sense amplifier: precharge, cross-coupled pair, discharge devices M7/M8 driven by N5/N6.
   p("MPC1", "N1", "CKI", "VDD", 1, kPre);
   p("MPC2", "N2", "CKI", "VDD", 1, kPre);
-  p("M1", "N1", "N2", "VDD", 1, kPre);
-  p("M2", "N2", "N1", "VDD", 1, kPre);
-  n("M5", "N1", "N2", "X1", 2, 0.5);
-  n("M6", "N2", "N1", "X2", 2, 0.5);
+  cross_coupled(n, p, "X1", "X2");
   n("M7", "X1", "N5", "VSS", kDisNf, kDisW);
   n("M8", "X2", "N6", "VSS", kDisNf, kDisW);
   // SR latch of two NAND2 (active-low set N1, reset N2 on the bottom NMOS), Y = not QB.
-  p("MQP1", "Q", "QB", "VDD", 1, kInvP);
-  p("MQP2", "Q", "N1", "VDD", 1, kInvP);
-  n("MQN1", "Q", "QB", "XQ", 1, kInvN);
-  n("MQN2", "XQ", "N1", "VSS", 1, kInvN);
-  p("MQBP1", "QB", "Q", "VDD", 1, kInvP);
-  p("MQBP2", "QB", "N2", "VDD", 1, kInvP);
-  n("MQBN1", "QB", "Q", "XQB", 1, kInvN);
-  n("MQBN2", "XQB", "N2", "VSS", 1, kInvN);
+  sr_latch(n, p, "Q");
   inv("Y", "Y", "QB");
   return v;
 }
@@ -114,12 +128,7 @@ std::vector<Device> tlff5_devices(const Fingers& f) {
 // NMOS) drives Y itself: Y = NAND(QB, N1), so N1 falling (LIN wins) sets Y = 1, as in tlff5.
 std::vector<Device> compact_devices(const Fingers& f) {
   std::vector<Device> v;
-  auto n = [&](std::string nm, std::string d, std::string g, std::string s, int nf, double fw, bool net = false) {
-    v.push_back({std::move(nm), false, std::move(d), std::move(g), std::move(s), "VSS", nf, fw, net});
-  };
-  auto p = [&](std::string nm, std::string d, std::string g, std::string s, int nf, double fw) {
-    v.push_back({std::move(nm), true, std::move(d), std::move(g), std::move(s), "VDD", nf, fw, false});
-  };
+  Adder n{v, false}, p{v, true};
   const double fw = f.finger_wn;
   for (int i = 0; i < kInputs; ++i) {
     const std::string x = kInputNames[i];
@@ -135,18 +144,8 @@ std::vector<Device> compact_devices(const Fingers& f) {
   for (size_t k = 0; k < f.trim[1].size(); ++k) n("MTRR" + std::to_string(k), "N6B", tr(int(k)), "NT", 1, f.trim[1][k] * f.finger_wt, true);
   n("MFOOT", "NT", "CLK", "VSS", kCompactFootNf, kFootW);
   for (const char* node : {"N5B", "N6B", "N1", "N2"}) p(std::string("MPC") + node, node, "CLK", "VDD", 1, kPre);
-  p("M1", "N1", "N2", "VDD", 1, kPre);
-  p("M2", "N2", "N1", "VDD", 1, kPre);
-  n("M5", "N1", "N2", "N5B", 2, 0.5);
-  n("M6", "N2", "N1", "N6B", 2, 0.5);
-  p("MQP1", "Y", "QB", "VDD", 1, kInvP);
-  p("MQP2", "Y", "N1", "VDD", 1, kInvP);
-  n("MQN1", "Y", "QB", "XQ", 1, kInvN);
-  n("MQN2", "XQ", "N1", "VSS", 1, kInvN);
-  p("MQBP1", "QB", "Y", "VDD", 1, kInvP);
-  p("MQBP2", "QB", "N2", "VDD", 1, kInvP);
-  n("MQBN1", "QB", "Y", "XQB", 1, kInvN);
-  n("MQBN2", "XQB", "N2", "VSS", 1, kInvN);
+  cross_coupled(n, p, "N5B", "N6B");
+  sr_latch(n, p, "Y");
   return v;
 }
 }  // namespace

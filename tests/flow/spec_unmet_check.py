@@ -55,7 +55,7 @@ EPS = 1e-4
 
 def tree(area=0.45, delay=0.40, energy=0.90, mc=(1000, 1000), make_s=3600, cells=("a", "b"), drc=(0, 0),
          worst=("typ", "slow"), indep=("typ", "slow"), demo=True, sweep=117, planted=True,
-         ctx=("alone", "alone"), deep=("match", "match"), kit_types="80/80"):
+         ctx=("alone", "alone"), deep=("match", "match"), kit_types="80/80", arch=(48, 199, 200, 350.0)):
     d = tempfile.mkdtemp(prefix="unmet-")
     os.makedirs(os.path.join(d, "reports"))
     os.makedirs(os.path.join(d, "lib", "char"))
@@ -85,6 +85,10 @@ def tree(area=0.45, delay=0.40, energy=0.90, mc=(1000, 1000), make_s=3600, cells
             json.dump(rec, open(os.path.join(d, "lib", "char", f"{name}_{corner}.json"), "w"))
     for corner in ("typ", "slow"):
         open(os.path.join(d, "lib", f"scv_{S['corners'][corner]['liberty']}.lib"), "w").write("")
+    if arch is not None:
+        json.dump({"scv_tlff5_a_1": {"compact": {"fingers": arch[0], "mc_ss": {"right": arch[1], "samples": arch[2]},
+                                                 "clk_to_y_tt_load_ps": arch[3]}}},
+                  open(os.path.join(d, "reports", "arch.json"), "w"))
     os.makedirs(os.path.join(d, "build", "check", "array"))
     open(os.path.join(d, "build", "check", "array", "result.txt"), "w").write(
         "drc 0\nlvs n/a\n" + (f"kit_types {kit_types}\n" if kit_types else ""))
@@ -112,7 +116,7 @@ for name, kw, key in (
         ("area_just_past", {"area": 0.45 + EPS}, "area_ratio"),
         ("delay_just_past", {"delay": 0.40 + EPS}, "total_delay_ratio"),
         ("energy_just_past", {"energy": 0.90 + EPS}, "energy_ratio_same_bench"),
-        ("energy_not_built", {"energy": None}, "energy_ratio_same_bench scv_tlff5_a_1 typ: not built"),
+        ("energy_not_built", {"energy": None}, "energy_ratio_same_bench scv_tlff5_a_1 typ: reports/energy_bench.json missing"),
         ("mc_yield_just_short", {"mc": (999, 1000)}, "mc_yield_design_code"),
         ("mc_samples_just_short", {"mc": (999, 999)}, "mc_yield_design_code"),
         ("mc_not_built", {"mc": None}, "mc_yield_design_code scv_tlff5_a_1 typ: reports/postlayout.md missing"),
@@ -128,11 +132,20 @@ for name, kw, key in (
         ("one_cell_in_tap_context", {"ctx": ("alone", "ctx_scv_tlff5_b_1")}, "cell scv_tlff5_b_1: not self-tapped"),
         ("one_cell_deep_lvs_fails", {"deep": ("MISMATCH", "match")}, "cell scv_tlff5_a_1: not self-tapped"),
         ("array_one_kit_type_short", {"kit_types": "79/80"}, "abutment array: beside 79/80"),
-        ("array_without_record", {"kit_types": None}, "abutment array: beside no record")):
+        ("array_without_record", {"kit_types": None}, "abutment array: beside no record"),
+        ("arch_fingers_one_past", {"arch": (49, 199, 200, 350.0)}, "arch_fingers scv_tlff5_a_1: measured 49"),
+        ("arch_mc_one_sample_short", {"arch": (48, 198, 200, 350.0)}, "arch_mc_yield scv_tlff5_a_1 slow: measured 99.0%"),
+        ("arch_mc_too_few_samples", {"arch": (48, 199, 199, 350.0)}, "arch_mc_yield scv_tlff5_a_1 slow"),
+        ("arch_delay_just_past", {"arch": (48, 199, 200, 350.0 + EPS)}, "arch_clk_to_y_load_ps scv_tlff5_a_1 typ"),
+        ("arch_not_built", {"arch": None}, "arch_fingers scv_tlff5_a_1: reports/arch.json missing")):
     r = rows(**kw)
-    check(f"unmet_{name}_listed", len(r) == 1 and r[0].startswith(key), "; ".join(r) or "nothing listed")
+    # a missing record lists each of its targets; every other case exactly one row
+    want = 3 if name == "arch_not_built" else 1
+    check(f"unmet_{name}_listed", len(r) == want and r[0].startswith(key), "; ".join(r) or "nothing listed")
 for name, kw in (("area_just_inside", {"area": 0.45 - EPS}), ("delay_just_inside", {"delay": 0.40 - EPS}),
-                 ("energy_just_inside", {"energy": 0.90 - EPS}), ("make_test_just_inside", {"make_s": 3599})):
+                 ("energy_just_inside", {"energy": 0.90 - EPS}), ("make_test_just_inside", {"make_s": 3599}),
+                 ("arch_delay_just_inside", {"arch": (48, 199, 200, 350.0 - EPS)}),
+                 ("arch_mc_all_right", {"arch": (47, 200, 200, 300.0)})):
     r = rows(**kw)
     check(f"unmet_{name}_not_listed", r == [], "; ".join(r))
 sys.exit(1 if fails else 0)

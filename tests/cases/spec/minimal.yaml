@@ -30,3 +30,6 @@ targets:
   - {cell: scv_tlff5_a_1, figure: energy_ratio_same_bench, corner: typ, max: 0.90}
   - {cell: scv_tlff5_a_1, figure: mc_yield_design_code, corner: typ, min: 1.0, min_samples: 1000}
   - {figure: make_test_s_2core, max: 3600}
+  - {cell: scv_tlff5_a_1, figure: arch_fingers, max: 48}
+  - {cell: scv_tlff5_a_1, figure: arch_mc_yield, corner: slow, min: 0.995, min_samples: 200}
+  - {cell: scv_tlff5_a_1, figure: arch_clk_to_y_load_ps, corner: typ, max: 350}

@@ -1,0 +1,73 @@
+.SECONDEXPANSION:
+# The compact circuit under study (docs/arch.md), at schematic level, from cells/<cell>/compact/fingers.txt:
+#   make arch-window     the trim window of each cell at tt and ss (`scint-vote window`), centred codes to
+#                        build/arch/<cell>/fingers_centred.txt (copy them into the committed file after a change)
+#   make arch-report     truth tables at tt/ss/ff, the window, and a mismatch Monte Carlo at tt and ss at the committed
+#                        trim code (ARCH_MC_SAMPLES per cell and corner; `make` runs a modest count), written to
+#                        build/arch/arch_report.md
+#   make arch-mc-full    the same with 200 samples per cell and corner (resumes by chunk), then
+#   make arch-report-commit   copies the report to reports/arch.md
+ARCH_CELLS      := scv_tlff5_maj3_1 scv_tlff5_seed4_1
+ARCH            := $(BUILD)/arch
+ARCH_MC_SAMPLES ?= 4
+ARCH_MC_CHUNK   ?= $(shell echo $$(( $(ARCH_MC_SAMPLES) < 25 ? $(ARCH_MC_SAMPLES) : 25 )))
+ARCH_MC_CORNERS := tt ss
+ARCH_FINGERS     = cells/$(1)/compact/fingers.txt
+ARCH_MC_CHUNKS   = $(shell seq 0 $$(( ($(ARCH_MC_SAMPLES) + $(ARCH_MC_CHUNK) - 1) / $(ARCH_MC_CHUNK) - 1 )))
+ARCH_MC_TAG     := mc$(ARCH_MC_CHUNK)
+.PHONY: arch-window arch-report arch-mc-full arch-report-commit
+ALL_TARGETS += arch-report
+
+$(ARCH)/%/table.txt: cells/$$*/compact/fingers.txt $(SV)
+	@mkdir -p $(@D)
+	@t=$$(flow/ngspice/verilog_table.sh $*) && $(SV) bench $* --fingers $< --corners tt,ss,ff --table $$t \
+	  --work $(@D)/bench > $@.tmp; mv $@.tmp $@; echo "arch: $*: $$(grep '^# [a-z][a-z] (' $@ | sed 's/^# //' | tr '\n' ';')"
+
+# the compact circuit at tt with the Liberty's second load point on Y (the target's load), and the library's tlff5
+# fingers in the same bench as the compact table
+ARCH_LOAD_FF := $(shell $(PYTHON_EXE) -c "print(round($$($(PYTHON_EXE) flow/spec.py get liberty.delay_load_pf.1) * 1000, 3))")
+$(ARCH)/%/table_load.txt: cells/$$*/compact/fingers.txt $(SV)
+	@mkdir -p $(@D)
+	@t=$$(flow/ngspice/verilog_table.sh $*) && { echo "# load $(ARCH_LOAD_FF) fF on Y"; $(SV) bench $* --fingers $< \
+	  --corners tt --table $$t --load $(ARCH_LOAD_FF) --work $(@D)/bench_load; } > $@.tmp; mv $@.tmp $@
+$(ARCH)/%/tlff5_table.txt: cells/$$*/fingers.txt $(SV)
+	@mkdir -p $(@D)
+	@t=$$(flow/ngspice/verilog_table.sh $*) && $(SV) bench $* --fingers $< --corners tt,ss,ff --table $$t \
+	  --work $(@D)/bench_tlff5 > $@.tmp; mv $@.tmp $@
+
+# energy per cycle of the compact schematic beside the kit cone + sg13g2_dfrbp_1 in one bench
+$(ARCH)/%/energy.json: cells/$$*/compact/fingers.txt flow/ppa/energy_bench.py spec/scint.yaml | $(SV)
+	@mkdir -p $(@D)
+	@$(SV) schematic $* --fingers $< --spice -o $(@D)/compact.sp > /dev/null && \
+	  $(PYTHON_EXE) flow/ppa/energy_bench.py $* $(@D)/compact.sp $< $@
+
+$(ARCH)/%/window.txt: cells/$$*/compact/fingers.txt $(SV)
+	@mkdir -p $(@D)
+	@$(SV) window $* --fingers $< --corners tt,ss --work $(@D)/window --fingers-out $(@D)/fingers_centred.txt > $@.tmp \
+	  2> $(@D)/window.log && mv $@.tmp $@ && grep '^# window' $@ | sed 's/^# /arch: $*: /'
+
+# chunk k of corner c: samples from seed 1 + k * ARCH_MC_CHUNK (one sample per deck, every minterm chained); the
+# binary is order-only, so that a rebuilt binary does not void the chunks of a long run (a changed fingers file does)
+.PRECIOUS: $(ARCH)/%.chunk
+$(ARCH)/%.chunk: $$(call ARCH_FINGERS,$$(firstword $$(subst /, ,$$*))) | $(SV)
+	@mkdir -p $(@D); c=$$(echo $* | cut -d/ -f1); k=$$(basename $*); corner=$$(echo $* | cut -d/ -f2); \
+	  t=$$(flow/ngspice/verilog_table.sh $$c) && s=$$(( 1 + k * $(ARCH_MC_CHUNK) )) && \
+	  echo "arch: $$c: Monte Carlo mos_$${corner}_mismatch chunk $$k ($(ARCH_MC_CHUNK) samples, seeds from $$s)" && \
+	  $(SV) bench $$c --fingers $< --corners $$corner --table $$t --mc $(ARCH_MC_CHUNK) --copies 1 --chain \
+	    --lib-suffix _mismatch --seed $$s --tstep 20 --jobs 1 --csv $(@D)/$$k.csv --work $(@D)/run$$k > $@.tmp \
+	    2> $(@D)/$$k.log && mv $@.tmp $@ || { tail -5 $(@D)/$$k.log; exit 1; }
+
+$(ARCH)/%/mc.txt: $$(foreach k,$$(ARCH_MC_CHUNKS),$(ARCH)/$$*/$(ARCH_MC_TAG)/$$(k).chunk) flow/postlayout/mc_merge.py
+	@c=$$(echo $* | cut -d/ -f1); $(PYTHON_EXE) flow/postlayout/mc_merge.py $$(flow/ngspice/verilog_table.sh $$c) \
+	  $@.tmp $(@D)/mc.csv $(filter %.chunk,$^) && mv $@.tmp $@ && grep '^# mc mos' $@ | sed "s/^# /arch: $$c: /"
+
+ARCH_PARTS := $(foreach c,$(ARCH_CELLS),$(ARCH)/$(c)/table.txt $(ARCH)/$(c)/table_load.txt $(ARCH)/$(c)/tlff5_table.txt $(ARCH)/$(c)/window.txt $(ARCH)/$(c)/energy.json \
+                $(foreach k,$(ARCH_MC_CORNERS),$(ARCH)/$(c)/$(k)/mc.txt))
+arch-window: $(foreach c,$(ARCH_CELLS),$(ARCH)/$(c)/window.txt)
+arch-report: $(ARCH_PARTS) flow/arch_report.py
+	@$(PYTHON_EXE) flow/arch_report.py $(ARCH) $(ARCH)/arch_report.md $(ARCH_CELLS)
+	@echo "arch: report in $(ARCH)/arch_report.md"
+arch-mc-full:
+	@$(MAKE) --no-print-directory arch-report ARCH_MC_SAMPLES=200 ARCH_MC_CHUNK=25
+arch-report-commit: arch-report
+	@cp $(ARCH)/arch_report.md reports/arch.md && cp $(ARCH)/arch.json reports/arch.json

@@ -30,9 +30,29 @@ A StrongARM-type core (`src/train/schematic.cpp`, `compact_devices`):
 Measured at schematic level, 2 fF on Y, inputs from kit-sized inverters (`scint-vote bench CELL --fingers
 cells/CELL/compact/fingers.txt --corners tt,ss`, 2026-12-17): maj3 32/32 at tt and ss, worst clk->Y 231 ps (tt) and
 375 ps (ss); seed4, trained from all-ones in 5 iterations (`scint-vote train scv_tlff5_seed4_1 --fingers ...
---init ones --corners tt,ss`, 89 s on 4 cores), 32/32 at tt and ss, 254 ps and 424 ps. `tests/flow/t_arch_compact.sh`
-checks both tables and that the trainer refuses XOR on this circuit.
+--init ones --corners tt,ss`, 89 s on 4 cores), 32/32 at tt and ss, 254 ps and 424 ps. `reports/arch.md` has both
+circuits side by side (`make arch-report`; the 200-sample Monte Carlo: `make arch-mc-full arch-report-commit`).
 
-Not yet built (rows of the unmet list when they are specification targets): window centring in the trainer, the
-same-bench energy against the kit cone + `sg13g2_dfrbp_1`, worst-case setup/hold on this circuit, the 200-sample
-Monte Carlo at tt and ss, and `reports/arch.md`.
+## Window centring (`scint-vote window`)
+
+The trim banks move the decision between LIN and RIN along one axis, the bias b = (trim width switched on in L) -
+(trim width switched on in R). Every pair of codes is a point on that axis (a pair with both sides on reaches the
+biases between single legs' steps: 0.30 um in L against 0.40 um in R is -0.10 um); the command simulates the full
+table at every corner (tt and ss) outward from the committed setting until a setting is wrong on each side, takes the
+window's edges half-way to those wrong settings, and moves the codes to the setting nearest the middle. It prints the
+window, its half-width in weight units (one weight = one leg finger of `finger_w N`), the margin before and after,
+and the G_L-G_R gap (a DC measure, the same for every trim setting: the trim shifts both classes alike). A trainer
+that stops at the first all-right code leaves the bias at an edge: seed4 after training, codes 0/0, had 0.40 weight
+units of margin on a 0.65 half-width window (bias -0.45..0.20 um); centred, codes 1/2, 0.60. maj3's window is
+symmetric about 0/0 (-0.45..0.45 um, half-width 0.90 weights). `t_arch_compact` checks that seed4's committed code
+is right at tt and ss and is its window's centre.
+
+## Energy
+
+`flow/ppa/energy_bench.py` puts the compact schematic and the kit's cone + `sg13g2_dfrbp_1` in one ngspice bench
+(README, "Energy in one bench"): maj3 0.0759 pJ against the kit's 0.0688 pJ per cycle (1.10x), seed4 0.0867 against
+0.0510 (1.70x) at 20 % activity and a 10 ns clock (2026-12-17). The library's tlff5 maj3, extracted, takes 0.267 pJ
+(3.87x).
+
+Not yet built (rows of the unmet list where they are specification targets): worst-case setup/hold on this circuit,
+the handicap sweep and re-voting in the compact training, and a layout of the compact circuit.
