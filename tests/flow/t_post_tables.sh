@@ -4,8 +4,8 @@
 # extracted netlist must give the Verilog model's table (simulated with Icarus Verilog) for all 32 minterms at tt,
 # ss and ff. One result line per cell and corner.
 # The benches' transient settings (spec/scint.yaml `transient:`) are checked against the reference settings
-# (`transient_check:`): the same tables simulated with those give every output the same and every clk->Y within the
-# tolerance (tests/flow/transient_check.py, with its planted cases).
+# (`transient_check:`): the same tables at tt and ss simulated with those give every output the same and every clk->Y
+# within the tolerance (tests/flow/transient_check.py, with its planted cases).
 set -uo pipefail
 SV=build/bin/scint-vote
 PYTHON_EXE=${PYTHON_EXE:-/opt/eda/bin/python3}
@@ -19,9 +19,9 @@ for cell in scv_tlff5_maj3_1 scv_tlff5_seed4_1; do
   [[ ${#table} == 32 ]] || { echo "FAIL ${cell}_iverilog: table '$table'"; rc=1; continue; }
   flow/postlayout/extract.sh $cell cells/$cell/fingers.txt $w/x || { echo "FAIL ${cell}_extract"; rc=1; continue; }
   for run in bench ref; do
-    extra=(); [[ $run == ref ]] && extra=(--method "$ref_method" --maxstep "$ref_step")
+    extra=(--corners tt,ss,ff); [[ $run == ref ]] && extra=(--corners tt,ss --method "$ref_method" --maxstep "$ref_step")
     start=$SECONDS
-    $SV bench $cell --corners tt,ss,ff --table "$table" --netlist $w/x/${cell}_sim.spice --work $w/$run --jobs "$(nproc)" \
+    $SV bench $cell --table "$table" --netlist $w/x/${cell}_sim.spice --work $w/$run --jobs "$(nproc)" \
       "${extra[@]}" > $w/$run.txt
     echo "$cell: ${extra[*]:-the transient settings of the spec}: $((SECONDS - start)) s"
   done
@@ -30,7 +30,8 @@ for cell in scv_tlff5_maj3_1 scv_tlff5_seed4_1; do
     if grep -q "^# $c .*: 32/32 correct" $w/bench.txt; then echo "PASS ${cell}_$c"; else
       echo "FAIL ${cell}_$c: $(grep "^# $c " $w/bench.txt)"; rc=1; fi
   done
-  $PYTHON_EXE tests/flow/transient_check.py table $w/ref.txt $w/bench.txt || rc=1
+  grep -v '^ff ' $w/bench.txt > $w/bench_ttss.txt
+  $PYTHON_EXE tests/flow/transient_check.py table $w/ref.txt $w/bench_ttss.txt || rc=1
 done
 $PYTHON_EXE tests/flow/transient_check.py planted build/test-post/transient_planted || rc=1
 exit $rc

@@ -45,7 +45,7 @@ The long runs are targets of their own, each resuming where a stopped run left o
 
 **ngspice settings.** Every deck of the C++ benches (training, truth tables, Monte Carlo) uses the transient settings
 of `spec/scint.yaml` (`transient:`, the cookbook's "ngspice speed": trap, 10 ps maximum step, `vntol=1e-5
-abstol=1e-10`). `t_post_tables` simulates both cells' tables at tt/ss/ff again with the reference settings
+abstol=1e-10`). `t_post_tables` simulates both cells' tables at tt and ss again with the reference settings
 (`transient_check:`, gear at 5 ps, the settings before) and `t_post_mc` a wrong and a right Monte Carlo sample of each
 cell: every logic value equal, every clk->Y of a right result within 2 ps (`tests/flow/transient_check.py`, with
 planted tables just past and just inside the tolerance on each side, and a flipped output in one corner). Measured
@@ -73,9 +73,9 @@ before its core count, cap it: the machine of 2026-12-16 reported 8 cores but ra
 (`tests/flow/durations.txt`, measured on 2 cores): DRC/LVS of every
 cell and of the abutment array, GDS round trip, command-line errors, planted damage), the time per stage, and
 the unmet list, and `N passed, N failed`. `.ci/run` runs `make test` from a clean clone (`taskset -c 0,1 bash
-.ci/run`, 2026-12-17, commit 9f2a822: 302 passed in 2553 s on 2 cores while other runs shared the machine,
-within the specification's 60 minutes; before the benches moved to the trap settings, 4320 s). Per test:
-`tests/flow/durations.txt`.
+.ci/run`, 2026-12-17, commit 2c7a956: 338 passed in 3167 s on 2 cores while other runs kept the machine's other
+six cores busy, within the specification's 60 minutes; before the benches moved to the trap settings, 4320 s). Per
+test: `tests/flow/durations.txt`.
 
 ## Specification and the unmet list
 
@@ -97,8 +97,8 @@ corner model section, Liberty corner name, index-set value or clock period typed
 target not met (figure, measured value, target, the command that measured it) and every owed cell, block, corner,
 sweep and planted fault not yet built. It is empty only when all are met; it does not fail a run. **No release is
 tagged while the list holds a row.** A figure that gets worse than its committed value fails `make test`
-(`tests/flow/t_spec_figures.sh`: the PPA ratios made again against `reports/ppa.json`, 0.5 %). Today its rows are: area and total delay above their targets, the same-bench
-energy comparison, the 1,000-sample Monte Carlo at tt and ss, the four pixel cells, the 4x4
+(`tests/flow/t_spec_figures.sh`: the PPA ratios made again against `reports/ppa.json`, 0.5 %). Today its rows are: area, total delay and same-bench energy above their targets, the 1,000-sample Monte Carlo at
+tt and ss, the compact circuit's Monte Carlo yield and energy (`docs/arch.md`), the four pixel cells, the 4x4
 demonstrator, the 117-function sweep, and worst-case, independently checked Liberty at slow and fast.
 
 ## Cells

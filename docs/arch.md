@@ -47,12 +47,17 @@ units of margin on a 0.65 half-width window (bias -0.45..0.20 um); centred, code
 symmetric about 0/0 (-0.45..0.45 um, half-width 0.90 weights). `t_arch_compact` checks that seed4's committed code
 is right at tt and ss and is its window's centre.
 
-## Energy
+## Energy and Monte Carlo
 
 `flow/ppa/energy_bench.py` puts the compact schematic and the kit's cone + `sg13g2_dfrbp_1` in one ngspice bench
-(README, "Energy in one bench"): maj3 0.0759 pJ against the kit's 0.0688 pJ per cycle (1.10x), seed4 0.0867 against
-0.0510 (1.70x) at 20 % activity and a 10 ns clock (2026-12-17). The library's tlff5 maj3, extracted, takes 0.267 pJ
-(3.87x).
+(README, "Energy in one bench"; 16 measured cycles at 20 % activity, 10 ns clock): maj3 0.0703 pJ per cycle, 1.13x
+the kit's; seed4 0.0820 pJ, 1.74x. The library's tlff5 cells, extracted, take 4.13x and 6.36x.
+
+Mismatch Monte Carlo at the committed trim codes, 200 samples per cell and corner (`make arch-mc-full`, 2026-12-17,
+about 35 min on 4 cores): maj3 192/200 right at tt, 191/200 at ss; seed4 173/200 at tt and at ss. The targets
+(199/200 and 195/200) are not met: the sense amplifier's offset under mismatch exceeds the window (0.90 and 0.65
+weight units half-width); the next steps are the input pair and latch sizing, finer trim steps, and re-voting the
+weights where the window is narrow (the study's remedy for seed4).
 
 Not yet built (rows of the unmet list where they are specification targets): worst-case setup/hold on this circuit,
 the handicap sweep and re-voting in the compact training, and a layout of the compact circuit.
