@@ -14,10 +14,10 @@ CORNERS = {k: (c["model"], c["vdd"], c["temp"]) for k, c in SPEC["corners"].item
 MINTERMS = list(itertools.product((0, 1), repeat=5))
 
 
-def read_fingers(cells_dir, cell):
-    """(weights {pin: w}, threshold, trim codes {side: code}, trim bit counts {side: n}) of cells/CELL/fingers.txt."""
+def read_fingers_file(path):
+    """(weights {pin: w}, threshold, trim codes {side: code}, trim bit counts {side: n}) of a fingers file."""
     w, t, code, ntrim = {}, None, {"L": 0, "R": 0}, {"L": 0, "R": 0}
-    for line in open(os.path.join(cells_dir, cell, "fingers.txt")):
+    for line in open(path):
         f = line.split("#")[0].split()
         if not f:
             continue
@@ -28,8 +28,13 @@ def read_fingers(cells_dir, cell):
         elif f[0] == "trim":
             ntrim[f[1]] += 1
     if t is None:
-        raise SystemExit(f"{cells_dir}/{cell}/fingers.txt: no function line")
+        raise SystemExit(f"{path}: no function line")
     return w, t, code, ntrim
+
+
+def read_fingers(cells_dir, cell):
+    """read_fingers_file of cells/CELL/fingers.txt"""
+    return read_fingers_file(os.path.join(cells_dir, cell, "fingers.txt"))
 
 
 class Cell:

@@ -26,41 +26,21 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "flow"))
 import spec  # noqa: E402
+sys.path.insert(0, os.path.join(ROOT, "flow", "liberty"))
+from cellinfo import INPUTS, read_fingers_file  # noqa: E402  (a fingers file's function and trim codes)
+sys.path.insert(0, os.path.join(ROOT, "flow", "ppa"))
+import kit_cone  # noqa: E402  (the kit's cone + flop and its Yosys mapping, as flow/ppa/ppa.py takes it)
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 KIT_SPICE = os.path.join(KIT, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 KIT_LIB = os.path.join(KIT, "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_%s.lib")
-INPUTS = "ABCDE"
 S = spec.load()
 BENCH = S["energy_bench"]
 
 
-def fingers(path):
-    """(function weights, threshold, trim codes {L, R}, trim leg count per side) of a fingers file."""
-    w, t, code, ntrim = None, None, {"L": 0, "R": 0}, {"L": 0, "R": 0}
-    for line in open(path):
-        f = line.split("#")[0].split()
-        if not f:
-            continue
-        if f[0] == "function":
-            w, t = list(map(int, f[1:6])), int(f[6])
-        elif f[0] == "trimcode":
-            code[f[1]] = int(f[2])
-        elif f[0] == "trim":
-            ntrim[f[1]] += 1
-    if w is None:
-        sys.exit(f"{path}:1: no function record")
-    return w, t, code, ntrim
-
-
 def kit_netlist(cell, work, corner):
     """X lines of the Yosys-mapped kit cone + flop, subckt kit_<cell> (A B C D E CLK Y VDD VSS)."""
-    v = os.path.join(work, f"kit_{cell}.v")
-    syn = os.path.join(work, f"kit_{cell}_syn.v")
-    subprocess.run([sys.executable, os.path.join(ROOT, "flow/ppa/kit_cone.py"), cell, v], cwd=ROOT, check=True)
-    lib = KIT_LIB % S["corners"][corner]["liberty"]
-    subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {lib}; read_verilog {v}; synth -top kit_{cell} -flatten; "
-                    f"abc -liberty {lib}; opt_clean; write_verilog -noattr {syn}"], check=True, capture_output=True)
+    syn = kit_cone.synthesize(cell, work, KIT_LIB % S["corners"][corner]["liberty"])[0]
     ports = {}
     for line in open(KIT_SPICE):
         m = re.match(r"\.subckt\s+(\S+)\s+(.*)", line, re.I)
@@ -90,7 +70,7 @@ def kit_netlist(cell, work, corner):
     return "\n".join(lines) + "\n.ends\n"
 
 
-def ours_instance(cell, ours_text, code, ntrim):
+def ours_instance(cell, ours_text, code):
     m = re.search(rf"^\.subckt\s+({re.escape(cell)}(?:_sim)?)\s+(.*)$", ours_text, re.M | re.I)
     if not m:
         sys.exit(f"no subcircuit {cell} or {cell}_sim")
@@ -139,7 +119,8 @@ def main():
     load = float(S["liberty"]["delay_load_pf"][1]) * 1e-12
     work = opt["--work"] or os.path.splitext(os.path.abspath(out))[0] + "_run"
     os.makedirs(work, exist_ok=True)
-    w, t, code, ntrim = fingers(fpath)
+    wd, t, code = read_fingers_file(fpath)[:3]
+    w = [wd[p] for p in INPUTS]
     kit = kit_netlist(cell, work, corner)
     ours = open(ours_sp).read()
     # input sequence: cycle k (k = 0 .. ncyc) holds vector x[k]; every input toggles with probability act
@@ -166,7 +147,7 @@ def main():
         d.append(f"V{p} {p}b 0 PWL({' '.join(pts)})")
         d += [f"XDK{p} {p}_k {p}b VDDK 0 drv", f"XDO{p} {p}_o {p}b VDDO 0 drv"]
     d += ["XCLKK CLK_k ckb VDDK 0 drv", "XCLKO CLK_o ckb VDDO 0 drv",
-          "XK A_k B_k C_k D_k E_k CLK_k yk VDDK 0 kit_" + cell, ours_instance(cell, ours, code, ntrim).strip(),
+          "XK A_k B_k C_k D_k E_k CLK_k yk VDDK 0 kit_" + cell, ours_instance(cell, ours, code).strip(),
           f"CLK yk 0 {load}", f"CLO yo 0 {load}"]
     # Y after rising edge k (at t0 + k * period) registers x[k]: sampled at 0.6 of the cycle that follows
     tend = t0 + (ncyc + 0.7) * period

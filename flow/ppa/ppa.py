@@ -16,6 +16,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from cdl import finger_count  # noqa: E402  (fingers of a schematic, as reports/cells.md counts them)
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "liberty"))
 from cellinfo import read_fingers  # noqa: E402  (cells/CELL/fingers.txt)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit_cone  # noqa: E402  (the kit's cone + flop and its Yosys mapping)
 
 PDK = os.environ["PDK_ROOT"]
 KIT = f"{PDK}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_%s.lib"
@@ -97,12 +99,7 @@ def main():
     os.makedirs(wd, exist_ok=True)
     rows = []
     for cell in cells:
-        kv = os.path.join(wd, f"kit_{cell}.v")
-        sh([sys.executable, "flow/ppa/kit_cone.py", cell, kv])
-        syn = os.path.join(wd, f"kit_{cell}_syn.v")
-        klib = KIT % S["corners"]["typ"]["liberty"]
-        ys = sh(["yosys", "-p", f"read_liberty -lib {klib}; read_verilog {kv}; synth -top kit_{cell} -flatten; "
-                 f"abc -liberty {klib}; opt_clean; stat -liberty {klib}; write_verilog -noattr {syn}"])
+        syn, ys = kit_cone.synthesize(cell, wd, KIT % S["corners"]["typ"]["liberty"])
         kit_area = float(re.findall(r"Chip area for module .*: ([0-9.]+)", ys)[-1])
         ours_v = os.path.join(wd, f"ours_{cell}.v")
         code = read_fingers("cells", cell)[2]  # the trim pins tied to the trained codes, as the cell is used

@@ -186,7 +186,7 @@ int cmd_schematic(int argc, char** argv) {
 static Transient transient_of(const Args& a) {
   Transient t = default_transient();
   if (a.has("method")) t.method = a.get("method", "");
-  if (t.method != "gear" && t.method != "trap") throw Error("--method '" + t.method + "' is not gear or trap");
+  if (!transient_method_ok(t.method)) throw Error("--method '" + t.method + "' is not gear or trap");
   if (a.has("maxstep")) {
     try { t.maxstep_ps = std::stod(a.get("maxstep", "")); } catch (const std::exception&) { t.maxstep_ps = 0; }
     if (t.maxstep_ps <= 0) throw Error("--maxstep '" + a.get("maxstep", "") + "' is not a step > 0 (ps)");

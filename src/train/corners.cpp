@@ -31,23 +31,34 @@ static std::string trim(const std::string& s) {
   return a == std::string::npos ? "" : s.substr(a, b - a + 1);
 }
 
-std::vector<SpecCorner> spec_corners(const std::string& path) {
+// The indented lines of the top-level block `name:` of a specification file, with their line numbers (comments and
+// blank lines left out); `head` is the block's own line, 0 when the file has no such block.
+struct SpecBlock {
+  int head = 0;
+  std::vector<std::pair<int, std::string>> lines;
+};
+static SpecBlock spec_block(const std::string& path, const std::string& name) {
   std::ifstream in(path);
   if (!in) throw Error(path + ":1: cannot read the specification");
-  std::vector<SpecCorner> out;
+  SpecBlock b;
   std::string line;
-  bool inside = false;
-  static const std::regex entry(R"(^\s+(\w+):\s*\{(.*)\}\s*(#.*)?$)");
   for (int n = 1; std::getline(in, line); ++n) {
     std::string t = trim(line);
     if (t.empty() || t[0] == '#') continue;
-    bool top = line[0] != ' ' && line[0] != '\t';
-    if (top) {
-      if (inside) break;
-      inside = t.rfind("corners:", 0) == 0;
+    if (line[0] != ' ' && line[0] != '\t') {
+      if (b.head) break;
+      if (t.rfind(name + ":", 0) == 0) b.head = n;
       continue;
     }
-    if (!inside) continue;
+    if (b.head) b.lines.push_back({n, line});
+  }
+  return b;
+}
+
+std::vector<SpecCorner> spec_corners(const std::string& path) {
+  std::vector<SpecCorner> out;
+  static const std::regex entry(R"(^\s+(\w+):\s*\{(.*)\}\s*(#.*)?$)");
+  for (const auto& [n, line] : spec_block(path, "corners").lines) {
     std::smatch m;
     if (!std::regex_match(line, m, entry))
       throw Error(path + ":" + std::to_string(n) + ": a corner is 'name: {model: .., vdd: .., temp: ..}'");
@@ -76,28 +87,15 @@ std::vector<SpecCorner> spec_corners(const std::string& path) {
 
 // The `transient:` block: `  key: value` lines (a value may be quoted), method and maxstep_ps required.
 Transient spec_transient(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw Error(path + ":1: cannot read the specification");
   Transient t;
-  std::string line;
-  bool inside = false, seen = false;
-  int head = 1;
   static const std::regex kv(R"re(^\s+(\w+):\s*("([^"]*)"|[^#\s]+)\s*(#.*)?$)re");
-  for (int n = 1; std::getline(in, line); ++n) {
-    std::string s = trim(line);
-    if (s.empty() || s[0] == '#') continue;
-    if (line[0] != ' ' && line[0] != '\t') {
-      if (inside) break;
-      inside = s.rfind("transient:", 0) == 0;
-      if (inside) seen = true, head = n;
-      continue;
-    }
-    if (!inside) continue;
+  const SpecBlock b = spec_block(path, "transient");
+  for (const auto& [n, line] : b.lines) {
     std::smatch m;
     if (!std::regex_match(line, m, kv)) throw Error(path + ":" + std::to_string(n) + ": a transient setting is 'key: value'");
     std::string k = m[1], v = m[3].matched ? m[3].str() : m[2].str();
     if (k == "method") {
-      if (v != "gear" && v != "trap") throw Error(path + ":" + std::to_string(n) + ": method '" + v + "' is not gear or trap");
+      if (!transient_method_ok(v)) throw Error(path + ":" + std::to_string(n) + ": method '" + v + "' is not gear or trap");
       t.method = v;
     } else if (k == "maxstep_ps") {
       try { t.maxstep_ps = std::stod(v); } catch (const std::exception&) { t.maxstep_ps = 0; }
@@ -108,10 +106,12 @@ Transient spec_transient(const std::string& path) {
       throw Error(path + ":" + std::to_string(n) + ": unknown transient setting '" + k + "' (method, maxstep_ps, options)");
     }
   }
-  if (!seen) throw Error(path + ":1: no transient: block (the benches' ngspice settings)");
-  if (t.method.empty() || t.maxstep_ps <= 0) throw Error(path + ":" + std::to_string(head) + ": transient: needs method and maxstep_ps");
+  if (!b.head) throw Error(path + ":1: no transient: block (the benches' ngspice settings)");
+  if (t.method.empty() || t.maxstep_ps <= 0) throw Error(path + ":" + std::to_string(b.head) + ": transient: needs method and maxstep_ps");
   return t;
 }
+
+bool transient_method_ok(const std::string& m) { return m == "gear" || m == "trap"; }
 
 const Transient& default_transient() {
   static const Transient t = spec_transient(spec_path());

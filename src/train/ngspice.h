@@ -40,6 +40,7 @@ struct Transient {
   std::string options_line() const;
 };
 Transient spec_transient(const std::string& path);
+bool transient_method_ok(const std::string& method);  // the integration methods the benches use: gear, trap
 // the specification's settings (spec_path(): $SCINT_SPEC or spec/scint.yaml upwards), read once
 const Transient& default_transient();
 

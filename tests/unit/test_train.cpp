@@ -255,9 +255,8 @@ static void write_spec_file(const std::filesystem::path& p, const char* text) {
 // values, an unknown short name is refused, and a corner line that is not a flow mapping is refused naming FILE:LINE.
 TEST(corners_from_the_specification) {
   namespace fs = std::filesystem;
-  auto write = write_spec_file;
   fs::path good = fs::temp_directory_path() / "scint_corners.yaml";
-  write(good, "# made-up values\ncorners:\n  a: {model: mos_tt, vdd: 1.11, temp: 33, liberty: x}\n"
+  write_spec_file(good, "# made-up values\ncorners:\n  a: {model: mos_tt, vdd: 1.11, temp: 33, liberty: x}\n"
               "  b: {model: mos_xy, vdd: 0.95, temp: -7}\ntargets: []\n");
   auto cs = spec_corners(good.string());
   CHECK(cs.size() == 2 && cs[1].name == "b" && cs[1].model == "mos_xy" && cs[1].vdd == 0.95 && cs[1].temp == -7);
@@ -269,7 +268,7 @@ TEST(corners_from_the_specification) {
   CHECK(refused);
   unsetenv("SCINT_SPEC");
   fs::path bad = fs::temp_directory_path() / "scint_bad_corners.yaml";
-  write(bad, "corners:\n  a: {model: mos_tt, vdd: 1.11, temp: 33}\n  b: mos_xy 0.95 -7\n");
+  write_spec_file(bad, "corners:\n  a: {model: mos_tt, vdd: 1.11, temp: 33}\n  b: mos_xy 0.95 -7\n");
   std::string msg;
   try { spec_corners(bad.string()); } catch (const sv::Error& e) { msg = e.what(); }
   CHECK(msg.find("scint_bad_corners.yaml:3:") != std::string::npos);
@@ -281,15 +280,14 @@ TEST(corners_from_the_specification) {
 // unknown method, a step of 0, an unknown key and a missing block are refused naming FILE:LINE.
 TEST(transient_from_the_specification) {
   namespace fs = std::filesystem;
-  auto write = write_spec_file;
   fs::path p = fs::temp_directory_path() / "scint_transient.yaml";
-  write(p, "corners:\n  a: {model: mos_tt, vdd: 1.11, temp: 33}\ntransient:   # x\n  method: gear\n"
+  write_spec_file(p, "corners:\n  a: {model: mos_tt, vdd: 1.11, temp: 33}\ntransient:   # x\n  method: gear\n"
            "  maxstep_ps: 7.5\n  options: \"vntol=1e-6\"\nppa:\n  method: trap\n");
   Transient t = spec_transient(p.string());
   CHECK(t.method == "gear" && t.maxstep_ps == 7.5 && t.options == "vntol=1e-6");
   CHECK(t.options_line() == ".options method=gear vntol=1e-6");
   auto refused_at = [&](const char* text, const char* where) {
-    write(p, text);
+    write_spec_file(p, text);
     std::string msg;
     try { spec_transient(p.string()); } catch (const sv::Error& e) { msg = e.what(); }
     return msg.find(std::string("scint_transient.yaml:") + where) != std::string::npos;
