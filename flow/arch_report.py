@@ -2,12 +2,18 @@
 """reports/arch.md and reports/arch.json: the library's tlff5 circuit and the compact one side by side (docs/arch.md).
 
 usage: arch_report.py ARCH_DIR OUT.md CELL...
-Reads what mk/arch.mk made under ARCH_DIR/<cell>/: table.txt (compact, tt/ss/ff at 2 fF), table_load.txt (compact,
+Reads what mk/arch.mk made under ARCH_DIR/<cell>/: table.txt (compact, tt/ss/ff at 2 fF), table_ideal.txt (the same
+with ideal pin drivers), table_load.txt (compact,
 tt at the Liberty's second load point), tlff5_table.txt (the library fingers, same bench), window.txt (compact),
-<corner>/mc.txt (compact, mismatch Monte Carlo at the committed trim code); devices and fingers from
-`scint-vote schematic` of each circuit. A part not built is written as "not run". Writes OUT.md and, beside it,
-arch.json with the figures flow/unmet.py compares with the specification's targets.
+<corner>/mc.txt (compact, mismatch Monte Carlo at the committed trim code), compact_sim.sp (the schematic the setup/
+hold records must have been made from); devices and fingers from `scint-vote schematic` of each circuit; setup and
+hold from the committed records reports/arch_cons/<cell>_<corner>.json (`make arch-cons`; a record whose netlist
+differs from compact_sim.sp is reported as stale and its figures are not used) and, for tlff5, the typ Liberty's
+characterisation record lib/char/<cell>_typ.json at the same index point (the extracted layout). A part not built is
+written as "not run". Writes OUT.md and, beside it, arch.json with the figures flow/unmet.py compares with the
+specification's targets.
 """
+import hashlib
 import json
 import math
 import os
@@ -16,6 +22,10 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "flow"))
+import spec  # noqa: E402
+
+CORNERS = list(spec.load()["corners"])   # typ, slow, fast
 SV = os.path.join(ROOT, "build", "bin", "scint-vote")
 
 
@@ -53,6 +63,37 @@ def mc_figures(text):
                                "clk_to_y_mean_ps": float(m.group(5))}
 
 
+def cons_worst(rec):
+    """(worst setup, worst hold) in ps over every data pin and edge of a setup/hold record at the first index point:
+    the largest of each kind (a larger value is the stricter constraint)."""
+    vals = rec.get("cons_first") or {k: v[0][0] for k, v in rec["constraints"].items()}
+    worst = {}
+    for kind in ("setup", "hold"):
+        xs = [v for k, v in vals.items() if k.startswith(kind + "_")]
+        if len(xs) != 10:
+            raise SystemExit(f"arch_report.py: a setup/hold record with {len(xs)} {kind} entries (10 expected)")
+        worst[kind] = max(xs) * 1000
+    return worst["setup"], worst["hold"]
+
+
+def compact_cons(cell, d):
+    """{corner: (setup ps, hold ps)} of the committed records, and the corners whose record is stale or missing."""
+    net = os.path.join(d, "compact_sim.sp")
+    sha = hashlib.sha256(open(net, "rb").read()).hexdigest() if os.path.exists(net) else None
+    out, notes = {}, []
+    for k in CORNERS:
+        path = os.path.join(ROOT, "reports", "arch_cons", f"{cell}_{k}.json")
+        if not os.path.exists(path):
+            notes.append(f"{k}: not run")
+            continue
+        rec = json.load(open(path))
+        if sha is None or rec.get("netlist_sha256") != sha:
+            notes.append(f"{k}: stale (the record's netlist is not today's schematic)")
+            continue
+        out[k] = cons_worst(rec)
+    return out, notes
+
+
 def main():
     if len(sys.argv) < 4:
         sys.exit(__doc__)
@@ -65,6 +106,7 @@ def main():
         comp = schematic(cell, os.path.join(ROOT, "cells", cell, "compact", "fingers.txt"), d)
         lib = schematic(cell, os.path.join(ROOT, "cells", cell, "fingers.txt"), d)
         t_c = table_figures(read(os.path.join(d, "table.txt")))
+        t_i = table_figures(read(os.path.join(d, "table_ideal.txt")))
         t_l = table_figures(read(os.path.join(d, "tlff5_table.txt")))
         t_load = table_figures(read(os.path.join(d, "table_load.txt")))
         load = re.search(r"^# load ([0-9.]+) fF", read(os.path.join(d, "table_load.txt")) or "", re.M)
@@ -73,11 +115,18 @@ def main():
         aft = re.search(r"^# window after: codes L/R (\d+)/(\d+), .* margin ([0-9.]+) weight units", w, re.M)
         mc = {k: mc_figures(read(os.path.join(d, k, "mc.txt"))) for k in ("tt", "ss")}
         en = json.loads(read(os.path.join(d, "energy.json")) or "null")
+        cons, cons_notes = compact_cons(cell, d)
+        notes += [f"`{cell}` compact setup/hold {n}" for n in cons_notes]
+        lib_rec = os.path.join(ROOT, "lib", "char", f"{cell}_typ.json")
+        lib_cons = {"typ": cons_worst(json.load(open(lib_rec)))} if os.path.exists(lib_rec) else {}
         f = fig[cell] = {"compact": {"devices": comp[0], "fingers": comp[1], "nmos_fingers": comp[2]},
                          "tlff5": {"devices": lib[0], "fingers": lib[1], "nmos_fingers": lib[2]}}
         for k, (ok, dl) in t_c.items():
             f["compact"][f"table_{k}"] = ok
             f["compact"][f"clk_to_y_{k}_2fF_ps"] = dl
+        for k, (ok, dl) in t_i.items():
+            f["compact"][f"table_ideal_{k}"] = ok
+            f["compact"][f"clk_to_y_ideal_{k}_2fF_ps"] = dl
         for k, (ok, dl) in t_l.items():
             f["tlff5"][f"table_{k}"] = ok
             f["tlff5"][f"clk_to_y_{k}_2fF_ps"] = dl
@@ -92,6 +141,10 @@ def main():
         for k, m in mc.items():
             if m:
                 f["compact"][f"mc_{k}"] = m
+        for arch, cc in (("compact", cons), ("tlff5", lib_cons)):
+            for k, (su, ho) in cc.items():
+                f[arch][f"setup_{k}_ps"] = su
+                f[arch][f"hold_{k}_ps"] = ho
         if en:
             f["compact"]["energy_ratio"] = en["ratio"]
             f["compact"]["energy_pj"] = en["ours_pj"]
@@ -105,11 +158,13 @@ def main():
             floor = math.ceil(a["fingers"] / 4)
             nfloor = math.ceil(a["nmos_fingers"] / 2)
             tabs = " / ".join(f"{a.get('table_' + k, 'not run')}" for k in ("tt", "ss", "ff"))
+            tabs_i = " / ".join(f"{a.get('table_ideal_' + k, 'not run')}" for k in ("tt", "ss", "ff"))
             dly = " / ".join(fmt(a.get(f"clk_to_y_{k}_2fF_ps")) for k in ("tt", "ss", "ff"))
             mcs = " / ".join("not run" if not a.get(f"mc_{k}") else f"{a[f'mc_{k}']['right']}/{a[f'mc_{k}']['samples']}"
                              for k in ("tt", "ss"))
-            rows.append(f"| `{cell}` | {arch} | {a['devices']} | {a['fingers']} | {floor} / {nfloor} | {tabs} | {dly} | "
-                        f"{fmt(a.get('clk_to_y_tt_load_ps'))} | {fmt(a.get('window_half_width'), 2)} | "
+            cns = " / ".join(f"{fmt(a.get(f'setup_{k}_ps'))}, {fmt(a.get(f'hold_{k}_ps'))}" for k in CORNERS)
+            rows.append(f"| `{cell}` | {arch} | {a['devices']} | {a['fingers']} | {floor} / {nfloor} | {tabs} | {tabs_i} | {dly} | "
+                        f"{fmt(a.get('clk_to_y_tt_load_ps'))} | {cns} | {fmt(a.get('window_half_width'), 2)} | "
                         f"{a.get('window_codes', 'not run')} | {mcs} | "
                         f"{'not run' if 'energy_ratio' not in a else format(a['energy_pj'], '.4f') + ' (' + format(a['energy_ratio'], '.2f') + 'x)'} |")
     with open(out_md, "w") as o:
@@ -117,13 +172,16 @@ def main():
         o.write("Regenerated by `make arch-report` (mk/arch.mk, flow/arch_report.py); `make arch-mc-full` runs the 200-sample\n"
                 "Monte Carlo and `make arch-report-commit` copies the report here. tlff5 = the library cells' circuit\n"
                 "(cells/<cell>/fingers.txt), compact = the circuit under study (cells/<cell>/compact/fingers.txt, docs/arch.md).\n"
-                "Benches: `scint-vote bench --fingers` on the schematic, inputs and clock from kit-sized inverters, 2 fF on Y\n"
-                "unless the column says otherwise; Monte Carlo with the kit's mismatch sections, one sample per deck, every\n"
+                "Benches: `scint-vote bench --fingers` on the schematic, inputs and clock from kit-sized inverters (sg13g2_inv_1)\n"
+                "or, in the ideal-drive column, from ideal sources (`--drive ideal`), 2 fF on Y unless the column says\n"
+                "otherwise; the window must hold with both drives (`scint-vote window --drives inv1,ideal`); Monte Carlo with the kit's mismatch sections, one sample per deck, every\n"
                 "minterm chained, at the committed trim code.\n\n")
         o.write("| cell | circuit | devices | fingers | column floor: all / NMOS strips (sites) | tables 32 tt / ss / ff |"
-                " worst clk->Y tt / ss / ff (ps) | worst clk->Y tt at the load below (ps) | window half-width (weights) |"
+                " tables 32 with ideal drive tt / ss / ff |"
+                " worst clk->Y tt / ss / ff (ps) | worst clk->Y tt at the load below (ps) |"
+                f" worst setup, hold {' / '.join(CORNERS)} (ps) | window half-width (weights) |"
                 " trim code L/R | MC right tt / ss | energy per cycle, pJ (x the kit's in the same bench) |\n")
-        o.write("|---|---|---:|---:|---|---|---|---:|---:|---|---|---|\n")
+        o.write("|---|---|---:|---:|---|---|---|---|---:|---|---:|---|---|---|\n")
         o.write("\n".join(rows) + "\n\n")
         loads = sorted({f["compact"].get("load_fF") for f in fig.values() if f["compact"].get("load_fF")})
         o.write(f"Load of the loaded column: {', '.join(f'{x:g} fF' for x in loads) or 'not run'} (the Liberty's second "
@@ -132,8 +190,15 @@ def main():
                 "Energy: flow/ppa/energy_bench.py, the schematic beside the kit's cone + `sg13g2_dfrbp_1` (Yosys-mapped, the\n"
                 "kit's SPICE netlists) in one ngspice bench, the spec's activity and clock period; the library cells' own\n"
                 "(extracted) figures are in reports/energy_bench.json. The tlff5 rows hold the library fingers, trained on\n"
-                "the extracted netlist (their trim codes are the post-layout ones, so the schematic tables may miss).\n"
-                "Not yet measured on the compact circuit: worst-case setup and hold.\n")
+                "the extracted netlist (their trim codes are the post-layout ones, so the schematic tables may miss).\n\n"
+                "Setup and hold: the largest over every data pin and edge at the first point of the Liberty's constraint\n"
+                "index (data and CLK slews " + f"{spec.load()['liberty']['constraint_slew_ns'][0]} ns" + "), each the worst case over every sensitising minterm and\n"
+                "previous output by the push-out criterion (flow/liberty/char.py, docs/liberty.md); ideal ramps on the pins.\n"
+                "compact: `make arch-cons` (`char.py --cons-first` on the schematic, records in reports/arch_cons/,\n"
+                "checked by tests/flow/t_arch_cons.sh with the independent decks of tests/flow/indep/); tlff5: the typ\n"
+                "Liberty's record lib/char/<cell>_typ.json (the extracted layout) at the same point, typ only.\n")
+        if notes:
+            o.write("\nNot in the table: " + "; ".join(notes) + ".\n")
     json.dump(fig, open(os.path.join(os.path.dirname(os.path.abspath(out_md)), "arch.json"), "w"), indent=1,
               sort_keys=True)
 

@@ -6,6 +6,7 @@ Make:    $(shell $(PYTHON_EXE) flow/spec.py get block_sdc.clock_period_ns)
 Tcl:     set period [exec $::env(PYTHON_EXE) flow/spec.py get block_sdc.clock_period_ns]
 usage: spec.py get KEY [--spec FILE]     KEY dotted (list items by index); a list prints space-separated
        spec.py keys KEY [--spec FILE]    the keys of a mapping, space-separated (e.g. keys corners)
+       spec.py target CELL FIGURE FIELD   the FIELD (max, min) of the one target of FIGURE for CELL (no corner)
        spec.py check [--spec FILE]       validate; errors as FILE:LINE: why
 A bad file or key is an error naming FILE:LINE (exit 2), never a partial value."""
 import os
@@ -53,10 +54,10 @@ def _convert(node, path, lines, fname):
 # what every file must hold (key: type); the targets' and owed items' fields are checked in validate()
 REQUIRED = {"corners": dict, "rc_corners": dict, "corner_rc": dict, "block_sdc": dict, "derates": dict,
             "limits": dict, "liberty": dict, "owed_cells": list, "owed_blocks": list, "sweep": dict,
-            "planted": list, "targets": list, "transient": dict, "transient_check": dict}
+            "planted": list, "targets": list, "transient": dict, "transient_check": dict, "compact_owed": dict}
 FIGURES = {"area_ratio", "total_delay_ratio", "energy_ratio_same_bench", "mc_yield_design_code",
            "make_test_s_2core", "make_s_2core", "arch_fingers", "arch_mc_yield", "arch_clk_to_y_load_ps",
-           "arch_energy_ratio"}
+           "arch_energy_ratio", "arch_ideal_right"}
 
 
 def validate(s):
@@ -86,6 +87,11 @@ def validate(s):
                 raise SpecError(f"{s.where((block,))}: '{block}' lacks '{f}'")
         if s[block]["method"] not in ("gear", "trap"):
             raise SpecError(f"{s.where((block, 'method'))}: method '{s[block]['method']}' is not gear or trap")
+    for k in s["compact_owed"].get("setup_hold", None) or ():
+        if k not in s["corners"]:
+            raise SpecError(f"{s.where(('compact_owed', 'setup_hold'))}: unknown corner '{k}'")
+    if not isinstance(s["compact_owed"].get("setup_hold"), list):
+        raise SpecError(f"{s.where(('compact_owed',))}: 'compact_owed' lacks the list 'setup_hold'")
     for i, p in enumerate(s["planted"]):
         if "name" not in p or "test" not in p:
             raise SpecError(f"{s.where(('planted', i))}: a planted fault needs 'name' and 'test'")
@@ -139,6 +145,13 @@ def main(argv):
         s = load(spec_file)
         if args[:1] == ["check"] and len(args) == 1:
             print(f"{s.where()}: ok")
+            return 0
+        if args[:1] == ["target"] and len(args) == 4:
+            hits = [t for t in s["targets"] if t.get("cell") == args[1] and t["figure"] == args[2]]
+            if len(hits) != 1 or args[3] not in hits[0]:
+                raise SpecError(f"{s.where(('targets',))}: {len(hits)} targets of {args[2]} for {args[1]}"
+                                + ("" if len(hits) != 1 else f", without '{args[3]}'") + " (one expected)")
+            print(hits[0][args[3]])
             return 0
         if args[:1] not in (["get"], ["keys"]) or len(args) != 2:
             print(__doc__, file=sys.stderr)

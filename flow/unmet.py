@@ -19,7 +19,8 @@ Where each figure comes from (the command that measures it):
   make_s_2core                       reports/make_time.txt          taskset -c 0,1 make on a clean clone
   arch_fingers, arch_mc_yield,       reports/arch.json              make arch-mc-full arch-report-commit (the
   arch_clk_to_y_load_ps,                                            compact circuit, schematic level, docs/arch.md)
-  arch_energy_ratio
+  arch_energy_ratio, arch_ideal_right
+  compact_owed setup_hold            reports/arch.json              make arch-cons arch-report-commit
 """
 import json
 import os
@@ -102,6 +103,10 @@ def arch_figure(S, root, t):
         return (c["energy_ratio"], how) if "energy_ratio" in c else (None, f"not run: the compact circuit's energy "
                                                                              f"beside the kit in one bench ({how})")
     model = S["corners"][t["corner"]]["model"]
+    if t["figure"] == "arch_ideal_right":
+        k = f"table_ideal_{model[4:]}"
+        return (c[k], how) if k in c else (None, f"not run: the compact circuit's table with ideal pin drive at "
+                                                 f"{model} ({how})")
     if t["figure"] == "arch_mc_yield":
         m = c.get(f"mc_{model[4:]}")
         if not m:
@@ -115,7 +120,7 @@ def arch_figure(S, root, t):
 FIGURE = {"area_ratio": ppa_figure, "total_delay_ratio": ppa_figure, "energy_ratio_same_bench": energy_figure,
           "mc_yield_design_code": mc_figure, "make_test_s_2core": time_figure, "make_s_2core": time_figure,
           "arch_fingers": arch_figure, "arch_mc_yield": arch_figure, "arch_clk_to_y_load_ps": arch_figure,
-          "arch_energy_ratio": arch_figure}
+          "arch_energy_ratio": arch_figure, "arch_ideal_right": arch_figure}
 
 
 def target_rows(S, root):
@@ -169,6 +174,21 @@ def owed_rows(S, root, build):
     if n is None or n < sw["functions"]:
         rows.append(f"function sweep: {0 if n is None else n} of {sw['functions']} threshold functions built "
                     f"({sw['report']}{' missing' if not os.path.exists(p) else ''})")
+    return rows
+
+
+def compact_rows(S, root):
+    """The compact circuit's owed benches (spec compact_owed): worst setup and hold at each corner, for every cell
+    with compact figures in reports/arch.json (absent, or its record stale, when arch.json has no setup there)."""
+    p = os.path.join(root, "reports", "arch.json")
+    if not os.path.exists(p):
+        return ["compact circuit: reports/arch.json missing (make arch-report-commit)"]
+    rows = []
+    for cell, d in sorted(json.load(open(p)).items()):
+        miss = [k for k in S["compact_owed"]["setup_hold"] if f"setup_{k}_ps" not in d.get("compact", {})]
+        if miss:
+            rows.append(f"compact circuit {cell}: worst setup/hold not measured or stale at {', '.join(miss)} "
+                        f"(make arch-cons arch-report-commit)")
     return rows
 
 
@@ -239,6 +259,7 @@ def library_rows(root, build):
 
 def unmet(S, root, build):
     return (target_rows(S, root) + owed_rows(S, root, build) + library_rows(root, build) + corner_rows(S, root)
+            + compact_rows(S, root)
             + planted_rows(S, root))
 
 

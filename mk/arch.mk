@@ -23,6 +23,12 @@ $(ARCH)/%/table.txt: cells/$$*/compact/fingers.txt $(SV)
 	@t=$$(flow/ngspice/verilog_table.sh $*) && $(SV) bench $* --fingers $< --corners tt,ss,ff --table $$t \
 	  --work $(@D)/bench > $@.tmp; mv $@.tmp $@; echo "arch: $*: $$(grep '^# [a-z][a-z] (' $@ | sed 's/^# //' | tr '\n' ';')"
 
+# the same tables with ideal pin and clock drivers (the Liberty's ideal ramps, docs/arch.md "Pin drive")
+$(ARCH)/%/table_ideal.txt: cells/$$*/compact/fingers.txt $(SV)
+	@mkdir -p $(@D)
+	@t=$$(flow/ngspice/verilog_table.sh $*) && $(SV) bench $* --fingers $< --corners tt,ss,ff --table $$t --drive ideal \
+	  --work $(@D)/bench_ideal > $@.tmp; mv $@.tmp $@; echo "arch: $*: ideal drive: $$(grep '^# [a-z][a-z] (' $@ | sed 's/^# //' | tr '\n' ';')"
+
 # the compact circuit at tt with the Liberty's second load point on Y (the target's load), and the library's tlff5
 # fingers in the same bench as the compact table
 ARCH_LOAD_FF := $(shell $(PYTHON_EXE) -c "print(round($$($(PYTHON_EXE) flow/spec.py get liberty.delay_load_pf.1) * 1000, 3))")
@@ -43,7 +49,7 @@ $(ARCH)/%/energy.json: cells/$$*/compact/fingers.txt flow/ppa/energy_bench.py sp
 
 $(ARCH)/%/window.txt: cells/$$*/compact/fingers.txt $(SV)
 	@mkdir -p $(@D)
-	@$(SV) window $* --fingers $< --corners tt,ss --work $(@D)/window --fingers-out $(@D)/fingers_centred.txt > $@.tmp \
+	@$(SV) window $* --fingers $< --corners tt,ss --drives inv1,ideal --work $(@D)/window --fingers-out $(@D)/fingers_centred.txt > $@.tmp \
 	  2> $(@D)/window.log && mv $@.tmp $@ && grep '^# window' $@ | sed 's/^# /arch: $*: /'
 
 # chunk k of corner c: samples from seed 1 + k * ARCH_MC_CHUNK (one sample per deck, every minterm chained); the
@@ -61,7 +67,7 @@ $(ARCH)/%/mc.txt: $$(foreach k,$$(ARCH_MC_CHUNKS),$(ARCH)/$$*/$(ARCH_MC_TAG)/$$(
 	@c=$$(echo $* | cut -d/ -f1); $(PYTHON_EXE) flow/postlayout/mc_merge.py $$(flow/ngspice/verilog_table.sh $$c) \
 	  $@.tmp $(@D)/mc.csv $(filter %.chunk,$^) && mv $@.tmp $@ && grep '^# mc mos' $@ | sed "s/^# /arch: $$c: /"
 
-ARCH_PARTS := $(foreach c,$(ARCH_CELLS),$(ARCH)/$(c)/table.txt $(ARCH)/$(c)/table_load.txt $(ARCH)/$(c)/tlff5_table.txt $(ARCH)/$(c)/window.txt $(ARCH)/$(c)/energy.json \
+ARCH_PARTS = $(foreach c,$(ARCH_CELLS),$(ARCH)/$(c)/compact_sim.sp $(ARCH)/$(c)/table.txt $(ARCH)/$(c)/table_ideal.txt $(ARCH)/$(c)/table_load.txt $(ARCH)/$(c)/tlff5_table.txt $(ARCH)/$(c)/window.txt $(ARCH)/$(c)/energy.json \
                 $(foreach k,$(ARCH_MC_CORNERS),$(ARCH)/$(c)/$(k)/mc.txt))
 arch-window: $(foreach c,$(ARCH_CELLS),$(ARCH)/$(c)/window.txt)
 arch-report: $(ARCH_PARTS) flow/arch_report.py
@@ -71,3 +77,57 @@ arch-mc-full:
 	@$(MAKE) --no-print-directory arch-report ARCH_MC_SAMPLES=200 ARCH_MC_CHUNK=25
 arch-report-commit: arch-report
 	@cp $(ARCH)/arch_report.md reports/arch.md && cp $(ARCH)/arch.json reports/arch.json
+
+# ---- setup and hold of the compact circuit (docs/arch.md "Setup and hold"): flow/liberty/char.py --cons-first on
+# the schematic (CELL_sim, sense nodes brought out), at the first constraint index point, worst case over every
+# sensitising minterm and previous output, at every corner of the spec. A long run (about 10 min a cell and corner on
+# 4 cores), not part of `make`: `make arch-cons` writes build/arch/<cell>/cons_<corner>.json and copies them to
+# reports/arch_cons/ (committed; the report reads those and names a record whose netlist no longer matches the
+# schematic as stale). The netlist is rewritten only when its text changes, so a rebuilt binary voids no record.
+ARCH_CORNERS    := $(shell $(PYTHON_EXE) flow/spec.py keys corners)
+ARCH_CONS_DIR   := reports/arch_cons
+# kept when made on the way to another target (make deletes such intermediates otherwise)
+.PRECIOUS: $(ARCH)/%/compact_sim.sp $(ARCH)/%/train.md
+$(ARCH)/%/compact_sim.sp: cells/$$*/compact/fingers.txt $(SV)
+	@mkdir -p $(@D)
+	@$(SV) schematic $* --fingers $< --sim -o $@.tmp > /dev/null && { cmp -s $@.tmp $@ && rm $@.tmp || mv $@.tmp $@; }
+define ARCH_CONS_RULE
+$(ARCH)/%/cons_$(1).json: $(ARCH)/%/compact_sim.sp cells/$$$$*/compact/fingers.txt flow/liberty/char.py
+	@echo "arch: $$*: setup/hold at $(1), first constraint point (char.py --cons-first)"
+	@$(PYTHON_EXE) flow/liberty/char.py $$* $$< $(1) $$@ --cons-first --fingers cells/$$*/compact/fingers.txt \
+	  --jobs $(NPROC) 2> $$(@D)/cons_$(1).log || { tail -5 $$(@D)/cons_$(1).log; exit 1; }
+endef
+$(foreach k,$(ARCH_CORNERS),$(eval $(call ARCH_CONS_RULE,$(k))))
+.PHONY: arch-cons
+# one record at a time, each with all NPROC ngspice workers
+arch-cons: $(SV)
+	@mkdir -p $(ARCH_CONS_DIR) && for c in $(ARCH_CELLS); do for k in $(ARCH_CORNERS); do \
+	  $(MAKE) --no-print-directory -j1 $(ARCH)/$$c/cons_$$k.json || exit 1; \
+	  cp $(ARCH)/$$c/cons_$$k.json $(ARCH_CONS_DIR)/$${c}_$$k.json; done; done
+	@echo "arch: setup/hold records in $(ARCH_CONS_DIR)/"
+
+# ---- training of the compact circuit (docs/arch.md "Training"): from all-ones at tt and ss with the handicap sweep
+# (`scint-vote train --robust`, the steps of mk/train.mk; the sweep keeps no solution over the spec's arch_fingers
+# target of the cell), then window centring of the trained codes. A long run,
+# not part of `make`: `make arch-train` writes build/arch/<cell>/train.md, trained.txt, trained_window.txt and
+# trained_centred.txt, one cell at a time with all NPROC workers, and reports/arch_train.md (committed).
+$(ARCH)/%/train.md: cells/$$*/compact/fingers.txt | $(SV)
+	@mkdir -p $(@D)
+	@echo "arch: $*: training from all-ones with the handicap sweep (progress in $(@D)/train.log)"
+	@$(SV) train $* --fingers $< --init ones --corners tt,ss --robust --steps $(TRAIN_STEPS) --jobs $(NPROC) \
+	  --finger-budget $$($(PYTHON_EXE) flow/spec.py target $* arch_fingers max) \
+	  --work $(@D)/train --fingers-out $(@D)/trained.txt --report $@.tmp 2> $(@D)/train.log > /dev/null \
+	  && mv $@.tmp $@ || { tail -5 $(@D)/train.log; exit 1; }
+$(ARCH)/%/trained_window.txt: $(ARCH)/%/train.md
+	@$(SV) window $* --fingers $(@D)/trained.txt --corners tt,ss --drives inv1,ideal --jobs $(NPROC) --work $(@D)/trained_window \
+	  --fingers-out $(@D)/trained_centred.txt > $@.tmp 2> $(@D)/trained_window.log && mv $@.tmp $@ \
+	  || { tail -5 $(@D)/trained_window.log; exit 1; }
+.PHONY: arch-train
+arch-train: $(SV)
+	@for c in $(ARCH_CELLS); do $(MAKE) --no-print-directory -j1 $(ARCH)/$$c/trained_window.txt || exit 1; done
+	@{ echo "# Training of the compact circuit"; echo; \
+	   echo "Regenerated by \`make arch-train\` (mk/arch.mk): \`scint-vote train CELL --fingers cells/CELL/compact/fingers.txt"; \
+	   echo "--init ones --corners tt,ss --robust --steps $(TRAIN_STEPS)\`, then \`scint-vote window\` on the trained fingers."; \
+	   echo; for c in $(ARCH_CELLS); do cat $(ARCH)/$$c/train.md; echo "Window of the trained codes at tt and ss:"; echo; \
+	   grep '^# window' $(ARCH)/$$c/trained_window.txt | sed 's/^# /    /'; echo; done; } > reports/arch_train.md
+	@echo "arch: training report in reports/arch_train.md"

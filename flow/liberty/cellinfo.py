@@ -38,13 +38,15 @@ def read_fingers(cells_dir, cell):
 
 
 class Cell:
-    """netlist None: the function only (no deck can be written)."""
+    """netlist None: the function only (no deck can be written). fingers: the fingers file (function and trim codes),
+    default cells_dir/CELL/fingers.txt (the compact circuit's is cells/CELL/compact/fingers.txt)."""
 
-    def __init__(self, cell, netlist, corner, cells_dir="cells"):
+    def __init__(self, cell, netlist, corner, cells_dir="cells", fingers=None):
         self.name, self.corner = cell, corner
         self.netlist = os.path.abspath(netlist) if netlist else None
         self.lib, self.vdd, self.temp = CORNERS[corner]
-        self.w, self.t, self.code, self.ntrim = read_fingers(cells_dir, cell)
+        self.fingers = fingers or os.path.join(cells_dir, cell, "fingers.txt")
+        self.w, self.t, self.code, self.ntrim = read_fingers_file(self.fingers)
         self.extracted = bool(netlist) and f".subckt {cell}_sim " in open(netlist).read().lower()
         self.trims = [f"T{s}_{k}" for s in "LR" for k in range(self.ntrim[s])]
 

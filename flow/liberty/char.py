@@ -2,8 +2,8 @@
 """Liberty characterisation of a threshold flip-flop with ngspice (PSP103 through OSDI), worst case over data and
 history.
 
-usage: char.py CELL NETLIST.sp CORNER OUT.json [--jobs N]
-               [--quick | --leakage-only | --arcs-only | --cons-only | --survey-only [--survey-smallest]]
+usage: char.py CELL NETLIST.sp CORNER OUT.json [--jobs N] [--fingers FILE]
+               [--quick | --leakage-only | --arcs-only | --cons-only | --cons-first | --survey-only [--survey-smallest]]
   NETLIST.sp  a SPICE subcircuit of CELL (ports A B C D E CLK TL_k.. TR_k.. Y VDD VSS [N1 N2]), the extracted one
   CORNER      a corner of spec/scint.yaml (typ, slow, fast: its model section, VDD and temperature)
   --quick        CLK->Y at one grid point (index_1[1], index_2[1]), worst over every switching case (check_arc.py)
@@ -11,6 +11,8 @@ usage: char.py CELL NETLIST.sp CORNER OUT.json [--jobs N]
                  every switching case (the survey test)
   --arcs-only    re-make the survey and every CLK->Y table of an existing OUT.json, keep the rest
   --cons-only    re-make the setup/hold tables of an existing OUT.json, keep the rest
+  --cons-first   a new OUT.json with setup/hold at the first index point only (the compact circuit's report)
+  --fingers      the fingers file of the netlist (default cells/CELL/fingers.txt)
   --leakage-only re-measure the leakage entries of an existing OUT.json
 
 All pins are driven by ideal ramps (the Liberty convention: index slews are 20-80 %); the trim pins sit at the trained
@@ -37,6 +39,7 @@ all processes from one pool of --jobs workers. What is measured, and how the wor
 """
 import argparse
 import concurrent.futures as cf
+import hashlib
 import json
 import os
 import shutil
@@ -328,11 +331,13 @@ def fails_at(cell, pool, group, cases, sd, sc, ref, value):
     return bad
 
 
-def constraint_tables(cell, pool, ex):
+def first_point(cell, pool, ex):
+    """Every case of every group searched at the first index point (smallest data and CLK slews). Returns the
+    groups, the push-out references, the sweep (per case its value, or a bound for a case dropped as not among the
+    worst) and the candidates (the worst cases, within CAND_MARGIN of the worst, at most CAND_MAX)."""
     groups = cons_groups(cell)
     ref = references(cell, pool, groups)
     log(cell, f"constraints: {len(groups)} pin/edge/kind groups, push-out references done")
-    # first point: every case
     u0 = {"setup": -0.1, "hold": -0.12}
     first = {g: ex.submit(search_point, cell, pool, g, lst, CONS[0], CONS[0], ref, [u0[g[2]]] * len(lst), 0.1,
                           CAND_MARGIN) for g, lst in groups.items()}
@@ -346,6 +351,25 @@ def constraint_tables(cell, pool, ex):
         order = sorted(found, key=lambda k: us[k])
         cand[g] = [k for k in order if us[k] <= us[order[0]] + CAND_MARGIN][:CAND_MAX]
     log(cell, "constraints: every case searched at the first index point")
+    return groups, ref, sweep, cand
+
+
+def table_name(g):
+    pin, new, kind = g
+    return f"{kind}_{pin}_{'rise' if new else 'fall'}"
+
+
+def constraint_first(cell, pool, ex):
+    """Setup and hold of every data pin and edge at the first index point only, worst case over every sensitising
+    minterm and previous output: {table: value}, {table: worst case}, the sweep."""
+    groups, ref, sweep, cand = first_point(cell, pool, ex)
+    val = {table_name(g): sweep[g][cand[g][0]]["value"] for g in groups}
+    worst = {table_name(g): f"{sweep[g][cand[g][0]]['m']}/Y0={sweep[g][cand[g][0]]['prev']}" for g in groups}
+    return val, worst, {table_name(g): sweep[g] for g in groups}
+
+
+def constraint_tables(cell, pool, ex):
+    groups, ref, sweep, cand = first_point(cell, pool, ex)
     tables = {g: [[None] * 4 for _ in CONS] for g in groups}
     which = {g: [[None] * 4 for _ in CONS] for g in groups}
 
@@ -403,10 +427,8 @@ def constraint_tables(cell, pool, ex):
                 fut[(g, i, j)] = ex.submit(point, g, i, j, -est - 2 * cons.RES, 4 * cons.RES)
     for (g, i, j), f in fut.items():
         tables[g][i][j], which[g][i][j] = f.result()
-    out = {f"{kind}_{pin}_{'rise' if new else 'fall'}": tables[(pin, new, kind)] for pin, new, kind in groups}
-    worst = {f"{kind}_{pin}_{'rise' if new else 'fall'}": which[(pin, new, kind)] for pin, new, kind in groups}
-    sw = {f"{kind}_{pin}_{'rise' if new else 'fall'}": sweep[(pin, new, kind)] for pin, new, kind in groups}
-    return out, worst, sw
+    return ({table_name(g): tables[g] for g in groups}, {table_name(g): which[g] for g in groups},
+            {table_name(g): sweep[g] for g in groups})
 
 
 # ---------------------------------------------------------------- data-pin energy, capacitance, leakage
@@ -533,6 +555,10 @@ def main():
     g.add_argument("--arcs-only", action="store_true",
                    help="re-make the survey and the CLK->Y tables (delays, transitions, energies, CLK energy) of an "
                         "existing OUT.json and keep the rest")
+    ap.add_argument("--fingers", help="the fingers file (default cells/CELL/fingers.txt)")
+    g.add_argument("--cons-first", action="store_true",
+                   help="a new OUT.json with setup/hold of every data pin and edge at the first index point only "
+                        "(worst case over every sensitising minterm and previous output)")
     g.add_argument("--cons-only", action="store_true",
                    help="re-make the setup/hold tables, their worst cases and the first-point sweep of an existing "
                         "OUT.json and keep the rest")
@@ -542,7 +568,7 @@ def main():
     # a private copy of the netlist: a make that re-extracts the cell meanwhile must not pull it from under the decks
     net = os.path.join(wd, "cell.spice")
     shutil.copy(a.netlist, net)
-    cell = Cell(a.cell, net, a.corner)
+    cell = Cell(a.cell, net, a.corner, fingers=a.fingers)
     ex = cf.ThreadPoolExecutor(256)  # orchestration threads; the simulations themselves wait for pool workers
     t_start = time.time()
     tmp = a.out + ".tmp"
@@ -557,6 +583,12 @@ def main():
             res = json.load(open(a.out))
             res["constraints"], res["cons_worst"], res["cons_sweep"] = constraint_tables(cell, pool, ex)
             res["method"] = method()
+        elif a.cons_first:
+            res = {"cell": a.cell, "corner": a.corner, "lib": cell.lib, "vdd": cell.vdd, "temp": cell.temp,
+                   "netlist": a.netlist, "fingers": cell.fingers, "method": method(),
+                   "netlist_sha256": hashlib.sha256(open(net, "rb").read()).hexdigest(),
+                   "point": {"data_slew": CONS[0], "clk_slew": CONS[0], "load": CONS_LOAD}}
+            res["cons_first"], res["cons_worst"], res["cons_sweep"] = constraint_first(cell, pool, ex)
         elif a.quick or a.survey_only:
             pts = ([(SLEW[1], LOAD[1])] if a.quick else [(SLEW[0], LOAD[0])] if a.survey_smallest else
                    [(SLEW[i], LOAD[j]) for i in (0, 6) for j in (0, 6)])

@@ -2,6 +2,7 @@
 #include <algorithm>
 #include <chrono>
 #include <map>
+#include <memory>
 #include <cmath>
 #include <cstring>
 #include <filesystem>
@@ -171,13 +172,16 @@ std::string fingers_line(const Fingers& f) {
 }  // namespace
 
 int cmd_schematic(int argc, char** argv) {
-  Args a = parse(argc, argv, {"spice"});
+  Args a = parse(argc, argv, {"spice", "sim"});
   if (a.pos.size() != 1)
-    throw Error("usage: scint-vote schematic CELL [--cells DIR] [--fingers FILE (default cells/CELL/fingers.txt)] [-o FILE] [--spice]");
+    throw Error("usage: scint-vote schematic CELL [--cells DIR] [--fingers FILE (default cells/CELL/fingers.txt)] [-o FILE]\n"
+                "       [--spice | --sim (SPICE subcircuit CELL_sim with the sense nodes N1 N2 as two more ports)]");
   std::string cell = a.pos[0], dir = cell_dir(a, cell);
   Fingers f = read_fingers(a.get("fingers", dir + "/fingers.txt"));
-  std::string out = a.get("o", dir + "/" + cell + (a.has("spice") ? ".sp" : ".cdl"));
-  write_text(out, a.has("spice") ? cell_spice(cell, f, false) : cell_cdl(cell, f));
+  const bool spice = a.has("spice") || a.has("sim");
+  if (a.has("spice") && a.has("sim")) throw Error("schematic: --spice and --sim exclude each other");
+  std::string out = a.get("o", dir + "/" + cell + (spice ? ".sp" : ".cdl"));
+  write_text(out, spice ? cell_spice(cell, f, a.has("sim")) : cell_cdl(cell, f));
   std::cout << "wrote " << out << " (" << cell_devices(f).size() << " transistors)\n";
   return 0;
 }
@@ -324,6 +328,7 @@ int cmd_bench(int argc, char** argv) {
   if (a.pos.size() != 1)
     throw Error("usage: scint-vote bench CELL [--corners tt,ss,ff] [--jobs N] [--handicap FF] [--table T] [--work DIR]\n"
                 "       [--method gear|trap] [--maxstep PS] (default: spec/scint.yaml transient:) [--load FF (on Y, default 2)]\n"
+                "       [--drive inv1|ideal (pin drivers: sg13g2_inv_1 sizes, default, or ideal sources)]\n"
                 "       [--fingers FILE (default cells/CELL/fingers.txt)] [--netlist CELL_sim.spice | --post]\n"
                 "       [--mc SAMPLES [--copies K] [--seed S] [--csv FILE] [--lib-suffix _mismatch] [--tstep PS] [--trtol X] [--chain]\n"
                 "        [--trim-search STEPS]]");
@@ -335,6 +340,8 @@ int cmd_bench(int argc, char** argv) {
   if (a.has("mc")) return bench_mc(a, cell, f, ref, corners, work);
   NgspiceSim sim(cell, corners, work, std::stoi(a.get("jobs", "0")));
   sim.tran = transient_of(a);
+  sim.drive = a.get("drive", "inv1");
+  driver_subckt(sim.drive);  // refuses an unknown drive before any simulation
   sim.load_fF = std::stod(a.get("load", "2"));
   if (sim.load_fF <= 0) throw Error("bench: --load must be > 0 (fF on Y)");
   set_netlist(a, sim, cell, work, nullptr);
@@ -369,7 +376,8 @@ int cmd_train(int argc, char** argv) {
         "usage: scint-vote train CELL [--corners tt,ss] [--jobs N] [--init file|ones] [--max-iter N] [--table T]\n"
         "       [--robust] [--steps 0.1,0.2,...] [--sweep-max-iter N] [--write] [--report FILE] [--csv FILE]\n"
         "       [--work DIR] [--quiet] [--fingers FILE] [--fingers-out FILE] [--post] [--modes batch,single,trim]\n"
-        "       [--method gear|trap] [--maxstep PS] (default: spec/scint.yaml transient:)");
+        "       [--method gear|trap] [--maxstep PS] (default: spec/scint.yaml transient:)\n"
+        "       [--finger-budget N (the robustness sweep keeps no solution of more fingers)]");
   auto wall0 = std::chrono::steady_clock::now();
   std::string cell = a.pos[0], dir = cell_dir(a, cell), ffile = a.get("fingers", dir + "/fingers.txt");
   Fingers f = read_fingers(ffile);
@@ -438,7 +446,15 @@ int cmd_train(int argc, char** argv) {
   double best_c = 0;
   std::vector<std::string> sweep_rows;
   int total_iter = r0.iterations, total_updates = r0.updates;
-  if (a.has("robust")) {
+  const int budget = std::stoi(a.get("finger-budget", "0"));
+  if (budget < 0) throw Error("--finger-budget must be >= 0 (0: none)");
+  // a plain solution already over the budget is kept as it is (the budget is a target, not a bound of the search):
+  // the sweep could only add fingers
+  const bool over = budget > 0 && total_fingers(r0.f) > budget;
+  if (over)
+    std::cerr << "the plain solution has " << total_fingers(r0.f) << " fingers, over the budget of " << budget
+              << ": no robustness sweep\n";
+  if (a.has("robust") && !over) {
     std::vector<double> steps;
     std::stringstream ss(a.get("steps", "0.1,0.2,0.3,0.5,0.75,1,1.5,2,3,4,6,8"));
     for (std::string it; std::getline(ss, it, ',');) steps.push_back(std::stod(it));
@@ -458,6 +474,16 @@ int cmd_train(int argc, char** argv) {
       std::cerr << "handicap " << c << " fF: " << (r.converged ? "converged" : "no convergence (" + r.why + ")")
                 << " after " << r.iterations << " iterations: " << fingers_line(r.f) << "\n";
       if (!r.converged) break;
+      // a finger budget (the compact circuit's target): a solution that buys robustness with more fingers than the
+      // budget ends the sweep and is not kept (the handicap grows every leg alike: maj3 went to w=5 at 2 fF)
+      if (budget > 0 && total_fingers(r.f) > budget) {
+        std::string& row = sweep_rows.back();  // "| ... |": the note goes before the closing bar
+        row = row.substr(0, row.size() - 2) + " (" + std::to_string(total_fingers(r.f)) +
+              " fingers, over the finger budget " + std::to_string(budget) + ": not kept) |";
+        std::cerr << "handicap " << c << " fF: " << total_fingers(r.f) << " fingers, over the budget of " << budget
+                  << ": the sweep ends, the previous solution is kept\n";
+        break;
+      }
       best = r;
       best_c = c;
     }
@@ -526,6 +552,9 @@ int cmd_train(int argc, char** argv) {
       << " finger steps: " << fingers_line(r0.f) << " |\n";
   if (a.has("robust"))
     rep << "| largest converged handicap | " << fmt(best_c, 2) << " fF: " << fingers_line(best.f) << " |\n";
+  if (budget > 0)
+    rep << "| finger budget | " << budget << "; kept solution " << total_fingers(best.f) << " fingers"
+        << (over ? " (the plain solution is over it: no sweep)" : "") << " |\n";
   rep << "| perceptron bound 2n||V*||^2/delta^2 (delta = 1 finger) | " << fmt(kmax, 0) << " vs " << total_updates
       << " finger steps in " << total_iter << " iterations (all trainings) |\n";
   rep << "| gap before robustness (G_L-G_R, on " << mstr(g0.on) << " vs off " << mstr(g0.off) << ") | "
@@ -567,15 +596,32 @@ int cmd_window(int argc, char** argv) {
   Args a = parse(argc, argv, {"post"});
   if (a.pos.size() != 1)
     throw Error("usage: scint-vote window CELL [--fingers FILE] [--corners tt,ss] [--table T] [--jobs N] [--work DIR]\n"
-                "       [--netlist CELL_sim.spice] [--method gear|trap] [--maxstep PS] [--fingers-out FILE]");
+                "       [--netlist CELL_sim.spice] [--method gear|trap] [--maxstep PS] [--fingers-out FILE]\n"
+                "       [--drives inv1,ideal (pin drivers the window must hold for; default inv1)]");
   std::string cell = a.pos[0], dir = cell_dir(a, cell), ffile = a.get("fingers", dir + "/fingers.txt");
   Fingers f = read_fingers(ffile);
   Table ref = reference_table(a, f, ffile);
   auto corners = parse_corners(a.get("corners", "tt,ss"));
   std::string work = a.get("work", "build/window/" + cell);
-  NgspiceSim sim(cell, corners, work, std::stoi(a.get("jobs", "0")));
-  sim.tran = transient_of(a);
-  set_netlist(a, sim, cell, work, nullptr);
+  // one bench per pin drive; a setting is right only when every minterm is right with every drive at every corner
+  std::vector<std::string> drives;
+  {
+    std::stringstream ds(a.get("drives", "inv1"));
+    for (std::string d; std::getline(ds, d, ',');) {
+      driver_subckt(d);  // refuses an unknown drive before any simulation
+      drives.push_back(d);
+    }
+    if (drives.empty()) throw Error("--drives: no drive named (inv1, ideal)");
+  }
+  std::vector<std::unique_ptr<NgspiceSim>> sims;
+  for (auto& d : drives) {
+    sims.push_back(std::make_unique<NgspiceSim>(cell, corners, work + "/" + d, std::stoi(a.get("jobs", "0"))));
+    sims.back()->tran = transient_of(a);
+    sims.back()->drive = d;
+    set_netlist(a, *sims.back(), cell, work + "/" + d, nullptr);
+  }
+  NgspiceSim& sim = *sims.front();
+  const std::string where = a.get("corners", "tt,ss") + " with drive " + a.get("drives", "inv1");
   // trim unit width: finger_w T for the compact circuit's graded one-finger legs, finger_w T per finger in tlff5
   auto width = [&](int side, int code) { return f.trim_fingers(side, code) * f.finger_wt; };
   struct Point { int cl, cr; double bias; int right = -1; };
@@ -600,16 +646,27 @@ int cmd_window(int argc, char** argv) {
     if (p.right >= 0) return p.right;
     Fingers g = f;
     g.code[0] = p.cl, g.code[1] = p.cr;
-    auto tabs = sim.classify(g, ref, 0);
     p.right = 1;
-    for (auto& t : tabs) p.right &= t == ref;
+    for (auto& s : sims)
+      for (auto& t : s->classify(g, ref, 0)) p.right &= t == ref;
     std::cerr << "  window " << cell << ": codes L/R " << p.cl << "/" << p.cr << ", bias " << fmt(p.bias, 3) << " um: "
-              << (p.right ? "every minterm right" : "a minterm wrong") << " at " << a.get("corners", "tt,ss") << "\n";
+              << (p.right ? "every minterm right" : "a minterm wrong") << " at " << where << "\n";
     return p.right;
   };
-  if (!evaluate(axis[start])) throw Error(ffile, "the current trim codes " + std::to_string(f.code[0]) + "/" +
-                                                     std::to_string(f.code[1]) + " are not right at every corner: train first");
-  size_t lo = start, hi = start;
+  // a setting wrong with one of the drives (a code trained with one drive only): the nearest right setting on the
+  // axis, nearer first, the lower bias first at equal distance; none right anywhere is an error
+  size_t seed = start;
+  if (!evaluate(axis[start])) {
+    bool found = false;
+    for (size_t k = 1; !found && k < axis.size(); ++k)
+      for (long i : {long(start) - long(k), long(start) + long(k)})
+        if (!found && i >= 0 && i < long(axis.size()) && evaluate(axis[size_t(i)])) seed = size_t(i), found = true;
+    if (!found)
+      throw Error(ffile, "no trim setting is right at every corner with every drive (" + where + "): train first");
+    std::cerr << "  window " << cell << ": codes " << f.code[0] << "/" << f.code[1] << " are wrong with drive "
+              << a.get("drives", "inv1") << "; the window grows from " << axis[seed].cl << "/" << axis[seed].cr << "\n";
+  }
+  size_t lo = seed, hi = seed;
   while (lo > 0 && evaluate(axis[lo - 1])) --lo;
   while (hi + 1 < axis.size() && evaluate(axis[hi + 1])) ++hi;
   // window edges half-way to the first wrong setting; a window that reaches the end of the banks is open there
@@ -628,7 +685,7 @@ int cmd_window(int argc, char** argv) {
   sim.conductances(out, corners[0], gl1, gr1);
   auto g0 = gap_of(ref, gl0, gr0), g1 = gap_of(ref, gl1, gr1);
   auto margin = [&](double b) { return std::min(b - e_lo, e_hi - b) / unit; };
-  std::cout << "# window " << cell << " (" << out.arch << "), corners " << a.get("corners", "tt,ss") << "\n";
+  std::cout << "# window " << cell << " (" << out.arch << "), corners " << where << "\n";
   std::cout << "# window bias " << fmt(e_lo, 3) << (open_lo ? " (end of the banks)" : "") << " .. " << fmt(e_hi, 3)
             << (open_hi ? " (end of the banks)" : "") << " um, half-width " << fmt((e_hi - e_lo) / 2 / unit, 3)
             << " weight units\n";
@@ -639,7 +696,8 @@ int cmd_window(int argc, char** argv) {
             << " uS\n";
   if (a.has("fingers-out"))
     write_fingers(out, a.get("fingers-out", ""), "Trim codes centred in their window by `scint-vote window " + cell +
-                                                     " --corners " + a.get("corners", "tt,ss") + "`.");
+                                                     " --corners " + a.get("corners", "tt,ss") + " --drives " +
+                                                     a.get("drives", "inv1") + "`.");
   return 0;
 }
 }  // namespace sv

@@ -98,6 +98,12 @@ const char* kDriver =
     "XN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1\n"
     "XP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1\n"
     ".ends\n";
+// The ideal driver (the Liberty's convention, flow/liberty/char.py): an inverting source without output resistance,
+// so the pins keep their ramps when the leg sources fall at the clock edge and couple into the leg gates.
+const char* kIdealDriver =
+    ".subckt drv Y A VDD VSS\n"
+    "BD Y VSS V=V(VDD,VSS)-V(A,VSS)\n"
+    ".ends\n";
 
 
 // Runs `ngspice -b` on every deck in parallel; returns each deck's stdout.
@@ -127,6 +133,15 @@ std::vector<std::string> run_pool(const std::string& dir, const std::vector<std:
   return out;
 }
 
+}  // namespace
+
+const char* driver_subckt(const std::string& drive) {
+  if (drive == "inv1") return kDriver;
+  if (drive == "ideal") return kIdealDriver;
+  throw Error("input drive '" + drive + "' is not inv1 or ideal");
+}
+
+namespace {
 bool meas(const std::string& log, const std::string& name, double& v) {
   std::regex re("\\n" + name + R"(\s*=\s*([-+0-9.eE]+))");
   std::smatch m;
@@ -197,7 +212,7 @@ std::vector<std::vector<MintermRun>> NgspiceSim::run_all(const Fingers& f, const
     for (int g0 = 0; g0 < kMinterms; g0 += kGroup) {
       std::ostringstream d;
       d << "* " << cell_ << " minterms " << g0 << ".." << g0 + kGroup - 1 << " corner " << c.name << "\n";
-      d << ".lib cornerMOSlv.lib " << c.lib << "\n" << cell_sp << kDriver;
+      d << ".lib cornerMOSlv.lib " << c.lib << "\n" << cell_sp << driver_subckt(drive);
       d << ".temp " << c.temp << "\n" << tran.options_line() << "\n";
       d << "VDD vdd 0 " << v << "\n";
       d << "VCK ck0 0 PULSE(" << v << " 0 " << t1 << " " << tr << " " << tr << " " << per / 2 - tr << " " << per << ")\n";

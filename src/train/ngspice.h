@@ -50,6 +50,10 @@ struct MintermRun {
   double delay_ps = -1;  // CLK rise (50%) to Y (50%) on the evaluating edge, -1 if Y did not switch
 };
 
+// The benches' input and clock driver subcircuit `drv Y A VDD VSS` (an inverter): "inv1", the kit's sg13g2_inv_1
+// sizes, or "ideal", an inverting source without output resistance (the Liberty's ideal ramps). Throws on another.
+const char* driver_subckt(const std::string& drive);
+
 class NgspiceSim : public Simulator {
  public:
   // Decks run in WORKDIR/run-<pid> (removed again unless an error is thrown or SV_KEEP_SIM is set).
@@ -69,6 +73,7 @@ class NgspiceSim : public Simulator {
 
   Transient tran = default_transient();  // settings of the decks run_all writes
   double load_fF = 2;                     // capacitance on Y in run_all's benches
+  std::string drive = "inv1";             // pin drivers of run_all's benches: inv1 (sg13g2_inv_1 sizes) or ideal
 
   long sims = 0;        // minterm benches simulated so far (+ G_L/G_R op runs)
   long decks_run = 0;   // ngspice transient decks run so far

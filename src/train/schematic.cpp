@@ -13,6 +13,7 @@ namespace {
 constexpr double kInvN = 0.74, kInvP = 1.12, kPre = 1.0, kFootW = 0.87, kDisW = 0.66;
 constexpr int kFootNf = 9, kDisNf = 3;
 constexpr int kCompactFootNf = 2;  // the compact circuit's foot (docs/arch.md)
+constexpr int kBufferWeight = 2;   // the compact circuit: inputs of this weight or more drive LIN through a buffer
 // Internal clock buffer CLK -> CKN -> CKI (two inverters of sg13g2_inv_1 size): the buffer, not the block's clock
 // tree, sets the edge on the foot and the precharge gates, so the race between LIN and RIN does not depend on the CLK
 // slew. With the foot on the CLK pin, a 20 ps edge discharged N5B and N6B within 10 ps of each other and the sense
@@ -135,7 +136,16 @@ std::vector<Device> compact_devices(const Fingers& f) {
     const int k = (f.w[i] + 1) / 2;  // one inverter finger pair per two leg fingers it drives
     n("MNR" + x, "R" + x, x, "VSS", k, kInvN);
     p("MPR" + x, "R" + x, x, "VDD", k, kInvP);
-    n("MWL" + x, "N5B", x, "NT", f.w[i], fw, true);
+    // An input of weight >= kBufferWeight drives its LIN legs through a second inverter (L_i = not R_i), not from
+    // the pin: when CLK rises the legs' common source falls and pulls their gates down through the driver, so a
+    // pin that drives many leg fingers itself makes the decision depend on the user's driver (seed4's A, 5 fingers:
+    // the trim windows with sg13g2_inv_1 drivers and with ideal sources did not overlap; docs/arch.md "Pin drive").
+    const bool buf = f.w[i] >= kBufferWeight;
+    if (buf) {
+      n("MNL" + x, "L" + x, "R" + x, "VSS", k, kInvN);
+      p("MPL" + x, "L" + x, "R" + x, "VDD", k, kInvP);
+    }
+    n("MWL" + x, "N5B", buf ? "L" + x : x, "NT", f.w[i], fw, true);
     n("MWR" + x, "N6B", "R" + x, "NT", f.w[i], fw, true);
   }
   if (f.thr[0] > 0) n("MTHL", "N5B", "VDD", "NT", f.thr[0], fw, true);
@@ -157,6 +167,12 @@ std::vector<Device> cell_devices(const Fingers& f) {
       throw Error("device " + d.name + ": finger width " + um(d.fw) + " outside the layout limits (NMOS 0.30..0.87 um, "
                   "PMOS 0.30..1.24 um per finger, 0.005 um grid)");
   return v;
+}
+
+int total_fingers(const Fingers& f) {
+  int n = 0;
+  for (auto& d : cell_devices(f)) n += d.nf;
+  return n;
 }
 
 static std::string dev_line(const Device& d, bool spice) {

@@ -19,6 +19,7 @@ struct Device {
 
 std::vector<std::string> cell_pins(const Fingers& f);  // A..E CLK TL<k>.. TR<k>.. Y VDD VSS
 std::vector<Device> cell_devices(const Fingers& f);
+int total_fingers(const Fingers& f);  // the sum of the devices' fingers (gate slots of the layout)
 
 // Kit-style CDL (M lines), the LVS reference.
 std::string cell_cdl(const std::string& cell, const Fingers& f);

@@ -55,7 +55,8 @@ EPS = 1e-4
 
 def tree(area=0.45, delay=0.40, energy=0.90, mc=(1000, 1000), make_s=3600, cells=("a", "b"), drc=(0, 0),
          worst=("typ", "slow"), indep=("typ", "slow"), demo=True, sweep=117, planted=True,
-         ctx=("alone", "alone"), deep=("match", "match"), kit_types="80/80", arch=(48, 199, 200, 350.0)):
+         ctx=("alone", "alone"), deep=("match", "match"), kit_types="80/80", arch=(48, 199, 200, 350.0),
+         ideal=32, setup=("typ",)):
     d = tempfile.mkdtemp(prefix="unmet-")
     os.makedirs(os.path.join(d, "reports"))
     os.makedirs(os.path.join(d, "lib", "char"))
@@ -86,9 +87,10 @@ def tree(area=0.45, delay=0.40, energy=0.90, mc=(1000, 1000), make_s=3600, cells
     for corner in ("typ", "slow"):
         open(os.path.join(d, "lib", f"scv_{S['corners'][corner]['liberty']}.lib"), "w").write("")
     if arch is not None:
-        json.dump({"scv_tlff5_a_1": {"compact": {"fingers": arch[0], "mc_ss": {"right": arch[1], "samples": arch[2]},
-                                                 "clk_to_y_tt_load_ps": arch[3]}}},
-                  open(os.path.join(d, "reports", "arch.json"), "w"))
+        c = {"fingers": arch[0], "mc_ss": {"right": arch[1], "samples": arch[2]}, "clk_to_y_tt_load_ps": arch[3],
+             **({"table_ideal_tt": ideal} if ideal is not None else {}),
+             **{f"setup_{k}_ps": 10.0 for k in setup}}
+        json.dump({"scv_tlff5_a_1": {"compact": c}}, open(os.path.join(d, "reports", "arch.json"), "w"))
     os.makedirs(os.path.join(d, "build", "check", "array"))
     open(os.path.join(d, "build", "check", "array", "result.txt"), "w").write(
         "drc 0\nlvs n/a\n" + (f"kit_types {kit_types}\n" if kit_types else ""))
@@ -137,10 +139,13 @@ for name, kw, key in (
         ("arch_mc_one_sample_short", {"arch": (48, 198, 200, 350.0)}, "arch_mc_yield scv_tlff5_a_1 slow: measured 99.0%"),
         ("arch_mc_too_few_samples", {"arch": (48, 199, 199, 350.0)}, "arch_mc_yield scv_tlff5_a_1 slow"),
         ("arch_delay_just_past", {"arch": (48, 199, 200, 350.0 + EPS)}, "arch_clk_to_y_load_ps scv_tlff5_a_1 typ"),
+        ("arch_ideal_one_wrong", {"ideal": 31}, "arch_ideal_right scv_tlff5_a_1 typ: measured 31"),
+        ("arch_ideal_not_run", {"ideal": None}, "arch_ideal_right scv_tlff5_a_1 typ: not run"),
+        ("arch_setup_hold_not_measured", {"setup": ()}, "compact circuit scv_tlff5_a_1: worst setup/hold not measured"),
         ("arch_not_built", {"arch": None}, "arch_fingers scv_tlff5_a_1: reports/arch.json missing")):
     r = rows(**kw)
-    # a missing record lists each of its targets; every other case exactly one row
-    want = 3 if name == "arch_not_built" else 1
+    # a missing record lists each of its targets and the owed benches; every other case exactly one row
+    want = 5 if name == "arch_not_built" else 1
     check(f"unmet_{name}_listed", len(r) == want and r[0].startswith(key), "; ".join(r) or "nothing listed")
 for name, kw in (("area_just_inside", {"area": 0.45 - EPS}), ("delay_just_inside", {"delay": 0.40 - EPS}),
                  ("energy_just_inside", {"energy": 0.90 - EPS}), ("make_test_just_inside", {"make_s": 3599}),

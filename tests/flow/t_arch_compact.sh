@@ -2,9 +2,10 @@
 # The compact circuit (arch compact, docs/arch.md) at schematic level, from each cell's study fingers
 # (cells/<cell>/compact/fingers.txt):
 #  - maj3 gives the Verilog model's table for all 32 minterms at tt and ss (`scint-vote bench --fingers`, each
-#    minterm evaluated after the other class and held a cycle);
-#  - seed4's committed trim code is right at tt and ss and is the centre of its window there (`scint-vote window`
-#    refuses a code that is not right, and the setting it would move to must be the committed one);
+#    minterm evaluated after the other class and held a cycle), with inv_1-sized pin drivers and with ideal ones;
+#  - seed4's committed trim code is right at tt and ss with both pin drives and is the centre of the window where
+#    both hold (`scint-vote window --drives inv1,ideal`: the code before and the code it would move to must both be
+#    the committed one);
 #  - the trainer refuses a non-threshold function (XOR) on the compact circuit as on tlff5.
 set -uo pipefail
 SV=build/bin/scint-vote
@@ -17,12 +18,17 @@ table=$(flow/ngspice/verilog_table.sh $cell)
 $SV schematic $cell --fingers $f -o $w/$cell.cdl || { echo "FAIL ${cell}_schematic"; rc=1; }
 $SV bench $cell --fingers $f --corners tt,ss --table "$table" --work $w/$cell --jobs "$(nproc)" > $w/$cell.txt
 grep '^#' $w/$cell.txt
+$SV bench $cell --fingers $f --corners tt,ss --table "$table" --drive ideal --work $w/${cell}_ideal --jobs "$(nproc)" \
+  > $w/${cell}_ideal.txt
+grep '^#' $w/${cell}_ideal.txt
 for c in tt ss; do
-  if grep -q "^# $c .*: 32/32 correct" $w/$cell.txt; then echo "PASS ${cell}_compact_$c"; else
-    echo "FAIL ${cell}_compact_$c: $(grep "^# $c " $w/$cell.txt)"; rc=1; fi
+  for d in "" _ideal; do
+    if grep -q "^# $c .*: 32/32 correct" $w/$cell$d.txt; then echo "PASS ${cell}_compact_$c$d"; else
+      echo "FAIL ${cell}_compact_$c$d: $(grep "^# $c " $w/$cell$d.txt)"; rc=1; fi
+  done
 done
 f=cells/scv_tlff5_seed4_1/compact/fingers.txt
-$SV window scv_tlff5_seed4_1 --fingers $f --corners tt,ss --work $w/window --jobs "$(nproc)" > $w/window.txt 2> $w/window.log
+$SV window scv_tlff5_seed4_1 --fingers $f --corners tt,ss --drives inv1,ideal --work $w/window --jobs "$(nproc)" > $w/window.txt 2> $w/window.log
 cat $w/window.txt; grep 'codes' $w/window.log | head -3
 code="$(awk '$1 == "trimcode" && $2 == "L" {l = $3} $1 == "trimcode" && $2 == "R" {r = $3} END {print l "/" r}' $f)"
 if grep -q "^# window before: codes L/R $code," $w/window.txt && grep -q "^# window after: codes L/R $code," $w/window.txt

@@ -25,4 +25,9 @@ for opt in "--trtol -1:--trtol must be >= 0" "--maxstep 0:--maxstep '0' is not a
   case "$msg" in *"$want"*) echo "ok bench $opt: $msg";; *) echo "FAIL bench $opt: $msg"; fail=1;; esac
   [ $rc -ne 0 ] || { echo "FAIL bench $opt: exit 0"; fail=1; }
 done
+# schematic: --spice and --sim together refused, no file written
+msg=$(build/bin/scint-vote schematic scv_tlff5_maj3_1 --spice --sim -o $d/both.sp 2>&1); rc=$?
+case "$msg" in *"--spice and --sim exclude each other"*) echo "ok schematic --spice --sim: $msg";; *) echo "FAIL schematic --spice --sim: $msg"; fail=1;; esac
+[ $rc -ne 0 ] || { echo "FAIL schematic --spice --sim: exit 0"; fail=1; }
+[ ! -e $d/both.sp ] || { echo "FAIL schematic --spice --sim: output written"; fail=1; }
 exit $fail

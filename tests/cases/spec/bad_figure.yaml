@@ -15,3 +15,4 @@ targets:
   - {cell: c, figure: speed_ratio, corner: typ, max: 0.45}
 transient: {method: trap, maxstep_ps: 10, options: "vntol=1e-5 abstol=1e-10"}
 transient_check: {method: gear, maxstep_ps: 5, delay_tolerance_ps: 2.0}
+compact_owed: {setup_hold: [typ]}

@@ -16,3 +16,4 @@ owed_blocks: []
 sweep: {functions: 117, report: reports/sweep.md}
 planted: []
 targets: []
+compact_owed: {setup_hold: [typ]}

@@ -33,3 +33,5 @@ targets:
   - {cell: scv_tlff5_a_1, figure: arch_fingers, max: 48}
   - {cell: scv_tlff5_a_1, figure: arch_mc_yield, corner: slow, min: 0.995, min_samples: 200}
   - {cell: scv_tlff5_a_1, figure: arch_clk_to_y_load_ps, corner: typ, max: 350}
+  - {cell: scv_tlff5_a_1, figure: arch_ideal_right, corner: typ, min: 32}
+compact_owed: {setup_hold: [typ]}

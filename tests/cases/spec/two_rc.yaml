@@ -31,3 +31,4 @@ targets:
   - {cell: scv_tlff5_a_1, figure: energy_ratio_same_bench, corner: typ, max: 0.90}
   - {cell: scv_tlff5_a_1, figure: mc_yield_design_code, corner: typ, min: 1.0, min_samples: 1000}
   - {figure: make_test_s_2core, max: 3600}
+compact_owed: {setup_hold: [typ]}

@@ -18,7 +18,12 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import spec  # noqa: E402  (spec/scint.yaml: the corner checked and the index sets; no characteriser code)
 
 SPEC = spec.load()
-TYP = SPEC["corners"]["typ"]
+# the corner checked: typ (the Liberty check); INDEP_CORNER names another corner of the spec (cons_point.py runs at
+# every corner of its record)
+CORNER = os.environ.get("INDEP_CORNER", "typ")
+if CORNER not in SPEC["corners"]:
+    raise SystemExit(f"INDEP_CORNER={CORNER}: not a corner of spec/scint.yaml ({', '.join(SPEC['corners'])})")
+TYP = SPEC["corners"][CORNER]
 VDD = TYP["vdd"]
 PINS = ["A", "B", "C", "D", "E"]
 TRIM = ["TL_0", "TL_1", "TL_2", "TR_0", "TR_1", "TR_2"]
