@@ -8,7 +8,8 @@ tt at the Liberty's second load point), tlff5_table.txt (the library fingers, sa
 <corner>/mc.txt (compact, mismatch Monte Carlo at the committed trim code), compact_sim.sp (the schematic the setup/
 hold records must have been made from); devices and fingers from `scint-vote schematic` of each circuit; setup and
 hold from the committed records reports/arch_cons/<cell>_<corner>.json (`make arch-cons`; a record whose netlist
-differs from compact_sim.sp is reported as stale and its figures are not used) and, for tlff5, the typ Liberty's
+differs from compact_sim.sp, or whose fingers file (the trim codes) differs from today's, is reported as stale and
+its figures are not used) and, for tlff5, the typ Liberty's
 characterisation record lib/char/<cell>_typ.json at the same index point (the extracted layout). A part not built is
 written as "not run". Writes OUT.md and, beside it, arch.json with the figures flow/unmet.py compares with the
 specification's targets.
@@ -80,6 +81,7 @@ def compact_cons(cell, d):
     """{corner: (setup ps, hold ps)} of the committed records, and the corners whose record is stale or missing."""
     net = os.path.join(d, "compact_sim.sp")
     sha = hashlib.sha256(open(net, "rb").read()).hexdigest() if os.path.exists(net) else None
+    fsha = hashlib.sha256(open(os.path.join(ROOT, "cells", cell, "compact", "fingers.txt"), "rb").read()).hexdigest()
     out, notes = {}, []
     for k in CORNERS:
         path = os.path.join(ROOT, "reports", "arch_cons", f"{cell}_{k}.json")
@@ -89,6 +91,9 @@ def compact_cons(cell, d):
         rec = json.load(open(path))
         if sha is None or rec.get("netlist_sha256") != sha:
             notes.append(f"{k}: stale (the record's netlist is not today's schematic)")
+            continue
+        if rec.get("fingers_sha256") != fsha:
+            notes.append(f"{k}: stale (the record's fingers file, its trim codes, is not today's)")
             continue
         out[k] = cons_worst(rec)
     return out, notes

@@ -5,8 +5,8 @@
 #   make arch-report     truth tables at tt/ss/ff, the window, and a mismatch Monte Carlo at tt and ss at the committed
 #                        trim code (ARCH_MC_SAMPLES per cell and corner; `make` runs a modest count), written to
 #                        build/arch/arch_report.md
-#   make arch-mc-full    the same with 200 samples per cell and corner (resumes by chunk), then
-#   make arch-report-commit   copies the report to reports/arch.md
+#   make arch-mc-full    the same with 200 samples per cell and corner (resumes by chunk)
+#   make arch-report-commit   arch-mc-full, then copies the report to reports/arch.md
 ARCH_CELLS      := scv_tlff5_maj3_1 scv_tlff5_seed4_1
 ARCH            := $(BUILD)/arch
 ARCH_MC_SAMPLES ?= 4
@@ -75,7 +75,9 @@ arch-report: $(ARCH_PARTS) flow/arch_report.py
 	@echo "arch: report in $(ARCH)/arch_report.md"
 arch-mc-full:
 	@$(MAKE) --no-print-directory arch-report ARCH_MC_SAMPLES=200 ARCH_MC_CHUNK=25
-arch-report-commit: arch-report
+# the committed report is the full one: with `arch-report` as its prerequisite a changed fingers file would make the
+# 4-sample Monte Carlo of `make` again and overwrite the 200-sample figures
+arch-report-commit: arch-mc-full
 	@cp $(ARCH)/arch_report.md reports/arch.md && cp $(ARCH)/arch.json reports/arch.json
 
 # ---- setup and hold of the compact circuit (docs/arch.md "Setup and hold"): flow/liberty/char.py --cons-first on

@@ -587,6 +587,7 @@ def main():
             res = {"cell": a.cell, "corner": a.corner, "lib": cell.lib, "vdd": cell.vdd, "temp": cell.temp,
                    "netlist": a.netlist, "fingers": cell.fingers, "method": method(),
                    "netlist_sha256": hashlib.sha256(open(net, "rb").read()).hexdigest(),
+                   "fingers_sha256": hashlib.sha256(open(cell.fingers, "rb").read()).hexdigest(),
                    "point": {"data_slew": CONS[0], "clk_slew": CONS[0], "load": CONS_LOAD}}
             res["cons_first"], res["cons_worst"], res["cons_sweep"] = constraint_first(cell, pool, ex)
         elif a.quick or a.survey_only:

@@ -118,12 +118,16 @@ Table reference_table(const Args& a, Fingers& f, const std::string& where) {
 
 // Threshold legs from [W;T]: G_L - G_R ~ 2*sum(w x) - sum(W) + (thrL - thrR); thrL - thrR = sum(W) - 2T + 1
 // puts the decision line half-way between the last off-set and first on-set weight sums.
+// Threshold legs from [W;T]: thrL - thrR = sum(W) - 2T + 1. tlff5 keeps one always-on finger on each side; the
+// compact circuit none (a side without a conducting leg loses the race, and the common finger only lowers the
+// relative current difference: maj3 at 1/1 took 50 fingers, at 0/0 48 with the same table, docs/arch.md "Sizing").
 void init_thresholds(Fingers& f) {
   int W = 0;
   for (int x : f.fn_w) W += x;
   int d = W - 2 * f.fn_t + 1;
-  f.thr[0] = 1 + std::max(d, 0);
-  f.thr[1] = 1 + std::max(-d, 0);
+  const int base = f.arch == "compact" ? 0 : 1;
+  f.thr[0] = base + std::max(d, 0);
+  f.thr[1] = base + std::max(-d, 0);
 }
 
 std::string fmt(double v, int p = 2) {

@@ -14,6 +14,15 @@ constexpr double kInvN = 0.74, kInvP = 1.12, kPre = 1.0, kFootW = 0.87, kDisW = 
 constexpr int kFootNf = 9, kDisNf = 3;
 constexpr int kCompactFootNf = 2;  // the compact circuit's foot (docs/arch.md)
 constexpr int kBufferWeight = 2;   // the compact circuit: inputs of this weight or more drive LIN through a buffer
+// The compact circuit's sense amplifier (docs/arch.md, "Sizing"): the cross-coupled NMOS M5/M6 set the mismatch
+// offset (sigma Vt ~ 1/sqrt(W L)), so they take 3 fingers of the widest NMOS finger; the precharge PMOS (gates on
+// CLK, drains on the four nodes that swing every cycle) and the inverters of weight-1 inputs are small, for energy.
+constexpr double kCompactXnW = 0.87;
+constexpr int kCompactXnNf = 3;
+constexpr double kCompactPreNet = 0.30, kCompactPreOut = 0.50;  // precharge of N5B/N6B, of N1/N2
+constexpr double kCompactInv1N = 0.30, kCompactInv1P = 0.45;    // the inverter of a weight-1 input
+constexpr double kCompactInvN = 0.87, kCompactInvP = 1.24;      // heavier inputs: one finger pair per 3 leg fingers
+constexpr int kCompactLegsPerInv = 3;
 // Internal clock buffer CLK -> CKN -> CKI (two inverters of sg13g2_inv_1 size): the buffer, not the block's clock
 // tree, sets the edge on the foot and the precharge gates, so the race between LIN and RIN does not depend on the CLK
 // slew. With the foot on the CLK pin, a 20 ps edge discharged N5B and N6B within 10 ps of each other and the sense
@@ -57,11 +66,12 @@ struct Adder {
 };
 
 // The sense amplifier's cross-coupled pair: PMOS M1/M2 on N1/N2, NMOS M5/M6 with their sources on s5/s6.
-void cross_coupled(const Adder& n, const Adder& p, const std::string& s5, const std::string& s6) {
+void cross_coupled(const Adder& n, const Adder& p, const std::string& s5, const std::string& s6, int nnf = 2,
+                   double nw = 0.5) {
   p("M1", "N1", "N2", "VDD", 1, kPre);
   p("M2", "N2", "N1", "VDD", 1, kPre);
-  n("M5", "N1", "N2", s5, 2, 0.5);
-  n("M6", "N2", "N1", s6, 2, 0.5);
+  n("M5", "N1", "N2", s5, nnf, nw);
+  n("M6", "N2", "N1", s6, nnf, nw);
 }
 
 // SR latch of two NAND2, N1 and N2 on their bottom NMOS: q = NAND(QB, N1) (set by N1 low), QB = NAND(q, N2).
@@ -133,17 +143,21 @@ std::vector<Device> compact_devices(const Fingers& f) {
   const double fw = f.finger_wn;
   for (int i = 0; i < kInputs; ++i) {
     const std::string x = kInputNames[i];
-    const int k = (f.w[i] + 1) / 2;  // one inverter finger pair per two leg fingers it drives
-    n("MNR" + x, "R" + x, x, "VSS", k, kInvN);
-    p("MPR" + x, "R" + x, x, "VDD", k, kInvP);
-    // An input of weight >= kBufferWeight drives its LIN legs through a second inverter (L_i = not R_i), not from
-    // the pin: when CLK rises the legs' common source falls and pulls their gates down through the driver, so a
-    // pin that drives many leg fingers itself makes the decision depend on the user's driver (seed4's A, 5 fingers:
-    // the trim windows with sg13g2_inv_1 drivers and with ideal sources did not overlap; docs/arch.md "Pin drive").
+    // a weight-1 input's inverter is small; a heavier one has one wide finger pair per three leg fingers it drives
+    const bool one = f.w[i] == 1;
+    const int k = (f.w[i] + kCompactLegsPerInv - 1) / kCompactLegsPerInv;
+    const double wn = one ? kCompactInv1N : kCompactInvN, wp = one ? kCompactInv1P : kCompactInvP;
+    n("MNR" + x, "R" + x, x, "VSS", k, wn);
+    p("MPR" + x, "R" + x, x, "VDD", k, wp);
+    // An input of weight >= kBufferWeight drives its LIN legs through a second inverter of the same size
+    // (L_i = not R_i), not from the pin: when CLK rises the legs' common source falls and pulls their gates down
+    // through the driver, so a pin that drives many leg fingers itself makes the decision depend on the user's
+    // driver (seed4's A, 5 fingers: the trim windows with sg13g2_inv_1 drivers and with ideal sources did not
+    // overlap; docs/arch.md "Pin drive").
     const bool buf = f.w[i] >= kBufferWeight;
     if (buf) {
-      n("MNL" + x, "L" + x, "R" + x, "VSS", k, kInvN);
-      p("MPL" + x, "L" + x, "R" + x, "VDD", k, kInvP);
+      n("MNL" + x, "L" + x, "R" + x, "VSS", k, wn);
+      p("MPL" + x, "L" + x, "R" + x, "VDD", k, wp);
     }
     n("MWL" + x, "N5B", buf ? "L" + x : x, "NT", f.w[i], fw, true);
     n("MWR" + x, "N6B", "R" + x, "NT", f.w[i], fw, true);
@@ -153,8 +167,9 @@ std::vector<Device> compact_devices(const Fingers& f) {
   for (size_t k = 0; k < f.trim[0].size(); ++k) n("MTRL" + std::to_string(k), "N5B", tl(int(k)), "NT", 1, f.trim[0][k] * f.finger_wt, true);
   for (size_t k = 0; k < f.trim[1].size(); ++k) n("MTRR" + std::to_string(k), "N6B", tr(int(k)), "NT", 1, f.trim[1][k] * f.finger_wt, true);
   n("MFOOT", "NT", "CLK", "VSS", kCompactFootNf, kFootW);
-  for (const char* node : {"N5B", "N6B", "N1", "N2"}) p(std::string("MPC") + node, node, "CLK", "VDD", 1, kPre);
-  cross_coupled(n, p, "N5B", "N6B");
+  for (const char* node : {"N5B", "N6B"}) p(std::string("MPC") + node, node, "CLK", "VDD", 1, kCompactPreNet);
+  for (const char* node : {"N1", "N2"}) p(std::string("MPC") + node, node, "CLK", "VDD", 1, kCompactPreOut);
+  cross_coupled(n, p, "N5B", "N6B", kCompactXnNf, kCompactXnW);
   sr_latch(n, p, "Y");
   return v;
 }

@@ -8,7 +8,9 @@ codes; inputs and clock from kit-inverter drivers per side, each side on its own
 Y; the reference transient settings of the specification (transient_check:), not the bench's. Energy per cycle =
 VDD x the average supply current over the record's window x the clock period (the bench integrates instead). Each side must agree with the record within TOL_REL, and the registered outputs must be right.
 Planted (each must fail): the record's two energies swapped; ours twice the measured; the kit's at +TOL_REL x 1.5;
-and a copy at +TOL_REL x 0.5 must pass. PASS/FAIL lines; exit 1 on any failure."""
+and a copy at +TOL_REL x 0.5 must pass. PASS/FAIL lines; exit 1 on any failure. A swap of two energies within
+2 x TOL_REL of each other changes no figure past the tolerance (the compact maj3 at 1.00x the kit's): it is then not
+planted, and a NOTE line says so (t_energy.sh plants it in the library record, 4x apart, every run)."""
 import json
 import os
 import re
@@ -166,6 +168,10 @@ def main():
                                                                  ours_pj=ours_pj), False)):
         r = dict(rec)
         change(r)
+        if name == "energies swapped" and abs(rec["ours_pj"] - rec["kit_pj"]) <= 2 * TOL_REL * max(rec["ours_pj"], rec["kit_pj"]):
+            print(f"NOTE planted {name}: not planted, the two energies are within 2 x {TOL_REL} of each other "
+                  f"({rec['ours_pj']:.4f}, {rec['kit_pj']:.4f} pJ), so a swap damages no figure")
+            continue
         caught = bool(compare(r, kit_pj, ours_pj))
         good = caught == must_fail
         print(f"{'PASS' if good else 'FAIL'} planted {name} {'caught' if must_fail else 'passes'}")

@@ -301,7 +301,8 @@ TEST(transient_from_the_specification) {
 }
 
 // The compact circuit (arch compact): the committed study files read and write back unchanged, the schematic has
-// the StrongARM-type core (legs under the cross-coupled NMOS, CLK on the 2-finger foot, LIN legs on the input pins,
+// the StrongARM-type core (legs under the cross-coupled NMOS, CLK on the 2-finger foot, LIN legs of weight-1 inputs
+// on the input pins, of heavier inputs on the cell's own buffer,
 // one-finger graded trim legs, Y from the SR NAND), and a trim width outside the layout limits or an unknown arch
 // is refused.
 TEST(compact_circuit_schematic) {
@@ -314,14 +315,26 @@ TEST(compact_circuit_schematic) {
   auto devs = cell_devices(f);
   int fingers = 0;
   for (auto& d : devs) fingers += d.nf;
-  CHECK_MSG(devs.size() == 45 && fingers == 48, devs.size() << " devices, " << fingers << " fingers");
+  CHECK_MSG(devs.size() == 43 && fingers == 48, devs.size() << " devices, " << fingers << " fingers");
   std::string cdl = cell_cdl("scv_tlff5_maj3_1", f);
-  CHECK(cdl.find("M5 N1 N2 N5B VSS sg13_lv_nmos") != std::string::npos);
+  CHECK(cdl.find("M5 N1 N2 N5B VSS sg13_lv_nmos m=1 w=2.61u l=130.00n ng=3") != std::string::npos);
+  CHECK(cdl.find("MPCN5B N5B CLK VDD VDD sg13_lv_pmos m=1 w=0.3u l=130.00n ng=1") != std::string::npos);
+  CHECK(cdl.find("MNRA RA A VSS VSS sg13_lv_nmos m=1 w=0.3u l=130.00n ng=1") != std::string::npos);
   CHECK(cdl.find("MFOOT NT CLK VSS VSS sg13_lv_nmos m=1 w=1.74u l=130.00n ng=2") != std::string::npos);
   CHECK(cdl.find("MWLA N5B A NT VSS") != std::string::npos && cdl.find("MWRA N6B RA NT VSS") != std::string::npos);
   CHECK(cdl.find("MTRL2 N5B TL<2> NT VSS sg13_lv_nmos m=1 w=0.8u l=130.00n ng=1") != std::string::npos);
   CHECK(cdl.find("MQN2 XQ N1 VSS VSS") != std::string::npos && cdl.find("MQP1 Y QB VDD VDD") != std::string::npos);
   CHECK(network_spice("c", f).find("XMWLA N5B LA NT VSS") != std::string::npos);
+  // seed4: A (weight 5) reaches its LIN legs through the cell's own buffer LA = not RA, two 0.87/1.24 um pairs each
+  // (docs/arch.md "Pin drive"); the weight-1 inputs keep their LIN legs on the pins
+  Fingers s4 = read_fingers(unit::src("cells/scv_tlff5_seed4_1/compact/fingers.txt"));
+  std::string cdl4 = cell_cdl("scv_tlff5_seed4_1", s4);
+  CHECK(cdl4.find("MNRA RA A VSS VSS sg13_lv_nmos m=1 w=1.74u l=130.00n ng=2") != std::string::npos);
+  CHECK(cdl4.find("MNLA LA RA VSS VSS sg13_lv_nmos m=1 w=1.74u l=130.00n ng=2") != std::string::npos);
+  CHECK(cdl4.find("MPLA LA RA VDD VDD sg13_lv_pmos m=1 w=2.48u l=130.00n ng=2") != std::string::npos);
+  CHECK(cdl4.find("MWLA N5B LA NT VSS") != std::string::npos && cdl4.find("MWLB N5B B NT VSS") != std::string::npos);
+  CHECK(cdl4.find("MNLB ") == std::string::npos);
+  CHECK_MSG(total_fingers(s4) == 63, total_fingers(s4) << " fingers");
   g.trim[0][2] = 9;  // 0.90 um: wider than an NMOS finger may be
   bool refused = false;
   try { cell_devices(g); } catch (const sv::Error&) { refused = true; }

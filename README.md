@@ -41,6 +41,9 @@ The long runs are targets of their own, each resuming where a stopped run left o
 |---|---|---|
 | `make post-mc-full` | Monte Carlo, 1,000 mismatch samples per variant and 200 of process plus mismatch, trim search, of the committed cells and of the cells trained without the handicap sweep (`plain`, the comparison of docs/postlayout.md) | one sample (every minterm chained in one deck) takes about 16-19 s of one core (trap, 10 ps; 31-34 s with gear at 5 ps): about 1.2 h per variant on 4 cores |
 | `make train-report` | training of both threshold flip-flops with the robustness sweep | 36-44 min a cell on 2 cores (gear, 5 ps; the trap settings take about 0.6x) |
+| `make arch-mc-full` | the compact circuit's report with 200 mismatch samples per cell at tt and ss (docs/arch.md) | about 45 min on 3-6 workers beside other runs (2026-12-18); one chained sample about 10-15 s of one core |
+| `make arch-cons` | the compact circuit's worst setup and hold at the first constraint point, every corner (reports/arch_cons/) | 6-10 min a record on 2-3 workers (2026-12-18, the machine loaded); `make arch-cons` runs the six one after another |
+| `make arch-train` | training of the compact circuit from all-ones with the handicap sweep, then its trim window (reports/arch_train.md) | maj3 11 min, seed4 6 min on 2 workers (2026-12-18, the machine loaded) |
 | `make char-typ`, `make char-cons-typ` | the typ characterisation, its setup/hold tables only | 73-77 min a cell for the setup/hold tables on 3-4 cores (docs/liberty.md "Cost") |
 
 **ngspice settings.** Every deck of the C++ benches (training, truth tables, Monte Carlo) uses the transient settings
@@ -99,8 +102,8 @@ target not met (figure, measured value, target, the command that measured it) an
 sweep and planted fault not yet built. It is empty only when all are met; it does not fail a run. **No release is
 tagged while the list holds a row.** A figure that gets worse than its committed value fails `make test`
 (`tests/flow/t_spec_figures.sh`: the PPA ratios made again against `reports/ppa.json`, 0.5 %). Today its rows are: area, total delay and same-bench energy above their targets, the 1,000-sample Monte Carlo at
-tt and ss, the compact circuit's Monte Carlo yield and energy (`docs/arch.md`), the four pixel cells, the 4x4
-demonstrator, the 117-function sweep, and worst-case, independently checked Liberty at slow and fast.
+tt and ss, the compact circuit's seed4 fingers, Monte Carlo yield and energy (`docs/arch.md`), the four pixel cells,
+the 4x4 demonstrator, the 117-function sweep, and worst-case, independently checked Liberty at slow and fast.
 
 ## Cells
 

@@ -79,11 +79,15 @@ Read by the schematic generator, the trainer and (later) the layout generator. `
 ## Benches (`src/train/ngspice.cpp`, `scint-vote bench CELL --corners tt,ss,ff`)
 
 ngspice batch runs with PSP103 through OSDI: the PDK's `.spiceinit` is copied beside the decks, `PDK=ihp-sg13g2`,
-`.lib cornerMOSlv.lib mos_xx`, `.options method=gear`, `tran 2p 6.5n 0 5p` (three cycles; clock period 2 ns: the 1 ns period used first left the post-layout sense amplifier no time to
-settle at ss, see docs/postlayout.md). One deck per minterm and corner:
+`.lib cornerMOSlv.lib mos_xx`, the transient settings of `spec/scint.yaml` `transient:` (trap, 10 ps maximum step;
+README "ngspice settings"), three cycles of a 2 ns clock (the 1 ns period used first left the post-layout sense
+amplifier no time to settle at ss, see docs/postlayout.md). One deck per minterm and corner:
 
 * **Input drive assumed:** every input and CLK is driven by a kit `sg13g2_inv_1`-sized inverter (NMOS 0.74 um,
-  PMOS 1.12 um) from an ideal 30 ps ramp; the trim pins are tied to the rails; Y is loaded with 2 fF.
+  PMOS 1.12 um) from an ideal 30 ps ramp; the trim pins are tied to the rails; Y is loaded with 2 fF. `--drive
+  ideal` replaces the inverters by inverting sources without output resistance (the Liberty's ideal ramps;
+  `scint-vote window --drives inv1,ideal` requires both, docs/arch.md "Pin drive"). The Monte Carlo benches keep the
+  inverters.
 * Initialising cycle: the first rising edge (0.5 ns) evaluates a minterm of the opposite class (all-zero for an
   on-set minterm, all-one for an off-set one), so Y must switch on the evaluating edge (2.5 ns); inputs change
   100 ps after CLK falls. Y is read 50 ps before the second rising edge (yeval). A third cycle evaluates the
