@@ -63,7 +63,7 @@ planted tables just past and just inside the tolerance on each side, and a flipp
 
 `make` on a clean clone on 2 cores (`taskset -c 0,1 make`): 2024 s before (gear at 5 ps, with the `plain` variants
 and their training), 521 s after (173b624); 1522 s with the compact circuit's report and the same-bench energy
-(168f4d2, `reports/make_time.txt`).
+(168f4d2); 1596 s with its ideal-drive tables and the windows of both pin drives (ac71305, `reports/make_time.txt`).
 
 Against gear at 1 ps the trap settings' tables are within 1.2 ps at tt and 3.6 ps at ff (gear at 5 ps: 1.4 and 2.1
 ps); the Monte Carlo verdicts of 24 samples per cell at trap 10 ps against gear at 2 ps: docs/postlayout.md "Time
