@@ -77,9 +77,9 @@ before its core count, cap it: the machine of 2026-12-16 reported 8 cores but ra
 (`tests/flow/durations.txt`, measured on 2 cores): DRC/LVS of every
 cell and of the abutment array, GDS round trip, command-line errors, planted damage), the time per stage, and
 the unmet list, and `N passed, N failed`. `.ci/run` runs `make test` from a clean clone (`taskset -c 0,1 bash
-.ci/run`, 2026-12-17, commit 2c7a956: 338 passed in 3167 s on 2 cores while other runs kept the machine's other
-six cores busy, within the specification's 60 minutes; before the benches moved to the trap settings, 4320 s). Per
-test: `tests/flow/durations.txt`.
+.ci/run`, 2026-12-18, commit ac71305: 398 passed in 2823 s on 2 cores, within the specification's 60 minutes, while
+for its first 30 minutes other runs used the machine's other six cores; 2c7a956: 338 passed in 3167 s; before the
+benches moved to the trap settings, 4320 s). Per test: `tests/flow/durations.txt`.
 
 ## Specification and the unmet list
 
