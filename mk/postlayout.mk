@@ -44,7 +44,7 @@ $(POST)/%/plain/fingers.txt: cells/$$(*)/fingers.txt | $(SV)
 	@$(SV) train $* --corners tt,ss --quiet --work $(@D)/train --fingers-out $@.tmp > /dev/null && mv $@.tmp $@
 
 .SECONDEXPANSION:
-$(POST)/%/x/sim.spice: $(POST)/%/fingers.txt $(SV) flow/postlayout/extract.sh flow/postlayout/pex.py cells/tlff5.floorplan
+$(POST)/%/x/sim.spice: $(POST)/%/fingers.txt $(SV) flow/postlayout/extract.sh flow/postlayout/extract_gds.sh flow/postlayout/pex.py cells/tlff5.floorplan
 	@c=$$(echo $* | cut -d/ -f1); flow/postlayout/extract.sh $$c $< $(@D) && \
 	  { cmp -s $(@D)/$${c}_sim.spice $@ || cp $(@D)/$${c}_sim.spice $@; }
 

@@ -18,4 +18,4 @@ echo "seed leg A cut from $na to $nb fingers"
 flow/postlayout/extract.sh $cell cells/$cell/fingers.txt $w/good
 flow/postlayout/extract.sh $cell $w/fingers_cut.txt $w/bad
 grep -q "^MWLA .* ng=$nb$" $w/bad/$cell.cdl
-flow/postlayout/check_fault.sh $cell "$table" $w
+tests/flow/check_fault.sh $cell "$table" $w

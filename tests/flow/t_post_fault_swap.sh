@@ -10,5 +10,9 @@ w=build/test-post/fault_swap
 rm -rf $w && mkdir -p $w
 table=$(flow/ngspice/verilog_table.sh $cell)
 flow/postlayout/extract.sh $cell cells/$cell/fingers.txt $w/good
-flow/postlayout/extract.sh $cell cells/$cell/fingers.txt $w/bad --swap-labels A:B
-flow/postlayout/check_fault.sh $cell "$table" $w
+# the damaged copy: the same generation, then the deliberate test bug patches its GDS and it is extracted again
+flow/postlayout/extract.sh $cell cells/$cell/fingers.txt $w/bad
+rm $w/bad/${cell}_sim.spice
+${PYTHON_EXE:-/opt/eda/bin/python3} tests/flow/planted/swap_labels.py $w/bad/$cell.gds $cell A B
+flow/postlayout/extract_gds.sh $cell $w/bad
+tests/flow/check_fault.sh $cell "$table" $w

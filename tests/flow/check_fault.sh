@@ -1,5 +1,5 @@
 #!/bin/bash
-# usage: flow/postlayout/check_fault.sh CELL TABLE DIR
+# usage: tests/flow/check_fault.sh CELL TABLE DIR   (test machinery of the planted post-layout faults)
 # DIR/good and DIR/bad hold extracted netlists (flow/postlayout/extract.sh) of an undamaged and a damaged cell.
 # Benches both at tt against TABLE (the Verilog model's); exits 0 only if the damaged one is wrong at some minterm
 # where the undamaged one is right, i.e. the post-layout truth-table check detects the damage.

@@ -2,7 +2,8 @@
 
 ## Extraction: Magic, flat, in the tap context (`flow/postlayout/extract.sh`)
 
-    flow/postlayout/extract.sh CELL FINGERS OUTDIR [--swap-labels P:Q]
+    flow/postlayout/extract.sh CELL FINGERS OUTDIR        (generation, then:)
+    flow/postlayout/extract_gds.sh CELL OUTDIR            (extraction of OUTDIR/CELL.gds)
 
 From a finger file, everything is regenerated under OUTDIR: `scint-vote schematic` (CDL) -> `place` (with
 `cells/tlff5.floorplan`) -> `layout` (GDS) -> `scv_tapdbl_1 | CELL | scv_tapdbl_1` (`flow/klayout/place.py`, as
@@ -158,11 +159,12 @@ than 4. So this machine has 4 usable cores whatever `nproc` says, and the long r
 
 ## Planted faults (tests)
 
-* `t_post_fault_swap`: pin labels A and B swapped in a copy of seed4's GDS before extraction.
+* `t_post_fault_swap`: pin labels A and B swapped in a copy of seed4's GDS (`tests/flow/planted/swap_labels.py`,
+  a deliberate test bug) before `extract_gds.sh` extracts it.
 * `t_post_fault_fingers`: seed leg A cut to B's finger count in a copy of fingers.txt, regenerated and extracted
   without retraining.
 Both must make the post-layout table at tt wrong at a minterm where the undamaged extracted cell is right
-(`flow/postlayout/check_fault.sh`); the committed files are only read.
+(`tests/flow/check_fault.sh`); the committed files are only read.
 
 ## Make
 
