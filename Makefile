@@ -7,6 +7,8 @@ SV         := $(BUILD)/bin/scint-vote
 # growing before its core count, docs/postlayout.md "Parallel scaling")
 NPROC      ?= $(shell nproc)
 PYTHON_EXE ?= /opt/eda/bin/python3
+# the specification's corners (typ slow fast), read once for every stage fragment
+SPEC_CORNERS := $(shell $(PYTHON_EXE) flow/spec.py keys corners)
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE
 

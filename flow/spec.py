@@ -87,11 +87,11 @@ def validate(s):
                 raise SpecError(f"{s.where((block,))}: '{block}' lacks '{f}'")
         if s[block]["method"] not in ("gear", "trap"):
             raise SpecError(f"{s.where((block, 'method'))}: method '{s[block]['method']}' is not gear or trap")
-    for k in s["compact_owed"].get("setup_hold", None) or ():
-        if k not in s["corners"]:
-            raise SpecError(f"{s.where(('compact_owed', 'setup_hold'))}: unknown corner '{k}'")
     if not isinstance(s["compact_owed"].get("setup_hold"), list):
         raise SpecError(f"{s.where(('compact_owed',))}: 'compact_owed' lacks the list 'setup_hold'")
+    for k in s["compact_owed"]["setup_hold"]:
+        if k not in s["corners"]:
+            raise SpecError(f"{s.where(('compact_owed', 'setup_hold'))}: unknown corner '{k}'")
     for i, p in enumerate(s["planted"]):
         if "name" not in p or "test" not in p:
             raise SpecError(f"{s.where(('planted', i))}: a planted fault needs 'name' and 'test'")

@@ -89,14 +89,20 @@ def time_figure(S, root, t):
     return float(m.group(1)), what
 
 
+def arch_record(root):
+    """reports/arch.json (flow/arch_report.py, committed by make arch-report-commit), or None when it is missing."""
+    p = os.path.join(root, "reports", "arch.json")
+    return json.load(open(p)) if os.path.exists(p) else None
+
+
 def arch_figure(S, root, t):
     """The compact circuit's figures (flow/arch_report.py): fingers, Monte Carlo (right, samples) at the corner's
     model, worst clk->Y at tt with the Liberty's second load, energy ratio (not built yet)."""
     how = "make arch-mc-full arch-report-commit"
-    p = os.path.join(root, "reports", "arch.json")
-    if not os.path.exists(p):
+    rec = arch_record(root)
+    if rec is None:
         return None, f"reports/arch.json missing ({how})"
-    c = json.load(open(p)).get(t["cell"], {}).get("compact", {})
+    c = rec.get(t["cell"], {}).get("compact", {})
     if t["figure"] == "arch_fingers":
         return (c["fingers"], how) if "fingers" in c else (None, f"no compact fingers for {t['cell']} ({how})")
     if t["figure"] == "arch_energy_ratio":
@@ -180,11 +186,11 @@ def owed_rows(S, root, build):
 def compact_rows(S, root):
     """The compact circuit's owed benches (spec compact_owed): worst setup and hold at each corner, for every cell
     with compact figures in reports/arch.json (absent, or its record stale, when arch.json has no setup there)."""
-    p = os.path.join(root, "reports", "arch.json")
-    if not os.path.exists(p):
+    rec = arch_record(root)
+    if rec is None:
         return ["compact circuit: reports/arch.json missing (make arch-report-commit)"]
     rows = []
-    for cell, d in sorted(json.load(open(p)).items()):
+    for cell, d in sorted(rec.items()):
         miss = [k for k in S["compact_owed"]["setup_hold"] if f"setup_{k}_ps" not in d.get("compact", {})]
         if miss:
             rows.append(f"compact circuit {cell}: worst setup/hold not measured or stale at {', '.join(miss)} "

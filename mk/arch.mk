@@ -86,7 +86,6 @@ arch-report-commit: arch-mc-full
 # 4 cores), not part of `make`: `make arch-cons` writes build/arch/<cell>/cons_<corner>.json and copies them to
 # reports/arch_cons/ (committed; the report reads those and names a record whose netlist no longer matches the
 # schematic as stale). The netlist is rewritten only when its text changes, so a rebuilt binary voids no record.
-ARCH_CORNERS    := $(shell $(PYTHON_EXE) flow/spec.py keys corners)
 ARCH_CONS_DIR   := reports/arch_cons
 # kept when made on the way to another target (make deletes such intermediates otherwise)
 .PRECIOUS: $(ARCH)/%/compact_sim.sp $(ARCH)/%/train.md
@@ -99,11 +98,11 @@ $(ARCH)/%/cons_$(1).json: $(ARCH)/%/compact_sim.sp cells/$$$$*/compact/fingers.t
 	@$(PYTHON_EXE) flow/liberty/char.py $$* $$< $(1) $$@ --cons-first --fingers cells/$$*/compact/fingers.txt \
 	  --jobs $(NPROC) 2> $$(@D)/cons_$(1).log || { tail -5 $$(@D)/cons_$(1).log; exit 1; }
 endef
-$(foreach k,$(ARCH_CORNERS),$(eval $(call ARCH_CONS_RULE,$(k))))
+$(foreach k,$(SPEC_CORNERS),$(eval $(call ARCH_CONS_RULE,$(k))))
 .PHONY: arch-cons
 # one record at a time, each with all NPROC ngspice workers
 arch-cons: $(SV)
-	@mkdir -p $(ARCH_CONS_DIR) && for c in $(ARCH_CELLS); do for k in $(ARCH_CORNERS); do \
+	@mkdir -p $(ARCH_CONS_DIR) && for c in $(ARCH_CELLS); do for k in $(SPEC_CORNERS); do \
 	  $(MAKE) --no-print-directory -j1 $(ARCH)/$$c/cons_$$k.json || exit 1; \
 	  cp $(ARCH)/$$c/cons_$$k.json $(ARCH_CONS_DIR)/$${c}_$$k.json; done; done
 	@echo "arch: setup/hold records in $(ARCH_CONS_DIR)/"

@@ -13,7 +13,7 @@
 # prerequisite), so a fresh clone, whose files all carry the checkout time, never re-characterises by itself.
 # After a layout change run `make char-all`; t_views_liberty re-simulates one arc per cell and fails a stale table.
 # the corners and their Liberty names: spec/scint.yaml
-LIB_CORNERS   := $(shell $(PYTHON_EXE) flow/spec.py keys corners)
+LIB_CORNERS   := $(SPEC_CORNERS)
 VIEWS         ?= $(BUILD)/views
 $(foreach k,$(LIB_CORNERS),$(eval LIB_NAME_$(k) := $(shell $(PYTHON_EXE) flow/spec.py get corners.$(k).liberty)))
 CHAR_NETLIST   = $(BUILD)/post/$(1)/robust/x/sim.spice

@@ -117,9 +117,8 @@ Table reference_table(const Args& a, Fingers& f, const std::string& where) {
 }
 
 // Threshold legs from [W;T]: G_L - G_R ~ 2*sum(w x) - sum(W) + (thrL - thrR); thrL - thrR = sum(W) - 2T + 1
-// puts the decision line half-way between the last off-set and first on-set weight sums.
-// Threshold legs from [W;T]: thrL - thrR = sum(W) - 2T + 1. tlff5 keeps one always-on finger on each side; the
-// compact circuit none (a side without a conducting leg loses the race, and the common finger only lowers the
+// puts the decision line half-way between the last off-set and first on-set weight sums. tlff5 keeps one always-on
+// finger on each side; the compact circuit none (a side without a conducting leg loses the race, and the common finger only lowers the
 // relative current difference: maj3 at 1/1 took 50 fingers, at 0/0 48 with the same table, docs/arch.md "Sizing").
 void init_thresholds(Fingers& f) {
   int W = 0;
@@ -128,6 +127,14 @@ void init_thresholds(Fingers& f) {
   const int base = f.arch == "compact" ? 0 : 1;
   f.thr[0] = base + std::max(d, 0);
   f.thr[1] = base + std::max(-d, 0);
+}
+
+// The items of a comma-separated option value ("a,b,c"), in order.
+std::vector<std::string> comma_list(const std::string& v) {
+  std::vector<std::string> out;
+  std::stringstream ss(v);
+  for (std::string it; std::getline(ss, it, ',');) out.push_back(it);
+  return out;
 }
 
 std::string fmt(double v, int p = 2) {
@@ -401,8 +408,7 @@ int cmd_train(int argc, char** argv) {
   // its parasitics, so on the extracted netlist weights and trims do not act independently).
   std::vector<Mode> only;
   if (a.has("modes")) {
-    std::stringstream ms(a.get("modes", ""));
-    for (std::string m; std::getline(ms, m, ',');) {
+    for (const std::string& m : comma_list(a.get("modes", ""))) {
       if (m == "batch") only.push_back(Mode::kBatch);
       else if (m == "single") only.push_back(Mode::kSingle);
       else if (m == "trim") only.push_back(Mode::kTrim);
@@ -460,8 +466,8 @@ int cmd_train(int argc, char** argv) {
               << ": no robustness sweep\n";
   if (a.has("robust") && !over) {
     std::vector<double> steps;
-    std::stringstream ss(a.get("steps", "0.1,0.2,0.3,0.5,0.75,1,1.5,2,3,4,6,8"));
-    for (std::string it; std::getline(ss, it, ',');) steps.push_back(std::stod(it));
+    for (const std::string& it : comma_list(a.get("steps", "0.1,0.2,0.3,0.5,0.75,1,1.5,2,3,4,6,8")))
+      steps.push_back(std::stod(it));
     for (double c : steps) {
       TrainOptions o2 = opt;
       o2.handicap_fF = c;
@@ -608,15 +614,9 @@ int cmd_window(int argc, char** argv) {
   auto corners = parse_corners(a.get("corners", "tt,ss"));
   std::string work = a.get("work", "build/window/" + cell);
   // one bench per pin drive; a setting is right only when every minterm is right with every drive at every corner
-  std::vector<std::string> drives;
-  {
-    std::stringstream ds(a.get("drives", "inv1"));
-    for (std::string d; std::getline(ds, d, ',');) {
-      driver_subckt(d);  // refuses an unknown drive before any simulation
-      drives.push_back(d);
-    }
-    if (drives.empty()) throw Error("--drives: no drive named (inv1, ideal)");
-  }
+  const std::vector<std::string> drives = comma_list(a.get("drives", "inv1"));
+  for (auto& d : drives) driver_subckt(d);  // refuses an unknown drive before any simulation
+  if (drives.empty()) throw Error("--drives: no drive named (inv1, ideal)");
   std::vector<std::unique_ptr<NgspiceSim>> sims;
   for (auto& d : drives) {
     sims.push_back(std::make_unique<NgspiceSim>(cell, corners, work + "/" + d, std::stoi(a.get("jobs", "0"))));

@@ -3,7 +3,7 @@
 # reports/arch_cons/<cell>_<corner>.json of `make arch-cons` (flow/liberty/char.py --cons-first on the schematic):
 #  - every record was made from today's schematic and trim codes: its netlist hash equals that of the netlist
 #    `scint-vote schematic --sim` writes now, its fingers hash that of cells/<cell>/compact/fingers.txt (a record of
-#    an older circuit or code is stale and fails here);
+#    an older circuit or code is stale and fails here; planted: one hash character changed in each);
 #  - the independent decks of tests/flow/indep (cons_point.py) bracket every setup and hold table of both cells at
 #    every corner of the spec (ARCH_CONS_CORNERS names fewer, for a quick look): the data edge 10 ps inside each
 #    stated value passes every sensitising case, 10 ps outside fails at least one;
@@ -19,19 +19,20 @@ rm -rf $w && mkdir -p $w
 rc=0
 corners=${ARCH_CONS_CORNERS:-$(python3 flow/spec.py keys corners)}
 cells="scv_tlff5_maj3_1 scv_tlff5_seed4_1"
+current() {  # CELL RECORD -> exit 0 when the record's netlist and fingers hashes are today's; says why not
+  local have fhave now fnow
+  read -r have fhave < <(python3 -c "import json,sys; r = json.load(open(sys.argv[1]))
+print(r.get('netlist_sha256'), r.get('fingers_sha256'))" $2 2>/dev/null || echo "unreadable unreadable")
+  now=$(sha256sum build/arch/$1/compact_sim.sp | cut -d' ' -f1)
+  fnow=$(sha256sum cells/$1/compact/fingers.txt | cut -d' ' -f1)
+  [[ "$have" == "$now" && "$fhave" == "$fnow" ]] ||
+    { echo "$2: netlist $have, schematic now $now; fingers $fhave, now $fnow (make arch-cons)"; return 1; }
+}
 for c in $cells; do
   make --no-print-directory build/arch/$c/compact_sim.sp > $w/make_$c.log 2>&1 || { echo "FAIL ${c}_netlist"; rc=1; continue; }
   for k in $(python3 flow/spec.py keys corners); do
-    rec=reports/arch_cons/${c}_$k.json
-    have=$(python3 -c "import json,sys; print(json.load(open(sys.argv[1])).get('netlist_sha256'))" $rec 2>/dev/null ||
-           echo "missing or unreadable")
-    now=$(sha256sum build/arch/$c/compact_sim.sp | cut -d' ' -f1)
-    fhave=$(python3 -c "import json,sys; print(json.load(open(sys.argv[1])).get('fingers_sha256'))" $rec 2>/dev/null ||
-            echo "missing or unreadable")
-    fnow=$(sha256sum cells/$c/compact/fingers.txt | cut -d' ' -f1)
-    if [[ "$have" == "$now" && "$fhave" == "$fnow" ]]; then echo "PASS ${c}_${k}_record_current"; else
-      echo "FAIL ${c}_${k}_record_current: $rec: netlist $have, schematic now $now; fingers $fhave, now $fnow" \
-        "(make arch-cons)"; rc=1; fi
+    if why=$(current $c reports/arch_cons/${c}_$k.json); then echo "PASS ${c}_${k}_record_current"; else
+      echo "FAIL ${c}_${k}_record_current: $why"; rc=1; fi
   done
   for k in $corners; do
     INDEP_CORNER=$k python3 tests/flow/indep/cons_point.py $c cells/$c/compact/fingers.txt \
@@ -75,6 +76,17 @@ for bad in drop corner; do
   out=$(python3 tests/flow/indep/cons_point.py $c cells/$c/compact/fingers.txt $net $w/planted_$bad.json $w/planted 2>&1)
   if [[ $? == 2 ]] && grep -q "^FAIL indep_cons_" <<<"$out"; then echo "PASS planted_record_$bad"; else
     echo "FAIL planted_record_$bad: $out"; rc=1; fi
+done
+# a record of other trim codes (its fingers hash one character off) and one of another netlist are stale
+for key in fingers_sha256 netlist_sha256; do
+  python3 - $rec $w/planted_stale_$key.json $key <<'PY'
+import json, sys
+r = json.load(open(sys.argv[1]))
+r[sys.argv[3]] = ("0" if r[sys.argv[3]][0] != "0" else "1") + r[sys.argv[3]][1:]
+json.dump(r, open(sys.argv[2], "w"))
+PY
+  if current $c $w/planted_stale_$key.json > /dev/null; then echo "FAIL planted_stale_$key: taken as current"; rc=1
+  else echo "PASS planted_stale_$key"; fi
 done
 echo '{"corner": "typ", "cons_first": ' > $w/planted_garbled.json
 out=$(python3 tests/flow/indep/cons_point.py $c cells/$c/compact/fingers.txt $net $w/planted_garbled.json $w/planted 2>&1)
