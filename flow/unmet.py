@@ -13,7 +13,8 @@ Where each figure comes from (the command that measures it):
   energy_ratio_same_bench            reports/energy_bench.json      make reports/energy_bench.json (flow/ppa/
                                                                     energy_bench.py: the kit netlist and ours in
                                                                     one ngspice bench)
-  mc_yield_design_code               reports/postlayout.md          make post-report (Monte Carlo at the committed
+  mc_yield_design_code               reports/postlayout.md          make post-report-commit with the settings its
+                                                                    header names (Monte Carlo at the committed
                                                                     trim code, 'yield (32/32)' of the robust variant)
   make_test_s_2core                  tests/flow/durations.txt       taskset -c 0,1 bash .ci/run on a clean clone
   make_s_2core                       reports/make_time.txt          taskset -c 0,1 make on a clean clone
@@ -60,8 +61,10 @@ def mc_figure(S, root, t):
     corner's mismatch model in reports/postlayout.md."""
     p = os.path.join(root, "reports", "postlayout.md")
     if not os.path.exists(p):
-        return None, "reports/postlayout.md missing (make post-report)"
+        return None, "reports/postlayout.md missing (make post-report-commit)"
     text = open(p).read()
+    made = re.search(r"Made by `make post-report ([^`]*)`", re.sub(r"\s+", " ", text))
+    how = "make post-report-commit" + (" " + made.group(1) if made else "")
     model = S["corners"][t["corner"]]["model"]
     m = re.search(rf"^## Monte Carlo, {model}_mismatch.*?\n(.*?)(?=^## |\Z)", text, re.S | re.M)
     if not m:
@@ -72,7 +75,7 @@ def mc_figure(S, root, t):
             y = re.match(r"(\d+)/(\d+)", cols[3])
             if not y:
                 return None, f"not run: Monte Carlo at {model} for {t['cell']}"
-            return (int(y.group(1)) / int(y.group(2)), int(y.group(2))), "make post-report"
+            return (int(y.group(1)) / int(y.group(2)), int(y.group(2))), how
     return None, f"no robust row for {t['cell']} in the {model} Monte Carlo table"
 
 

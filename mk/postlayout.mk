@@ -62,6 +62,9 @@ MC_TAG       := mc$(MC_CHUNK)c$(MC_COPIES)$(if $(filter 1,$(MC_CHAIN)),chain)$(M
 $(POST)/%/mc.txt: $$(foreach k,$$(MC_CHUNKS),$(POST)/$$*/$(MC_TAG)/$$(k).chunk) flow/postlayout/mc_merge.py
 	@c=$$(echo $* | cut -d/ -f1); $(PYTHON_EXE) flow/postlayout/mc_merge.py $$(flow/ngspice/verilog_table.sh $$c) \
 	  $@.tmp $(@D)/mc.csv $(filter %.chunk,$^) && mv $@.tmp $@ && cat $@
+# a chunk always runs MC_CHUNK samples: a count that is not a multiple of it would run more samples than it names
+$(foreach n,MC_SAMPLES MC_STAT_SAMPLES,$(if $(filter-out 0,$(shell echo $$(( $($(n)) % $(MC_CHUNK) )))),\
+  $(error $(n)=$($(n)) is not a multiple of MC_CHUNK=$(MC_CHUNK))))
 MC_STAT_CHUNKS = $(shell seq 0 $$(( ($(MC_STAT_SAMPLES) + $(MC_CHUNK) - 1) / $(MC_CHUNK) - 1 )))
 $(POST)/%/mcstat.txt: $$(foreach k,$$(MC_STAT_CHUNKS),$(POST)/$$*/$(MC_TAG)stat/$$(k).chunk) flow/postlayout/mc_merge.py
 	@c=$$(echo $* | cut -d/ -f1); $(PYTHON_EXE) flow/postlayout/mc_merge.py $$(flow/ngspice/verilog_table.sh $$c) \
@@ -88,8 +91,11 @@ POST_MC     := $(foreach c,$(POST_CELLS),$(foreach v,$(POST_VARIANTS),$(POST)/$(
 post-tables: $(POST_TABLES)
 post-mc: $(POST_MC) $(foreach c,$(POST_CELLS),$(POST)/$(c)_mc.png)
 
+# the settings a report names in its header (flow/postlayout/report.sh): what the run was made with
+POST_SETTINGS = MC_SAMPLES=$(MC_SAMPLES) MC_STAT_SAMPLES=$(MC_STAT_SAMPLES) MC_CHUNK=$(MC_CHUNK) POST_VARIANTS="$(POST_VARIANTS)" MC_SEED=$(MC_SEED) MC_TRIM=$(MC_TRIM)
 post-report: post-tables post-mc flow/postlayout/report.sh
-	@flow/postlayout/report.sh $(POST) "$(POST_CELLS)" "$(POST_VARIANTS)" > $(POST)/postlayout_report.md
+	@flow/postlayout/report.sh $(POST) "$(POST_CELLS)" "$(POST_VARIANTS)" '$(POST_SETTINGS)' > $(POST)/postlayout_report.md.tmp && \
+	  mv $(POST)/postlayout_report.md.tmp $(POST)/postlayout_report.md
 	@echo "post: report in $(POST)/postlayout_report.md, histograms $(POST)/*_mc.png"
 
 post-mc-full:

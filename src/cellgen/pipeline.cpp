@@ -225,8 +225,8 @@ CellLayout generate_cell(const CellDesc& d, const Tech& t, const GenOptions& o) 
   close_same_net_gaps(out, "Metal1", t.rule("M1.b"));
   close_same_net_gaps(out, "Metal2", t.rule("M2.b"));
 
-  // ---- pins: every Metal1/Metal2 shape of a pin's net is drawn on the pin layer too (the LEF port is the same
-  // set of rectangles); one label per signal pin, on the terminal the pin is named after (a gate pad for inputs)
+  // ---- pins: one label per signal pin, on the terminal the pin is named after (a gate pad for inputs); the pin
+  // shapes (a signal's Metal2, a supply's Metal1: add_pin_shapes) are the LEF port
   for (const auto& pin : d.pins) {
     const bool supply = pin.dir == PinDir::Power || pin.dir == PinDir::Ground;
     if (!supply) {
