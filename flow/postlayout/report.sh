@@ -23,10 +23,8 @@ mc_table() {
 
 echo "# Post-layout report"
 echo
-# the command and counts that made this report, and the commit of its sources (a tree with uncommitted changes says so)
-rev=$(git rev-parse --short HEAD 2>/dev/null || echo "no commit")
-[[ -z $(git status --porcelain -- cells src tech flow mk spec 2>/dev/null) ]] || rev="$rev with uncommitted changes"
-echo "Made by \`make post-report $settings\` at commit $rev (\`make post-report-commit\` with the same settings copies it"
+# the command and counts that made this report, and the commit of its sources
+echo "$(flow/made_by.sh "make post-report $settings") (\`make post-report-commit\` with the same settings copies it"
 echo "to reports/postlayout.md); flow/postlayout/report.sh writes it from what build/post holds. Extraction Magic $(magic --version)"
 echo "(flat, tap|cell|tap, \`ext2spice cthresh 0\`); benches \`scint-vote bench\` on the extracted netlist; method: docs/postlayout.md."
 echo "Variants: plain = trained from all-ones without handicap (schematic level); robust = committed fingers (handicap sweep)."
