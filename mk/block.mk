@@ -57,4 +57,4 @@ $(BLK)/result.txt: $(BLK)/block.gds $(BLK)/block.cdl $(BLK)/sta.rpt $(BLK)/block
 	@$(PYTHON_EXE) flow/openroad/check_block.py $(BLK) > $(BLK)/check.log 2>&1; rc=$$?; cat $(BLK)/check.log; exit $$rc
 
 reports/block.md: $(BLK)/result.txt flow/openroad/block_report.py
-	@python3 flow/openroad/block_report.py $(BLK) > $@
+	@python3 flow/openroad/block_report.py $(BLK) > $@.tmp && mv $@.tmp $@

@@ -1,8 +1,8 @@
 #!/bin/bash
-# Monte Carlo mechanics on the extracted netlist (small count; `make post-report` runs MC_SAMPLES=1000 per variant):
+# Monte Carlo mechanics on the extracted netlist (small count; `make post-mc-full` runs MC_SAMPLES=1000 per variant):
 # the run completes with a yield line and a CSV of one row per sample, the samples really differ (delay sigma > 0),
 # and each sample is the same mismatch draw in all 32 minterm decks (identity spread 0.000 ps). A second run with the
-# same seeds, run as two chunks of one deck group each (seeds 7 and 8, as `make` runs 1,000 samples) and merged by
+# same seeds, run as two chunks of one deck group each (seeds 7 and 8, as `make` runs its samples in chunks) and merged by
 # flow/postlayout/mc_merge.py, reproduces the CSV and the summary exactly. The benches' transient settings
 # (spec/scint.yaml `transient:`) give every sample of the chained bench the same outputs as the reference settings
 # (`transient_check:`), on both cells, a wrong sample and a right one each (tests/flow/transient_check.py).

@@ -43,7 +43,7 @@ The long runs are targets of their own, each resuming where a stopped run left o
 | `make train-report` | training of both threshold flip-flops with the robustness sweep | 36-44 min a cell on 2 cores (gear, 5 ps; the trap settings take about 0.6x) |
 | `make arch-mc-full` | the compact circuit's report with 200 mismatch samples per cell at tt and ss (docs/arch.md) | about 45 min on 3-6 workers beside other runs (2026-12-18); one chained sample about 10-15 s of one core |
 | `make arch-cons` | the compact circuit's worst setup and hold at the first constraint point, every corner (reports/arch_cons/) | 6-10 min a record on 2-3 workers (2026-12-18, the machine loaded); `make arch-cons` runs the six one after another |
-| `make arch-train` | training of the compact circuit from all-ones with the handicap sweep, then its trim window (reports/arch_train.md) | maj3 11 min, seed4 6 min on 2 workers (2026-12-18, the machine loaded) |
+| `make arch-train` | training of the compact circuit from all-ones with the handicap sweep, then its trim window (reports/arch_train.md) | training 657 s (maj3) and 109 s (seed4) on 2 workers (reports/arch_train.md, 2026-12-18, the machine loaded), then the window |
 | `make char-typ`, `make char-cons-typ` | the typ characterisation, its setup/hold tables only | 73-77 min a cell for the setup/hold tables on 3-4 cores (docs/liberty.md "Cost") |
 
 **ngspice settings.** Every deck of the C++ benches (training, truth tables, Monte Carlo) uses the transient settings
@@ -193,9 +193,9 @@ so the lower row holds the LIN side and the upper row the RIN side, device for d
 RIN legs of an input therefore see identical diffusion, gate-strap and wiring geometry, mirrored (the paper's reason
 for networks on both sides, its cell-architecture figure `fig:flash_tlg`: the race between G_L and G_R must depend on the weights, not on
 parasitics). Left to right in each row: the input inverters of that side (l_i below, r_i above), the network legs in
-input order A..E, then the threshold leg and the trim legs, half of the clocked foot with the side's precharge
-PMOS over it, the N5 / N6 inverter, the side's half of the sense amplifier (M7/M5 below, M8/M6 above), the side's
-NAND of the SR latch; the output inverter closes the upper row. The pins A..E sit on the upper row's r_i inverters.
+input order A..E, then the threshold leg and the trim legs, the N5 / N6 inverter, half of the clocked foot with the
+side's precharge PMOS over it, the side's half of the sense amplifier (M7/M5 below, M8/M6 above), the side's NAND of
+the SR latch; the clock buffer closes the lower row and the output inverter the upper row. The pins A..E sit on the upper row's r_i inverters.
 
 **Pins for the block router.** Every signal pin is routed inside the cell up to Metal2 (a landing pad, widened by
 one track step for the Metal2 area rule); its Metal2 shapes are drawn again on `Metal2.pin` (10/2) and are the pin's

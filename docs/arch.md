@@ -144,8 +144,8 @@ The sweep keeps no solution over the cell's `arch_fingers` target (`--finger-bud
 handicap grows every leg alike, and maj3 went to w = [5,5,5,5,5] (136 fingers) at 2 fF before the budget was there.
 The compact circuit starts with no always-on threshold finger (`init_thresholds`; tlff5 keeps one on each side).
 
-Measured (`make arch-train`, 2026-12-18, 2 workers while the machine ran the Monte Carlo beside, 11 min for maj3,
-about 6 min for seed4):
+Measured (`make arch-train`, 2026-12-18, 2 workers while the machine ran the Monte Carlo beside; training wall time
+657 s for maj3 and 109 s for seed4 in `reports/arch_train.md`, then each cell's window of both drives):
 
 - maj3: the plain training converges at once (w = 1, thresholds 0/0, codes 0/0); every handicap up to 2 fF
   converges without a finger step, 3 fF does not: kept 2 fF, 48 fingers. The window of both drives moves the codes
@@ -166,9 +166,11 @@ extracted, take 4.13x and 6.36x.
 
 Mismatch Monte Carlo at the committed trim codes, 200 samples per cell and corner (`make arch-mc-full`, 2026-12-18,
 the chunks on 3 to 6 workers beside other runs, about 45 min): maj3 200/200 right at tt and 200/200 at ss (target 199/200: met); seed4 172/200 at tt and 171/200 at ss (target 195/200: not met). Before the sizing study (2026-12-17): maj3 192/200 and 191/200, seed4 173/200
-at both. seed4's wrong samples fail on both sides of its window (tt: 10000 in 9
-samples, an off-set minterm given to LIN; 10001, 10010, 10100, 11000 in 12-16, on-set minterms given to RIN), so its
-offset under mismatch is wider than the window, not off its centre. The sizing study's v3 without A's buffer had
+at both. In that run seed4's wrong samples failed on both sides of its window (tt: 10000 in 9
+samples, an off-set minterm given to LIN; 10001, 10010, 10100, 11000 in 12-16, on-set minterms given to RIN; these
+per-minterm counts were read from the run's merged `build/arch/scv_tlff5_seed4_1/mc_tt.txt` and are in no committed
+record: `reports/arch.md` keeps the totals only), so its offset under mismatch is wider than the window, not off its
+centre. The sizing study's v3 without A's buffer had
 192/200 at both corners (inv1 drive only; its code was not checked with ideal drive). A likely cause, not yet
 measured: A's two inverters each hold five leg gates through the clock edge's coupling, so their own mismatch moves
 the droop of those gates. Next: stronger or more finger pairs for A's inverters, and the study's list.

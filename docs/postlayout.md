@@ -61,9 +61,10 @@ number), and it does not steer the trim search. `t_post_mc` checks the chained b
 on two samples (seed 2, wrong at tt, and seed 3, right): same yield, same table wherever evaluated, worst delay
 within 2 ps.
 
-**Copies per deck.** The transient is bound by the 5 ps maximum step (a deck of the extracted seed4 cell takes 1348
-time points for 6.5 ns: the step limit, not the circuit, sets the count), so a larger deck only makes each point
-dearer. Measured on the extracted seed4 (robust fingers, tt, 8 idle cores, `--tstep 20`):
+**Copies per deck.** With the benches' settings of 2026-12-16 (gear, 5 ps maximum step; today's are the spec's
+`transient:`, trap at 10 ps) the transient was bound by the maximum step (a deck of the extracted seed4 cell took 1348
+time points for 6.5 ns: the step limit, not the circuit, set the count), so a larger deck only made each point
+dearer. Measured then on the extracted seed4 (robust fingers, tt, 8 idle cores, `--tstep 20`):
 
 | bench | command | minterm simulations/s |
 |---|---|---:|
@@ -74,7 +75,7 @@ dearer. Measured on the extracted seed4 (robust fingers, tt, 8 idle cores, `--ts
 The two runs with one copy gave the same yield (6/8), the same wrong minterms and worst delays within 0.4 ps.
 One sample per deck also means a trim pass re-runs only the wrong samples, not whole groups.
 
-**Global plus mismatch** (`--lib-suffix _stat_mismatch`, make: `MC_STAT_SAMPLES`, default 200). The kit keeps the
+**Global plus mismatch** (`--lib-suffix _stat_mismatch`, make: `MC_STAT_SAMPLES`, default 4; `make post-mc-full` 200). The kit keeps the
 two apart: `mos_tt_stat` (gauss() process parameters, drawn once per deck, with the plain model) and
 `mos_tt_mismatch` (agauss() per instance, with the mismatch model). The bench writes a combined section into its
 run folder from the installed kit: the kit's `mos_tt_stat` section with its `sg13g2_moslv_mod.lib` include replaced
@@ -130,11 +131,13 @@ chained deck took 57 s of one core (0.56 minterm simulations/s per chunk; four c
 (schematic-trained, 22/32 and 28/32 at nominal), 10 samples each (`make MC_CHUNK=10 MC_SAMPLES=10
 build/post/<cell>/plain/mc.txt`): design-time 0/10 for both, after the trim search maj3 9/10, seed4 8/10.
 
-**Chunks.** `make` runs `MC_SAMPLES` as chunks of `MC_CHUNK` (25) samples, `MC_COPIES` (1) per deck, chained
-(`MC_CHAIN=1`): chunk k is `bench --mc 25 --copies 1 --chain --seed MC_SEED+25k`, so no two chunks share a seed,
-kept as `build/post/<cell>/<variant>/mc25c1chaintrap10t0/k.chunk` (+ `k.csv`; global plus mismatch in
-`mc25c1chaintrap10t0stat/`; the folder names the chunk size, copies, chaining, the spec's transient method and step,
-and `MC_TRTOL`, so runs of other settings never mix).
+**Chunks.** `make` runs `MC_SAMPLES` as chunks of `MC_CHUNK` samples (the smaller of `MC_SAMPLES` and 25; a count
+that is not a multiple of it is refused, since a chunk always runs `MC_CHUNK` samples), `MC_COPIES` (1) per deck,
+chained (`MC_CHAIN=1`): chunk k is `bench --mc MC_CHUNK --copies 1 --chain --seed MC_SEED+MC_CHUNK*k`, so no two
+chunks share a seed, kept as `build/post/<cell>/<variant>/mc25c1chaintrap10t0/k.chunk` for chunks of 25 (`make
+post-mc-full`; plain `make`, 4 samples: `mc4c1chaintrap10t0/`) (+ `k.csv`; global plus mismatch in the same name
+with `stat`; the folder names the chunk size, copies, chaining, the spec's transient method and step, and
+`MC_TRTOL`, so runs of other settings never mix).
 Each chunk runs one ngspice at a time (`MC_JOBS=1`) and make runs as many chunks as `NPROC` (default: `nproc`).
 `flow/postlayout/mc_merge.py` writes the merged `mc.csv` and `mc.txt` with the bench's own summary lines, plus the
 run's elapsed time (first chunk start to last chunk end, from the chunk files' times: the summed chunk wall time is
@@ -168,9 +171,13 @@ Both must make the post-layout table at tt wrong at a minterm where the undamage
 
 ## Make
 
-`make post-report` (in ALL_TARGETS): per cell two variants, `plain` (trained from all-ones without handicap,
-schematic level) and `robust` (committed fingers): extracted netlist, table at tt/ss/ff vs the iverilog table,
-MC with `MC_SAMPLES` (default 1000), histogram `build/post/<cell>_mc.png`, report
-`build/post/postlayout_report.md`. `make test` runs `t_post_tables` (tt and ss, both cells), both fault tests and
+`make post-report` (in ALL_TARGETS): per cell the variants of `POST_VARIANTS` (default `robust`, the committed
+fingers; `plain`, trained from all-ones without handicap at schematic level, with `POST_VARIANTS="plain robust"`):
+extracted netlist, table at tt/ss/ff vs the iverilog table, MC with `MC_SAMPLES` (default 4) and `MC_STAT_SAMPLES`
+(default 4), histogram `build/post/<cell>_mc.png`, report `build/post/postlayout_report.md`, whose header names the
+settings and the commit it was made with (`flow/made_by.sh`). `make post-mc-full` runs both variants with 1000 and
+200 samples; `make post-report-commit` (with the same settings) copies the report to `reports/postlayout.md`, which
+`tests/flow/t_post_report.sh` checks: the settings its header names match its sample counts, the commit exists and
+had no uncommitted changes, and its robust rows were made on the netlists that the committed cells extract to now. `make test` runs `t_post_tables` (tt and ss, both cells), both fault tests and
 `t_post_mc` (4 samples, sample identity, two merged chunks equal to one run, the trim search, the chained bench
 against the per-minterm bench) and `t_post_mc_stat` (global plus mismatch).

@@ -90,7 +90,8 @@ amplifier no time to settle at ss, see docs/postlayout.md). One deck per minterm
   inverters.
 * Initialising cycle: the first rising edge (0.5 ns) evaluates a minterm of the opposite class (all-zero for an
   on-set minterm, all-one for an off-set one), so Y must switch on the evaluating edge (2.5 ns); inputs change
-  100 ps after CLK falls. Y is read 50 ps before the second rising edge (yeval). A third cycle evaluates the
+  100 ps after CLK falls. Y is read 50 ps before the next rising edge (yeval, at 4.45 ns; yinit, the set-up cycle's
+  value, 50 ps before the second rising edge). A third cycle evaluates the
   same minterm again, so Y must hold (yhold, read 50 ps before the end): a sense amplifier biased by the latch's
   previous state passes the switching cycle and fails this one (seen on maj3 before the clock buffer). A minterm
   is right only if both cycles are; a wrong first cycle counts as a wrong minterm.
@@ -157,14 +158,15 @@ on-set/off-set pair is named in the report); it is also given normalised by (G_L
 
 ## Make and tests
 
-* `make train-report` (part of `make`): trains both cells from all-ones at tt,ss with the robustness sweep into
+* `make train-report` (not part of `make`: 36-44 min a cell on 2 cores; `make train-report-commit` copies its
+  report, whose header names the settings and commit, to `reports/train.md`): trains both cells from all-ones at tt,ss with the robustness sweep into
   `build/train/` (report `build/train/train_report.md`, plots `build/train/<cell>_g.png`, matplotlib in a
   venv under build/), writes the trained fingers to `build/train/<cell>.fingers.txt` (`--fingers-out`) and
   benches them once at ff (`build/train/<cell>_ff.txt`, its count is in the report). Progress (one line per
   iteration and handicap step) goes to stderr and `build/train/<cell>.log` (with `make`'s
-  `--output-sync=target` it appears when the cell's target finishes). It does not modify `cells/`;
+  `--output-sync=line` lines of parallel targets are not interleaved). It does not modify `cells/`;
   `make train-write` does.
 * `make test`: unit tests of the update rule against a fake simulator (`tests/unit/test_train.cpp`);
-  `t_train_verilog_check` (committed fingers vs the iverilog table at tt and ss, committed CDL = generator
-  output), `t_train_real_train` (both functions trained on the schematic at tt and ss, checked against the
+  `t_train_verilog_check` (the committed CDL equals the generator's output; the Verilog model gives a 32-minterm
+  table; the committed fingers' table is checked post-layout by `t_post_tables`), `t_train_real_train` (both functions trained on the schematic at tt and ss, checked against the
   iverilog table), `t_train_reject` (XOR, negative weight, bounds, missing model library).
