@@ -31,7 +31,7 @@ $(BLK)/block.corner: $(BLK)/block.sdc
 
 # place and route: DEF, ODB, netlist, SPEF, key = value numbers
 $(BLK)/pnr/block_pnr.rpt: tests/cases/block_pixels.v flow/openroad/block.tcl $(BLK)/scv_route.lef $(BLK)/block.corner
-	@rm -rf $(@D) && mkdir -p $(@D) && date +%s > $(BLK)/t_start
+	@rm -rf $(@D) && mkdir -p $(@D)
 	@start=$$(date +%s.%N); BLOCK_OUT=$(@D) SCV_ROUTE_LEF=$(BLK)/scv_route.lef BLOCK_CORNER=$(BLK)/block.corner \
 	  $(OPENROAD) -exit -no_init -threads 2 flow/openroad/block.tcl > $(@D)/pnr.log 2>&1; rc=$$?; \
 	  if [ $$rc -ne 0 ] || ! grep -q '^pnr_seconds' $(@D)/block_pnr.rpt 2>/dev/null; then \

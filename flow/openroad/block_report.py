@@ -71,9 +71,8 @@ def main():
     if worst:
         o.append(f"Worst reported paths: {', '.join(s + ' ns ' + m for s, m in worst)}.\n")
     o.append("## Run time\n")
-    o.append(f"- whole block run (place and route to DRC/LVS verdicts, `make block`): {r.get('total_seconds')} s")
     o.append(f"- OpenROAD (floorplan to routed DEF, RCX): {p.get('pnr_seconds')} s; kit DRC of the merged GDS "
-             f"{r.get('drc_seconds')} s; kit LVS {r.get('lvs_seconds')} s (one run, this machine).")
+             f"{r.get('drc_seconds')} s; kit LVS {r.get('lvs_seconds')} s (one run each, this machine; DRC and LVS\n  of the merged GDS run again without place and route when only a cell's GDS changed).")
     print("\n".join(o))
 
 

@@ -77,13 +77,11 @@ def main():
         except (KeyError, ValueError):
             return None
     wns, whs = slack("wns_ns"), slack("whs_ns")
-    ts = os.path.join(d, "t_start")    # written by mk/block.mk when place and route starts
-    total = f"{time.time() - int(open(ts).read()):.0f}" if os.path.exists(ts) else "unknown"
     sta_ok = wns is not None and whs is not None and wns >= 0 and whs >= 0
     ok = drt == 0 and ndrc == 0 and lvs and sta_ok
     lines = [f"drt_violations {drt}", f"drc {ndrc}", f"lvs {'match' if lvs else 'MISMATCH'}",
              f"lvs_flat {'match' if flat else 'MISMATCH'}", f"lvs_deep {'match' if deep else 'MISMATCH'}",
-             f"drc_seconds {t_drc:.1f}", f"total_seconds {total}", f"lvs_seconds {t_lvs:.1f}",
+             f"drc_seconds {t_drc:.1f}", f"lvs_seconds {t_lvs:.1f}",
              f"sta_wns_ns {sta.get('wns_ns', 'missing')}", f"sta_whs_ns {sta.get('whs_ns', 'missing')}",
              f"sta_clock_period_ns {sta.get('clock_period_ns', 'missing')}",
              f"sta_corner {sta.get('corner', 'missing')}",
