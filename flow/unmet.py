@@ -209,20 +209,33 @@ def corner_rows(S, root):
     indep = os.path.join(root, "tests", "flow", "t_views_indep.sh")
     m = re.search(r'^corners="([^"]*)"', open(indep).read(), re.M) if os.path.exists(indep) else None
     checked = m.group(1).split() if m else []
+    # the corners whose CLK->Y tables alone the independent check covers: its line arc_corners="..."
+    arcs = os.path.join(root, "tests", "flow", "t_views_indep_arcs.sh")
+    m = re.search(r'^arc_corners="([^"]*)"', open(arcs).read(), re.M) if os.path.exists(arcs) else None
+    arc_checked = m.group(1).split() if m else []
     for k in S["liberty"]["independently_checked"]:
         lib = f"lib/scv_{S['corners'][k]['liberty']}.lib"
         if not os.path.exists(os.path.join(root, lib)):
             rows.append(f"corner {k}: {lib} not built")
             continue
-        old = []
+        old_arcs, old_cons = [], []
         for c in tlffs:
             p = os.path.join(root, "lib", "char", f"{c}_{k}.json")
-            if not os.path.exists(p) or "cons_worst" not in json.load(open(p)):
-                old.append(c)
-        if old:
-            rows.append(f"corner {k}: Liberty not worst case for {', '.join(old)} (lib/char/*_{k}.json from the "
-                        f"earlier characteriser; make char-all)")
-        if k not in checked:
+            r = json.load(open(p)) if os.path.exists(p) else {}
+            if "arc_candidates" not in r:
+                old_arcs.append(c)
+            if "cons_worst" not in r:
+                old_cons.append(c)
+        if old_arcs:
+            rows.append(f"corner {k}: Liberty CLK->Y not worst case for {', '.join(old_arcs)} (lib/char/*_{k}.json "
+                        f"from the earlier characteriser; make char-all)")
+        if old_cons:
+            rows.append(f"corner {k}: Liberty setup/hold not worst case for {', '.join(old_cons)} (scalar, the first "
+                        f"sensitising minterm: lib/char/*_{k}.json from the earlier characteriser; make char-all)")
+        if k in arc_checked and k not in checked:
+            rows.append(f"corner {k}: {lib} checked by the independent simulation for CLK->Y delays and transitions "
+                        f"only (tests/flow/t_views_indep_arcs.sh), not its other entry types (t_views_indep.sh)")
+        elif k not in checked:
             rows.append(f"corner {k}: {lib} not checked by the independent simulation (tests/flow/t_views_indep.sh)")
     return rows
 

@@ -1,5 +1,6 @@
 /* scint-vote library, corner fast: written by flow/liberty/write_lib.py from ngspice runs of
- * flow/liberty/char.py on the netlists named per cell below; do not edit. */
+ * flow/liberty/char.py on the netlists named per cell below, with how each kind of entry was chosen;
+ * do not edit. */
 library (scv_fast_1p32V_m40C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -52,6 +53,10 @@ library (scv_fast_1p32V_m40C) {
     bit_to : 0;
     downto : true;
   }
+  power_lut_template (passive_power_template_7x1) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+  }
   cell (scv_tapdbl_1) {
     area : 3.6288;
     dont_touch : true;
@@ -97,7 +102,9 @@ library (scv_fast_1p32V_m40C) {
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : "VSS"; }
   }
   cell (scv_tlff5_maj3_1) {
-    /* characterised on sim.spice at mos_ff */
+    /* characterised by flow/liberty/char.py on build/post/scv_tlff5_maj3_1/robust/x/sim.spice (the extracted cell) at mos_ff, 1.32 V, -40 C.
+     * CLK->Y: the slowest switching case at every point (survey of every on-set minterm after Y = 0 and off-set minterm after Y = 1; candidates rise 01101, 10110, 11100, fall 01000, 10010, 10100, 11000);
+     * setup/hold: scalar, the first sensitising minterm only, NOT the worst case. */
     area : 293.9328;
     cell_leakage_power : 3414.054;
     leakage_power () {
@@ -220,8 +227,26 @@ library (scv_fast_1p32V_m40C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       internal_power () {
-        rise_power (scalar) { values ("0.11957"); }
-        fall_power (scalar) { values ("0.15519"); }
+        when : "!Y";
+        rise_power (passive_power_template_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.12281, 0.12232, 0.12336, 0.12472, 0.12818, 0.13619, 0.15306");
+        }
+        fall_power (passive_power_template_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.14931, 0.14951, 0.14997, 0.15144, 0.15520, 0.16328, 0.18010");
+        }
+      }
+      internal_power () {
+        when : "Y";
+        rise_power (passive_power_template_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.12578, 0.12547, 0.12576, 0.12735, 0.13091, 0.13864, 0.15473");
+        }
+        fall_power (passive_power_template_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.15110, 0.15129, 0.15181, 0.15338, 0.15718, 0.16510, 0.18189");
+        }
       }
     }
     bus (TL) {
@@ -268,52 +293,52 @@ library (scv_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.30558, 0.35575, 0.38376, 0.42908, 0.50467, 0.63044, 0.84000", \
-          "0.33256, 0.38277, 0.41080, 0.45611, 0.53170, 0.65748, 0.86704", \
-          "0.34975, 0.39980, 0.42786, 0.47322, 0.54877, 0.67457, 0.88412", \
-          "0.37351, 0.42362, 0.45162, 0.49697, 0.57254, 0.69831, 0.90788", \
-          "0.40959, 0.45974, 0.48778, 0.53310, 0.60865, 0.73447, 0.94404", \
-          "0.46105, 0.51120, 0.53924, 0.58458, 0.66013, 0.78591, 0.99548", \
-          "0.53423, 0.58437, 0.61242, 0.65776, 0.73332, 0.85911, 1.06867");
+          "0.33917, 0.38878, 0.41692, 0.46235, 0.53795, 0.66377, 0.87330", \
+          "0.36686, 0.41630, 0.44441, 0.48989, 0.56546, 0.69129, 0.90090", \
+          "0.38139, 0.43083, 0.45894, 0.50442, 0.57999, 0.70582, 0.91540", \
+          "0.40530, 0.45498, 0.48308, 0.52851, 0.60411, 0.72990, 0.93950", \
+          "0.44248, 0.49192, 0.52003, 0.56550, 0.64108, 0.76690, 0.97650", \
+          "0.49316, 0.54259, 0.57074, 0.61620, 0.69178, 0.81760, 1.02720", \
+          "0.56367, 0.61331, 0.64144, 0.68687, 0.76250, 0.88830, 1.09790");
         }
 
         rise_transition (delay_template_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.02239, 0.07287, 0.11064, 0.17521, 0.28531, 0.46958, 0.77693", \
-          "0.02208, 0.07285, 0.11059, 0.17522, 0.28527, 0.46960, 0.77692", \
-          "0.02128, 0.07266, 0.11044, 0.17527, 0.28532, 0.46961, 0.77692", \
-          "0.02236, 0.07282, 0.11064, 0.17524, 0.28532, 0.46959, 0.77693", \
-          "0.02159, 0.07277, 0.11052, 0.17527, 0.28531, 0.46961, 0.77692", \
-          "0.02160, 0.07277, 0.11050, 0.17526, 0.28523, 0.46945, 0.77691", \
-          "0.02153, 0.07275, 0.11049, 0.17526, 0.28531, 0.46960, 0.77685");
+          "0.02130, 0.07230, 0.11040, 0.17522, 0.28530, 0.46947, 0.77690", \
+          "0.02070, 0.07230, 0.11040, 0.17524, 0.28524, 0.46950, 0.77690", \
+          "0.02060, 0.07230, 0.11040, 0.17524, 0.28525, 0.46955, 0.77690", \
+          "0.02124, 0.07233, 0.11043, 0.17520, 0.28530, 0.46950, 0.77690", \
+          "0.02060, 0.07220, 0.11038, 0.17523, 0.28530, 0.46950, 0.77690", \
+          "0.02080, 0.07230, 0.11030, 0.17524, 0.28524, 0.46950, 0.77680", \
+          "0.02130, 0.07240, 0.11040, 0.17521, 0.28530, 0.46960, 0.77690");
         }
 
         cell_fall (delay_template_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.24642, 0.29153, 0.31605, 0.35412, 0.41721, 0.52240, 0.69771", \
-          "0.27341, 0.31857, 0.34307, 0.38115, 0.44423, 0.54944, 0.72474", \
-          "0.29067, 0.33564, 0.36013, 0.39821, 0.46130, 0.56651, 0.74181", \
-          "0.31452, 0.35960, 0.38412, 0.42219, 0.48530, 0.59049, 0.76581", \
-          "0.35072, 0.39579, 0.42027, 0.45836, 0.52144, 0.62665, 0.80200", \
-          "0.40248, 0.44752, 0.47200, 0.51009, 0.57318, 0.67837, 0.85372", \
-          "0.47622, 0.52120, 0.54570, 0.58378, 0.64687, 0.75208, 0.92743");
+          "0.27390, 0.31870, 0.34320, 0.38120, 0.44440, 0.54960, 0.72500", \
+          "0.30110, 0.34600, 0.37050, 0.40860, 0.47180, 0.57700, 0.75240", \
+          "0.31850, 0.36340, 0.38790, 0.42600, 0.48920, 0.59440, 0.76980", \
+          "0.34240, 0.38710, 0.41170, 0.44970, 0.51290, 0.61810, 0.79350", \
+          "0.37890, 0.42390, 0.44840, 0.48650, 0.54960, 0.65490, 0.83020", \
+          "0.43130, 0.47620, 0.50070, 0.53880, 0.60200, 0.70720, 0.88260", \
+          "0.50670, 0.55140, 0.57590, 0.61400, 0.67750, 0.78250, 0.95780");
         }
 
         fall_transition (delay_template_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.01878, 0.06162, 0.09051, 0.13990, 0.22596, 0.37194, 0.61596", \
-          "0.01808, 0.06171, 0.09054, 0.14000, 0.22598, 0.37194, 0.61597", \
-          "0.01763, 0.06164, 0.09045, 0.14005, 0.22596, 0.37197, 0.61598", \
-          "0.01878, 0.06149, 0.09044, 0.13990, 0.22594, 0.37195, 0.61596", \
-          "0.01770, 0.06169, 0.09049, 0.13992, 0.22593, 0.37197, 0.61598", \
-          "0.01769, 0.06168, 0.09048, 0.14005, 0.22597, 0.37182, 0.61593", \
-          "0.01764, 0.06165, 0.09045, 0.14005, 0.22596, 0.37197, 0.61595");
+          "0.01780, 0.06110, 0.09010, 0.13980, 0.22580, 0.37180, 0.61590", \
+          "0.01820, 0.06120, 0.09030, 0.13970, 0.22590, 0.37190, 0.61590", \
+          "0.01760, 0.06140, 0.09040, 0.13980, 0.22590, 0.37190, 0.61590", \
+          "0.01760, 0.06110, 0.09010, 0.13990, 0.22590, 0.37180, 0.61590", \
+          "0.01770, 0.06130, 0.09030, 0.13990, 0.22590, 0.37180, 0.61590", \
+          "0.01770, 0.06140, 0.09030, 0.13980, 0.22590, 0.37190, 0.61600", \
+          "0.01730, 0.06130, 0.09020, 0.13980, 0.22600, 0.37200, 0.61600");
         }
 
       }
@@ -323,33 +348,35 @@ library (scv_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.10993, 0.11033, 0.11044, 0.11052, 0.11057, 0.11059, 0.11055", \
-          "0.10986, 0.11033, 0.11045, 0.11053, 0.11057, 0.11059, 0.11054", \
-          "0.10971, 0.11010, 0.11022, 0.11030, 0.11034, 0.11036, 0.11029", \
-          "0.10977, 0.11026, 0.11038, 0.11046, 0.11050, 0.11052, 0.11043", \
-          "0.10940, 0.10990, 0.10996, 0.11004, 0.11009, 0.11011, 0.11011", \
-          "0.10849, 0.10894, 0.10906, 0.10914, 0.10919, 0.10921, 0.10921", \
-          "0.11301, 0.11345, 0.11357, 0.11365, 0.11369, 0.11371, 0.11372");
+          "0.02517, 0.02553, 0.02562, 0.02575, 0.02584, 0.02586, 0.02588", \
+          "0.02506, 0.02549, 0.02560, 0.02570, 0.02576, 0.02579, 0.02580", \
+          "0.02531, 0.02564, 0.02575, 0.02585, 0.02593, 0.02596, 0.02597", \
+          "0.02522, 0.02571, 0.02584, 0.02593, 0.02598, 0.02601, 0.02602", \
+          "0.02520, 0.02563, 0.02574, 0.02584, 0.02589, 0.02592, 0.02593", \
+          "0.02523, 0.02567, 0.02579, 0.02588, 0.02593, 0.02597, 0.02599", \
+          "0.02540, 0.02587, 0.02599, 0.02600, 0.02605, 0.02616, 0.02618");
         }
 
         fall_power (power_template_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.01994, 0.02044, 0.02054, 0.02062, 0.02067, 0.02071, 0.02075", \
-          "0.02001, 0.02056, 0.02066, 0.02073, 0.02078, 0.02082, 0.02088", \
-          "0.01967, 0.02019, 0.02029, 0.02037, 0.02042, 0.02046, 0.02054", \
-          "0.02012, 0.02066, 0.02075, 0.02083, 0.02088, 0.02091, 0.02101", \
-          "0.02005, 0.02060, 0.02070, 0.02077, 0.02082, 0.02085, 0.02089", \
-          "0.01987, 0.02047, 0.02057, 0.02065, 0.02070, 0.02074, 0.02076", \
-          "0.02035, 0.02089, 0.02098, 0.02106, 0.02111, 0.02114, 0.02116");
+          "0.02472, 0.02521, 0.02526, 0.02542, 0.02556, 0.02561, 0.02564", \
+          "0.02469, 0.02525, 0.02535, 0.02546, 0.02556, 0.02560, 0.02562", \
+          "0.02484, 0.02516, 0.02525, 0.02538, 0.02548, 0.02553, 0.02554", \
+          "0.02470, 0.02527, 0.02541, 0.02549, 0.02555, 0.02560, 0.02564", \
+          "0.02470, 0.02524, 0.02536, 0.02545, 0.02552, 0.02557, 0.02561", \
+          "0.02461, 0.02514, 0.02526, 0.02536, 0.02543, 0.02548, 0.02551", \
+          "0.02448, 0.02499, 0.02511, 0.02520, 0.02527, 0.02532, 0.02536");
         }
 
       }
     }
   }
   cell (scv_tlff5_seed4_1) {
-    /* characterised on sim.spice at mos_ff */
+    /* characterised by flow/liberty/char.py on build/post/scv_tlff5_seed4_1/robust/x/sim.spice (the extracted cell) at mos_ff, 1.32 V, -40 C.
+     * CLK->Y: the slowest switching case at every point (survey of every on-set minterm after Y = 0 and off-set minterm after Y = 1; candidates rise 10100, 11000, fall 00100, 10000);
+     * setup/hold: scalar, the first sensitising minterm only, NOT the worst case. */
     area : 337.4784;
     cell_leakage_power : 3602.173;
     leakage_power () {
@@ -472,8 +499,26 @@ library (scv_fast_1p32V_m40C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       internal_power () {
-        rise_power (scalar) { values ("0.13175"); }
-        fall_power (scalar) { values ("0.18917"); }
+        when : "!Y";
+        rise_power (passive_power_template_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.13211, 0.13222, 0.13191, 0.13427, 0.13798, 0.14613, 0.16329");
+        }
+        fall_power (passive_power_template_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.18014, 0.18011, 0.18066, 0.18209, 0.18580, 0.19392, 0.21057");
+        }
+      }
+      internal_power () {
+        when : "Y";
+        rise_power (passive_power_template_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.13469, 0.13520, 0.13509, 0.13661, 0.14067, 0.14809, 0.16370");
+        }
+        fall_power (passive_power_template_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.18571, 0.18593, 0.18637, 0.18809, 0.19177, 0.19968, 0.21653");
+        }
       }
     }
     bus (TL) {
@@ -520,52 +565,52 @@ library (scv_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.31563, 0.36588, 0.39390, 0.43924, 0.51483, 0.64061, 0.85018", \
-          "0.34281, 0.39309, 0.42114, 0.46647, 0.54206, 0.66785, 0.87741", \
-          "0.36042, 0.41052, 0.43857, 0.48395, 0.55950, 0.68531, 0.89487", \
-          "0.38499, 0.43526, 0.46329, 0.50862, 0.58421, 0.70999, 0.91956", \
-          "0.42126, 0.47136, 0.49942, 0.54478, 0.62034, 0.74615, 0.95572", \
-          "0.47359, 0.52367, 0.55169, 0.59708, 0.67261, 0.79842, 1.00799", \
-          "0.54786, 0.59796, 0.62596, 0.67136, 0.74691, 0.87271, 1.08228");
+          "0.35460, 0.40430, 0.43240, 0.47790, 0.55350, 0.67930, 0.88890", \
+          "0.38360, 0.43330, 0.46140, 0.50690, 0.58250, 0.70830, 0.91790", \
+          "0.40100, 0.45050, 0.47860, 0.52410, 0.59970, 0.72550, 0.93510", \
+          "0.42330, 0.47290, 0.50100, 0.54650, 0.62210, 0.74790, 0.95750", \
+          "0.46140, 0.51090, 0.53910, 0.58460, 0.66010, 0.78600, 0.99560", \
+          "0.51120, 0.56090, 0.58900, 0.63450, 0.71000, 0.83590, 1.04550", \
+          "0.58060, 0.63040, 0.65850, 0.70390, 0.77960, 0.90540, 1.11490");
         }
 
         rise_transition (delay_template_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.02242, 0.07292, 0.11068, 0.17523, 0.28530, 0.46958, 0.77693", \
-          "0.02206, 0.07289, 0.11061, 0.17524, 0.28528, 0.46960, 0.77691", \
-          "0.02137, 0.07273, 0.11053, 0.17529, 0.28533, 0.46961, 0.77692", \
-          "0.02238, 0.07293, 0.11067, 0.17521, 0.28530, 0.46958, 0.77693", \
-          "0.02138, 0.07273, 0.11057, 0.17528, 0.28532, 0.46960, 0.77693", \
-          "0.02165, 0.07277, 0.11057, 0.17529, 0.28531, 0.46946, 0.77690", \
-          "0.02209, 0.07278, 0.11064, 0.17528, 0.28534, 0.46959, 0.77687");
+          "0.02130, 0.07232, 0.11050, 0.17523, 0.28523, 0.46950, 0.77690", \
+          "0.02078, 0.07236, 0.11040, 0.17522, 0.28520, 0.46952, 0.77680", \
+          "0.02020, 0.07214, 0.11040, 0.17530, 0.28525, 0.46950, 0.77690", \
+          "0.02130, 0.07230, 0.11050, 0.17524, 0.28523, 0.46950, 0.77690", \
+          "0.01980, 0.07230, 0.11040, 0.17526, 0.28530, 0.46940, 0.77690", \
+          "0.02053, 0.07232, 0.11036, 0.17524, 0.28530, 0.46940, 0.77690", \
+          "0.02140, 0.07240, 0.11050, 0.17521, 0.28530, 0.46950, 0.77690");
         }
 
         cell_fall (delay_template_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.24860, 0.29323, 0.31787, 0.35610, 0.41919, 0.52439, 0.69968", \
-          "0.27610, 0.32054, 0.34517, 0.38340, 0.44650, 0.55169, 0.72699", \
-          "0.29351, 0.33794, 0.36260, 0.40080, 0.46392, 0.56910, 0.74440", \
-          "0.31761, 0.36227, 0.38691, 0.42515, 0.48824, 0.59344, 0.76874", \
-          "0.35460, 0.39903, 0.42369, 0.46190, 0.52502, 0.63019, 0.80554", \
-          "0.40705, 0.45154, 0.47621, 0.51442, 0.57753, 0.68269, 0.85805", \
-          "0.48154, 0.52612, 0.55079, 0.58901, 0.65211, 0.75730, 0.93265");
+          "0.28280, 0.32710, 0.35180, 0.39000, 0.45320, 0.55840, 0.73380", \
+          "0.30950, 0.35390, 0.37860, 0.41690, 0.48000, 0.58520, 0.76060", \
+          "0.32630, 0.37080, 0.39560, 0.43380, 0.49700, 0.60220, 0.77760", \
+          "0.35240, 0.39670, 0.42140, 0.45960, 0.52280, 0.62800, 0.80340", \
+          "0.38810, 0.43260, 0.45730, 0.49560, 0.55870, 0.66400, 0.83930", \
+          "0.44200, 0.48640, 0.51110, 0.54940, 0.61250, 0.71780, 0.89310", \
+          "0.52020, 0.56470, 0.58940, 0.62770, 0.69090, 0.79610, 0.97140");
         }
 
         fall_transition (delay_template_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.01773, 0.06156, 0.09072, 0.14031, 0.22614, 0.37195, 0.61597", \
-          "0.01746, 0.06152, 0.09065, 0.14036, 0.22612, 0.37197, 0.61598", \
-          "0.01835, 0.06124, 0.09052, 0.14032, 0.22609, 0.37197, 0.61597", \
-          "0.01770, 0.06153, 0.09070, 0.14030, 0.22614, 0.37195, 0.61597", \
-          "0.01838, 0.06124, 0.09053, 0.14024, 0.22609, 0.37196, 0.61596", \
-          "0.01861, 0.06130, 0.09061, 0.14028, 0.22608, 0.37182, 0.61594", \
-          "0.01857, 0.06147, 0.09070, 0.14021, 0.22612, 0.37195, 0.61592");
+          "0.01710, 0.06120, 0.09040, 0.14030, 0.22600, 0.37190, 0.61590", \
+          "0.01780, 0.06100, 0.09040, 0.14020, 0.22600, 0.37180, 0.61590", \
+          "0.01780, 0.06120, 0.09060, 0.14010, 0.22600, 0.37190, 0.61590", \
+          "0.01730, 0.06110, 0.09040, 0.14020, 0.22600, 0.37180, 0.61590", \
+          "0.01760, 0.06120, 0.09060, 0.14020, 0.22610, 0.37180, 0.61590", \
+          "0.01700, 0.06130, 0.09050, 0.14020, 0.22610, 0.37180, 0.61590", \
+          "0.01810, 0.06110, 0.09050, 0.14020, 0.22600, 0.37200, 0.61600");
         }
 
       }
@@ -575,26 +620,26 @@ library (scv_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.13160, 0.13203, 0.13214, 0.13222, 0.13227, 0.13230, 0.13226", \
-          "0.13191, 0.13229, 0.13240, 0.13248, 0.13253, 0.13256, 0.13250", \
-          "0.13176, 0.13223, 0.13235, 0.13243, 0.13248, 0.13250, 0.13243", \
-          "0.13182, 0.13222, 0.13233, 0.13241, 0.13246, 0.13248, 0.13239", \
-          "0.13002, 0.13045, 0.13051, 0.13059, 0.13065, 0.13067, 0.13067", \
-          "0.13345, 0.13383, 0.13394, 0.13402, 0.13408, 0.13410, 0.13411", \
-          "0.13458, 0.13498, 0.13509, 0.13517, 0.13522, 0.13524, 0.13526");
+          "0.02586, 0.02636, 0.02650, 0.02657, 0.02686, 0.02665, 0.02667", \
+          "0.02577, 0.02622, 0.02637, 0.02644, 0.02647, 0.02651, 0.02653", \
+          "0.02582, 0.02625, 0.02650, 0.02646, 0.02652, 0.02656, 0.02658", \
+          "0.02606, 0.02643, 0.02657, 0.02666, 0.02671, 0.02674, 0.02677", \
+          "0.02592, 0.02639, 0.02626, 0.02660, 0.02666, 0.02669, 0.02671", \
+          "0.02609, 0.02655, 0.02667, 0.02677, 0.02682, 0.02685, 0.02688", \
+          "0.02644, 0.02686, 0.02698, 0.02707, 0.02713, 0.02716, 0.02718");
         }
 
         fall_power (power_template_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.02297, 0.02348, 0.02358, 0.02365, 0.02370, 0.02373, 0.02378", \
-          "0.02290, 0.02346, 0.02356, 0.02363, 0.02367, 0.02370, 0.02377", \
-          "0.02288, 0.02342, 0.02353, 0.02360, 0.02365, 0.02368, 0.02377", \
-          "0.02309, 0.02363, 0.02372, 0.02379, 0.02384, 0.02386, 0.02397", \
-          "0.02300, 0.02353, 0.02363, 0.02369, 0.02374, 0.02377, 0.02380", \
-          "0.02284, 0.02342, 0.02352, 0.02359, 0.02364, 0.02367, 0.02369", \
-          "0.02316, 0.02367, 0.02377, 0.02384, 0.02388, 0.02392, 0.02393");
+          "0.02556, 0.02601, 0.02617, 0.02622, 0.02629, 0.02630, 0.02634", \
+          "0.02557, 0.02607, 0.02623, 0.02628, 0.02629, 0.02634, 0.02638", \
+          "0.02551, 0.02601, 0.02611, 0.02624, 0.02631, 0.02635, 0.02639", \
+          "0.02547, 0.02599, 0.02610, 0.02620, 0.02627, 0.02632, 0.02635", \
+          "0.02552, 0.02597, 0.02609, 0.02618, 0.02625, 0.02629, 0.02633", \
+          "0.02546, 0.02588, 0.02600, 0.02610, 0.02617, 0.02621, 0.02625", \
+          "0.02520, 0.02566, 0.02578, 0.02588, 0.02596, 0.02601, 0.02604");
         }
 
       }

@@ -1,5 +1,6 @@
 /* scint-vote library, corner slow: written by flow/liberty/write_lib.py from ngspice runs of
- * flow/liberty/char.py on the netlists named per cell below; do not edit. */
+ * flow/liberty/char.py on the netlists named per cell below, with how each kind of entry was chosen;
+ * do not edit. */
 library (scv_slow_1p08V_125C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -52,6 +53,10 @@ library (scv_slow_1p08V_125C) {
     bit_to : 0;
     downto : true;
   }
+  power_lut_template (passive_power_template_7x1) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+  }
   cell (scv_tapdbl_1) {
     area : 3.6288;
     dont_touch : true;
@@ -97,7 +102,9 @@ library (scv_slow_1p08V_125C) {
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : "VSS"; }
   }
   cell (scv_tlff5_maj3_1) {
-    /* characterised on sim.spice at mos_ss */
+    /* characterised by flow/liberty/char.py on build/post/scv_tlff5_maj3_1/robust/x/sim.spice (the extracted cell) at mos_ss, 1.08 V, 125 C.
+     * CLK->Y: the slowest switching case at every point (survey of every on-set minterm after Y = 0 and off-set minterm after Y = 1; candidates rise 01101, fall 10010);
+     * setup/hold: scalar, the first sensitising minterm only, NOT the worst case. */
     area : 293.9328;
     cell_leakage_power : 7483.843;
     leakage_power () {
@@ -220,8 +227,26 @@ library (scv_slow_1p08V_125C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       internal_power () {
-        rise_power (scalar) { values ("0.07445"); }
-        fall_power (scalar) { values ("0.10203"); }
+        when : "!Y";
+        rise_power (passive_power_template_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.07566, 0.07543, 0.07548, 0.07575, 0.07635, 0.07763, 0.08014");
+        }
+        fall_power (passive_power_template_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.09807, 0.09782, 0.09784, 0.09799, 0.09850, 0.09967, 0.10207");
+        }
+      }
+      internal_power () {
+        when : "Y";
+        rise_power (passive_power_template_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.07734, 0.07711, 0.07718, 0.07741, 0.07802, 0.07926, 0.08176");
+        }
+        fall_power (passive_power_template_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.09923, 0.09899, 0.09900, 0.09915, 0.09968, 0.10087, 0.10327");
+        }
       }
     }
     bus (TL) {
@@ -268,52 +293,52 @@ library (scv_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.74552, 0.86237, 0.93099, 1.04291, 1.22953, 1.54017, 2.05781", \
-          "0.78118, 0.89805, 0.96667, 1.07858, 1.26520, 1.57584, 2.09349", \
-          "0.81317, 0.92999, 0.99864, 1.11054, 1.29717, 1.60781, 2.12548", \
-          "0.86302, 0.97985, 1.04849, 1.16040, 1.34702, 1.65766, 2.17529", \
-          "0.93494, 1.05181, 1.12043, 1.23234, 1.41895, 1.72960, 2.24716", \
-          "1.03623, 1.15303, 1.22167, 1.33357, 1.52019, 1.83083, 2.34840", \
-          "1.17894, 1.29577, 1.36440, 1.47629, 1.66293, 1.97359, 2.49117");
+          "0.84400, 0.96067, 1.02936, 1.14130, 1.32795, 1.63870, 2.15630", \
+          "0.87960, 0.99629, 1.06497, 1.17691, 1.36356, 1.67430, 2.19190", \
+          "0.91215, 1.02882, 1.09750, 1.20943, 1.39609, 1.70680, 2.22440", \
+          "0.96239, 1.07905, 1.14774, 1.25967, 1.44633, 1.75700, 2.27460", \
+          "1.03498, 1.15170, 1.22037, 1.33231, 1.51895, 1.82970, 2.34730", \
+          "1.13610, 1.25280, 1.32147, 1.43341, 1.62010, 1.93080, 2.44830", \
+          "1.27850, 1.39517, 1.46385, 1.57580, 1.76250, 2.07320, 2.59070");
         }
 
         rise_transition (delay_template_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.04577, 0.17140, 0.26456, 0.42214, 0.68835, 1.13308, 1.87403", \
-          "0.04575, 0.17139, 0.26455, 0.42215, 0.68835, 1.13308, 1.87403", \
-          "0.04573, 0.17140, 0.26459, 0.42214, 0.68836, 1.13309, 1.87403", \
-          "0.04573, 0.17140, 0.26458, 0.42213, 0.68836, 1.13308, 1.87403", \
-          "0.04574, 0.17139, 0.26454, 0.42215, 0.68835, 1.13290, 1.87488", \
-          "0.04517, 0.17132, 0.26460, 0.42217, 0.68836, 1.13294, 1.87404", \
-          "0.04573, 0.17140, 0.26455, 0.42198, 0.68827, 1.13292, 1.87406");
+          "0.04503, 0.17130, 0.26457, 0.42198, 0.68825, 1.13280, 1.87410", \
+          "0.04505, 0.17130, 0.26455, 0.42197, 0.68825, 1.13280, 1.87410", \
+          "0.04508, 0.17127, 0.26456, 0.42200, 0.68825, 1.13280, 1.87410", \
+          "0.04500, 0.17129, 0.26457, 0.42199, 0.68825, 1.13290, 1.87400", \
+          "0.04505, 0.17128, 0.26451, 0.42199, 0.68821, 1.13290, 1.87400", \
+          "0.04489, 0.17120, 0.26457, 0.42201, 0.68821, 1.13290, 1.87400", \
+          "0.04499, 0.17129, 0.26455, 0.42200, 0.68820, 1.13290, 1.87400");
         }
 
         cell_fall (delay_template_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.59458, 0.70378, 0.76413, 0.85896, 1.01715, 1.27898, 1.64000", \
-          "0.63028, 0.73949, 0.79984, 0.89466, 1.05285, 1.31469, 1.67571", \
-          "0.66234, 0.77152, 0.83187, 0.92670, 1.08488, 1.34672, 1.70774", \
-          "0.71233, 0.82151, 0.88187, 0.97669, 1.13488, 1.39709, 1.76728", \
-          "0.78482, 0.89403, 0.95439, 1.04921, 1.20741, 1.47101, 1.89247", \
-          "0.88651, 0.99571, 1.05606, 1.15090, 1.30909, 1.57285, 2.01135", \
-          "1.02997, 1.13918, 1.19954, 1.29436, 1.45256, 1.71632, 2.15601");
+          "0.67660, 0.78610, 0.84660, 0.94150, 1.09970, 1.36360, 1.80330", \
+          "0.71200, 0.82160, 0.88200, 0.97690, 1.13520, 1.39900, 1.83870", \
+          "0.74450, 0.85410, 0.91450, 1.00940, 1.16770, 1.43150, 1.87120", \
+          "0.79480, 0.90440, 0.96480, 1.05970, 1.21800, 1.48180, 1.92150", \
+          "0.86740, 0.97700, 1.03740, 1.13230, 1.29060, 1.55440, 1.99410", \
+          "0.96970, 1.07930, 1.13970, 1.23460, 1.39290, 1.65670, 2.09640", \
+          "1.11410, 1.22360, 1.28410, 1.37900, 1.53720, 1.80100, 2.24080");
         }
 
         fall_transition (delay_template_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.03733, 0.14716, 0.21753, 0.33772, 0.54694, 0.90094, 1.49077", \
-          "0.03739, 0.14715, 0.21752, 0.33772, 0.54694, 0.90094, 1.49077", \
-          "0.03696, 0.14720, 0.21755, 0.33773, 0.54692, 0.90094, 1.49077", \
-          "0.03710, 0.14719, 0.21754, 0.33773, 0.54693, 0.90095, 1.49083", \
-          "0.03742, 0.14713, 0.21751, 0.33774, 0.54694, 0.90093, 1.49166", \
-          "0.03733, 0.14711, 0.21749, 0.33775, 0.54693, 0.90094, 1.49166", \
-          "0.03739, 0.14716, 0.21753, 0.33767, 0.54685, 0.90089, 1.49164");
+          "0.03770, 0.14730, 0.21760, 0.33770, 0.54690, 0.90090, 1.49170", \
+          "0.03760, 0.14730, 0.21760, 0.33770, 0.54680, 0.90090, 1.49160", \
+          "0.03760, 0.14730, 0.21760, 0.33770, 0.54680, 0.90090, 1.49160", \
+          "0.03770, 0.14730, 0.21760, 0.33770, 0.54680, 0.90090, 1.49160", \
+          "0.03740, 0.14740, 0.21760, 0.33770, 0.54680, 0.90090, 1.49160", \
+          "0.03760, 0.14740, 0.21770, 0.33770, 0.54680, 0.90090, 1.49160", \
+          "0.03740, 0.14740, 0.21770, 0.33780, 0.54690, 0.90090, 1.49170");
         }
 
       }
@@ -323,33 +348,35 @@ library (scv_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.07315, 0.07351, 0.07359, 0.07364, 0.07366, 0.07263, 0.04729", \
-          "0.07261, 0.07297, 0.07305, 0.07310, 0.07311, 0.07184, 0.04331", \
-          "0.07171, 0.07206, 0.07214, 0.07219, 0.07221, 0.07063, 0.03873", \
-          "0.07017, 0.07053, 0.07061, 0.07066, 0.07067, 0.06878, 0.03379", \
-          "0.07115, 0.07150, 0.07158, 0.07164, 0.07166, 0.07126, 0.05621", \
-          "0.07280, 0.07317, 0.07325, 0.07330, 0.07333, 0.07332, 0.07099", \
-          "0.06802, 0.06838, 0.06846, 0.06851, 0.06853, 0.06854, 0.06850");
+          "0.01656, 0.01691, 0.01698, 0.01704, 0.01701, 0.01616, 0.01176", \
+          "0.01656, 0.01692, 0.01700, 0.01705, 0.01704, 0.01644, 0.01277", \
+          "0.01658, 0.01692, 0.01700, 0.01706, 0.01707, 0.01664, 0.01360", \
+          "0.01658, 0.01693, 0.01700, 0.01706, 0.01709, 0.01689, 0.01486", \
+          "0.01659, 0.01693, 0.01701, 0.01707, 0.01710, 0.01707, 0.01623", \
+          "0.01659, 0.01694, 0.01702, 0.01707, 0.01711, 0.01712, 0.01700", \
+          "0.01659, 0.01694, 0.01702, 0.01707, 0.01710, 0.01712, 0.01713");
         }
 
         fall_power (power_template_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.01267, 0.01305, 0.01311, 0.01315, 0.01319, 0.01392, 0.02599", \
-          "0.01268, 0.01306, 0.01312, 0.01316, 0.01320, 0.01418, 0.02944", \
-          "0.01269, 0.01307, 0.01313, 0.01317, 0.01321, 0.01449, 0.03312", \
-          "0.01271, 0.01309, 0.01315, 0.01320, 0.01324, 0.01489, 0.03814", \
-          "0.01269, 0.01307, 0.01313, 0.01317, 0.01320, 0.01360, 0.02558", \
-          "0.01276, 0.01314, 0.01320, 0.01324, 0.01327, 0.01330, 0.01544", \
-          "0.01280, 0.01318, 0.01325, 0.01329, 0.01332, 0.01333, 0.01339");
+          "0.01629, 0.01665, 0.01672, 0.01678, 0.01679, 0.01686, 0.01688", \
+          "0.01630, 0.01666, 0.01673, 0.01679, 0.01683, 0.01686, 0.01689", \
+          "0.01631, 0.01667, 0.01675, 0.01680, 0.01684, 0.01687, 0.01690", \
+          "0.01633, 0.01668, 0.01675, 0.01680, 0.01685, 0.01689, 0.01691", \
+          "0.01633, 0.01668, 0.01676, 0.01681, 0.01686, 0.01689, 0.01692", \
+          "0.01633, 0.01668, 0.01675, 0.01681, 0.01685, 0.01688, 0.01691", \
+          "0.01633, 0.01668, 0.01676, 0.01682, 0.01686, 0.01689, 0.01692");
         }
 
       }
     }
   }
   cell (scv_tlff5_seed4_1) {
-    /* characterised on sim.spice at mos_ss */
+    /* characterised by flow/liberty/char.py on build/post/scv_tlff5_seed4_1/robust/x/sim.spice (the extracted cell) at mos_ss, 1.08 V, 125 C.
+     * CLK->Y: the slowest switching case at every point (survey of every on-set minterm after Y = 0 and off-set minterm after Y = 1; candidates rise 10001, 11000, fall 10000);
+     * setup/hold: scalar, the first sensitising minterm only, NOT the worst case. */
     area : 337.4784;
     cell_leakage_power : 7500.604;
     leakage_power () {
@@ -472,8 +499,26 @@ library (scv_slow_1p08V_125C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       internal_power () {
-        rise_power (scalar) { values ("0.08182"); }
-        fall_power (scalar) { values ("0.12532"); }
+        when : "!Y";
+        rise_power (passive_power_template_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.08180, 0.08159, 0.08169, 0.08197, 0.08266, 0.08409, 0.08684");
+        }
+        fall_power (passive_power_template_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.11886, 0.11867, 0.11870, 0.11888, 0.11947, 0.12075, 0.12329");
+        }
+      }
+      internal_power () {
+        when : "Y";
+        rise_power (passive_power_template_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.08247, 0.08226, 0.08235, 0.08264, 0.08331, 0.08465, 0.08725");
+        }
+        fall_power (passive_power_template_7x1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.12284, 0.12260, 0.12264, 0.12284, 0.12345, 0.12476, 0.12730");
+        }
       }
     }
     bus (TL) {
@@ -520,52 +565,52 @@ library (scv_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.76907, 0.88613, 0.95477, 1.06668, 1.25331, 1.56397, 2.08159", \
-          "0.80480, 0.92184, 0.99048, 1.10239, 1.28902, 1.59968, 2.11729", \
-          "0.83704, 0.95411, 1.02275, 1.13466, 1.32129, 1.63195, 2.14954", \
-          "0.88794, 1.00500, 1.07364, 1.18555, 1.37218, 1.68284, 2.20045", \
-          "0.96131, 1.07833, 1.14698, 1.25889, 1.44553, 1.75619, 2.27377", \
-          "1.06422, 1.18133, 1.24997, 1.36189, 1.54851, 1.85917, 2.37677", \
-          "1.20952, 1.32656, 1.39520, 1.50709, 1.69374, 2.00442, 2.52202");
+          "0.86990, 0.98670, 1.05540, 1.16740, 1.35400, 1.66470, 2.18200", \
+          "0.90550, 1.02240, 1.09110, 1.20300, 1.38970, 1.70040, 2.21770", \
+          "0.93830, 1.05520, 1.12390, 1.23580, 1.42250, 1.73320, 2.25060", \
+          "0.98940, 1.10630, 1.17490, 1.28690, 1.47350, 1.78420, 2.30170", \
+          "1.06270, 1.17960, 1.24830, 1.36030, 1.54690, 1.85760, 2.37520", \
+          "1.16500, 1.28190, 1.35060, 1.46260, 1.64920, 1.95990, 2.47750", \
+          "1.30830, 1.42510, 1.49380, 1.60580, 1.79240, 2.10320, 2.62080");
         }
 
         rise_transition (delay_template_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.04586, 0.17139, 0.26464, 0.42218, 0.68835, 1.13249, 1.87355", \
-          "0.04596, 0.17140, 0.26464, 0.42218, 0.68836, 1.13249, 1.87355", \
-          "0.04579, 0.17145, 0.26462, 0.42217, 0.68834, 1.13248, 1.87354", \
-          "0.04584, 0.17139, 0.26464, 0.42218, 0.68835, 1.13264, 1.87354", \
-          "0.04598, 0.17149, 0.26464, 0.42216, 0.68836, 1.13289, 1.87409", \
-          "0.04554, 0.17146, 0.26461, 0.42217, 0.68834, 1.13292, 1.87403", \
-          "0.04587, 0.17151, 0.26463, 0.42198, 0.68826, 1.13292, 1.87405");
+          "0.04520, 0.17127, 0.26462, 0.42210, 0.68830, 1.13280, 1.87400", \
+          "0.04520, 0.17130, 0.26461, 0.42202, 0.68824, 1.13290, 1.87410", \
+          "0.04503, 0.17132, 0.26460, 0.42202, 0.68830, 1.13290, 1.87400", \
+          "0.04520, 0.17130, 0.26470, 0.42202, 0.68824, 1.13290, 1.87410", \
+          "0.04511, 0.17140, 0.26461, 0.42199, 0.68828, 1.13280, 1.87410", \
+          "0.04510, 0.17140, 0.26460, 0.42210, 0.68821, 1.13290, 1.87410", \
+          "0.04519, 0.17140, 0.26470, 0.42200, 0.68830, 1.13290, 1.87400");
         }
 
         cell_fall (delay_template_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.59830, 0.70638, 0.76735, 0.86241, 1.02057, 1.28231, 1.64142", \
-          "0.63402, 0.74210, 0.80307, 0.89813, 1.05629, 1.31802, 1.67714", \
-          "0.66628, 0.77437, 0.83534, 0.93039, 1.08856, 1.35029, 1.70941", \
-          "0.71721, 0.82529, 0.88626, 0.98132, 1.13948, 1.40160, 1.77008", \
-          "0.79104, 0.89908, 0.96005, 1.05512, 1.21329, 1.47686, 1.89784", \
-          "0.89471, 1.00274, 1.06370, 1.15877, 1.31694, 1.58068, 2.01913", \
-          "1.04078, 1.14884, 1.20982, 1.30487, 1.46305, 1.72679, 2.16645");
+          "0.70880, 0.81720, 0.87840, 0.97360, 1.13180, 1.39560, 1.83530", \
+          "0.74420, 0.85260, 0.91380, 1.00900, 1.16720, 1.43100, 1.87070", \
+          "0.77700, 0.88550, 0.94670, 1.04190, 1.20010, 1.46390, 1.90360", \
+          "0.82840, 0.93680, 0.99800, 1.09320, 1.25150, 1.51520, 1.95490", \
+          "0.90290, 1.01130, 1.07250, 1.16770, 1.32600, 1.58970, 2.02940", \
+          "1.00770, 1.11610, 1.17730, 1.27250, 1.43080, 1.69450, 2.13420", \
+          "1.15670, 1.26510, 1.32630, 1.42150, 1.57970, 1.84350, 2.28320");
         }
 
         fall_transition (delay_template_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.03689, 0.14709, 0.21808, 0.33864, 0.54718, 0.90093, 1.49118", \
-          "0.03676, 0.14711, 0.21809, 0.33864, 0.54717, 0.90093, 1.49118", \
-          "0.03706, 0.14707, 0.21811, 0.33862, 0.54718, 0.90093, 1.49119", \
-          "0.03691, 0.14708, 0.21809, 0.33864, 0.54718, 0.90094, 1.49124", \
-          "0.03663, 0.14715, 0.21815, 0.33863, 0.54716, 0.90094, 1.49166", \
-          "0.03662, 0.14697, 0.21810, 0.33862, 0.54718, 0.90094, 1.49164", \
-          "0.03709, 0.14707, 0.21813, 0.33857, 0.54709, 0.90090, 1.49164");
+          "0.03710, 0.14760, 0.21860, 0.33870, 0.54710, 0.90090, 1.49170", \
+          "0.03700, 0.14760, 0.21850, 0.33880, 0.54710, 0.90090, 1.49170", \
+          "0.03720, 0.14750, 0.21860, 0.33870, 0.54710, 0.90090, 1.49170", \
+          "0.03700, 0.14760, 0.21850, 0.33880, 0.54710, 0.90090, 1.49160", \
+          "0.03730, 0.14760, 0.21860, 0.33870, 0.54720, 0.90090, 1.49160", \
+          "0.03740, 0.14760, 0.21860, 0.33880, 0.54710, 0.90090, 1.49160", \
+          "0.03710, 0.14760, 0.21860, 0.33870, 0.54710, 0.90090, 1.49160");
         }
 
       }
@@ -575,26 +620,26 @@ library (scv_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.08855, 0.08890, 0.08898, 0.08903, 0.08905, 0.08797, 0.06192", \
-          "0.08724, 0.08759, 0.08767, 0.08772, 0.08774, 0.08639, 0.05708", \
-          "0.08612, 0.08647, 0.08655, 0.08660, 0.08661, 0.08495, 0.05218", \
-          "0.08409, 0.08444, 0.08452, 0.08457, 0.08458, 0.08259, 0.04660", \
-          "0.08516, 0.08551, 0.08558, 0.08564, 0.08566, 0.08524, 0.06969", \
-          "0.09347, 0.09382, 0.09390, 0.09395, 0.09398, 0.09398, 0.09156", \
-          "0.08224, 0.08259, 0.08267, 0.08272, 0.08275, 0.08276, 0.08272");
+          "0.01723, 0.01757, 0.01765, 0.01770, 0.01764, 0.01678, 0.01220", \
+          "0.01725, 0.01759, 0.01767, 0.01772, 0.01771, 0.01708, 0.01326", \
+          "0.01725, 0.01759, 0.01768, 0.01773, 0.01774, 0.01729, 0.01412", \
+          "0.01726, 0.01761, 0.01768, 0.01775, 0.01777, 0.01756, 0.01545", \
+          "0.01727, 0.01761, 0.01769, 0.01775, 0.01778, 0.01775, 0.01688", \
+          "0.01728, 0.01762, 0.01770, 0.01776, 0.01779, 0.01781, 0.01769", \
+          "0.01728, 0.01763, 0.01771, 0.01776, 0.01780, 0.01781, 0.01783");
         }
 
         fall_power (power_template_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-          "0.01451, 0.01489, 0.01495, 0.01499, 0.01502, 0.01579, 0.02825", \
-          "0.01451, 0.01489, 0.01495, 0.01499, 0.01502, 0.01606, 0.03179", \
-          "0.01452, 0.01490, 0.01496, 0.01500, 0.01503, 0.01638, 0.03557", \
-          "0.01449, 0.01488, 0.01494, 0.01498, 0.01502, 0.01676, 0.04072", \
-          "0.01455, 0.01493, 0.01499, 0.01503, 0.01505, 0.01548, 0.02787", \
-          "0.01459, 0.01497, 0.01503, 0.01507, 0.01509, 0.01513, 0.01735", \
-          "0.01465, 0.01504, 0.01509, 0.01513, 0.01516, 0.01518, 0.01523");
+          "0.01669, 0.01704, 0.01711, 0.01717, 0.01721, 0.01724, 0.01726", \
+          "0.01670, 0.01705, 0.01713, 0.01718, 0.01722, 0.01725, 0.01728", \
+          "0.01671, 0.01706, 0.01714, 0.01719, 0.01723, 0.01726, 0.01729", \
+          "0.01674, 0.01708, 0.01716, 0.01721, 0.01725, 0.01728, 0.01731", \
+          "0.01675, 0.01709, 0.01716, 0.01722, 0.01726, 0.01729, 0.01732", \
+          "0.01676, 0.01710, 0.01717, 0.01723, 0.01727, 0.01730, 0.01732", \
+          "0.01674, 0.01708, 0.01716, 0.01722, 0.01726, 0.01729, 0.01731");
         }
 
       }

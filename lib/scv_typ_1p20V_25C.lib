@@ -1,5 +1,6 @@
 /* scint-vote library, corner typ: written by flow/liberty/write_lib.py from ngspice runs of
- * flow/liberty/char.py on the netlists named per cell below; do not edit. */
+ * flow/liberty/char.py on the netlists named per cell below, with how each kind of entry was chosen;
+ * do not edit. */
 library (scv_typ_1p20V_25C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -107,7 +108,9 @@ library (scv_typ_1p20V_25C) {
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : "VSS"; }
   }
   cell (scv_tlff5_maj3_1) {
-    /* characterised on sim.spice at mos_tt */
+    /* characterised by flow/liberty/char.py on build/post/scv_tlff5_maj3_1/robust/x/sim.spice (the extracted cell) at mos_tt, 1.2 V, 25 C.
+     * CLK->Y: the slowest switching case at every point (survey of every on-set minterm after Y = 0 and off-set minterm after Y = 1; candidates rise 01101, 10011, fall 01001, 10010, 11000);
+     * setup/hold: the worst over every sensitising minterm and previous output. */
     area : 293.9328;
     cell_leakage_power : 1592.626;
     leakage_power () {
@@ -647,7 +650,9 @@ library (scv_typ_1p20V_25C) {
     }
   }
   cell (scv_tlff5_seed4_1) {
-    /* characterised on sim.spice at mos_tt */
+    /* characterised by flow/liberty/char.py on build/post/scv_tlff5_seed4_1/robust/x/sim.spice (the extracted cell) at mos_tt, 1.2 V, 25 C.
+     * CLK->Y: the slowest switching case at every point (survey of every on-set minterm after Y = 0 and off-set minterm after Y = 1; candidates rise 10100, 10101, 11000, 11011, fall 10000);
+     * setup/hold: the worst over every sensitising minterm and previous output. */
     area : 337.4784;
     cell_leakage_power : 1632.983;
     leakage_power () {

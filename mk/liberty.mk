@@ -2,8 +2,8 @@
 # tap context: the post-layout flow's robust variant = the committed fingers), worst case over data and history
 # (docs/liberty.md). Results are small JSON files, committed in lib/char/ as the record the Liberty is written from;
 # flow/liberty/write_lib.py turns them (plus the areas of the regenerated layouts) into lib/scv_<corner>.lib.
-# The typ records come from the worst-case characteriser; the slow and fast records are older (scalar constraints,
-# the all-0/all-1 minterms' arcs) until the cells change circuit and every corner is characterised again.
+# The typ records come from the worst-case characteriser; the slow and fast records hold its CLK->Y tables
+# (char.py --arcs-only) and older scalar constraints until every corner is characterised again (make char-all).
 #   make liberty       characterise what is missing (one cell-corner at a time, all NPROC workers) and rewrite the
 #                      three Liberty files
 #   make char-typ      re-characterise both cells at typ

@@ -51,6 +51,19 @@ def table1(name, tmpl, vals, idx1, ind=8):
             f"{sp}  values (\"{', '.join(f'{v:.5f}' for v in vals)}\");\n{sp}}}")
 
 
+def how_made(r):
+    """The cell's comment lines: what it was simulated on and how each kind of entry was chosen (a user of the file
+    sees which tables are a bound over data and history and which are not)."""
+    arcs = ("CLK->Y: the slowest switching case at every point (survey of every on-set minterm after Y = 0 and "
+            f"off-set minterm after Y = 1; candidates rise {', '.join(r['arc_candidates']['rise'])}, fall "
+            f"{', '.join(r['arc_candidates']['fall'])})" if "arc_candidates" in r else
+            "CLK->Y: the all-0 / all-1 minterms only, NOT the worst case")
+    cons = ("setup/hold: the worst over every sensitising minterm and previous output" if "cons_worst" in r else
+            "setup/hold: scalar, the first sensitising minterm only, NOT the worst case")
+    return [f"    /* characterised by flow/liberty/char.py on {r['netlist']} (the extracted cell) at {r['lib']}, "
+            f"{r['vdd']} V, {r['temp']} C.", f"     * {arcs};", f"     * {cons}. */"]
+
+
 def main():
     corner, out, cells_dir, gds_dir = sys.argv[1:5]
     res = [json.load(open(f)) for f in sys.argv[5:]]
@@ -59,7 +72,8 @@ def main():
     # the kit's CONSTRAINT_4x4 index; older characterisation records (scalar constraints) do not carry it
     cons_idx = res[0].get("cons_index", SPEC["liberty"]["constraint_slew_ns"])
     o = [f"/* scint-vote library, corner {corner}: written by flow/liberty/write_lib.py from ngspice runs of",
-         " * flow/liberty/char.py on the netlists named per cell below; do not edit. */",
+         " * flow/liberty/char.py on the netlists named per cell below, with how each kind of entry was chosen;",
+         " * do not edit. */",
          f"library (scv_{name}) {{",
          '  delay_model : table_lookup;', '  capacitive_load_unit (1,pf);', '  current_unit : "1uA";',
          '  leakage_power_unit : "1pW";', '  pulling_resistance_unit : "1kohm";', '  time_unit : "1ns";',
@@ -80,12 +94,13 @@ def main():
          f'    index_1 ("{", ".join(map(str, slew))}");', f'    index_2 ("{", ".join(map(str, load))}");', '  }',
          '  type (bus3) {', '    base_type : array;', '    data_type : bit;', '    bit_width : 3;', '    bit_from : 2;',
          '    bit_to : 0;', '    downto : true;', '  }']
-    if any("cons_index" in r for r in res):  # templates of the worst-case tables (kit conventions)
+    if any("cons_index" in r for r in res):  # the template of the worst-case setup/hold tables (kit conventions)
         o += ['  lu_table_template (constraint_template_4x4) {', '    variable_1 : constrained_pin_transition;',
               '    variable_2 : related_pin_transition;',
               f'    index_1 ("{", ".join(map(str, cons_idx))}");', f'    index_2 ("{", ".join(map(str, cons_idx))}");',
-              '  }',
-              '  power_lut_template (passive_power_template_7x1) {', '    variable_1 : input_transition_time;',
+              '  }']
+    if any("clk_power" in r or "pin_power" in r for r in res):  # the template of the 7x1 pin energies
+        o += ['  power_lut_template (passive_power_template_7x1) {', '    variable_1 : input_transition_time;',
               f'    index_1 ("{", ".join(map(str, slew))}");', '  }']
     for c in ["scv_tapdbl_1", "scv_filldbl_1", "scv_filldbl_2", "scv_filldbl_4", "scv_filldbl_8"]:
         kind = "is_filler_cell" if "fill" in c else None
@@ -98,7 +113,7 @@ def main():
         c = r["cell"]
         w, t, _, ntrim = read_fingers(cells_dir, c)
         leak = r["leakage"]
-        o += [f"  cell ({c}) {{", f"    /* characterised on {os.path.basename(r['netlist'])} at {r['lib']} */",
+        o += [f"  cell ({c}) {{", *how_made(r),
               f"    area : {area(gds_dir, c):.4f};", f"    cell_leakage_power : {sum(leak.values()) / len(leak):.3f};"]
         for when, p in leak.items():
             o += ["    leakage_power () {", f"      value : {p:.3f};", f'      when : "{when}";', "    }"]

@@ -5,7 +5,8 @@
   * every target kind just inside its limit is not listed and just past it is, on each side (max and min), the Monte
     Carlo sample count just short of its minimum is listed; a record that is missing is listed as not built;
   * an owed cell absent, present but not signed off, and signed off; a corner where one cell of two is not worst
-    case names that cell only; a planted fault whose test is missing is listed.
+    case (its CLK->Y tables, or its setup/hold) names that cell only; a corner checked independently for CLK->Y
+    only is listed; a planted fault whose test is missing is listed.
 Prints one PASS/FAIL line per check; exit 1 on any failure."""
 import json
 import os
@@ -54,7 +55,8 @@ EPS = 1e-4
 
 
 def tree(area=0.45, delay=0.40, energy=0.90, mc=(1000, 1000), make_s=3600, cells=("a", "b"), drc=(0, 0),
-         worst=("typ", "slow"), indep=("typ", "slow"), demo=True, sweep=117, planted=True,
+         worst=("typ", "slow"), arcs=("typ", "slow"), indep=("typ", "slow"), arc_indep=(), demo=True, sweep=117,
+         planted=True,
          ctx=("alone", "alone"), deep=("match", "match"), kit_types="80/80", arch=(48, 199, 200, 350.0),
          ideal=32, setup=("typ",)):
     d = tempfile.mkdtemp(prefix="unmet-")
@@ -82,7 +84,8 @@ def tree(area=0.45, delay=0.40, energy=0.90, mc=(1000, 1000), make_s=3600, cells
         open(os.path.join(d, "cells", name, f"{name}.cdl"), "w").write(
             f".SUBCKT {name} A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ENDS\n")
         for corner in ("typ", "slow"):
-            rec = {"cons_worst": {}} if corner in worst or (corner, c) in worst else {}
+            rec = {**({"cons_worst": {}} if corner in worst or (corner, c) in worst else {}),
+                   **({"arc_candidates": {}} if corner in arcs or (corner, c) in arcs else {})}
             json.dump(rec, open(os.path.join(d, "lib", "char", f"{name}_{corner}.json"), "w"))
     for corner in ("typ", "slow"):
         open(os.path.join(d, "lib", f"scv_{S['corners'][corner]['liberty']}.lib"), "w").write("")
@@ -95,6 +98,7 @@ def tree(area=0.45, delay=0.40, energy=0.90, mc=(1000, 1000), make_s=3600, cells
     open(os.path.join(d, "build", "check", "array", "result.txt"), "w").write(
         "drc 0\nlvs n/a\n" + (f"kit_types {kit_types}\n" if kit_types else ""))
     open(os.path.join(d, "tests", "flow", "t_views_indep.sh"), "w").write(f'corners="{" ".join(indep)}"\n')
+    open(os.path.join(d, "tests", "flow", "t_views_indep_arcs.sh"), "w").write(f'arc_corners="{" ".join(arc_indep)}"\n')
     if demo:
         open(os.path.join(d, "reports", "demo.md"), "w").write("demo\n")
     if sweep is not None:
@@ -125,9 +129,14 @@ for name, kw, key in (
         ("make_test_just_past", {"make_s": 3601}, "make_test_s_2core"),
         ("owed_cell_absent", {"cells": ("a",)}, "owed cell scv_tlff5_b_1"),
         ("owed_cell_not_signed_off", {"drc": (0, 1)}, "owed cell scv_tlff5_b_1: not signed off (DRC 1"),
-        ("corner_one_cell_not_worst", {"worst": ("typ", ("slow", "a"))}, "corner slow: Liberty not worst case for "
-                                                                          "scv_tlff5_b_1 ("),
+        ("corner_one_cell_cons_not_worst", {"worst": ("typ", ("slow", "a"))},
+         "corner slow: Liberty setup/hold not worst case for scv_tlff5_b_1 ("),
+        ("corner_one_cell_arcs_not_worst", {"arcs": ("typ", ("slow", "a"))},
+         "corner slow: Liberty CLK->Y not worst case for scv_tlff5_b_1 ("),
         ("corner_not_checked", {"indep": ("typ",)}, "corner slow: lib/scv_slow_1p08V_125C.lib not checked"),
+        ("corner_arcs_only_checked", {"indep": ("typ",), "arc_indep": ("slow",)},
+         "corner slow: lib/scv_slow_1p08V_125C.lib checked by the independent simulation for CLK->Y delays and "
+         "transitions only"),
         ("block_not_built", {"demo": False}, "owed block demo"),
         ("sweep_one_short", {"sweep": 116}, "function sweep: 116 of 117"),
         ("planted_test_missing", {"planted": False}, "planted fault drc_damage"),

@@ -4,7 +4,7 @@ and the reading of each from the waveforms.
 
 Minterm convention: an integer m whose bit (4 - i) is the value of input i (A = most significant bit).
 """
-from spice import Bench, PINS, SPEC, VDD, full_ramp
+from spice import Bench, PINS, SPEC, TIMING_SCALE, CORNER, VDD, full_ramp
 
 FAST = SPEC["liberty"]["delay_slew_ns"][0]   # the smallest slew index (ns): where a slew is not what is measured
 RF = full_ramp(FAST)    # its full ramp, 31 ps
@@ -114,8 +114,9 @@ def clock_timing(sc, load, sf=FAST):
     difference at the slowest CLK scattered from 8 to 30 fJ, with 1 ns it stays within 3 %), and Y past 95 % of
     its swing at its end (the load's charge is taken as measured). The reading checks every one of these."""
     rc, rf = full_ramp(sc), full_ramp(sf)
-    d_est = 0.56 + 0.13 * sc + 2.9 * load
-    tr_est = 0.04 + 4.1 * load
+    k = TIMING_SCALE[CORNER]
+    d_est = k * (0.56 + 0.13 * sc + 2.9 * load)
+    tr_est = k * (0.04 + 4.1 * load)
     F = max(rc, rc / 2 + d_est) + 0.15
     t_dc = F + rf + 0.1
     base = max(t_dc + RF + LEAD - rc / 2, d_est + 2.0 * tr_est - 0.1)

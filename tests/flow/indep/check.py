@@ -1,7 +1,12 @@
 #!/usr/bin/env python3
-"""Independent check of the typ Liberty of the threshold flip-flops against ngspice on the re-extracted cells.
+"""Independent check of a Liberty of the threshold flip-flops against ngspice on the re-extracted cells.
 
-usage: check.py LIB OUTDIR CELL:NETLIST [CELL:NETLIST ...]
+usage: [INDEP_CORNER=typ|slow|fast] check.py [--arcs-only] LIB OUTDIR CELL:NETLIST [CELL:NETLIST ...]
+  INDEP_CORNER  the corner of spec/scint.yaml simulated (default typ); LIB must be that corner's (nom_voltage,
+                nom_temperature)
+  --arcs-only   only the CLK->Y delays and transitions, worst over every switching case, at the first point and the
+                far corner of the 7x7 index (ARC_ONLY_POINTS), with planted copies: each group just outside and just
+                inside its tolerance, a table at half its values, and the delays of the fastest switching case
 
 Decks, stimuli and measurement are this folder's own (no code of flow/liberty or src/train). Prints one line
 'PASS name' / 'FAIL name: why' per comparison group and per planted case, writes OUTDIR/<cell>.txt (stated vs
@@ -74,6 +79,17 @@ CON_POINTS = [(0, 0), (0, 3), (3, 0), (3, 3), (1, 1)]
 CON_FULL = os.environ.get("INDEP_CONSTRAINT_FULL") == "1"
 PLANTED_CON_CELL = "scv_tlff5_seed4_1"   # one pin, one point: its pins B..E have one sensitising minterm each
 
+# --arcs-only (the slow and fast Liberty): the first point, which every switching case is surveyed at, and the far
+# corner, where the load dominates
+ARC_ONLY_POINTS = [(0, 0), (6, 6)]
+ARC_GROUPS = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+MODE = {"arcs_only": False}
+
+
+def active_groups():
+    return ARC_GROUPS if MODE["arcs_only"] else GROUPS
+
+
 GROUPS = ["next_state", "cell_rise", "cell_fall", "rise_transition", "fall_transition", "y_rise_power",
           "y_fall_power", "setup_rising", "hold_rising", "data_power", "clk_power", "clk_max_transition",
           "capacitance", "leakage"]
@@ -112,6 +128,7 @@ class CellCheck:
         self.groups = {g: GroupResult(g) for g in GROUPS}
         self.em = self.cell.energy_minterms()
         self.con = {}        # (point, table) -> dict(stated, pass_ok, fail_found, details)
+        self.best = {}       # (group, entry label) -> clk->Y of the fastest switching case (planted copies)
 
     # ------------------------------------------------------------------ wave 1
     def submit(self):
@@ -119,6 +136,10 @@ class CellCheck:
         allm = B.alternate(c, list(range(32)))
         self.decks = {}
         em4, em2 = self.em, self.cell.energy_minterms(1)
+        if MODE["arcs_only"]:  # every switching case, one cycle each, at the two points
+            for (si, li) in ARC_ONLY_POINTS:
+                self._submit_arc(si, li, [(m, 1, False) for m in allm])
+            return
         # blocks (minterm, cycles, energy): 2-cycle blocks give the minterm after both previous outputs (the
         # function); 1-cycle blocks every switching case; energy blocks switch, hold, hold (data unchanged in the
         # first two windows). The smallest point reads the energy of two minterms per output value, the others one.
@@ -130,11 +151,7 @@ class CellCheck:
             (6, 6): [(m, 3, True) if m in em2 else (m, 1, False) for m in allm],
         }
         for (si, li), blocks in plans.items():
-            tm = B.clock_timing(SC_INDEX[si], LOAD_INDEX[li])
-            cyc = B.blocks_to_cycles(c, blocks)
-            b, meta = B.clocked_deck(c, cyc, tm)
-            self.decks[("arc", si, li)] = (self.pool.submit(f"{self.name}_arc_{si}{li}", b,
-                                                            lambda wf, m=meta, t=tm: B.read_clocked(c, wf, m, t)), tm)
+            self._submit_arc(si, li, blocks)
         # clock energy with the falling ramp at the same slew as the rising one (the fast-fall decks above give the
         # smallest slew): one minterm per output value
         for s in POWER_SLEWS[1:]:
@@ -162,6 +179,14 @@ class CellCheck:
         self.con_pass = {}
         for pt in CON_POINTS:
             self.con_pass[pt] = self._submit_con_pass(pt)
+
+    def _submit_arc(self, si, li, blocks):
+        c = self.cell
+        tm = B.clock_timing(SC_INDEX[si], LOAD_INDEX[li])
+        cyc = B.blocks_to_cycles(c, blocks)
+        b, meta = B.clocked_deck(c, cyc, tm)
+        self.decks[("arc", si, li)] = (self.pool.submit(f"{self.name}_arc_{si}{li}", b,
+                                                        lambda wf, m=meta, t=tm: B.read_clocked(c, wf, m, t)), tm)
 
     def _stated_constraints(self, lib, pt):
         di, ci = pt
@@ -216,10 +241,11 @@ class CellCheck:
     def analyse(self):
         c = self.cell
         g = self.groups
-        # ---- function (next_state) at the smallest CLK slew, every minterm after both previous outputs
-        self._function(g["next_state"])
+        if not MODE["arcs_only"]:
+            # ---- function (next_state) at the smallest CLK slew, every minterm after both previous outputs
+            self._function(g["next_state"])
         # ---- arcs and output energy
-        for (si, li) in ARC_POINTS:
+        for (si, li) in (ARC_ONLY_POINTS if MODE["arcs_only"] else ARC_POINTS):
             try:
                 self._arcs(si, li)
             except Exception as e:
@@ -227,6 +253,8 @@ class CellCheck:
                           "y_fall_power"):
                     g[n].errors.append(f"point ({SC_INDEX[si]}, {LOAD_INDEX[li]}): not measurable: {e}")
                 log(traceback.format_exc())
+        if MODE["arcs_only"]:
+            return
         for gn in ("y_rise_power", "y_fall_power"):
             try:
                 self._y_power(gn)
@@ -344,6 +372,7 @@ class CellCheck:
             self.groups[dn].entries.append(Lo.Entry(
                 dn, label, Lo.y_arc(self.name, dn, sc, load), worst_d["delay"], worst_d["delay"], TOL["delay"], "ns",
                 f"worst {B.mstr(worst_d['m'])} of {len(rs)} cases; best {best_d['delay']:.5f}"))
+            self.best[(dn, label)] = best_d["delay"]
             self.groups[tn].entries.append(Lo.Entry(
                 tn, label, Lo.y_arc(self.name, tn, sc, load), worst_t["trans"], worst_t["trans"],
                 TOL["transition"], "ns", f"worst {B.mstr(worst_t['m'])} of {len(rs)} cases"))
@@ -566,7 +595,7 @@ class CellCheck:
     # ------------------------------------------------------------------ output
     def report(self, lib):
         lines, table = [], []
-        for gn in GROUPS:
+        for gn in active_groups():
             gr = self.groups[gn]
             ok, bad = gr.verdict(lib)
             if gn in ("setup_rising", "hold_rising") and not CON_POINTS:
@@ -591,7 +620,7 @@ def plant_numeric(cc, outdir, text, lib):
     """Per numeric group: copies with every checked entry right (mid of its band) except the first, which is set
     just outside each end of its tolerance (must FAIL) and just inside (must PASS)."""
     lines = []
-    for gn in GROUPS:
+    for gn in active_groups():
         gr = cc.groups[gn]
         if not gr.entries:
             continue
@@ -626,6 +655,41 @@ def plant_numeric(cc, outdir, text, lib):
             good = ok == want
             lines.append(f"PASS {tag}_{vname}" if good else
                          f"FAIL {tag}_{vname}: {gr.entries[0].label} = {v:.6g} gave {'PASS' if ok else 'FAIL'}")
+    return lines
+
+
+def plant_arc_bounds(cc, outdir, text, lib):
+    """CLK->Y tables that a bound over data and history must not be: each group's table at half its values, and every
+    checked delay entry at the fastest switching case measured here (what the earlier slow and fast Liberty stated);
+    each copy must FAIL."""
+    lines = []
+    for gn in ARC_GROUPS:
+        gr = cc.groups[gn]
+        tag = f"indep_planted_{cc.name}_{gn}"
+        try:
+            slots = [e.get(lib) for e in gr.entries]
+        except (Lo.Missing, ValueError) as ex:
+            lines.append(f"FAIL {tag}_half: cannot plant, the Liberty under test lacks an entry ({ex})")
+            continue
+        if not slots:
+            lines.append(f"FAIL {tag}_half: no entry of this group was checked")
+            continue
+        t = slots[0].table
+        variants = [("half", [(Lo.Slot(v, table=t, ij=(i, j)), 0.5 * v)
+                              for i, row in enumerate(t.rows) for j, v in enumerate(row)])]
+        if gn in ("cell_rise", "cell_fall"):
+            variants.append(("fastest_case", [(sl, cc.best[(gn, e.label)]) for sl, e in zip(slots, gr.entries)]))
+        for vname, edits in variants:
+            path = os.path.join(outdir, f"{cc.name}_{gn}_{vname}.lib")
+            with open(path, "w") as f:
+                f.write(Lo.planted_text(text, lib, edits))
+            try:
+                plib = L.parse(open(path).read())
+            except ValueError as ex:
+                lines.append(f"FAIL {tag}_{vname}: planted copy unreadable: {ex}")
+                continue
+            passed = all(e.verdict(plib)[0] for e in gr.entries)
+            lines.append(f"FAIL {tag}_{vname}: the check passed it" if passed else f"PASS {tag}_{vname}")
     return lines
 
 
@@ -805,7 +869,22 @@ def plant_constraint(cc, outdir, text, lib):
 
 # ---------------------------------------------------------------------------------------------- main
 
+def corner_mismatch(lib):
+    """Why the Liberty is not of the corner simulated (S.CORNER), or None."""
+    got = {}
+    for k in ("nom_voltage", "nom_temperature"):
+        a = lib.attr(k)
+        got[k] = float(a.value) if a is not None else None
+    want = {"nom_voltage": float(S.TYP["vdd"]), "nom_temperature": float(S.TYP["temp"])}
+    bad = [f"{k} {got[k]} (corner {S.CORNER}: {want[k]})" for k in want if got[k] is None or abs(got[k] - want[k]) > 1e-9]
+    return "; ".join(bad) or None
+
+
 def main(argv):
+    argv = list(argv)
+    if "--arcs-only" in argv:
+        argv.remove("--arcs-only")
+        MODE["arcs_only"] = True
     if len(argv) < 4:
         print(__doc__, file=sys.stderr)
         return 2
@@ -816,6 +895,10 @@ def main(argv):
     os.makedirs(pdir, exist_ok=True)
     text = open(lib_path).read()
     lib = L.parse(text)
+    why = corner_mismatch(lib)
+    if why:
+        print(f"FAIL indep_corner: {lib_path} is not a Liberty of the corner simulated: {why}")
+        return 1
     ncpu = len(os.sched_getaffinity(0)) or 1
     runner = S.Runner(os.path.join(outdir, "runs"))
     pool = P.Pool(ncpu, runner)
@@ -837,9 +920,11 @@ def main(argv):
                 for row in table:
                     f.write(" | ".join(row) + "\n")
             lines += plant_numeric(cc, pdir, text, lib)
-            lines += plant_logic(cc, pdir, text, lib)
-            if cc.name == PLANTED_CON_CELL:
-                lines += plant_constraint(cc, pdir, text, lib)
+            lines += plant_arc_bounds(cc, pdir, text, lib)
+            if not MODE["arcs_only"]:
+                lines += plant_logic(cc, pdir, text, lib)
+                if cc.name == PLANTED_CON_CELL:
+                    lines += plant_constraint(cc, pdir, text, lib)
             with open(os.path.join(outdir, f"{cc.name}.txt"), "a") as f:
                 f.write("# planted copies (build/test/indep/planted):\n")
                 for line in lines:

@@ -25,6 +25,12 @@ if CORNER not in SPEC["corners"]:
     raise SystemExit(f"INDEP_CORNER={CORNER}: not a corner of spec/scint.yaml ({', '.join(SPEC['corners'])})")
 TYP = SPEC["corners"][CORNER]
 VDD = TYP["vdd"]
+# headroom of the clocked decks' timing estimates (benches.clock_timing, made for typ) at the corner checked: at the
+# slow corner (1.08 V, 125 C) clk->Y and the Y transition are about 1.6x typ, at fast about 0.7x. A wrong scale cannot
+# pass silently: the reading fails a cycle whose Y has not settled by the next edge.
+TIMING_SCALE = {"typ": 1.0, "fast": 1.0, "slow": 1.8}
+if CORNER not in TIMING_SCALE:
+    raise SystemExit(f"INDEP_CORNER={CORNER}: no timing headroom for this corner in tests/flow/indep/spice.py")
 PINS = ["A", "B", "C", "D", "E"]
 TRIM = ["TL_0", "TL_1", "TL_2", "TR_0", "TR_1", "TR_2"]
 PORTS = PINS + ["CLK"] + TRIM + ["Y", "VDD", "VSS", "N1", "N2"]

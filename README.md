@@ -42,7 +42,9 @@ post-layout tables (truth table at tt/ss/ff on the extracted netlists) and a Mon
 schematic level (`make arch-report`: tables, windows, energy, a 4-sample Monte Carlo at tt and ss); then the summary
 and the unmet list. Its bound is a target of the specification (30 minutes on 2
 cores, `make_s_2core`), measured on a clean clone (`taskset -c 0,1 make`, the figure in `reports/make_time.txt`).
-The long runs are targets of their own, each resuming where a stopped run left off:
+The long runs are targets of their own; those made of chunks, records or cells resume where a stopped run left off
+(`make char-typ` and `make char-cons-typ` start again from scratch: to finish a stopped `char-typ`, run `make
+liberty`, which makes only the missing records):
 
 | target | what | how long (measured) |
 |---|---|---|
@@ -60,7 +62,8 @@ abstol=1e-10`). `t_post_tables` simulates both cells' tables at tt and ss again 
 cell: every logic value equal, every clk->Y of a right result within 2 ps (`tests/flow/transient_check.py`, with
 planted tables just past and just inside the tolerance on each side, and a flipped output in one corner). Measured
 once (2026-12-17, for commit 173b624, 6 workers, `scint-vote bench` on the extracted netlists; before -> after; the
-runs' output is not kept in a record):
+runs' output is not kept in a record; a one-core rerun of the tables on 2026-12-18, on a loaded machine, took 192 s
+against 388 s for maj3 and 211 s against 403 s for seed4, 2.0x and 1.9x):
 
 | bench | maj3 | seed4 |
 |---|---|---|
@@ -73,8 +76,9 @@ runs' output is not kept in a record):
 and their training), 521 s after (173b624); 1522 s with the compact circuit's report and the same-bench energy
 (168f4d2); 1596 s with its ideal-drive tables and the windows of both pin drives (ac71305, `reports/make_time.txt`).
 
-Against gear at 1 ps the trap settings' tables are within 1.2 ps at tt and 3.6 ps at ff (gear at 5 ps: 1.4 and 2.1
-ps); the Monte Carlo verdicts of 24 samples per cell at trap 10 ps against gear at 2 ps: docs/postlayout.md "Time
+Against gear at 1 ps the trap settings' tables are within 1.2 ps at tt and 3.6 ps at ff (gear at 5 ps: 1.4 and 2.3
+ps; `scint-vote bench CELL --corners tt,ff` with and without `--method gear --maxstep 1`, both cells, 2026-12-18, no
+record kept); the Monte Carlo verdicts of 24 samples per cell at trap 10 ps against gear at 2 ps: docs/postlayout.md "Time
 step". The Liberty's characteriser and the independent check keep their own step settings (docs/liberty.md).
 
 `make` runs as many jobs as `nproc` reports; `make NPROC=4` caps them. On a machine whose throughput stops growing
@@ -269,9 +273,16 @@ node settles for microseconds), and the CLK pin's max_transition (the largest CL
 both previous outputs is right). Trim pins are static configuration bits without arcs; tap and fill cells carry area
 and zero leakage (no transistors).
 
-**Only the typ Liberty is worst case.** `lib/scv_slow_1p08V_125C.lib` and `lib/scv_fast_1p32V_m40C.lib` come from
-the earlier characteriser (scalar setup/hold of the first sensitising minterm, CLK->Y of the all-0 / all-1 minterms,
-which are the fastest) and are re-made with this method when the cells change circuit (`make char-all`).
+**Slow and fast: CLK->Y worst case, setup/hold not.** The CLK->Y tables (delays, transitions, Y and CLK energies)
+of `lib/scv_slow_1p08V_125C.lib` and `lib/scv_fast_1p32V_m40C.lib` come from this method (`char.py ... slow|fast
+--arcs-only`, 2026-12-18: the slowest switching case; the earlier tables held the all-0 / all-1 minterms, which are
+the fastest, 11-19 % below the slowest). Their setup/hold are still the earlier characteriser's scalars of the first
+sensitising minterm, not worst case, and their other entries (capacitance, leakage, data-pin energy, CLK
+max_transition) the earlier runs': each cell's comment in the Liberty says which, and the unmet list carries both
+corners until `make char-all` re-makes them (its setup/hold searches cost about 2.4 hours a corner on 4 cores). The
+independent check simulates the slow and fast CLK->Y tables at the first point and the far corner
+(`tests/flow/t_views_indep_arcs.sh`: every switching case; a table at half its values or at the fastest case must
+fail); their other entry types are not checked independently.
 
 The committed JSON files in `lib/char/` are the record the Liberty is written from; they are made only when missing
 (`make liberty`, one cell at a time with all `NPROC` workers). `make char-typ` re-characterises both cells at typ
@@ -288,7 +299,7 @@ against an independent simulation (`tests/flow/t_views_indep.sh`, own decks and 
 by Yosys (`synth -flatten; abc -liberty`, the default ABC script) on the kit's typ Liberty and registered in
 `sg13g2_dfrbp_1`, beside our cell: area, total delay (logic + setup + clock-to-Q) at typ and slow, energy per cycle
 at 20 % input activity (OpenSTA's power report), leakage. Today maj3 is 2.25x the kit's area and 0.73x its total delay
-at typ (0.59x at slow), seed4 4.65x and 1.19x (1.01x) (`reports/ppa.json`, made by `make reports/ppa.md`; the figures
+at typ (0.67x at slow), seed4 4.65x and 1.19x (1.12x) (`reports/ppa.json`, made by `make reports/ppa.md`; the figures
 are checked against it by `tests/flow/t_docs_claims.sh`): the area and delay targets of the specification are not
 met.
 

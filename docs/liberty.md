@@ -7,10 +7,14 @@ the other inputs and over the previous output, never the value of one convenient
 the decision instant of a threshold cell by up to a few hundred ps.
 
 **State of the corners.** The typ records (`lib/char/*_typ.json`) come from the worst-case characteriser described
-here and are checked by an independent simulation (`tests/flow/t_views_indep.sh`). The slow and fast records are
-older: scalar setup/hold of the first sensitising minterm, CLK->Y of the all-0/all-1 minterms (the fastest), data
-inputs' energy inside the Y arcs' window. They are re-made with this method when the cells change circuit
-(`make char-all`); until then the slow and fast Liberty are not worst case.
+here and are checked by an independent simulation (`tests/flow/t_views_indep.sh`). The slow and fast records hold
+this method's CLK->Y survey and tables (`char.py CELL NETLIST slow|fast OUT.json --arcs-only` on the committed
+records, 2026-12-18; 298-464 s a record on 2 workers), checked independently at the first point and the far corner
+(`tests/flow/t_views_indep_arcs.sh`); they replaced tables of the all-0/all-1 minterms, which are the fastest
+switching cases (11-19 % below the slowest at the first point). The rest of those records is older: scalar setup/hold
+of the first sensitising minterm (not worst case), data inputs' energy inside the Y arcs' window, capacitance,
+leakage and CLK max_transition of the earlier runs. `make char-all` re-makes every entry; until then the slow and fast
+setup/hold are not worst case (an unmet row), and `write_lib.py` says so in each cell's comment.
 
 ## Benches (`flow/liberty/benches.py`)
 
