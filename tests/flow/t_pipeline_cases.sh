@@ -10,7 +10,7 @@ for cdl in tests/cases/*.cdl; do
   [ -f $scell ] || continue
   top=$(sed -n 's/^cell *\([^ ]*\).*/\1/p' $scell)
   if build/bin/scint-vote layout --desc $scell -o $d/$top.gds -v \
-     && $PYTHON_EXE flow/klayout/check_cell.py $top $d/$top.gds $cdl $d/$top \
+     && $PYTHON_EXE flow/klayout/check_cell.py $top $d/$top.gds $cdl $d/$top --ports $scell \
           --tap $d/scv_tapdbl_1.gds cells/scv_tapdbl_1/scv_tapdbl_1.cdl --probe $d/t_probe.gds tests/cases/probe/t_probe.cdl; then
     echo "PASS $name"
   else

@@ -1,6 +1,11 @@
 # Planted damage that LVS must catch, on copies under build/: (1) a filler whose lower VSS rail is cut
 # (the probe harness must lose its VSS connection); (2) the two-inverter cell with the only Cont of the
-# upper gate pad removed (net n1 no longer reaches the second inverter's gates).
+# upper gate pad removed (net n1 no longer reaches the second inverter's gates); (3) schematics with two ports
+# swapped in the .SUBCKT line (tests/fixtures/c-lvs-portswap: seed4's A and B, maj3's Y and VDD; every device line
+# unchanged), which the kit deck alone passes (it pairs ports by name) and the cell check's port order must fail,
+# while the committed schematics pass; (4) one device's W, and one device's L, just past the deck's tolerance in
+# the schematic (relative 1e-5: the kit deck compares MOS W and L with KLayout's default, under which 1e-6 matched
+# and 1e-5 did not) must fail, and just inside (1e-6) must pass.
 set -uo pipefail
 d=build/test/planted_lvs; rm -rf $d; mkdir -p $d
 S=build/bin/scint-vote
@@ -35,7 +40,44 @@ chk scv_filldbl_2 $d/scv_filldbl_2.gds cells/scv_filldbl_2/scv_filldbl_2.cdl $d/
 caught() { ! chk "$@" > $4.log && grep -qx "lvs MISMATCH" $4/result.txt; }
 if caught scv_filldbl_2 $d/fill_cut.gds cells/scv_filldbl_2/scv_filldbl_2.cdl $d/fill_cut; then echo "PASS cut_rail_caught"
 else echo "FAIL cut_rail_caught"; fail=1; fi
-if caught t_inv2 $d/inv2_nocont.gds tests/cases/inv2.cdl $d/nocont; then echo "PASS removed_contact_caught"
+if caught t_inv2 $d/inv2_nocont.gds tests/cases/inv2.cdl $d/nocont --ports tests/cases/inv2.scell; then echo "PASS removed_contact_caught"
 else echo "FAIL removed_contact_caught"; fail=1; fi
+# (3) two ports swapped in the .SUBCKT line, LVS alone (no DRC) on the generated cells
+for f in tests/fixtures/c-lvs-portswap/*.cdl; do
+  c=$(sed -n 's/^\.SUBCKT \([^ ]*\) .*/\1/p' $f); n=$(basename $f .cdl)
+  if caught $c build/gds/$c.gds $f $d/$n --lvs-only && grep -qx "lvs_ports MISMATCH" $d/$n/result.txt; then
+    echo "PASS port_swap_caught_$n"
+  else echo "FAIL port_swap_caught_$n"; fail=1; fi
+done
+for c in scv_tlff5_seed4_1 scv_tlff5_maj3_1; do
+  if chk $c build/gds/$c.gds cells/$c/$c.cdl $d/committed_$c --lvs-only > $d/committed_$c.log; then echo "PASS committed_port_order_$c"
+  else echo "FAIL committed_port_order_$c"; fail=1; fi
+done
+# a port order that cannot be read is no pass: the declared file missing
+if caught t_inv2 $d/t_inv2.gds tests/cases/inv2.cdl $d/no_ports --ports $d/missing.scell --lvs-only; then
+  echo "PASS undeclared_port_order_fails"
+else echo "FAIL undeclared_port_order_fails"; fail=1; fi
+# (4) W or L of one device (MN0 of the two-inverter cell) moved by a relative step in a copy of the schematic
+scale() {  # scale CDL KEY FACTOR OUT: the KEY= value of device MN0 times FACTOR
+  python3 - "$@" <<'PY'
+import re, sys
+src, key, k, out = sys.argv[1], sys.argv[2], float(sys.argv[3]), sys.argv[4]
+lines = open(src).read().splitlines(True)
+i = next(i for i, l in enumerate(lines) if l.startswith("MN0 "))
+m = re.search(rf"\b{key}=([0-9.]+)u", lines[i])
+lines[i] = lines[i][:m.start(1)] + f"{float(m.group(1)) * k:.10g}" + lines[i][m.end(1):]
+open(out, "w").write("".join(lines))
+PY
+}
+for key in w l; do
+  scale tests/cases/inv2.cdl $key 1.00001 $d/inv2_${key}_past.cdl
+  scale tests/cases/inv2.cdl $key 1.000001 $d/inv2_${key}_inside.cdl
+  if caught t_inv2 $d/t_inv2.gds $d/inv2_${key}_past.cdl $d/${key}_past --ports tests/cases/inv2.scell --lvs-only; then
+    echo "PASS ${key}_just_past_tolerance_caught"
+  else echo "FAIL ${key}_just_past_tolerance_caught"; fail=1; fi
+  if chk t_inv2 $d/t_inv2.gds $d/inv2_${key}_inside.cdl $d/${key}_inside --ports tests/cases/inv2.scell --lvs-only > $d/${key}_inside.log; then
+    echo "PASS ${key}_just_inside_tolerance_matches"
+  else echo "FAIL ${key}_just_inside_tolerance_matches"; fail=1; fi
+done
 cat $d/*.log
 exit $fail

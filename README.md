@@ -320,7 +320,15 @@ reader, gear at 5 ps, average supply current) within 3 %, and checks that maj3's
 - **DRC**: the kit deck `libs.tech/klayout/tech/drc/run_drc.py --no_density`; the verdict is counted from the
   report database (`flow/klayout/drc.py`), never taken from an exit code alone.
 - **LVS**: the kit deck `run_lvs.py`, which exits 0 even when netlists differ, so `flow/klayout/lvs.py` reads the
-  cross-reference of the `.lvsdb`. Cells with transistors are checked alone, flat and in the deck's deep mode
+  cross-reference of the `.lvsdb`. The deck pairs ports by name, so a schematic with two ports swapped in its
+  `.SUBCKT` line still matches there, while a netlist that instantiates the cell by position wires it wrongly: the
+  cell check (`flow/klayout/check_cell.py`) also requires the `.SUBCKT` ports in the cell's declared order
+  (`flow/klayout/ports.py`: the signal pins in the order of the cell's Verilog model, or of its `.scell` pin
+  statements for a cell without one, then VDD VSS, as the kit's CDL orders them) and records `lvs_ports`; a port
+  order that differs or cannot be read is an LVS mismatch. `tests/flow/t_planted_lvs.sh` runs the two swapped
+  schematics of `tests/fixtures/c-lvs-portswap` (seed4's A and B, maj3's Y and VDD: both fail, the committed ones
+  pass) and one device's W, and one's L, 1e-5 past in a copy of a schematic (the kit deck compares them with
+  KLayout's default: 1e-6 matched, 1e-5 did not; both fail, 1e-6 passes). Cells with transistors are checked alone, flat and in the deck's deep mode
   (`--run_mode=deep`): their own ties connect substrate and NWell (`tests/flow/t_self_tap.sh`, planted: the upper
   VSS ties or the NWell ties removed must fail). The kit deck extracts no
   circuit from a cell without transistors, so tap and fill cells are checked in a harness `probe | cell | tap`: the
