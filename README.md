@@ -291,7 +291,10 @@ workers and 77 min for seed4 on 3, about 85 % of the whole; docs/liberty.md "Cos
 leakage entries (seconds). `make test` rewrites the three
 Liberty files from the records and the regenerated layouts and requires them equal to the committed files, reads
 each with OpenSTA (no warning) and Yosys `read_liberty -lib`, re-simulates the CLK->Y arcs at one grid point on the
-cell re-extracted from source (worst of all switching cases, within 10 % of the table: `flow/liberty/check_arc.py`),
+cell re-extracted from source (worst of all switching cases at the Liberty's own corner, within 10 % of the table:
+`flow/liberty/check_arc.py`, which reads a table only inside its own cell, pin Y and CLK->Y timing group and fails,
+naming FILE:LINE, on a missing or unreadable one: `tests/flow/t_views_arc_input.sh`, with
+`tests/fixtures/c-arc-missing-table`),
 checks the survey behind the tables (`tests/flow/t_views_char.sh`) and checks every entry type of the typ file
 against an independent simulation (`tests/flow/t_views_indep.sh`, own decks and measurement code).
 
