@@ -49,7 +49,7 @@ liberty`, which makes only the missing records):
 | target | what | how long (measured) |
 |---|---|---|
 | `make post-mc-full` | Monte Carlo, 1,000 mismatch samples per variant and 200 of process plus mismatch, trim search, of the committed cells and of the cells trained without the handicap sweep (`plain`, the comparison of docs/postlayout.md) | not run at the current settings; estimated from one chained sample, 16-19 s of one core (trap, 10 ps, 2026-12-17): about 1.2 h per variant on 4 cores for the 1,000 mismatch samples, more for the 200 process-plus-mismatch samples and up to 3 trim passes |
-| `make train-report` | training of both threshold flip-flops with the robustness sweep | 36-44 min a cell on 2 cores (gear, 5 ps; the trap settings take about 0.6x) |
+| `make train-report` | training of both threshold flip-flops from all-ones with the robustness sweep (`make train-report-commit`: reports/train.md) | 2413 s (maj3) and 2591 s (seed4), both cells at once on 3 cores with 3 ngspice jobs each, the machine loaded (2026-12-18, reports/train.md) |
 | `make arch-mc-full` | the compact circuit's report with 200 mismatch samples per cell at tt and ss (docs/arch.md) | about 45 min on 3-6 workers beside other runs (2026-12-18); one chained sample about 10-15 s of one core |
 | `make arch-cons` | the compact circuit's worst setup and hold at the first constraint point, every corner (reports/arch_cons/) | 6-10 min a record on 2-3 workers (2026-12-18, the machine loaded); `make arch-cons` runs the six one after another |
 | `make arch-train` | training of the compact circuit from all-ones with the handicap sweep, then its trim window (reports/arch_train.md) | training 657 s (maj3) and 109 s (seed4) on 2 workers (reports/arch_train.md, 2026-12-18, the machine loaded), then the window |
