@@ -1,7 +1,7 @@
 # Threshold flip-flop training (docs/train.md): `make train-report` trains every threshold cell from all-ones
 # fingers at tt and ss with the robustness sweep, and writes build/train/train_report.md plus G_L/G_R plots.
 # The trained fingers are NOT written back into cells/ (use `make train-write` for that, then commit).
-# Not part of `make` (36-44 min a cell on 2 cores): a long run of its own.
+# Not part of `make` (40-43 min a cell, both cells at once on 3 cores: reports/train.md): a long run of its own.
 TRAIN_CELLS   := scv_tlff5_maj3_1 scv_tlff5_seed4_1
 TRAIN_CORNERS ?= tt,ss
 TRAIN_STEPS   ?= 0.1,0.2,0.3,0.5,0.75,1,1.5,2,3

@@ -116,7 +116,8 @@ sweep and planted fault not yet built. It is empty only when all are met; it doe
 tagged while the list holds a row.** A figure that gets worse than its committed value fails `make test`
 (`tests/flow/t_spec_figures.sh`: the PPA ratios made again against `reports/ppa.json`, 0.5 %). Today its rows are: area, total delay and same-bench energy above their targets, the 1,000-sample Monte Carlo at
 tt and ss, the compact circuit's seed4 fingers, Monte Carlo yield and energy (`docs/arch.md`), the four pixel cells,
-the 4x4 demonstrator, the 117-function sweep, and worst-case, independently checked Liberty at slow and fast.
+the 4x4 demonstrator, the 117-function sweep, the slow and fast Liberty's setup/hold (not worst case) and their
+entry types other than CLK->Y (not checked independently).
 
 ## Cells
 

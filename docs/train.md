@@ -158,7 +158,7 @@ on-set/off-set pair is named in the report); it is also given normalised by (G_L
 
 ## Make and tests
 
-* `make train-report` (not part of `make`: 36-44 min a cell on 2 cores; `make train-report-commit` copies its
+* `make train-report` (not part of `make`: 40-43 min a cell, both at once on 3 cores, reports/train.md; `make train-report-commit` copies its
   report, whose header names the settings and commit, to `reports/train.md`): trains both cells from all-ones at tt,ss with the robustness sweep into
   `build/train/` (report `build/train/train_report.md`, plots `build/train/<cell>_g.png`, matplotlib in a
   venv under build/), writes the trained fingers to `build/train/<cell>.fingers.txt` (`--fingers-out`) and
