@@ -616,6 +616,16 @@ class CellCheck:
 
 # ---------------------------------------------------------------------------------------------- planted copies
 
+def planted_copy(path, text, lib, edits):
+    """Write the Liberty text with the (Slot, value) edits to path and parse it back: the parsed copy, or why not."""
+    with open(path, "w") as f:
+        f.write(Lo.planted_text(text, lib, edits))
+    try:
+        return L.parse(open(path).read())
+    except ValueError as ex:
+        return f"planted copy unreadable: {ex}"
+
+
 def plant_numeric(cc, outdir, text, lib):
     """Per numeric group: copies with every checked entry right (mid of its band) except the first, which is set
     just outside each end of its tolerance (must FAIL) and just inside (must PASS)."""
@@ -643,13 +653,9 @@ def plant_numeric(cc, outdir, text, lib):
                     ("inside_above", b - eps_hi, True), ("inside_below", a + eps_lo, True)]
         for vname, v, want in variants:
             edits = [(s, (e.lo + e.hi) / 2) for s, e in zip(slots[1:], gr.entries[1:])] + [(slots[0], v)]
-            path = os.path.join(outdir, f"{cc.name}_{gn}_{vname}.lib")
-            with open(path, "w") as f:
-                f.write(Lo.planted_text(text, lib, edits))
-            try:
-                plib = L.parse(open(path).read())
-            except ValueError as ex:
-                lines.append(f"FAIL {tag}_{vname}: planted copy unreadable: {ex}")
+            plib = planted_copy(os.path.join(outdir, f"{cc.name}_{gn}_{vname}.lib"), text, lib, edits)
+            if isinstance(plib, str):
+                lines.append(f"FAIL {tag}_{vname}: {plib}")
                 continue
             ok = all(e.verdict(plib)[0] for e in gr.entries)
             good = ok == want
@@ -680,13 +686,9 @@ def plant_arc_bounds(cc, outdir, text, lib):
         if gn in ("cell_rise", "cell_fall"):
             variants.append(("fastest_case", [(sl, cc.best[(gn, e.label)]) for sl, e in zip(slots, gr.entries)]))
         for vname, edits in variants:
-            path = os.path.join(outdir, f"{cc.name}_{gn}_{vname}.lib")
-            with open(path, "w") as f:
-                f.write(Lo.planted_text(text, lib, edits))
-            try:
-                plib = L.parse(open(path).read())
-            except ValueError as ex:
-                lines.append(f"FAIL {tag}_{vname}: planted copy unreadable: {ex}")
+            plib = planted_copy(os.path.join(outdir, f"{cc.name}_{gn}_{vname}.lib"), text, lib, edits)
+            if isinstance(plib, str):
+                lines.append(f"FAIL {tag}_{vname}: {plib}")
                 continue
             passed = all(e.verdict(plib)[0] for e in gr.entries)
             lines.append(f"FAIL {tag}_{vname}: the check passed it" if passed else f"PASS {tag}_{vname}")
