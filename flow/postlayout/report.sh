@@ -28,8 +28,8 @@ echo "$(flow/made_by.sh "make post-report $settings") (\`make post-report-commit
 echo "to reports/postlayout.md); flow/postlayout/report.sh writes it from what build/post holds. Extraction Magic $(magic --version)"
 echo "(flat, tap|cell|tap, \`ext2spice cthresh 0\`); benches \`scint-vote bench\` on the extracted netlist; method: docs/postlayout.md."
 echo "Variants: plain = trained from all-ones without handicap (schematic level); robust = committed fingers (handicap sweep)."
-echo "Each Monte Carlo row states the samples it holds; a part not run says so. Netlist: the first 16 hex digits of the"
-echo "SHA-256 of the extracted netlist every bench of that row ran on (x/sim.spice)."
+echo "Each Monte Carlo row states the samples it holds; a part not run says so. Netlist: the digest of the extracted netlist"
+echo "every bench of that row ran on (x/sim.spice; flow/postlayout/netlist_digest.py, capacitors as a sorted set)."
 echo "Transient settings of every bench: $(python3 flow/spec.py get transient.method), maximum step $(python3 flow/spec.py get transient.maxstep_ps) ps, $(python3 flow/spec.py get transient.options) (spec/scint.yaml)."
 echo
 echo "## Truth table on the extracted netlist vs the Verilog model (32 minterms)"
@@ -40,7 +40,7 @@ for c in $cells; do for v in $variants; do
   t=$post/$c/$v/table.txt
   [[ -f $t ]] || { echo "| $c | $v | not run | | | | |"; continue; }
   f=$(sed -n 's/^# cell [^ ]* //p' $t)
-  h=$(sha256sum $post/$c/$v/x/sim.spice | cut -c1-16)
+  h=$(python3 flow/postlayout/netlist_digest.py $post/$c/$v/x/sim.spice)
   row="| $c | $v | $f | $h |"
   for k in tt ss ff; do row="$row $(sed -n "s/^# $k .*: \([0-9]*\/32\) correct, max clk->Y \(.*\)/\1, max \2/p" $t) |"; done
   echo "$row"
