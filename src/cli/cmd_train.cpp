@@ -617,13 +617,22 @@ int cmd_window(int argc, char** argv) {
   const std::vector<std::string> drives = comma_list(a.get("drives", "inv1"));
   for (auto& d : drives) driver_subckt(d);  // refuses an unknown drive before any simulation
   if (drives.empty()) throw Error("--drives: no drive named (inv1, ideal)");
+  // One bench per drive and corner (the decks of a corner do not depend on the others; with --post one per drive,
+  // each bench extracts the fingers again): a setting is wrong as soon as one of them gives a wrong minterm, so the
+  // benches after it are not run for that setting (its verdict, the only thing read, is the same)
   std::vector<std::unique_ptr<NgspiceSim>> sims;
-  for (auto& d : drives) {
-    sims.push_back(std::make_unique<NgspiceSim>(cell, corners, work + "/" + d, std::stoi(a.get("jobs", "0"))));
-    sims.back()->tran = transient_of(a);
-    sims.back()->drive = d;
-    set_netlist(a, *sims.back(), cell, work + "/" + d, nullptr);
-  }
+  std::vector<std::vector<Corner>> groups;
+  if (a.has("post")) groups.push_back(corners);
+  else
+    for (auto& c : corners) groups.push_back({c});
+  for (auto& d : drives)
+    for (auto& cg : groups) {
+      const std::string wd = work + "/" + d + (a.has("post") ? std::string() : "/" + cg[0].name);
+      sims.push_back(std::make_unique<NgspiceSim>(cell, cg, wd, std::stoi(a.get("jobs", "0"))));
+      sims.back()->tran = transient_of(a);
+      sims.back()->drive = d;
+      set_netlist(a, *sims.back(), cell, wd, nullptr);
+    }
   NgspiceSim& sim = *sims.front();
   const std::string where = a.get("corners", "tt,ss") + " with drive " + a.get("drives", "inv1");
   // trim unit width: finger_w T for the compact circuit's graded one-finger legs, finger_w T per finger in tlff5
@@ -651,8 +660,10 @@ int cmd_window(int argc, char** argv) {
     Fingers g = f;
     g.code[0] = p.cl, g.code[1] = p.cr;
     p.right = 1;
-    for (auto& s : sims)
+    for (auto& s : sims) {
       for (auto& t : s->classify(g, ref, 0)) p.right &= t == ref;
+      if (!p.right) break;
+    }
     std::cerr << "  window " << cell << ": codes L/R " << p.cl << "/" << p.cr << ", bias " << fmt(p.bias, 3) << " um: "
               << (p.right ? "every minterm right" : "a minterm wrong") << " at " << where << "\n";
     return p.right;
