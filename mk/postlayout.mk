@@ -32,8 +32,9 @@ POST_VARIANTS ?= robust
 ALL_TARGETS  += post-report
 .PHONY: post-report post-tables post-mc post-report-commit
 
-# extracted netlist of a finger file: $(POST)/<cell>/<variant>/x/<cell>_sim.spice, copied to x/sim.spice only when
-# it differs, so Monte Carlo chunks (hours) stay valid when a rebuilt binary extracts the same netlist again
+# extracted netlist of a finger file: $(POST)/<cell>/<variant>/x/<cell>_sim.spice (remade when any script of the
+# extraction changes: the flow tests read the robust variant's as the cells' extracted netlists), copied to
+# x/sim.spice only when it differs, so Monte Carlo chunks (hours) stay valid when a rebuilt binary extracts the same netlist again
 $(POST)/%/robust/fingers.txt: cells/$$(*)/fingers.txt
 	@mkdir -p $(@D) && cp $< $@
 # (the binary is order-only: a rebuilt binary must not retrain and so void hours of Monte Carlo chunks; after a
@@ -44,7 +45,7 @@ $(POST)/%/plain/fingers.txt: cells/$$(*)/fingers.txt | $(SV)
 	@$(SV) train $* --corners tt,ss --quiet --work $(@D)/train --fingers-out $@.tmp > /dev/null && mv $@.tmp $@
 
 .SECONDEXPANSION:
-$(POST)/%/x/sim.spice: $(POST)/%/fingers.txt $(SV) flow/postlayout/extract.sh flow/postlayout/extract_gds.sh flow/postlayout/pex.py cells/tlff5.floorplan
+$(POST)/%/x/sim.spice: $(POST)/%/fingers.txt $(SV) flow/postlayout/extract.sh flow/postlayout/extract_gds.sh flow/postlayout/pex.py flow/klayout/place.py cells/tlff5.floorplan
 	@c=$$(echo $* | cut -d/ -f1); flow/postlayout/extract.sh $$c $< $(@D) && \
 	  { cmp -s $(@D)/$${c}_sim.spice $@ || cp $(@D)/$${c}_sim.spice $@; }
 
