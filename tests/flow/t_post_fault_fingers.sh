@@ -15,7 +15,11 @@ na=$(awk '$1=="weight" && $2=="A" {print $3}' cells/$cell/fingers.txt)
 sed -E "s/^weight[[:space:]]+A[[:space:]]+[0-9]+/weight A $nb/" cells/$cell/fingers.txt > $w/fingers_cut.txt
 grep -q "^weight A $nb\$" $w/fingers_cut.txt
 echo "seed leg A cut from $na to $nb fingers"
-flow/postlayout/extract.sh $cell cells/$cell/fingers.txt $w/good
+# the undamaged cell: the post-layout rule's extraction of the committed fingers (flow/postlayout/extract.sh into
+# build/post/<cell>/robust/x), made by tests/run.py's set-up and shared with the other tests that read it
+x=build/post/$cell/robust/x
+make --no-print-directory $x/sim.spice > /dev/null
+mkdir -p $w/good && cp $x/${cell}_sim.spice $w/good/
 flow/postlayout/extract.sh $cell $w/fingers_cut.txt $w/bad
 grep -q "^MWLA .* ng=$nb$" $w/bad/$cell.cdl
 tests/flow/check_fault.sh $cell "$table" $w

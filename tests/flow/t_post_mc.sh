@@ -6,6 +6,8 @@
 # flow/postlayout/mc_merge.py, reproduces the CSV and the summary exactly. The benches' transient settings
 # (spec/scint.yaml `transient:`) give every sample of the chained bench the same outputs as the reference settings
 # (`transient_check:`), on both cells, a wrong sample and a right one each (tests/flow/transient_check.py).
+# The extracted netlists are the post-layout rule's (build/post/<cell>/robust/x: flow/postlayout/extract.sh of the
+# committed fingers), made by tests/run.py's set-up and shared with the other tests that read them.
 set -euo pipefail
 SV=build/bin/scint-vote
 PYTHON_EXE=${PYTHON_EXE:-/opt/eda/bin/python3}
@@ -13,12 +15,13 @@ cell=scv_tlff5_seed4_1
 w=build/test-post/mc
 rm -rf $w && mkdir -p $w
 table=$(flow/ngspice/verilog_table.sh $cell)
-flow/postlayout/extract.sh $cell cells/$cell/fingers.txt $w/x
-$SV bench $cell --corners tt --table "$table" --netlist $w/x/${cell}_sim.spice --mc 4 --copies 2 --seed 7 --tstep 20 \
+net() { make --no-print-directory build/post/$1/robust/x/sim.spice > /dev/null && echo build/post/$1/robust/x/sim.spice; }
+x=$(net $cell)
+$SV bench $cell --corners tt --table "$table" --netlist $x --mc 4 --copies 2 --seed 7 --tstep 20 \
   --csv $w/mc1.csv --work $w/run1 > $w/mc1.txt
 cat $w/mc1.txt
 for k in 0 1; do
-  $SV bench $cell --corners tt --table "$table" --netlist $w/x/${cell}_sim.spice --mc 2 --copies 2 --seed $((7 + k)) \
+  $SV bench $cell --corners tt --table "$table" --netlist $x --mc 2 --copies 2 --seed $((7 + k)) \
     --tstep 20 --csv $w/$k.csv --work $w/chunk$k > $w/$k.chunk
 done
 python3 flow/postlayout/mc_merge.py "$table" $w/mc2.txt $w/mc2.csv $w/0.chunk $w/1.chunk
@@ -36,7 +39,7 @@ cmp <(head -3 $w/mc1.txt) <(head -3 $w/mc2.txt)
 # is then wrong on the off-set minterm 10000 (measured: right at L codes 0 and 1, wrong at 2, 3 and 4); the search
 # must step the L code down, not up, and end right at 1/0.
 sed 's/^trimcode L .*/trimcode L 3/' cells/$cell/fingers.txt > $w/fingers_L3.txt
-$SV bench $cell --corners tt --table "$table" --netlist $w/x/${cell}_sim.spice --fingers $w/fingers_L3.txt --mc 1 \
+$SV bench $cell --corners tt --table "$table" --netlist $x --fingers $w/fingers_L3.txt --mc 1 \
   --copies 1 --seed 7 --tstep 20 --trim-search 2 --csv $w/trim.csv --work $w/trim > $w/trim.txt
 cat $w/trim.txt $w/trim.csv
 grep -q '^# mc mos_tt_mismatch .*: yield 0/1 ' $w/trim.txt
@@ -48,7 +51,7 @@ echo "mc: 4 samples, sigma $sigma ps, reproducible as two merged chunks; trim se
 # same yield, the same table wherever the chained bench evaluated a minterm (X: the cycle before it was wrong), and
 # the worst-minterm delay of a right sample within 2 ps.
 for mode in minterm chain; do
-  $SV bench $cell --corners tt --table "$table" --netlist $w/x/${cell}_sim.spice --mc 2 --copies 1 --seed 2 --tstep 20 \
+  $SV bench $cell --corners tt --table "$table" --netlist $x --mc 2 --copies 1 --seed 2 --tstep 20 \
     $([[ $mode == chain ]] && echo --chain) --csv $w/$mode.csv --work $w/$mode > $w/$mode.txt
 done
 cat $w/minterm.csv $w/chain.csv
@@ -72,11 +75,11 @@ PY
 ref=(--method "$($PYTHON_EXE flow/spec.py get transient_check.method)" --maxstep "$($PYTHON_EXE flow/spec.py get transient_check.maxstep_ps)")
 for c in scv_tlff5_seed4_1:2 scv_tlff5_maj3_1:3; do
   cl=${c%:*}; seed=${c#*:}; t=$(flow/ngspice/verilog_table.sh $cl)
-  [[ $cl == $cell ]] || flow/postlayout/extract.sh $cl cells/$cl/fingers.txt $w/x
+  xc=$(net $cl)
   for run in bench ref; do
     [[ $run == bench && $cl == $cell ]] && { cp $w/chain.csv $w/$cl.bench.csv; continue; }
     extra=(); [[ $run == ref ]] && extra=("${ref[@]}")
-    $SV bench $cl --corners tt --table "$t" --netlist $w/x/${cl}_sim.spice --mc 2 --copies 1 --seed $seed --tstep 20 \
+    $SV bench $cl --corners tt --table "$t" --netlist $xc --mc 2 --copies 1 --seed $seed --tstep 20 \
       --chain "${extra[@]}" --csv $w/$cl.$run.csv --work $w/$cl.$run > $w/$cl.$run.txt
   done
   cat $w/$cl.ref.csv $w/$cl.bench.csv

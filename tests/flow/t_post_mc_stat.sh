@@ -10,9 +10,11 @@ cell=scv_tlff5_seed4_1
 w=build/test-post/mc_stat
 rm -rf $w && mkdir -p $w
 table=$(flow/ngspice/verilog_table.sh $cell)
-flow/postlayout/extract.sh $cell cells/$cell/fingers.txt $w/x
+# the post-layout rule's netlist of the committed fingers (flow/postlayout/extract.sh), made by tests/run.py's set-up
+make --no-print-directory build/post/$cell/robust/x/sim.spice > /dev/null
+x=build/post/$cell/robust/x/sim.spice
 for suf in _stat _mismatch _stat_mismatch; do
-  $SV bench $cell --corners tt --table "$table" --netlist $w/x/${cell}_sim.spice --mc 1 --copies 1 --seed 1 --tstep 20 \
+  $SV bench $cell --corners tt --table "$table" --netlist $x --mc 1 --copies 1 --seed 1 --tstep 20 \
     --chain --lib-suffix $suf --csv $w/$suf.csv --work $w/run$suf > $w/$suf.txt
   cat $w/$suf.txt
 done
@@ -22,7 +24,7 @@ d() { tail -1 $w/$1.csv | cut -d, -f5,6; }
 echo "worst delay,table: stat $(d _stat) mismatch $(d _mismatch) stat+mismatch $(d _stat_mismatch)"
 [[ $(d _stat_mismatch) != "$(d _stat)" ]] || { echo "stat+mismatch equals stat alone: no mismatch drawn"; exit 1; }
 [[ $(d _stat_mismatch) != "$(d _mismatch)" ]] || { echo "stat+mismatch equals mismatch alone: no global draw"; exit 1; }
-if $SV bench $cell --corners tt --table "$table" --netlist $w/x/${cell}_sim.spice --mc 2 --copies 2 --chain \
+if $SV bench $cell --corners tt --table "$table" --netlist $x --mc 2 --copies 2 --chain \
      --lib-suffix _stat_mismatch --work $w/bad > /dev/null 2> $w/bad.err; then
   echo "two copies per deck under _stat_mismatch were accepted"; exit 1
 fi
