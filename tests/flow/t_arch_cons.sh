@@ -16,6 +16,9 @@ set -uo pipefail
 PYTHON_EXE=${PYTHON_EXE:-/opt/eda/bin/python3}
 w=build/test/arch_cons
 rm -rf $w && mkdir -p $w
+# a deck simulated once in this run is not simulated again (tests/flow/indep/spice.py): seed4's far-field deck at typ
+# is the same in the record's check and in each of the six planted copies' checks
+export INDEP_DECK_CACHE=$PWD/$w/deck-cache
 rc=0
 corners=${ARCH_CONS_CORNERS:-$(python3 flow/spec.py keys corners)}
 cells="scv_tlff5_maj3_1 scv_tlff5_seed4_1"

@@ -4,6 +4,7 @@ Everything here is written for this check alone: stimuli are ideal PWL ramps (Li
 20-80 % time, so a full ramp lasts slew / 0.6), one ngspice process per deck, one thread per process, one run folder
 per deck. Every run is accounted in core-seconds (user + system time of the ngspice child, from wait4).
 """
+import hashlib
 import os
 import shutil
 import struct
@@ -152,12 +153,19 @@ def read_raw(path):
 
 
 class Runner:
-    """Runs decks in their own folders; counts core-seconds of every ngspice child."""
+    """Runs decks in their own folders; counts core-seconds of every ngspice child.
+
+    With INDEP_DECK_CACHE set (a folder), a deck whose text, included netlist and .spiceinit are byte for byte those
+    of a deck already run into that folder is not simulated again: its log and raw file are copied from there (ngspice
+    is deterministic, so the run would write the same). t_arch_cons.sh sets it to a folder of its own run, where every
+    cons_point.py call of seed4 at typ simulates the same far-field deck."""
 
     def __init__(self, workdir):
         self.workdir = workdir
         self.core_s = 0.0
         self.runs = 0
+        self.reused = 0
+        self.cache = os.environ.get("INDEP_DECK_CACHE") or None
         self.lock = threading.Lock()
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         self.spiceinit = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
@@ -171,24 +179,49 @@ class Runner:
             init = f.read()
         with open(os.path.join(d, ".spiceinit"), "w") as f:
             f.write(init.rstrip("\n") + "\nset num_threads=1\n")
+        deck = bench.deck()
         with open(os.path.join(d, "deck.sp"), "w") as f:
-            f.write(bench.deck())
+            f.write(deck)
         t0 = time.time()
-        with open(os.path.join(d, "log.txt"), "w") as log:
-            p = subprocess.Popen(["ngspice", "-b", "-r", "out.raw", "deck.sp"], cwd=d, env=self.env,
-                                 stdout=log, stderr=subprocess.STDOUT)
-            _, status, ru = os.wait4(p.pid, 0)
-            p.returncode = os.waitstatus_to_exitcode(status)
-        cs = ru.ru_utime + ru.ru_stime
-        with self.lock:
-            self.core_s += cs
-            self.runs += 1
-        print(f"  ngspice {name}: {cs:.1f} core-s, {time.time() - t0:.1f} s wall, {bench.stop:.0f} ns simulated",
-              file=sys.stderr, flush=True)
+        hit = None
+        if self.cache:
+            h = hashlib.sha256()
+            for part in (deck.encode(), open(bench.netlist, "rb").read(), (init + "\nset num_threads=1\n").encode()):
+                h.update(len(part).to_bytes(8, "little") + part)
+            hit = os.path.join(self.cache, h.hexdigest())
+        if hit and os.path.isfile(os.path.join(hit, "out.raw")):
+            for fn in ("log.txt", "out.raw"):
+                shutil.copyfile(os.path.join(hit, fn), os.path.join(d, fn))
+            returncode = 0
+            with self.lock:
+                self.reused += 1
+            print(f"  ngspice {name}: the same deck and netlist as an earlier run, its output reused ({hit})",
+                  file=sys.stderr, flush=True)
+        else:
+            with open(os.path.join(d, "log.txt"), "w") as log:
+                p = subprocess.Popen(["ngspice", "-b", "-r", "out.raw", "deck.sp"], cwd=d, env=self.env,
+                                     stdout=log, stderr=subprocess.STDOUT)
+                _, status, ru = os.wait4(p.pid, 0)
+                returncode = os.waitstatus_to_exitcode(status)
+            cs = ru.ru_utime + ru.ru_stime
+            with self.lock:
+                self.core_s += cs
+                self.runs += 1
+            print(f"  ngspice {name}: {cs:.1f} core-s, {time.time() - t0:.1f} s wall, {bench.stop:.0f} ns simulated",
+                  file=sys.stderr, flush=True)
+            if hit and returncode == 0:
+                tmp = f"{hit}.tmp{os.getpid()}.{threading.get_ident()}"
+                os.makedirs(tmp, exist_ok=True)
+                for fn in ("log.txt", "out.raw"):
+                    shutil.copyfile(os.path.join(d, fn), os.path.join(tmp, fn))
+                try:
+                    os.rename(tmp, hit)
+                except OSError:  # another run stored it first
+                    shutil.rmtree(tmp, ignore_errors=True)
         with open(os.path.join(d, "log.txt"), errors="replace") as f:
             log = f.read()
-        if p.returncode != 0:
-            raise RuntimeError(f"ngspice {name}: exit status {p.returncode}: {log[-600:]}")
+        if returncode != 0:
+            raise RuntimeError(f"ngspice {name}: exit status {returncode}: {log[-600:]}")
         for bad in ("Timestep too small", "singular matrix", "simulation(s) aborted", "Error:"):
             if bad.lower() in log.lower():
                 raise RuntimeError(f"ngspice {name}: log reports '{bad}'")
