@@ -98,7 +98,8 @@ centre; the report's "ideal drive" column and the spec's `arch_ideal_right` targ
 The trim banks move the decision between LIN and RIN along one axis, the bias b = (trim width switched on in L) -
 (trim width switched on in R). Every pair of codes is a point on that axis (a pair with both sides on reaches the
 biases between single legs' steps: 0.30 um in L against 0.40 um in R is -0.10 um); the command simulates the full
-table at every corner (tt and ss) outward from the committed setting until a setting is wrong on each side, takes the
+table with every drive at every corner (tt and ss; one bench per drive and corner, and a setting's remaining benches
+are not run once one gives a wrong minterm) outward from the committed setting until a setting is wrong on each side, takes the
 window's edges half-way to those wrong settings, and moves the codes to the setting nearest the middle. It prints the
 window, its half-width in weight units (one weight = one leg finger of `finger_w N`), the margin before and after,
 and the G_L-G_R gap (a DC measure, the same for every trim setting: the trim shifts both classes alike). A trainer

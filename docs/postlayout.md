@@ -178,6 +178,8 @@ extracted netlist, table at tt/ss/ff vs the iverilog table, MC with `MC_SAMPLES`
 settings and the commit it was made with (`flow/made_by.sh`). `make post-mc-full` runs both variants with 1000 and
 200 samples; `make post-report-commit` (with the same settings) copies the report to `reports/postlayout.md`, which
 `tests/flow/t_post_report.sh` checks: the settings its header names match its sample counts, the commit exists and
-had no uncommitted changes, and its robust rows were made on the netlists that the committed cells extract to now. `make test` runs `t_post_tables` (tt and ss, both cells), both fault tests and
+had no uncommitted changes, and its robust rows were made on the netlists that the committed cells extract to now. `make test` builds the committed cells' extracted netlists once (`build/post/<cell>/robust/x`, its set-up's
+`char-netlists`) and its post-layout tests read them (the damaged copies of the fault tests are extracted there); it
+runs `t_post_tables` (tt and ss, both cells), both fault tests and
 `t_post_mc` (4 samples, sample identity, two merged chunks equal to one run, the trim search, the chained bench
 against the per-minterm bench) and `t_post_mc_stat` (global plus mismatch).
