@@ -90,9 +90,14 @@ measured on 2 cores: DRC/LVS of every cell and of the abutment array, GDS round 
 damage), a `FAIL` line for each failing unit test (parser, router, trainer, spec readers), the time per stage, the
 unmet list, and `N passed, N failed`, counted over the unit cases and every result a flow script reports. `.ci/run`,
 run in a clean clone, checks the image's tools, installs `requirements.txt` into a venv and runs `make test`
-(`HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run`, 2026-12-18, commit ac71305: 398 passed in 2823 s on 2 cores, within the specification's 60 minutes, while
-for its first 30 minutes other runs used the machine's other six cores; 2c7a956: 338 passed in 3167 s; before the
-benches moved to the trap settings, 4320 s). Per test: `tests/flow/durations.txt`.
+(`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`). **It does not end within the specification's 60 minutes on 2
+cores** (`make_test_s_2core`, an unmet row): at cf61665 on an idle machine 400 passed in 3617 s (the run of issue 40);
+at d5b4075 (2026-12-18, with the new tests of the slow and fast Liberty, the port order, the arc input and the
+reports, and with fewer repeated simulations: the window's benches, the post-layout tests on the set-up's netlists,
+one far-field deck in t_arch_cons) 562 passed in 4616 s, while for its first 30 minutes other tests ran on the
+machine's other six cores (views_indep 2257 s and post_mc 1544 s against 1648 s and 1058 s idle). Earlier: ac71305
+2823 s and 2c7a956 3167 s, both beside other runs. The largest remaining cost is the independent check's constraint
+decks (about 1,250 core-s); no cheaper setting of them is proven equivalent. Per test: `tests/flow/durations.txt`.
 
 ## Specification and the unmet list
 
