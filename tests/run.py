@@ -38,20 +38,27 @@ def run_flow(path):
     # no wall-clock limit: a verdict must not depend on how fast or loaded the machine is; each test bounds its own
     # work by counts (samples, iterations, reruns)
     with open(log, "w") as f:
-        rc = subprocess.call(["bash", path], cwd=ROOT, stdout=f, stderr=subprocess.STDOUT)
+        p = subprocess.Popen(["bash", path], cwd=ROOT, stdout=f, stderr=subprocess.STDOUT)
+        # core-seconds of the test and every process it waited for: what it costs on any number of cores
+        _, status, ru = os.wait4(p.pid, 0)
+        rc = os.waitstatus_to_exitcode(status)
     dt = time.time() - t0
+    core = ru.ru_utime + ru.ru_stime
     with open(log) as f:
         lines = f.readlines()
     # a flow test may report several results itself, as lines 'PASS name' / 'FAIL name: why'
     subs = [(m.group(2), m.group(1) == "PASS") for m in (re.match(r"(PASS|FAIL) (\S+)", l) for l in lines) if m]
     tail = "" if rc == 0 else "".join(lines[-15:])
-    return stage, name, rc == 0, tail, dt, subs
+    return stage, name, rc == 0, tail, dt, core, subs
+
+
+T0 = time.time()
 
 
 def main():
     filt = sys.argv[1] if len(sys.argv) > 1 else ""
     os.makedirs(LOGS, exist_ok=True)
-    results, stage_time = [], {}
+    results, stage_time, core_s = [], {}, {}
     # Every cell is rebuilt from source and checked once, before the flow tests run in parallel: they read
     # build/gds and build/check, and two makes writing the same files at once would race. The extracted netlists
     # behind lib/char (read by check_arc.py in two Liberty tests) are made here for the same reason.
@@ -59,9 +66,11 @@ def main():
     for d in ("check", "gds", "scell"):
         shutil.rmtree(os.path.join(ROOT, "build", d), ignore_errors=True)
     with open(os.path.join(LOGS, "cells_make.log"), "w") as f:
-        subprocess.call(["make", "--no-print-directory", f"-j{NCPU}", "check-cells", "char-netlists"], cwd=ROOT,
-                        stdout=f, stderr=subprocess.STDOUT)
+        p = subprocess.Popen(["make", "--no-print-directory", f"-j{NCPU}", "check-cells", "char-netlists"], cwd=ROOT,
+                             stdout=f, stderr=subprocess.STDOUT)
+        _, _, ru = os.wait4(p.pid, 0)
     stage_time["setup"] = time.time() - t0
+    core_s["setup"] = ru.ru_utime + ru.ru_stime
     unit, dt = run_unit(filt)
     results += unit
     stage_time["unit"] = dt
@@ -77,7 +86,7 @@ def main():
     flows.sort(key=lambda p: -est.get(os.path.basename(p)[2:-3], 60.0))
     workers = NCPU
     with cf.ThreadPoolExecutor(workers) as ex:
-        for stage, name, ok, tail, dt, subs in ex.map(run_flow, flows):
+        for stage, name, ok, tail, dt, core, subs in ex.map(run_flow, flows):
             if subs:  # counted per reported result; the script's exit status must agree with them
                 results += [(stage, f"{name}/{s}", sok, "") for s, sok in subs]
                 if not ok and all(sok for _, sok in subs):
@@ -85,13 +94,16 @@ def main():
             else:
                 results.append((stage, name, ok, tail))
             stage_time[stage] = stage_time.get(stage, 0.0) + dt
-            print(f"{'PASS' if ok else 'FAIL'} {name} ({dt:.1f} s)", flush=True)
+            core_s[name] = core
+            print(f"{'PASS' if ok else 'FAIL'} {name} ({dt:.1f} s, {core:.0f} core-s)", flush=True)
             if not ok:
                 print("  " + tail.replace("\n", "\n  ") + f"\n  (log: build/test-logs/{name}.log)")
     for r in results:
         if r[0] == "unit" and not r[2]:
             print(f"FAIL unit {r[1]}: {r[3]}")
     print("stage times (s, summed over tests): " + ", ".join(f"{k} {v:.1f}" for k, v in stage_time.items()))
+    print(f"core-seconds: setup {core_s.get('setup', 0):.0f}, flow tests {sum(v for k, v in core_s.items() if k != 'setup'):.0f}"
+          f" on {NCPU} cores, {time.time() - T0:.0f} s since the runner started")
     passed = sum(1 for r in results if r[2])
     failed = len(results) - passed
     # the one list of unmet targets and owed items (flow/unmet.py): printed, never a failure by itself
