@@ -46,12 +46,18 @@ $(BUILD)/check/array/result.txt: $(foreach c,$(CELLS) $(PROBE),$(call GDS,$(c)))
 	  cat $(@D)/check.log; n=$$(sed -n 's/^DRC scv_array: \(-*[0-9]*\) error.*/\1/p' $(@D)/check.log); \
 	  echo "drc $${n:--1}" > $@; echo "lvs n/a" >> $@; sed -n 's/^array: \(kit_types [0-9]*\/[0-9]*\):.*/\1/p' $(@D)/array.log >> $@
 
-CELL_RESULTS := $(foreach c,$(CELLS),$(BUILD)/check/$(c)/result.txt) $(BUILD)/check/array/result.txt
+CELL_RESULTS := $(foreach c,$(CELLS),$(BUILD)/check/$(c)/result.txt)
+ARRAY_RESULT := $(BUILD)/check/array/result.txt
 CELL_PNGS    := $(foreach c,$(CELLS),$(BUILD)/png/$(c).png)
-ALL_TARGETS  += $(CELL_RESULTS) $(CELL_PNGS)
+ALL_TARGETS  += $(CELL_RESULTS) $(ARRAY_RESULT) $(CELL_PNGS)
 
-check-cells: $(CELL_RESULTS) $(CELL_PNGS)
+# every cell alone (what the flow tests read) and, in check-cells, the abutment array as well: tests/run.py makes
+# check-each-cell before the flow tests and the array in t_cells_check.sh beside them (the kit deck runs the array on
+# one core for about six minutes)
+check-each-cell: $(CELL_RESULTS) $(CELL_PNGS)
+check-cells: check-each-cell $(ARRAY_RESULT)
+.PHONY: check-each-cell
 
-reports/cells.md: $(CELL_RESULTS) flow/cell_report.py
+reports/cells.md: $(CELL_RESULTS) $(ARRAY_RESULT) flow/cell_report.py
 	@$(PYTHON_EXE) flow/cell_report.py $(BUILD) $@ $(CELLS)
 ALL_TARGETS += reports/cells.md

@@ -61,12 +61,14 @@ def main():
     results, stage_time, core_s = [], {}, {}
     # Every cell is rebuilt from source and checked once, before the flow tests run in parallel: they read
     # build/gds and build/check, and two makes writing the same files at once would race. The extracted netlists
-    # behind lib/char (read by check_arc.py in two Liberty tests) are made here for the same reason.
+    # behind lib/char (read by check_arc.py in two Liberty tests) are made here for the same reason. The abutment
+    # array (kit DRC on one core, about six minutes) is made by t_cells_check.sh alone, beside the other tests: here
+    # it kept the other cores idle.
     t0 = time.time()
     for d in ("check", "gds", "scell"):
         shutil.rmtree(os.path.join(ROOT, "build", d), ignore_errors=True)
     with open(os.path.join(LOGS, "cells_make.log"), "w") as f:
-        p = subprocess.Popen(["make", "--no-print-directory", f"-j{NCPU}", "check-cells", "char-netlists"], cwd=ROOT,
+        p = subprocess.Popen(["make", "--no-print-directory", f"-j{NCPU}", "check-each-cell", "char-netlists"], cwd=ROOT,
                              stdout=f, stderr=subprocess.STDOUT)
         _, _, ru = os.wait4(p.pid, 0)
     stage_time["setup"] = time.time() - t0
@@ -81,8 +83,10 @@ def main():
     with open(os.path.join(ROOT, "tests", "flow", "durations.txt")) as f:
         for line in f:
             w = line.split("#")[0].split()
-            if len(w) == 2:
+            if len(w) in (2, 3):  # name, wall seconds[, core-seconds]
                 est[w[0]] = float(w[1])
+            elif w:
+                sys.exit(f"tests/flow/durations.txt: unreadable line: {line.rstrip()}")
     flows.sort(key=lambda p: -est.get(os.path.basename(p)[2:-3], 60.0))
     workers = NCPU
     with cf.ThreadPoolExecutor(workers) as ex:

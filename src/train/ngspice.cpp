@@ -251,11 +251,35 @@ std::vector<std::vector<MintermRun>> NgspiceSim::run_all(const Fingers& f, const
       decks.push_back(d.str());
     }
   }
+  // a deck run before in this process is not run again (its log is kept in logs_)
+  const int net_id = netlists_.emplace(cell_sp, int(netlists_.size())).first->second;
+  std::vector<std::string> keys(decks.size()), todo;
+  std::vector<size_t> todo_of(decks.size(), SIZE_MAX);
+  for (size_t i = 0; i < decks.size(); ++i) {
+    const size_t at = decks[i].find(cell_sp);
+    keys[i] = decks[i];
+    if (at != std::string::npos) keys[i].replace(at, cell_sp.size(), "#netlist " + std::to_string(net_id) + "\n");
+    if (logs_.count(keys[i])) continue;
+    todo_of[i] = todo.size();
+    todo.push_back(decks[i]);
+  }
   auto t0 = std::chrono::steady_clock::now();
-  auto logs = run_pool(dir_, decks, jobs_);
+  auto ran = run_pool(dir_, todo, jobs_);
   sim_wall += std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-  sims += long(corners_.size()) * kMinterms;
-  decks_run += long(decks.size());
+  std::vector<std::string> logs(decks.size());
+  for (size_t i = 0; i < decks.size(); ++i) {
+    if (todo_of[i] != SIZE_MAX) {
+      logs[i] = ran[todo_of[i]];
+      // a failed run is not kept: the error below names its log, and a later call runs it again
+      if (logs[i].find("#EXIT") == std::string::npos) logs_[keys[i]] = logs[i];
+    } else {
+      logs[i] = logs_.at(keys[i]);
+    }
+  }
+  const long per_deck = long(corners_.size()) * kMinterms / long(decks.size());
+  sims += long(todo.size()) * per_deck;
+  sims_reused += long(decks.size() - todo.size()) * per_deck;
+  decks_run += long(todo.size());
   std::vector<std::vector<MintermRun>> res(corners_.size(), std::vector<MintermRun>(kMinterms));
   const int per_corner = kMinterms / kGroup;
   for (size_t c = 0; c < corners_.size(); ++c)
@@ -267,7 +291,7 @@ std::vector<std::vector<MintermRun>> NgspiceSim::run_all(const Fingers& f, const
       auto& r = res[c][m];
       if (!meas(log, "yinit" + x, yi) || !meas(log, "yeval" + x, ye) || !meas(log, "yhold" + x, yh)) {
         if (log.find("#EXIT") != std::string::npos)
-          throw Error(dir_ + "/d" + std::to_string(di) + ".log",
+          throw Error(dir_ + "/d" + std::to_string(todo_of[di]) + ".log",
                       "ngspice failed (model library or deck problem): " + log.substr(0, 600));
         continue;
       }

@@ -3,6 +3,7 @@
 #include <array>
 #include <functional>
 #include <string>
+#include <unordered_map>
 #include <vector>
 
 #include "train/perceptron.h"
@@ -76,6 +77,7 @@ class NgspiceSim : public Simulator {
   std::string drive = "inv1";             // pin drivers of run_all's benches: inv1 (sg13g2_inv_1 sizes) or ideal
 
   long sims = 0;        // minterm benches simulated so far (+ G_L/G_R op runs)
+  long sims_reused = 0; // minterm benches whose deck was byte for byte one run before: its log read again
   long decks_run = 0;   // ngspice transient decks run so far
   double sim_wall = 0;  // wall seconds spent in simulation sweeps
 
@@ -83,6 +85,11 @@ class NgspiceSim : public Simulator {
   std::string cell_, dir_;
   std::vector<Corner> corners_;
   int jobs_;
+  // Logs of the run_all decks run so far, by deck text with its inlined netlist replaced by that netlist's number in
+  // netlists_ (a training's final check repeats the decks of its last iteration; ngspice, one thread, gives the same
+  // log for the same deck).
+  std::unordered_map<std::string, std::string> logs_;
+  std::unordered_map<std::string, int> netlists_;
 };
 
 // Monte Carlo with device mismatch (docs/postlayout.md). One deck holds `copies` instances of the bench (cell plus

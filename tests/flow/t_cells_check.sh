@@ -1,7 +1,9 @@
 # Every cell rebuilt from source (tests/run.py clears build/gds, build/check and build/scell and runs
-# `make check-cells` once before the flow tests) and checked by the kit's DRC deck and KLayout LVS (a transistor
+# `make check-each-cell` once before the flow tests) and checked by the kit's DRC deck and KLayout LVS (a transistor
 # cell alone, flat and deep; a cell without devices in a probe harness: flow/klayout/check_cell.py), plus the
-# abutment array. One PASS/FAIL line per cell: every cell of cells/ (hand-written .scell or placed from fingers).
+# abutment array, which this test makes (`make check-cells`) beside the other flow tests: its kit DRC runs on one
+# core for about six minutes, and no other test reads it. One PASS/FAIL line per cell: every cell of cells/
+# (hand-written .scell or placed from fingers).
 set -uo pipefail
 mkdir -p build/test-logs
 make --no-print-directory check-cells >> build/test-logs/cells_make.log 2>&1 || true

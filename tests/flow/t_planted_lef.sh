@@ -3,7 +3,7 @@
 # committed file; the committed LEF is only read.
 set -uo pipefail
 d=build/test/planted_lef; rm -rf $d; mkdir -p $d
-make --no-print-directory check-cells > /dev/null 2>&1 || true
+make --no-print-directory check-each-cell > /dev/null 2>&1 || true
 python3 - lib/scv.lef $d/bad.lef <<'PY' || exit 1
 import sys
 src, out = sys.argv[1:3]

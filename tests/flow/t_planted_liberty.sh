@@ -16,7 +16,7 @@ k = s.index(");", s.index("values (", j))
 block = re.sub(r"-?\d+\.\d+", lambda m: f"{float(m.group(0)) / 2:.5f}", s[s.index("values (", j):k])
 open(out, "w").write(s[:s.index("values (", j)] + block + s[k:])
 PY
-make --no-print-directory check-cells > /dev/null 2>&1 || true
+make --no-print-directory check-each-cell > /dev/null 2>&1 || true
 # regenerated into this test's own folder: t_views_liberty writes build/views at the same time
 make --no-print-directory VIEWS=$d $d/scv_$typ.lib > /dev/null || exit 1
 caught=0

@@ -9,7 +9,7 @@ SV=build/bin/scint-vote
 PYTHON_EXE=${PYTHON_EXE:-/opt/eda/bin/python3}
 w=build/test/self_tap
 rm -rf $w && mkdir -p $w
-make --no-print-directory check-cells > /dev/null 2>&1
+make --no-print-directory check-each-cell > /dev/null 2>&1
 rc=0
 for c in $(ls -d cells/scv_tlff5_*/ | xargs -n1 basename); do
   width=$(awk '$1 == "width" {print $2}' build/scell/$c.scell)

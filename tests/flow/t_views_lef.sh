@@ -7,7 +7,7 @@ if ! diff -q lib/scv.lef build/views/scv.lef; then
   diff lib/scv.lef build/views/scv.lef | head -20
   echo "lib/scv.lef differs from the regenerated LEF (run make and commit lib/scv.lef)"; exit 1
 fi
-make --no-print-directory check-cells > /dev/null 2>&1 || true
+make --no-print-directory check-each-cell > /dev/null 2>&1 || true
 $PYTHON_EXE flow/klayout/lef_vs_gds.py build/views/scv.lef build/gds
 # antenna data (ANTENNAGATEAREA on inputs, ANTENNADIFFAREA on outputs) against Magic's extraction of each threshold
 # flip-flop (tests/flow/antenna_check.py, with its planted copies)

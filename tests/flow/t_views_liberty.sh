@@ -5,7 +5,7 @@
 # (flow/liberty/check_arc.py).
 set -uo pipefail
 fail=0
-make --no-print-directory check-cells > /dev/null 2>&1 || true
+make --no-print-directory check-each-cell > /dev/null 2>&1 || true
 mkdir -p build/views
 typ=$(python3 flow/spec.py get corners.typ.liberty) || exit 1
 for corner in $(python3 flow/spec.py keys corners); do

@@ -2,7 +2,7 @@
 # cell of the same width (flow/klayout/xor_vs_kit.py). A planted copy (kit sg13g2_inv_1 in both rows of a
 # double-height cell, built under build/) must be reported as equal, so the check can fail.
 set -uo pipefail
-make --no-print-directory check-cells > /dev/null 2>&1 || true
+make --no-print-directory check-each-cell > /dev/null 2>&1 || true
 cells=$(ls cells/*/*.scell cells/*/fingers.txt | xargs -n1 dirname | xargs -n1 basename | sort -u)
 $PYTHON_EXE flow/klayout/xor_vs_kit.py build/gds $cells; rc=$?
 d=build/test/xor; rm -rf $d; mkdir -p $d

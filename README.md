@@ -92,12 +92,13 @@ unmet list, and `N passed, N failed`, counted over the unit cases and every resu
 run in a clean clone, checks the image's tools, installs `requirements.txt` into a venv and runs `make test`
 (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`). **It does not end within the specification's 60 minutes on 2
 cores** (`make_test_s_2core`, an unmet row): at cf61665 on an idle machine 400 passed in 3617 s (the run of issue 40);
-at d5b4075 (2026-12-18, with the new tests of the slow and fast Liberty, the port order, the arc input and the
-reports, and with fewer repeated simulations: the window's benches, the post-layout tests on the set-up's netlists,
-one far-field deck in t_arch_cons) 562 passed in 4616 s, while for its first 30 minutes other tests ran on the
-machine's other six cores (views_indep 2257 s and post_mc 1544 s against 1648 s and 1058 s idle). Earlier: ac71305
-2823 s and 2c7a956 3167 s, both beside other runs. The largest remaining cost is the independent check's constraint
-decks (about 1,250 core-s); no cheaper setting of them is proven equivalent. Per test: `tests/flow/durations.txt`.
+at 8ed8560 (2026-12-18) 562 passed in 6534 s, not an idle figure (a second test run and single tests ran on four to
+six other cores for much of it). The runner prints each test's core-seconds beside its wall time. Since 8ed8560 the
+abutment array's kit DRC (about 350 s on one core, which kept the other core idle at the end of the set-up) runs in
+t_cells_check beside the other tests, and a training's final check reads the logs of the decks its last iteration ran
+(the same decks) instead of simulating them again; no idle 2-core figure of these is recorded yet. The largest
+costs are the independent check's constraint decks and the Monte Carlo, table and training benches; no cheaper
+setting of them is proven equivalent. Per test: `tests/flow/durations.txt`.
 
 ## Specification and the unmet list
 

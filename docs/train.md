@@ -149,7 +149,7 @@ on-set/off-set pair is named in the report); it is also given normalised by (G_L
    converging; the largest handicap that converged is kept. Sweep trainings use the modes `trim`, `batch`,
    `single` (the fine step first: a small handicap is answered by moving the decision line by 0.6 leg fingers
    before whole fingers are moved) and at most `--sweep-max-iter` (12) iterations each. The paper's handicap
-   is 0.1 fF on a 40 nm cell (section "Experiments on Training for Robustness"), hence the fine steps. A final check without handicap at every corner must be 32/32.
+   is 0.1 fF on a 40 nm cell (section "Experiments on Training for Robustness"), hence the fine steps. A final check without handicap at every corner must be 32/32. A deck that this training ran before (the final check repeats the decks of the last iteration when no handicap was added) is not simulated again: ngspice on one thread writes the same log for the same deck, and the report counts those minterm benches apart.
 6. Output: `--write` updates `fingers.txt` and the CDL; `--report` a Markdown section (G_L/G_R before/after,
    gaps, iterations and finger steps vs the perceptron bound 2n||V*||^2/delta^2 with V* the trained finger
    vector (w_1..w_5, L-side and R-side threshold+trim fingers, trim fingers in leg-finger units) and delta =
