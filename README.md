@@ -92,11 +92,12 @@ unmet list, and `N passed, N failed`, counted over the unit cases and every resu
 run in a clean clone, checks the image's tools, installs `requirements.txt` into a venv and runs `make test`
 (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`). **It does not end within the specification's 60 minutes on 2
 cores** (`make_test_s_2core`, an unmet row): at cf61665 on an idle machine 400 passed in 3617 s (the run of issue 40);
-at 8ed8560 (2026-12-18) 562 passed in 6534 s, not an idle figure (a second test run and single tests ran on four to
-six other cores for much of it). The runner prints each test's core-seconds beside its wall time. Since 8ed8560 the
-abutment array's kit DRC (about 350 s on one core, which kept the other core idle at the end of the set-up) runs in
-t_cells_check beside the other tests, and a training's final check reads the logs of the decks its last iteration ran
-(the same decks) instead of simulating them again; no idle 2-core figure of these is recorded yet. The largest
+at 34dfe53 (2026-12-18, idle machine, but one that ran slower that day: an 8-core run took 2371 s against about
+1600 s a day before) 562 passed in 5174 s. The runner prints each test's core-seconds beside its wall time. Since
+8ed8560 the abutment array's kit DRC (about 350 s on one core, which kept the other core idle at the end of the
+set-up) runs in t_cells_check beside the other tests (set-up 145 s on 2 cores in that run), and a training's final check
+reads the logs of the decks its last iteration ran (the same decks) instead of simulating them again
+(t_train_real_train 539 s, 656 core-s in that run). The largest
 costs are the independent check's constraint decks and the Monte Carlo, table and training benches; no cheaper
 setting of them is proven equivalent. Per test: `tests/flow/durations.txt`.
 
