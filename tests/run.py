@@ -30,6 +30,15 @@ def run_unit(filt):
     return res, time.time() - t0
 
 
+def run_counted(cmd, log):
+    """Runs cmd in ROOT with its output in the file log: (exit status, core-seconds of it and every process it
+    waited for, what it costs on any number of cores)."""
+    with open(log, "w") as f:
+        p = subprocess.Popen(cmd, cwd=ROOT, stdout=f, stderr=subprocess.STDOUT)
+        _, status, ru = os.wait4(p.pid, 0)
+    return os.waitstatus_to_exitcode(status), ru.ru_utime + ru.ru_stime
+
+
 def run_flow(path):
     name = os.path.basename(path)[2:-3]
     stage = name.split("_")[0]
@@ -37,13 +46,8 @@ def run_flow(path):
     t0 = time.time()
     # no wall-clock limit: a verdict must not depend on how fast or loaded the machine is; each test bounds its own
     # work by counts (samples, iterations, reruns)
-    with open(log, "w") as f:
-        p = subprocess.Popen(["bash", path], cwd=ROOT, stdout=f, stderr=subprocess.STDOUT)
-        # core-seconds of the test and every process it waited for: what it costs on any number of cores
-        _, status, ru = os.wait4(p.pid, 0)
-        rc = os.waitstatus_to_exitcode(status)
+    rc, core = run_counted(["bash", path], log)
     dt = time.time() - t0
-    core = ru.ru_utime + ru.ru_stime
     with open(log) as f:
         lines = f.readlines()
     # a flow test may report several results itself, as lines 'PASS name' / 'FAIL name: why'
@@ -58,7 +62,7 @@ T0 = time.time()
 def main():
     filt = sys.argv[1] if len(sys.argv) > 1 else ""
     os.makedirs(LOGS, exist_ok=True)
-    results, stage_time, core_s = [], {}, {}
+    results, stage_time, flow_core_s = [], {}, 0.0
     # Every cell is rebuilt from source and checked once, before the flow tests run in parallel: they read
     # build/gds and build/check, and two makes writing the same files at once would race. The extracted netlists
     # behind lib/char (read by check_arc.py in two Liberty tests) are made here for the same reason. The abutment
@@ -67,12 +71,9 @@ def main():
     t0 = time.time()
     for d in ("check", "gds", "scell"):
         shutil.rmtree(os.path.join(ROOT, "build", d), ignore_errors=True)
-    with open(os.path.join(LOGS, "cells_make.log"), "w") as f:
-        p = subprocess.Popen(["make", "--no-print-directory", f"-j{NCPU}", "check-each-cell", "char-netlists"], cwd=ROOT,
-                             stdout=f, stderr=subprocess.STDOUT)
-        _, _, ru = os.wait4(p.pid, 0)
+    _, setup_core_s = run_counted(["make", "--no-print-directory", f"-j{NCPU}", "check-each-cell", "char-netlists"],
+                                  os.path.join(LOGS, "cells_make.log"))
     stage_time["setup"] = time.time() - t0
-    core_s["setup"] = ru.ru_utime + ru.ru_stime
     unit, dt = run_unit(filt)
     results += unit
     stage_time["unit"] = dt
@@ -98,7 +99,7 @@ def main():
             else:
                 results.append((stage, name, ok, tail))
             stage_time[stage] = stage_time.get(stage, 0.0) + dt
-            core_s[name] = core
+            flow_core_s += core
             print(f"{'PASS' if ok else 'FAIL'} {name} ({dt:.1f} s, {core:.0f} core-s)", flush=True)
             if not ok:
                 print("  " + tail.replace("\n", "\n  ") + f"\n  (log: build/test-logs/{name}.log)")
@@ -106,8 +107,8 @@ def main():
         if r[0] == "unit" and not r[2]:
             print(f"FAIL unit {r[1]}: {r[3]}")
     print("stage times (s, summed over tests): " + ", ".join(f"{k} {v:.1f}" for k, v in stage_time.items()))
-    print(f"core-seconds: setup {core_s.get('setup', 0):.0f}, flow tests {sum(v for k, v in core_s.items() if k != 'setup'):.0f}"
-          f" on {NCPU} cores, {time.time() - T0:.0f} s since the runner started")
+    print(f"core-seconds: setup {setup_core_s:.0f}, flow tests {flow_core_s:.0f} on {NCPU} cores, "
+          f"{time.time() - T0:.0f} s since the runner started")
     passed = sum(1 for r in results if r[2])
     failed = len(results) - passed
     # the one list of unmet targets and owed items (flow/unmet.py): printed, never a failure by itself

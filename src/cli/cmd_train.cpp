@@ -575,7 +575,9 @@ int cmd_train(int argc, char** argv) {
     rep << "| final table at " << corners[c].name << " | 32/32 correct, max clk->Y " << fmt(dmax[c], 1) << " ps |\n";
   rep << "| simulations | " << sim.sims << " in " << fmt(sim.sim_wall, 1) << " s of sweeps = "
       << fmt(sim.sims / sim.sim_wall, 2) << " simulations/s";
-  if (sim.sims_reused) rep << "; " << sim.sims_reused << " more were decks run before in this training (as the final check repeats the last iteration), read again";
+  if (sim.sims_reused)
+    rep << "; " << sim.sims_reused
+        << " more were decks run before in this training (as the final check repeats the last iteration), read again";
   rep << " |\n";
   rep << "| wall time, full training" << (a.has("robust") ? " with robustness sweep" : "") << " | " << fmt(wall, 1)
       << " s |\n\n";
