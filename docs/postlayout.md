@@ -181,5 +181,5 @@ settings and the commit it was made with (`flow/made_by.sh`). `make post-mc-full
 had no uncommitted changes, and its robust rows were made on the netlists that the committed cells extract to now. `make test` builds the committed cells' extracted netlists once (`build/post/<cell>/robust/x`, its set-up's
 `char-netlists`) and its post-layout tests read them (the damaged copies of the fault tests are extracted there); it
 runs `t_post_tables` (tt and ss, both cells), both fault tests and
-`t_post_mc` (4 samples, sample identity, two merged chunks equal to one run, the trim search, the chained bench
-against the per-minterm bench) and `t_post_mc_stat` (global plus mismatch).
+`t_post_mc` (2 samples with the per-minterm and with the chained bench: sample identity, the chained bench against
+the per-minterm bench, two merged one-sample chunks equal to the chained run, the chained trim search) and `t_post_mc_stat` (global plus mismatch).
