@@ -28,6 +28,24 @@ def low_time(rc):
 # (clk->Y 4 ps over 35 ps of data timing) that the 10 ps step's clk->Y noise (2-3 ps, not monotonic in the data
 # timing) moved that limit by 35 ps; at 5 ps it lies within 5 ps of its value at 3 ps and gear at 1.5 ps.
 CON_TMAX = "5p"
+# Where the data ramp is fast (data slew at most CON_FAST_DATA ns: the two smallest constraint slews) the push-out
+# curve is steep and the 10 ps step of the arc decks is taken, also in the far-field decks those cases are read
+# against. Compared with 5 ps on both cells (check.py on the typ Liberty, 2026-12-18): every verdict the same, each
+# table's least margin at the points (0.0186, 0.0186), (0.0186, 2.5074) and (0.51636, 0.51636) 0.00-0.03 lower
+# at 10 ps (the criterion's 1.10 x far-field clk->Y spans 1.00 of margin), and the bisected limit of seed4 pin B
+# hold rise at (0.0186, 0.0186) in the same bracket, 0.14313-0.14438 ns; 20 % fewer ngspice core-seconds.
+CON_FAST_DATA = 0.6
+CON_TMAX_FAST = "10p"
+
+
+def con_tmax(sd):
+    """Maximum step of a Liberty check's constraint deck whose cases have data slew sd (ns); a far-field reference
+    deck takes the step of the decks it is the reference of. Compared on the extracted cells only: cons_point.py (the
+    compact schematic, clk->Y 0.17 ns at typ) keeps CON_TMAX (at 10 ps one seed4 setup case at typ read 0.3 ps past
+    its criterion)."""
+    return CON_TMAX_FAST if sd <= CON_FAST_DATA else CON_TMAX
+
+
 # the far-field reference of a constraint case: the same case with the data edge this long after the CLK edge
 # (Y has switched by then at every point: clk->Y <= 0.95 ns at 1 fF)
 FAR_HOLD = 1.5
@@ -306,12 +324,12 @@ def chain_cases(cases):
     return out
 
 
-def constraint_deck(cell, seq, sd, sc, reset_each=False):
+def constraint_deck(cell, seq, sd, sc, tmax, reset_each=False):
     """A deck of constraint cases at data slew sd and CLK slew sc, Y load 1 fF. seq: cases (None = a reset cycle
     that sets Y to the next case's previous output with a far-from-edge minterm). With reset_each, every case gets
     its reset cycle. Each case's timing adapts to its offset: other inputs and the pin's old value settle LEAD
     before the edge; CLK stays high until the data ramp has ended; CLK is low LOW before every edge. Maximum step
-    CON_TMAX."""
+    tmax (CON_TMAX, or con_tmax of the data slew)."""
     b = Bench(cell.name, cell.netlist, loads_pf=(0.001,), trims=cell.trims)
     w = b.w[0]
     rc, rd = full_ramp(sc), full_ramp(sd)
@@ -370,7 +388,7 @@ def constraint_deck(cell, seq, sd, sc, reset_each=False):
     last = meta[-1]
     last["end"] = last["F"] + RF + LOW
     b.stop = last["end"] + 0.05
-    b.tmax = CON_TMAX
+    b.tmax = tmax
     return b, meta
 
 

@@ -171,10 +171,10 @@ class CellCheck:
         # far-field references of the constraint cases, per CLK slew of the constraint points: the constraint
         # deck's own timing (CLK low time, maximum step), the data edge far after the CLK edge
         fc = list(B.far_cases(c).values())
-        for sc in sorted({CON_INDEX[ci] for _, ci in CON_POINTS}):
-            b, meta = B.constraint_deck(c, B.chain_cases(fc), B.FAST, sc)
-            self.decks[("far", sc)] = (self.pool.submit(f"{self.name}_far_{sc}", b,
-                                                        lambda wf, m=meta: B.read_far(c, wf, m)), None)
+        for sc, step in sorted({(CON_INDEX[ci], self.con_step(CON_INDEX[di])) for di, ci in CON_POINTS}):
+            b, meta = B.constraint_deck(c, B.chain_cases(fc), B.FAST, sc, step)
+            self.decks[("far", sc, step)] = (self.pool.submit(f"{self.name}_far_{sc}_{step}", b,
+                                                              lambda wf, m=meta: B.read_far(c, wf, m)), None)
         # constraint pass decks (the Liberty's stated values, data edge CON_TOL inside)
         self.con_pass = {}
         for pt in CON_POINTS:
@@ -208,7 +208,7 @@ class CellCheck:
                  if x.table in offs and x.table in mine]
         seq = B.chain_cases(cases)
         di, ci = pt
-        b, meta = B.constraint_deck(self.cell, seq, CON_INDEX[di], CON_INDEX[ci])
+        b, meta = B.constraint_deck(self.cell, seq, CON_INDEX[di], CON_INDEX[ci], self.con_step(CON_INDEX[di]))
         fut = self.pool.submit(f"{self.name}_con_pass_{di}{ci}", b, lambda wf, m=meta: (wf, m))
         return {"stated": stated, "missing": missing, "fut": fut, "ncases": len(cases)}
 
@@ -228,9 +228,14 @@ class CellCheck:
         fut, tm = self.decks[key]
         return fut.result(), tm
 
-    def far(self, sc):
-        """far(m, p): clk->Y of minterm m switching from p at CLK slew sc, 1 fF, data far from the edge."""
-        tab, _ = self.records(("far", sc))
+    def con_step(self, sd):
+        """Maximum step of the constraint decks at data slew sd (benches.con_tmax: compared on the extracted cells)."""
+        return B.con_tmax(sd)
+
+    def far(self, sc, sd):
+        """far(m, p): clk->Y of minterm m switching from p at CLK slew sc, 1 fF, data far from the edge, simulated
+        with the maximum step of the constraint decks at data slew sd."""
+        tab, _ = self.records(("far", sc, self.con_step(sd)))
 
         def f(m, p):
             if (m, p) not in tab:
@@ -511,7 +516,7 @@ class CellCheck:
         di, ci = pt
         sd, sc = CON_INDEX[di], CON_INDEX[ci]
         info = self.con_pass[pt]
-        far = self.far(sc)
+        far = self.far(sc, sd)
         wf, meta = info["fut"].result()
         res = B.read_constraints(self.cell, wf, meta, far, PUSH)
         del wf
@@ -534,7 +539,7 @@ class CellCheck:
                     cases.append(B.Case(self.cell, k.i, k.edge, k.o, k.p, k.kind, info["stated"][t] - CON_TOL))
             if not cases:
                 break
-            b, m3 = B.constraint_deck(self.cell, cases, sd, sc, reset_each=True)
+            b, m3 = B.constraint_deck(self.cell, cases, sd, sc, self.con_step(sd), reset_each=True)
             wf3, m3 = self.pool.submit(f"{self.name}_con_fail{rnd}_{di}{ci}", b, lambda w, m=m3: (w, m)).result()
             for r in B.read_constraints(self.cell, wf3, m3, far, PUSH):
                 if r["evaluated"] and not r["ok"]:
@@ -768,7 +773,7 @@ def plant_constraint(cc, outdir, text, lib):
     S0 = con["stated"].get(t)
     if S0 is None:
         return [f"FAIL {tag}: {pin} hold rise not stated"]
-    far = cc.far(sc)
+    far = cc.far(sc, sd)
     i = B.PINS.index(pin)
     cache = {}
 
@@ -776,11 +781,11 @@ def plant_constraint(cc, outdir, text, lib):
         off = round(off, 5)
         if off not in cache:
             cases = [B.Case(cc.cell, i, 1, o, p, "hold", off) for o in cc.cell.sensitising(i) for p in (0, 1)]
-            b, meta = B.constraint_deck(cc.cell, B.chain_cases(cases), sd, sc)
+            b, meta = B.constraint_deck(cc.cell, B.chain_cases(cases), sd, sc, cc.con_step(sd))
             wf, meta = cc.pool.submit(f"{cc.name}_planted_{pin}_{off:+.5f}", b, lambda w, m=meta: (w, m)).result()
             res = B.read_constraints(cc.cell, wf, meta, far, PUSH)
             if not all(r["evaluated"] for r in res):
-                b, meta = B.constraint_deck(cc.cell, cases, sd, sc, reset_each=True)
+                b, meta = B.constraint_deck(cc.cell, cases, sd, sc, cc.con_step(sd), reset_each=True)
                 wf, meta = cc.pool.submit(f"{cc.name}_planted_{pin}_{off:+.5f}_r", b,
                                           lambda w, m=meta: (w, m)).result()
                 res = B.read_constraints(cc.cell, wf, meta, far, PUSH)

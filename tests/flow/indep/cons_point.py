@@ -48,14 +48,19 @@ class ConsPoint(C.CellCheck):
                 missing[t] = f"the record has no {key}"
         return out, missing
 
+    def con_step(self, sd):
+        """The compact schematic keeps the 5 ps step at every data slew (benches.con_tmax)."""
+        return B.CON_TMAX
+
     def tables_at(self, pt):
         return [t for t in self._all_tables() if self.only is None or f"{t[1]}_{t[0]}_{t[2]}" in self.only]
 
     def submit(self):
-        sc = C.CON_INDEX[PT[1]]
+        sd, sc = C.CON_INDEX[PT[0]], C.CON_INDEX[PT[1]]
+        step = self.con_step(sd)
         fc = list(B.far_cases(self.cell).values())
-        b, meta = B.constraint_deck(self.cell, B.chain_cases(fc), B.FAST, sc)
-        self.decks = {("far", sc): (self.pool.submit(f"{self.name}_far_{sc}", b,
+        b, meta = B.constraint_deck(self.cell, B.chain_cases(fc), B.FAST, sc, step)
+        self.decks = {("far", sc, step): (self.pool.submit(f"{self.name}_far_{sc}", b,
                                                      lambda wf, m=meta: B.read_far(self.cell, wf, m)), None)}
         self.con_pass = {PT: self._submit_con_pass(PT)}
 
