@@ -31,9 +31,11 @@ CON_TMAX = "5p"
 # Where the data ramp is fast (data slew at most CON_FAST_DATA ns: the two smallest constraint slews) the push-out
 # curve is steep and the 10 ps step of the arc decks is taken, also in the far-field decks those cases are read
 # against. Compared with 5 ps on both cells (check.py on the typ Liberty, 2026-12-18): every verdict the same, each
-# table's least margin at the points (0.0186, 0.0186), (0.0186, 2.5074) and (0.51636, 0.51636) 0.00-0.03 lower
-# at 10 ps (the criterion's 1.10 x far-field clk->Y spans 1.00 of margin), and the bisected limit of seed4 pin B
-# hold rise at (0.0186, 0.0186) in the same bracket, 0.14313-0.14438 ns; 20 % fewer ngspice core-seconds.
+# table's least margin at the points (0.0186, 0.0186), (0.0186, 2.5074) and (0.51636, 0.51636) within 0.03 (lower
+# at 10 ps in all but one table; the criterion's 1.10 x far-field clk->Y spans 1.00 of margin), and the bisected
+# limit of seed4 pin B hold rise at (0.0186, 0.0186) in the same bracket, 0.14313-0.14438 ns. t_views_indep took
+# 2388 core-seconds in a 2-core CI run of 7ef879e (the run was cut off after this test), 2616 in that of 34dfe53
+# (every constraint deck at 5 ps).
 CON_FAST_DATA = 0.6
 CON_TMAX_FAST = "10p"
 

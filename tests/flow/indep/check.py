@@ -73,8 +73,8 @@ POWER_SLEWS = [SC_INDEX[0], SC_INDEX[2], SC_INDEX[6]]    # 7x1 ends and one inne
 # constraint points (data-slew index, CLK-slew index): the four corners of the 4x4 index and one inner point. At the
 # smallest point every table is bracketed (every case of every pin, edge and kind); the other four points share the
 # 20 tables of a cell between them (table k at the (k mod 4)-th of them), so that each point and each table is
-# checked within the CI budget (all five points in full: about 1,400 more core-seconds). INDEP_CONSTRAINT_FULL=1
-# brackets every table at every point.
+# checked within the CI budget (all five points in full: about 1,400 more core-seconds when every constraint deck ran
+# at 5 ps). INDEP_CONSTRAINT_FULL=1 brackets every table at every point.
 CON_POINTS = [(0, 0), (0, 3), (3, 0), (3, 3), (1, 1)]
 CON_FULL = os.environ.get("INDEP_CONSTRAINT_FULL") == "1"
 PLANTED_CON_CELL = "scv_tlff5_seed4_1"   # one pin, one point: its pins B..E have one sensitising minterm each

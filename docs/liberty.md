@@ -123,6 +123,14 @@ points), both hold of a falling data pin at the far corner (data and CLK slew 2.
 
 No other setup/hold entry moved by more than 10 ps (`make char-cons-typ`: mean change +0.3 ps maj3, -0.1 ps seed4).
 
+The figure of 4,972 core-seconds is with the independent decks at 5 ps throughout. Since 7ef879e they take 10 ps where
+the data slew is at most 0.6 ns (the two smallest constraint slews, whose push-out curves are steep) and 5 ps at the
+slower ones; compared with 5 ps throughout on both cells (`tests/flow/indep/check.py` on the typ Liberty, both steps,
+2026-12-18): every verdict the same, each table's least margin at the fast-data points within 0.03 (lower at 10 ps in
+all tables but one, +0.01 there; 1.00 = the whole 10 % push-out criterion), and seed4 pin B hold rise at (0.0186,
+0.0186) bisected into the same bracket, 0.14313-0.14438 ns. `cons_point.py` (the compact schematic, `t_arch_cons`) keeps
+5 ps: there one seed4 setup case at typ read 0.3 ps past its criterion at 10 ps.
+
 ## Cost
 
 Measured with `flow/liberty/char.py CELL NETLIST typ OUT.json --jobs N` on the 8-core development machine while it
