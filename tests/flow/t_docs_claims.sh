@@ -1,9 +1,9 @@
 #!/bin/bash
 # The figures that README and docs quote from the project's records (tests/flow/doc_claims.py) stand there as the
-# records give them (tests/flow/doc_claims_check.py). Planted, on copies of the documents and records: one quoted
-# figure changed in its last digit (that claim alone fails, the rest pass), a record's value moved by 1 %, the record
-# removed, the record cut in half (not JSON), a layer missing from the technology file, a claims file that names
-# a record key that does not exist.
+# records give them (tests/flow/doc_claims_check.py). Planted, on copies of the documents and records: one quoted figure
+# changed in its last digit (that claim alone fails, the rest pass), a record's value moved by 1 %, the record removed,
+# the record cut in half (not JSON), the 2-core test time moved by 1 s and its total removed, a layer missing from the
+# technology file, a claims file that names a record key that does not exist.
 set -uo pipefail
 chk=tests/flow/doc_claims_check.py
 rc=0
@@ -14,8 +14,9 @@ n=$(echo "$out" | grep -c '^PASS')
 
 w=build/test/doc_claims
 fresh() {  # a copy of every document and record a claim reads
-  rm -rf $w && mkdir -p $w/reports $w/tech $w/docs
+  rm -rf $w && mkdir -p $w/reports $w/tech $w/docs $w/tests/flow
   cp README.md $w/ && cp docs/*.md $w/docs/ && cp reports/*.json $w/reports/ && cp tech/sg13g2.tech $w/tech/
+  cp tests/flow/durations.txt $w/tests/flow/
 }
 # expect NAME PATTERN: the checker on the planted copy fails, exactly one claim fails and its reason matches PATTERN
 expect() {
@@ -48,6 +49,19 @@ d["scv_tlff5_seed4_1"]["typ"]["ratio"] *= 1.01
 json.dump(d, open(p, "w"))
 EOF
 expect energy_moved "does not say"
+
+# the 2-core test time of the timing record moved by 1 s (the README's figure stays)
+fresh
+python3 - $w/tests/flow/durations.txt <<'EOF'
+import re, sys
+p = sys.argv[1]; s = open(p).read()
+open(p, "w").write(re.sub(r"(\d+) s in all", lambda m: f"{int(m.group(1)) + 1} s in all", s, count=1))
+EOF
+expect time_moved "does not say"
+
+# the timing record without its total
+fresh; sed -i 's/ s in all/ s overall/' $w/tests/flow/durations.txt
+expect time_total_missing "no 'N s in all'"
 
 # the PPA record removed: the one claim that reads it fails (not a skip)
 fresh; rm $w/reports/ppa.json

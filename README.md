@@ -85,21 +85,22 @@ step". The Liberty's characteriser and the independent check keep their own step
 before its core count, cap it: the machine of 2026-12-16 reported 8 cores but ran 4 decks at once 3.7x faster than
 8 (`flow/postlayout/scaling.sh`, docs/postlayout.md "Parallel scaling").
 
-`make test` prints one `PASS`/`FAIL` line per flow test script (the longest first, `tests/flow/durations.txt`,
-measured on 2 cores: DRC/LVS of every cell and of the abutment array, GDS round trip, command-line errors, planted
-damage), a `FAIL` line for each failing unit test (parser, router, trainer, spec readers), the time per stage, the
-unmet list, and `N passed, N failed`, counted over the unit cases and every result a flow script reports. `.ci/run`,
-run in a clean clone, checks the image's tools, installs `requirements.txt` into a venv and runs `make test`
-(`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`). **It does not end within the specification's 60 minutes on 2
-cores** (`make_test_s_2core`, an unmet row): at cf61665 on an idle machine 400 passed in 3617 s (the run of issue 40);
-at 34dfe53 (2026-12-18, idle machine, but one that ran slower that day: an 8-core run took 2371 s against about
-1600 s a day before) 562 passed in 5174 s. The runner prints each test's core-seconds beside its wall time. Since
-8ed8560 the abutment array's kit DRC (about 350 s on one core, which kept the other core idle at the end of the
-set-up) runs in t_cells_check beside the other tests (set-up 145 s on 2 cores in that run), and a training's final check
-reads the logs of the decks its last iteration ran (the same decks) instead of simulating them again
-(t_train_real_train 539 s, 656 core-s in that run). The largest
-costs are the independent check's constraint decks and the Monte Carlo, table and training benches; no cheaper
-setting of them is proven equivalent. Per test: `tests/flow/durations.txt`.
+`make test` prints one `PASS`/`FAIL` line per flow test script (the longest first, `tests/flow/durations.txt`, measured
+on 2 cores: DRC/LVS of every cell and of the abutment array, GDS round trip, command-line errors, planted damage), a
+`FAIL` line for each failing unit test (parser, router, trainer, spec readers), the time per stage, the unmet list, and
+`N passed, N failed`, counted over the unit cases and every result a flow script reports. `.ci/run`, run in a clean
+clone, checks the image's tools, installs `requirements.txt` into a venv and runs `make test` (`HOME=$(mktemp -d)
+taskset -c 0,1 bash .ci/run`). At 6f6f1ae on an idle machine (2026-12-18, 21:56) 562 passed in 2210 s on 2 cores, within
+the specification's 60 minutes (`make_test_s_2core`); run after it the same evening, 6015e59 took 2594 s and cf61665,
+the input of issue 40 (3617 s in that issue's run), 2897 s: at the speed of issue 40's run this commit would take about
+2760 s. The margin is the machine's to keep: its speed varies about twofold from day to day (34dfe53, the tests of
+6015e59, took 5174 s on the afternoon of 2026-12-18), and at that speed this commit would take about 4400 s, past the
+bound (estimates scaled by the runs named, not measured). Since 6015e59 t_post_mc runs make's Monte Carlo path (two
+samples per-minterm and chained, 367 against 702 core-s) and the independent check's constraint decks step at 10 ps
+where the data ramp is fast (docs/liberty.md; t_views_indep 965 against 1172 core-s). The runner prints each test's
+core-seconds beside its wall time; the largest costs are the independent check's constraint decks and the compact
+circuit's, the table and the training benches; no cheaper setting of them is proven equivalent. Per test:
+`tests/flow/durations.txt`.
 
 ## Specification and the unmet list
 
