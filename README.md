@@ -90,14 +90,17 @@ on 2 cores: DRC/LVS of every cell and of the abutment array, GDS round trip, com
 `FAIL` line for each failing unit test (parser, router, trainer, spec readers), the time per stage, the unmet list, and
 `N passed, N failed`, counted over the unit cases and every result a flow script reports. `.ci/run`, run in a clean
 clone, checks the image's tools, installs `requirements.txt` into a venv and runs `make test` (`HOME=$(mktemp -d)
-taskset -c 0,1 bash .ci/run`). At 6f6f1ae on an idle machine (2026-12-18, 21:56) 562 passed in 2210 s on 2 cores, within
-the specification's 60 minutes (`make_test_s_2core`); run after it the same evening, 6015e59 took 2594 s and cf61665,
-the input of issue 40 (3617 s in that issue's run), 2897 s: at the speed of issue 40's run this commit would take about
-2760 s. The margin is the machine's to keep: its speed varies about twofold from day to day (34dfe53, the tests of
-6015e59, took 5174 s on the afternoon of 2026-12-18), and at that speed this commit would take about 4400 s, past the
-bound (estimates scaled by the runs named, not measured). Since 6015e59 t_post_mc runs make's Monte Carlo path (two
-samples per-minterm and chained, 367 against 702 core-s) and the independent check's constraint decks step at 10 ps
-where the data ramp is fast (docs/liberty.md; t_views_indep 965 against 1172 core-s). The runner prints each test's
+taskset -c 0,1 bash .ci/run`). At f9fab69 on an idle machine (2026-12-19, 00:17) 565 passed in 2527 s on 2 cores, within
+the specification's 60 minutes (`make_test_s_2core`). The same evening, one run after the other, the same command took
+2210 s at 6f6f1ae (the same tests but three planted cases), 2594 s at 6015e59 (before the changes below) and 2897 s at
+cf61665, the input of issue 40, which took 3617 s in that issue's run: at that run's speed the current tests would take
+about 2760-3160 s (an estimate scaled by cf61665's two runs, not a measurement). The margin is the machine's to keep:
+its speed drifts (t_views_indep, the same decks at 6f6f1ae and f9fab69, took 965 and 1175 core-s three hours apart) and
+was about half this evening's on the afternoon of 2026-12-18 (34dfe53, the tests of 6015e59: 5174 s); at that speed the
+current tests would not end within 60 minutes. Since 6015e59 t_post_mc runs make's Monte Carlo path (two samples
+per-minterm and chained: 367 and 451 core-s in the runs of 6f6f1ae and f9fab69 against 702 in that of 6015e59) and the
+independent check's constraint decks step at 10 ps where the data ramp is fast (docs/liberty.md: 2102 against 2626
+ngspice core-s, the two runs of that comparison; in the CI runs above the drift hides it). The runner prints each test's
 core-seconds beside its wall time; the largest costs are the independent check's constraint decks and the compact
 circuit's, the table and the training benches; no cheaper setting of them is proven equivalent. Per test:
 `tests/flow/durations.txt`.
