@@ -33,9 +33,8 @@ CON_TMAX = "5p"
 # against. Compared with 5 ps on both cells (check.py on the typ Liberty, 2026-12-18): every verdict the same, each
 # table's least margin at the points (0.0186, 0.0186), (0.0186, 2.5074) and (0.51636, 0.51636) within 0.03 (lower
 # at 10 ps in all but one table; the criterion's 1.10 x far-field clk->Y spans 1.00 of margin), and the bisected
-# limit of seed4 pin B hold rise at (0.0186, 0.0186) in the same bracket, 0.14313-0.14438 ns. t_views_indep took
-# 2388 core-seconds in a 2-core CI run of 7ef879e (the run was cut off after this test), 2616 in that of 34dfe53
-# (every constraint deck at 5 ps).
+# limit of seed4 pin B hold rise at (0.0186, 0.0186) in the same bracket, 0.14313-0.14438 ns; ngspice 2102 against
+# 2626 core-seconds in those two runs (CI runs on different days do not show it: the machine's speed drifts more).
 CON_FAST_DATA = 0.6
 CON_TMAX_FAST = "10p"
 

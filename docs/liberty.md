@@ -128,8 +128,8 @@ the data slew is at most 0.6 ns (the two smallest constraint slews, whose push-o
 slower ones; compared with 5 ps throughout on both cells (`tests/flow/indep/check.py` on the typ Liberty, both steps,
 2026-12-18): every verdict the same, each table's least margin at the fast-data points within 0.03 (lower at 10 ps in
 all tables but one, +0.01 there; 1.00 = the whole 10 % push-out criterion), and seed4 pin B hold rise at (0.0186,
-0.0186) bisected into the same bracket, 0.14313-0.14438 ns. Its ngspice time fell from 2626 to 2102 core-seconds (the
-ngspice core-seconds that check.py reported in the two runs of that comparison). `cons_point.py` (the compact schematic,
+0.0186) bisected into the same bracket, 0.14313-0.14438 ns. In those two runs check.py reported 2626 ngspice
+core-seconds at 5 ps throughout and 2102 with 10 ps at the fast-data points. `cons_point.py` (the compact schematic,
 `t_arch_cons`) keeps 5 ps: there one seed4 setup case at typ read 0.3 ps past its criterion at 10 ps.
 
 ## Cost
