@@ -8,8 +8,10 @@ grid point (CLK slew index_1[1], load index_2[1]) at the Liberty's own corner (t
 is LIB's library name) and takes the slowest rise and fall, and the values are read back from LIB itself
 (cell_rise / cell_fall of the rising_edge timing group of pin Y of CELL), so a damaged table is caught as well as
 a changed cell. A table is looked up only inside its own cell, pin and timing group: a missing cell, pin, timing
-group or table, a table given twice, or one that cannot be read fails, naming FILE:LINE. Exit 0 when both lie within
-the tolerance, 1 otherwise.
+group or table, a table given twice, one that cannot be read, or an entry that is no delay (zero or negative) fails,
+naming FILE:LINE. The deviation is taken relative to the simulated value (the independent one, which must be positive:
+a simulation that gives none is a failure), never to the table's, so a stated value of the wrong sign or zero cannot
+meet the limit. Exit 0 when both lie within the tolerance, 1 otherwise.
 """
 import argparse, json, os, re, subprocess, sys
 
@@ -92,7 +94,22 @@ def lib_table(lib, cell, name):
         sys.exit(f"{lib}:{line}: {name} of {cell} pin Y: {e}")
     if len(rows) != len(idx1) or any(len(r) != len(idx2) for r in rows):
         sys.exit(f"{lib}:{line}: {name} of {cell} pin Y: values are not {len(idx1)} x {len(idx2)}")
+    bad = [(i, k) for i, r in enumerate(rows) for k, v in enumerate(r) if not v > 0]
+    if bad:
+        i, k = bad[0]
+        sys.exit(f"{lib}:{line}: {name} of {cell} pin Y: entry {rows[i][k]} at slew {idx1[i]}, load {idx2[k]} is no "
+                 f"delay (a CLK->Y delay is positive; {len(bad)} such entries)")
     return idx1, idx2, rows
+
+
+def judge(stated, simulated, tol):
+    """(deviation, within): |stated - simulated| relative to the simulated value, the independent one, and whether it
+    is at most tol. A simulated value that is not positive (or not a number) cannot be judged: (None, False). A stated
+    value of the wrong sign or zero is at least 100 % off; a stated value that is not a number is not within."""
+    if not isinstance(simulated, (int, float)) or not simulated > 0:
+        return None, False
+    dev = abs(stated - simulated) / simulated
+    return dev, dev <= tol
 
 
 def lib_corner(lib):
@@ -129,11 +146,14 @@ def main():
             sys.exit(f"{a.lib}: {table} of {a.cell} has no point at slew {q['quick_point'][0]}, load {q['quick_point'][1]}")
         i, k = idx1.index(q["quick_point"][0]), idx2.index(q["quick_point"][1])
         tab, now = rows[i][k], q[key]
-        dev = abs(now - tab) / tab
-        good = dev <= a.tol
+        dev, good = judge(tab, now, a.tol)
         ok &= good
-        print(f"{a.cell} {table} ({corner}) at slew {idx1[i]} ns, load {idx2[k]} pF: table {tab:.4f} ns, re-simulated "
-              f"{now:.4f} ns ({100 * dev:.1f} %, limit {100 * a.tol:.0f} %) {'ok' if good else 'OUT OF TOLERANCE'}")
+        head = f"{a.cell} {table} ({corner}) at slew {idx1[i]} ns, load {idx2[k]} pF: table {tab:.4f} ns"
+        if dev is None:
+            print(f"{head}, re-simulated {now} ns: no positive delay, not judged: FAILED")
+            continue
+        print(f"{head}, re-simulated {now:.4f} ns ({100 * dev:.1f} % of the simulated value, limit "
+              f"{100 * a.tol:.0f} %) {'ok' if good else 'OUT OF TOLERANCE'}")
     sys.exit(0 if ok else 1)
 
 

@@ -303,10 +303,12 @@ workers and 77 min for seed4 on 3, about 85 % of the whole; docs/liberty.md "Cos
 leakage entries (seconds). `make test` rewrites the three
 Liberty files from the records and the regenerated layouts and requires them equal to the committed files, reads
 each with OpenSTA (no warning) and Yosys `read_liberty -lib`, re-simulates the CLK->Y arcs at one grid point on the
-cell re-extracted from source (worst of all switching cases at the Liberty's own corner, within 10 % of the table:
+cell re-extracted from source (worst of all switching cases at the Liberty's own corner; the table entry within 10 %
+of the re-simulated value, the deviation taken relative to the simulation, never to the stated value:
 `flow/liberty/check_arc.py`, which reads a table only inside its own cell, pin Y and CLK->Y timing group and fails,
-naming FILE:LINE, on a missing or unreadable one: `tests/flow/t_views_arc_input.sh`, with
-`tests/fixtures/c-arc-missing-table`),
+naming FILE:LINE, on a missing or unreadable one or on an entry that is zero or negative:
+`tests/flow/t_views_arc_input.sh`, with `tests/fixtures/c-arc-missing-table` and `c-arc-negative-entry`; the verdict
+is tried there on stated values of the wrong sign, zero, half, double and just past or inside 10 % on each side),
 checks the survey behind the tables (`tests/flow/t_views_char.sh`) and checks every entry type of the typ file
 against an independent simulation (`tests/flow/t_views_indep.sh`, own decks and measurement code).
 
