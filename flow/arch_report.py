@@ -50,10 +50,13 @@ def schematic(cell, fingers, work):
 
 
 def table_figures(text):
-    """{corner: (correct of 32, worst clk->Y ps)} from a bench table's summary lines."""
+    """{corner: (correct of 32, worst clk->Y ps)} from a bench table's summary lines. The worst clk->Y is "n/a" unless
+    all 32 are correct and it is a delay > 0: `scint-vote bench` states "n/a" when a minterm has no delay, and a
+    largest over only some minterms (0.0 over none) would meet the upper bound on it (flow/unmet.py: unmet)."""
     out = {}
-    for m in re.finditer(r"^# (\w\w) \(.*?\): (\d+)/32 correct, max clk->Y ([0-9.]+) ps", text or "", re.M):
-        out[m.group(1)] = (int(m.group(2)), float(m.group(3)))
+    for m in re.finditer(r"^# (\w\w) \(.*?\): (\d+)/32 correct, max clk->Y (?:([0-9.]+) ps|n/a)", text or "", re.M):
+        ok, dl = int(m.group(2)), float(m.group(3) or "nan")
+        out[m.group(1)] = (ok, dl if ok == 32 and dl > 0 else "n/a")
     return out
 
 

@@ -3,9 +3,12 @@
 owed cell, block, corner, sweep and planted fault the spec names that is not built yet. `make test` prints it just
 before its closing line and `make` after its summary. It is empty only when all are met.
 
-usage: unmet.py [--spec FILE] [--root DIR] [--build DIR]
-  --root   where the records are read (reports/, lib/, cells/, tests/): the repository by default
-  --build  where the sign-off results are read (BUILD/check/<cell>/result.txt): ROOT/build by default
+usage: unmet.py [--spec FILE] [--root DIR] [--build DIR] [--this-run CORES:WALL_S:CORE_S | subset]
+  --root     where the records are read (reports/, lib/, cells/, tests/): the repository by default
+  --build    where the sign-off results are read (BUILD/check/<cell>/result.txt): ROOT/build by default
+  --this-run make test's own cores, wall seconds and core-seconds (tests/run.py; 'subset' when it ran some tests):
+             make_test_s_2core is the larger of the record and this run's 2-core time (wall on 2 cores, else
+             core-seconds / 2), so a run on a slower machine than the record's lists the row
 Always exits 0 (the list does not fail a run); a record that cannot be read is itself a row.
 
 Where each figure comes from (the command that measures it):
@@ -16,7 +19,8 @@ Where each figure comes from (the command that measures it):
   mc_yield_design_code               reports/postlayout.md          make post-report-commit with the settings its
                                                                     header names (Monte Carlo at the committed
                                                                     trim code, 'yield (32/32)' of the robust variant)
-  make_test_s_2core                  tests/flow/durations.txt       taskset -c 0,1 bash .ci/run on a clean clone
+  make_test_s_2core                  tests/flow/durations.txt and   taskset -c 0,1 bash .ci/run on a clean clone
+                                     this run (--this-run)
   make_s_2core                       reports/make_time.txt          taskset -c 0,1 make on a clean clone
   arch_fingers, arch_mc_yield,       reports/arch.json              make arch-mc-full arch-report-commit (the
   arch_clk_to_y_load_ps,                                            compact circuit, schematic level, docs/arch.md)
@@ -24,6 +28,7 @@ Where each figure comes from (the command that measures it):
   compact_owed setup_hold            reports/arch.json              make arch-cons arch-report-commit
 """
 import json
+import math
 import os
 import re
 import sys
@@ -31,6 +36,21 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spec as specmod  # noqa: E402
 from summary import read_result  # noqa: E402  (the one reader of build/check/*/result.txt)
+
+
+def _number(x):
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
+def positive(*xs):
+    """Every value a finite number > 0. The targets are one-sided bounds on ratios ours/kit and on delays: a value of
+    the wrong sign or zero meets an upper bound (ours -0.1 / kit 0.25 = -0.4 <= 0.90), and a NaN meets any bound (it
+    compares False both ways); such a figure is unmet, never met."""
+    return all(_number(x) and x > 0 for x in xs)
+
+
+def invalid(what, rec, how):
+    return f"record invalid: {what} in {rec} (each must be a finite number > 0; {how})"
 
 
 def ppa_figure(S, root, t):
@@ -42,7 +62,10 @@ def ppa_figure(S, root, t):
     if row is None:
         return None, f"no {t['corner']} row for {t['cell']} in reports/ppa.json"
     key = {"area_ratio": "area", "total_delay_ratio": "total_delay"}[t["figure"]]
-    kit, ours = row[key]
+    pair = row.get(key)
+    if not (isinstance(pair, list) and len(pair) == 2 and positive(*pair)):
+        return None, invalid(f"{key} [kit, ours] {pair}", "reports/ppa.json", "make reports/ppa.md")
+    kit, ours = pair
     return ours / kit, "make reports/ppa.md"
 
 
@@ -53,7 +76,11 @@ def energy_figure(S, root, t):
     row = json.load(open(p)).get(t["cell"], {}).get(t["corner"])
     if row is None:
         return None, f"no {t['corner']} row for {t['cell']} in reports/energy_bench.json"
-    return row["ours_pj"] / row["kit_pj"], "make reports/energy_bench.json"
+    kit, ours = row.get("kit_pj"), row.get("ours_pj")
+    if not positive(kit, ours):
+        return None, invalid(f"kit_pj {kit}, ours_pj {ours}", "reports/energy_bench.json",
+                             "make reports/energy_bench.json")
+    return ours / kit, "make reports/energy_bench.json"
 
 
 def mc_figure(S, root, t):
@@ -75,21 +102,52 @@ def mc_figure(S, root, t):
             y = re.match(r"(\d+)/(\d+)", cols[3])
             if not y:
                 return None, f"not run: Monte Carlo at {model} for {t['cell']}"
+            if int(y.group(2)) == 0:
+                return None, f"record invalid: Monte Carlo at {model} for {t['cell']} of 0 samples ({how})"
             return (int(y.group(1)) / int(y.group(2)), int(y.group(2))), how
     return None, f"no robust row for {t['cell']} in the {model} Monte Carlo table"
 
 
-def time_figure(S, root, t):
+def recorded_total(path):
+    """The 'N s in all' of a committed time record (tests/flow/durations.txt, reports/make_time.txt), or None."""
+    m = re.search(r"(\d+) s in all", open(path).read()) if os.path.exists(path) else None
+    return float(m.group(1)) if m else None
+
+
+def this_run_time(run):
+    """make test's own time from tests/run.py's --this-run CORES:WALL_S:CORE_S: (seconds on 2 cores, how). On 2
+    cores the wall time; on any other count the core-seconds / 2, which a 2-core run at this run's speed cannot beat
+    (both cores busy throughout). None with the reason when it is unreadable (never taken as met)."""
+    m = re.fullmatch(r"(\d+):(\d+(?:\.\d+)?):(\d+(?:\.\d+)?)", run)
+    if not m or int(m.group(1)) < 1:
+        return None, f"this run's time unreadable: --this-run {run!r}"
+    cores, wall, core = int(m.group(1)), float(m.group(2)), float(m.group(3))
+    if cores == 2:
+        return wall, f"this make test on 2 cores: {wall:.0f} s"
+    return core / 2, f"this make test on {cores} cores: {core:.0f} core-seconds / 2 = {core / 2:.0f} s"
+
+
+def time_figure(S, root, t, run=None):
+    """make test (or make) on 2 cores: the committed record's total and, for make test, this run's own time (run:
+    tests/run.py's --this-run; 'subset' when it ran some tests only), whichever is larger."""
     if t["figure"] == "make_test_s_2core":
         p, what = os.path.join(root, "tests", "flow", "durations.txt"), "taskset -c 0,1 bash .ci/run"
     else:
         p, what = os.path.join(root, "reports", "make_time.txt"), "taskset -c 0,1 make"
-    if not os.path.exists(p):
-        return None, f"not measured: {what} on a clean clone"
-    m = re.search(r"(\d+) s in all", open(p).read())
-    if not m:
-        return None, f"not measured: {what} on a clean clone ({os.path.relpath(p, root)} states no total)"
-    return float(m.group(1)), what
+    rec = recorded_total(p)
+    if rec is None:
+        rec_how = f"not measured: {what} on a clean clone" + (f" ({os.path.relpath(p, root)} states no total)"
+                                                                 if os.path.exists(p) else "")
+    else:
+        rec_how = f"{os.path.relpath(p, root)}: {rec:.0f} s, {what}"
+    if run is None or run == "subset" or t["figure"] != "make_test_s_2core":
+        return rec, (what if rec is not None else rec_how)
+    now, now_how = this_run_time(run)
+    if now is None:
+        return None, now_how
+    if rec is None or now >= rec:
+        return now, f"{now_how}; {rec_how}"
+    return rec, f"{rec_how}; {now_how}"
 
 
 def arch_record(root):
@@ -109,8 +167,12 @@ def arch_figure(S, root, t):
     if t["figure"] == "arch_fingers":
         return (c["fingers"], how) if "fingers" in c else (None, f"no compact fingers for {t['cell']} ({how})")
     if t["figure"] == "arch_energy_ratio":
-        return (c["energy_ratio"], how) if "energy_ratio" in c else (None, f"not run: the compact circuit's energy "
-                                                                             f"beside the kit in one bench ({how})")
+        if "energy_ratio" not in c:
+            return None, f"not run: the compact circuit's energy beside the kit in one bench ({how})"
+        vals = (c["energy_ratio"], c.get("kit_energy_pj"), c.get("energy_pj"))   # flow/arch_report.py writes all three
+        if not positive(*vals):
+            return None, invalid(f"energy_ratio, kit_energy_pj, energy_pj {list(vals)}", "reports/arch.json", how)
+        return c["energy_ratio"], how
     model = S["corners"][t["corner"]]["model"]
     if t["figure"] == "arch_ideal_right":
         k = f"table_ideal_{model[4:]}"
@@ -120,9 +182,15 @@ def arch_figure(S, root, t):
         m = c.get(f"mc_{model[4:]}")
         if not m:
             return None, f"not run: Monte Carlo of the compact circuit at {model} ({how})"
+        if not (_number(m.get("right")) and positive(m.get("samples"))):
+            return None, invalid(f"mc_{model[4:]} right {m.get('right')!r} of {m.get('samples')!r} samples",
+                                 "reports/arch.json", how)
         return (m["right"] / m["samples"], m["samples"]), how
     if model != "mos_tt" or "clk_to_y_tt_load_ps" not in c:
         return None, f"not run: clk->Y of the compact circuit at {model} with the Liberty's second load ({how})"
+    # "n/a" (flow/arch_report.py): a minterm without a delay or a table not all correct in the bench
+    if not positive(c["clk_to_y_tt_load_ps"]):
+        return None, invalid(f"clk_to_y_tt_load_ps {c['clk_to_y_tt_load_ps']!r}", "reports/arch.json", how)
     return c["clk_to_y_tt_load_ps"], how
 
 
@@ -132,21 +200,28 @@ FIGURE = {"area_ratio": ppa_figure, "total_delay_ratio": ppa_figure, "energy_rat
           "arch_energy_ratio": arch_figure, "arch_ideal_right": arch_figure}
 
 
-def target_rows(S, root):
+def target_rows(S, root, run=None):
     rows = []
     for t in S["targets"]:
         name = " ".join(x for x in (t["figure"], t.get("cell"), t.get("corner")) if x)
-        v, how = FIGURE[t["figure"]](S, root, t)
+        v, how = time_figure(S, root, t, run) if FIGURE[t["figure"]] is time_figure else FIGURE[t["figure"]](S, root, t)
         if v is None:
             rows.append(f"{name}: {how}")
             continue
         if t["figure"] in ("mc_yield_design_code", "arch_mc_yield"):
             y, n = v
+            if not (_number(y) and positive(n)):
+                rows.append(f"{name}: record invalid: yield {y!r} of {n!r} samples ({how})")
+                continue
             need = t.get("min_samples", 0)
             if y < t["min"] - 1e-12 or n < need:
                 rows.append(f"{name}: measured {y:.1%} of {n} samples, target >= {t['min']:.1%} of >= {need} ({how})")
             continue
-        if "max" in t and v > t["max"]:
+        # a NaN or a non-number meets any bound; every figure under an upper bound (a ratio, delay, finger count,
+        # time) is > 0, and zero or a negative value would meet it
+        if not _number(v) or ("max" in t and not positive(v)):
+            rows.append(f"{name}: record invalid: measured {v!r} ({how})")
+        elif "max" in t and v > t["max"]:
             rows.append(f"{name}: measured {v:.4g}, target <= {t['max']} ({how})")
         elif "min" in t and v < t["min"]:
             rows.append(f"{name}: measured {v:.4g}, target >= {t['min']} ({how})")
@@ -279,14 +354,14 @@ def library_rows(root, build):
     return rows
 
 
-def unmet(S, root, build):
-    return (target_rows(S, root) + owed_rows(S, root, build) + library_rows(root, build) + corner_rows(S, root)
+def unmet(S, root, build, run=None):
+    return (target_rows(S, root, run) + owed_rows(S, root, build) + library_rows(root, build) + corner_rows(S, root)
             + compact_rows(S, root)
             + planted_rows(S, root))
 
 
 def main(argv):
-    args = {"--spec": None, "--root": specmod.ROOT, "--build": None}
+    args = {"--spec": None, "--root": specmod.ROOT, "--build": None, "--this-run": None}
     it = iter(argv)
     for a in it:
         if a not in args:
@@ -297,7 +372,7 @@ def main(argv):
     build = os.path.abspath(args["--build"] or os.path.join(root, "build"))
     try:
         S = specmod.load(args["--spec"])
-        rows = unmet(S, root, build)
+        rows = unmet(S, root, build, args["--this-run"])
     except specmod.SpecError as e:
         rows = [f"the specification cannot be read: {e}"]
     print(f"\nunmet targets and owed items (spec/scint.yaml): {len(rows)}")

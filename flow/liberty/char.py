@@ -41,6 +41,7 @@ import argparse
 import concurrent.futures as cf
 import hashlib
 import json
+import math
 import os
 import shutil
 import sys
@@ -263,6 +264,11 @@ def references(cell, pool, groups):
         for case, r in zip(cases, f.result()):
             if r["delay"] is None:
                 raise SystemExit(f"char.py: {cell.name}: reference case {bits(case.m)} did not switch at CLK slew {sc}")
+            # the push-out bound (cons.verdict) is a bound only against a clk->Y that is a delay: a crossing at or
+            # before the CLK 50 % point is not a reference
+            if not (r["delay"] > 0 and math.isfinite(r["delay"])):
+                raise SystemExit(f"char.py: {cell.name}: reference case {bits(case.m)} at CLK slew {sc}: clk->Y "
+                                 f"{r['delay']} ns is not a delay (> 0)")
             ref[(sc, case.m)] = r["delay"]
     return ref
 

@@ -12,6 +12,8 @@ is unknown (a wrong capture); it stops when the bracket is at most RES wide and 
 side). In u = dt (setup) or u = -dt (hold) every case passes for u <= u*, and the constraint value is -u*:
 setup = how long before the edge the data must arrive, hold = how long after it must stay.
 """
+import math
+
 PUSHOUT = 1.10   # clk->Y may grow by 10 % where Y switches
 GLITCH = 0.10    # fraction of VDD that Y may move where it holds
 RES = 0.004      # ns: bracket width at which a search stops
@@ -85,13 +87,19 @@ class Search:
 
 
 def verdict(r, expect, prev, ref, vdd):
-    """(passes, g) of one simulated case; g None when the cell captured the wrong value."""
+    """(passes, g) of one simulated case; g None when the cell captured the wrong value or Y did not switch after
+    the edge (clk->Y missing or <= 0). SearchError for a broken set-up cycle or a reference that is not > 0."""
     if abs(r["ypre"] - prev * vdd) > GLITCH * vdd:
         raise SearchError(f"Y before the edge is {r['ypre']:.3f} V, the set-up cycle should have left {prev}")
     if (r["yend"] > vdd / 2) != bool(expect):
         return False, None
     if expect != prev:
-        if r["delay"] is None:
+        # the ratio is a bound only against a reference that is a delay (> 0): from any other it decides nothing
+        if not (ref > 0 and math.isfinite(ref)):
+            raise SearchError(f"push-out reference clk->Y {ref} ns is not a delay")
+        # a 50 % crossing at or before the CLK 50 % point (or at no finite time) was not caused by this edge: not
+        # captured here
+        if r["delay"] is None or not (r["delay"] > 0 and math.isfinite(r["delay"])):
             return False, None
         g = r["delay"] / ref - PUSHOUT
     else:

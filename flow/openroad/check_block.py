@@ -11,7 +11,7 @@ Writes BLOCK_DIR/result.txt (key value lines) and build/summary.d/block.txt; exi
 0 violations, DRC counts 0 errors, LVS matches flat and in the deck's deep mode (the cells' own ties join their
 rails and wells inside each cell) and STA has no negative setup/hold slack.
 """
-import glob, os, re, shutil, sys, time
+import glob, math, os, re, shutil, sys, time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "klayout"))
@@ -27,6 +27,15 @@ def kv_file(path, prefix=""):
             if m:
                 out[m.group(1)] = m.group(2).strip()
     return out
+
+
+def slack_met(sta, k):
+    """sta's slack k (ns) is a finite number >= 0: missing, a word, NaN or inf (which '>= 0' would take) fail."""
+    try:
+        v = float(sta[k])
+    except (KeyError, ValueError):
+        return False
+    return math.isfinite(v) and v >= 0
 
 
 def strict_lvs(gds, cdl, lvs_dir, deep=False):
@@ -71,13 +80,7 @@ def main():
     lvs = flat and deep
     t_lvs = time.time() - t0
 
-    def slack(k):
-        try:
-            return float(sta[k])
-        except (KeyError, ValueError):
-            return None
-    wns, whs = slack("wns_ns"), slack("whs_ns")
-    sta_ok = wns is not None and whs is not None and wns >= 0 and whs >= 0
+    sta_ok = slack_met(sta, "wns_ns") and slack_met(sta, "whs_ns")
     ok = drt == 0 and ndrc == 0 and lvs and sta_ok
     lines = [f"drt_violations {drt}", f"drc {ndrc}", f"lvs {'match' if lvs else 'MISMATCH'}",
              f"lvs_flat {'match' if flat else 'MISMATCH'}", f"lvs_deep {'match' if deep else 'MISMATCH'}",

@@ -24,6 +24,7 @@ KIT = f"{PDK}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_%s.lib"
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 import spec  # noqa: E402  (spec/scint.yaml: corners, the bench's clock and index points, the targets)
 import tech  # noqa: E402  (tech/sg13g2.tech: the site)
+from unmet import positive  # noqa: E402  (the one test that a kit or our value may enter a ratio: finite and > 0)
 S = spec.load()
 # corner -> (the kit's Liberty name, ours): the same corner name in both libraries
 CORNERS = {k: (S["corners"][k]["liberty"], S["corners"][k]["liberty"]) for k in S["ppa"]["corners"]}
@@ -58,12 +59,13 @@ def arrival(report):
     return float(m[0]) if m else None
 
 
-def setup_time(report, signed=False):
-    """The setup the report's check subtracts from the required time (OpenSTA prints it negated)."""
+def setup_time(report):
+    """The setup the report's check subtracts from the required time (OpenSTA prints it negated). Signed, the kit's
+    as ours: a negative setup taken unsigned would lengthen the total delay it enters (the kit's by 2|s|)."""
     m = re.findall(r"^\s*(-?[0-9.]+)\s+[-0-9.]+\s+library setup time", report, re.M)
     if not m:
         return None
-    return -float(m[0]) if signed else abs(float(m[0]))
+    return -float(m[0])
 
 
 def power(report):
@@ -74,7 +76,7 @@ def power(report):
 def sta_setup(libs, netlist, top, pin):
     """The library setup time OpenSTA applies at data pin PIN of our cell instance u."""
     out = sta(libs, netlist, top, f"report_checks -path_delay max -to u/{pin} -digits 4\n")
-    v = setup_time(out, signed=True)
+    v = setup_time(out)
     if v is None:
         raise RuntimeError(f"OpenSTA reported no setup check at u/{pin}:\n{out[-1500:]}")
     return v
@@ -159,13 +161,12 @@ def main():
             line("leakage", k[3][1] * 1e9, o[3][1] * 1e9, "{:.3f}")
         f.write("\n## Targets (spec/scint.yaml)\n\n"
                 "| cell | quantity | corner | ours/kit | target | met |\n|---|---|---|---:|---:|---|\n")
-        got = {(cell, corner): {"area_ratio": oa / ka, "total_delay_ratio": ot / kt}
+        got = {(cell, corner): {"area_ratio": (ka, oa), "total_delay_ratio": (kt, ot)}
                for cell, corner, ka, oa, k, o, kt, ot, osu in rows}
         for t in S["targets"]:
-            r = got.get((t.get("cell"), t.get("corner")), {}).get(t["figure"])
-            if r is not None:
-                f.write(f"| `{t['cell']}` | {t['figure'].replace('_ratio', '').replace('_', ' ')} | {t['corner']} | "
-                        f"{r:.2f} | <= {t['max']} | {'yes' if r <= t['max'] else 'no'} |\n")
+            kv = got.get((t.get("cell"), t.get("corner")), {}).get(t["figure"])
+            if kv is not None:
+                f.write(target_line(t, *kv))
         f.write(f"\nArea floor of this architecture: every transistor finger needs its own {SITE_W:g} um gate slot in one of "
                 "the four\ndiffusion rows of the double-height site, so a cell of F fingers is at least ceil(F / 4) sites "
                 "wide\n(fingers counted in the committed schematic):\n\n"
@@ -193,6 +194,16 @@ def main():
     with open(os.path.splitext(out_md)[0] + ".json", "w") as f:
         json.dump(fig, f, indent=1, sort_keys=True)
     print(f"PPA report: {out_md}")
+
+
+def target_line(t, kit, ours):
+    """The row of the targets table for target t (an upper bound on ours / kit)."""
+    # a ratio of a kit or our value that is not finite and > 0 (our setup + clock-to-Q can be <= 0) meets the upper
+    # bound: such a figure is written invalid and not met, as flow/unmet.py lists it
+    ok = positive(kit, ours)
+    r = f"{ours / kit:.2f}" if ok else f"invalid (kit {kit:.4g}, ours {ours:.4g})"
+    return (f"| `{t['cell']}` | {t['figure'].replace('_ratio', '').replace('_', ' ')} | {t['corner']} | "
+            f"{r} | <= {t['max']} | {'yes' if ok and ours / kit <= t['max'] else 'no'} |\n")
 
 
 def _lib_cell_block(lib, cell):

@@ -363,17 +363,25 @@ int cmd_bench(int argc, char** argv) {
   std::cout << "# cell " << cell << " " << fingers_line(f) << "\n# corner minterm(ABCDE) expect Y delay_ps\n";
   for (size_t c = 0; c < corners.size(); ++c) {
     double dmax = 0;
-    int wrong = 0;
+    int wrong = 0, undelayed = 0;
     for (int m = 0; m < kMinterms; ++m) {
       auto& r = runs[c][m];
       bool ok = r.y == ref[m];
       wrong += !ok;
+      // Y must switch on every evaluating edge (the init cycle holds the other class): a minterm without a delay
+      // (-1: Y did not cross v/2 in the measurement's window after that edge, or crossed before it) leaves the worst
+      // clk->Y unknown
+      undelayed += r.delay_ps < 0;
       if (r.delay_ps > dmax) dmax = r.delay_ps;
       std::cout << corners[c].name << " " << mstr(m) << " " << ref[m] << " " << (r.y < 0 ? "X" : std::to_string(r.y))
                 << " " << fmt(r.delay_ps, 1) << (ok ? "" : "  WRONG") << "\n";
     }
+    // the worst clk->Y is a number only when every minterm is correct and has a delay; otherwise "n/a", never the
+    // largest of the others (0.0 when none has one), which would meet an upper bound on clk->Y
+    std::string dstr = wrong || undelayed ? "n/a" : fmt(dmax, 1) + " ps";
+    if (undelayed) dstr += " (" + std::to_string(undelayed) + " minterm(s) without a delay)";
     std::cout << "# " << corners[c].name << " (" << corners[c].lib << " " << corners[c].vdd << " V " << corners[c].temp
-              << " C): " << (kMinterms - wrong) << "/32 correct, max clk->Y " << fmt(dmax, 1) << " ps\n";
+              << " C): " << (kMinterms - wrong) << "/32 correct, max clk->Y " << dstr << "\n";
     bad += wrong;
   }
   std::cout << "# " << sim.sims << " simulations in " << fmt(dt, 1) << " s (" << fmt(sim.sims / dt, 2) << " /s)\n";

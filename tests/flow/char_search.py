@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """The characteriser's constraint gates without a simulator (flow/liberty/constraints.py, char.py):
   * the push-out verdict at its limits, each kind of case (Y switches up, switches down, holds 0, holds 1), just
-    inside (passes) and just past (fails), and a wrong captured value or a broken set-up cycle;
+    inside (passes) and just past (fails), and a wrong captured value or a broken set-up cycle; planted, a crossing
+    at or before the CLK edge (clk->Y <= 0, or nan) fails, and a push-out reference that is not > 0 is refused, in
+    the verdict and in char.references;
   * the boundary search on model margins: the bracket closes to RES, the result is its passing end (never past
     the true boundary), from a start on either side; a margin that never turns is refused after MAX_STEPS;
   * the function check's sequence holds every minterm after both previous outputs;
@@ -43,6 +45,20 @@ for prev, expect, name in ((0, 1, "rise"), (1, 0, "fall")):
     check(f"verdict_switch_{name}_wrong_value",
           cons.verdict(case(prev * V, (1 - expect) * V, lim - eps), expect, prev, ref, V) == (False, None))
     check(f"verdict_switch_{name}_no_edge", cons.verdict(case(prev * V, yend, None), expect, prev, ref, V) == (False, None))
+    # a 50 % crossing at or before the CLK 50 % point (or at no finite time) is not a capture at this edge, though
+    # it lies under the push-out bound; the smallest delay after the edge still passes
+    for d, dname in ((-0.05, "before_edge"), (0.0, "at_edge"), (float("nan"), "nan_delay")):
+        got = cons.verdict(case(prev * V, yend, d), expect, prev, ref, V)
+        check(f"verdict_switch_{name}_{dname}", got == (False, None), f"clk->Y {d} gave {got}")
+    check(f"verdict_switch_{name}_just_after_edge", cons.verdict(case(prev * V, yend, 1e-6), expect, prev, ref, V)[0])
+# a push-out reference that is not a delay (> 0) is refused, never a verdict: with -0.5 ns a 2 ns delay gave g < 0
+for rf, rname in ((-0.5, "negative"), (0.0, "zero"), (float("nan"), "nan")):
+    try:
+        got = cons.verdict(case(0, V, 2.0), 1, 0, rf, V)
+        refused = False
+    except cons.SearchError:
+        refused = True
+    check(f"verdict_reference_{rname}_refused", refused, f"reference {rf} ns gave {None if refused else got}")
 # Y holds 0 and holds 1: the glitch just inside and just past its limit
 g = cons.GLITCH * V
 check("verdict_hold0_inside", cons.verdict(case(0, 0, ymax=g - eps), 0, 0, None, V)[0])
@@ -149,6 +165,36 @@ def model_tables(cell, verify=True):
 
 c = Cell("scv_tlff5_maj3_1", None, "typ", os.path.join(ROOT, "cells"))
 char.log = lambda cell, msg: None
+
+
+# char.references on model results (no simulator): a reference clk->Y that is not a delay (> 0) stops the
+# characterisation with a message; a positive one is taken
+M = (0, 0, 1, 1, 1)
+
+
+def references_with(delay):
+    class run_cases:
+        def __init__(self, pool, chain, cases):
+            self.n = len(cases)
+
+        def result(self):
+            return [{"delay": delay}] * self.n
+
+    saved = char.run_cases, char.cons_chain
+    char.run_cases, char.cons_chain = run_cases, (lambda cell: None)
+    try:
+        return char.references(c, None, {("A", 1, "setup"): [{"m": M, "prev": 0, "expect": 1, "ref": M}]})
+    except SystemExit as e:
+        return str(e)
+    finally:
+        char.run_cases, char.cons_chain = saved
+
+
+for d, rname in ((-0.05, "negative"), (0.0, "zero"), (float("nan"), "nan")):
+    got = references_with(d)
+    check(f"references_{rname}_refused", isinstance(got, str) and "not a delay" in got, f"clk->Y {d} gave {got}")
+got = references_with(0.52)
+check("references_positive_taken", got == {(sc, M): 0.52 for sc in char.CONS}, f"gave {got}")
 bad = model_tables(c)
 check("table_search_model_worst_everywhere", not bad, "; ".join(bad[:3]))
 bad = model_tables(c, verify=False)

@@ -9,12 +9,16 @@ The characterisation record (lib/char/CELL_typ.json) keeps the survey: clk->Y an
      all 32 there;
   2. the survey at the smallest corner is simulated again now, on the cell re-extracted from source, every case
      within SAME of the record (the record is of this cell and of this bench).
+A surveyed value that is no measurement (not a finite number > 0: NaN, which max() would skip unless it came first,
+inf, zero, negative, not a number) is refused before either check: the record fails, naming the case. A re-simulated
+case agrees only if its value is > 0 and the record's is within SAME of it; both surveys must have the same cases.
 --plant: damage the record first and check only (1); the check must then fail: 'table' sets cell_rise at the largest corner to the
 second-largest surveyed value (a best-but-one minterm stated as the arc); 'case' raises one surveyed fall delay
 above the table (a worst case the candidates missed).
 """
 import argparse
 import json
+import math
 import os
 import subprocess
 import sys
@@ -23,6 +27,28 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 SAME = 0.005      # relative: one bench, one cell; differences are the solver's (0.1 ps seen on delays)
 SAME_ABS = 0.0015  # ns: a 25 ps transition measured with a 10 ps maximum step moves by up to 1.6 ps with the time
 #                    points' placement (flow/liberty/speed_study.py; 0.7 ps seen between two decks of one case)
+
+
+def measured(x):
+    return isinstance(x, (int, float)) and math.isfinite(x) and x > 0
+
+
+def refused(sv):
+    """The surveyed values that are no measurement, one string per case."""
+    return [f"{kind} {m} at slew {p['slew']} load {p['load']}: {x}" for p in sv for kind in ("rise", "fall")
+            for m, x in p[kind].items() if not (isinstance(x, list) and len(x) == 2 and all(map(measured, x)))]
+
+
+def resim_bad(small, now):
+    """Why the survey simulated now disagrees with the recorded one at the same corner (empty: it agrees)."""
+    bad = []
+    for kind in ("rise", "fall"):
+        if set(now[kind]) != set(small[kind]):
+            bad.append(f"{kind} cases {sorted(set(now[kind]) ^ set(small[kind]))[:4]} in one survey only")
+        # the test for agreement, never for failure ('> SAME'), which a NaN would pass
+        bad += [f"{kind} {m}: {small[kind][m][0]:.4f} recorded, {x[0]} now" for m, x in now[kind].items()
+                if m in small[kind] and not (measured(x[0]) and abs(x[0] - small[kind][m][0]) <= SAME * x[0])]
+    return bad
 
 
 def main():
@@ -45,6 +71,10 @@ def main():
         m = sorted(sv[0]["fall"])[0]
         i, j = rec["slew"].index(sv[0]["slew"]), rec["load"].index(sv[0]["load"])
         sv[0]["fall"][m][0] = rec["df"][i][j] * (1 + 4 * SAME)
+    no = refused(sv)
+    if no:
+        print(f"FAIL survey_record_{a.cell}: surveyed values that are no measurement: " + "; ".join(no[:4]))
+        sys.exit(1)
     ok = True
     for p in sv:
         i, j = rec["slew"].index(p["slew"]), rec["load"].index(p["load"])
@@ -68,8 +98,7 @@ def main():
                     out, "--survey-only", "--survey-smallest"], cwd=ROOT, check=True)
     now = json.load(open(out))["survey"][0]
     small = next(p for p in sv if p["slew"] == now["slew"] and p["load"] == now["load"])
-    bad = [f"{kind} {m}: {small[kind][m][0]:.4f} recorded, {x[0]:.4f} now" for kind in ("rise", "fall")
-           for m, x in now[kind].items() if abs(x[0] - small[kind][m][0]) > SAME * x[0]]
+    bad = resim_bad(small, now)
     print(f"{'PASS' if not bad else 'FAIL'} survey_resim_{a.cell}" + (": " + "; ".join(bad[:4]) if bad else ""))
     sys.exit(0 if ok and not bad else 1)
 

@@ -8,10 +8,13 @@ codes; inputs and clock from kit-inverter drivers per side, each side on its own
 Y; the reference transient settings of the specification (transient_check:), not the bench's. Energy per cycle =
 VDD x the average supply current over the record's window x the clock period (the bench integrates instead). Each side must agree with the record within TOL_REL, and the registered outputs must be right.
 Planted (each must fail): the record's two energies swapped; ours twice the measured; the kit's at +TOL_REL x 1.5;
-and a copy at +TOL_REL x 0.5 must pass. PASS/FAIL lines; exit 1 on any failure. A swap of two energies within
-2 x TOL_REL of each other changes no figure past the tolerance (the compact maj3 at 1.00x the kit's): it is then not
-planted, and a NOTE line says so (t_energy.sh plants it in the library record, 4x apart, every run)."""
+and a copy at +TOL_REL x 0.5 must pass. PASS/FAIL lines; exit 1 on any failure. A swap of two energies that differ by
+at most TOL_REL x the smaller one changes no figure past the tolerance (the compact maj3 at 1.00x the kit's): it is
+then not planted, and a NOTE line says so (t_energy.sh plants it in the library record, 4x apart, every run). A figure
+agrees only if the one simulated here is positive and finite, the record's finite, and their difference within TOL_REL
+of the simulated one: a NaN, infinite or missing figure on either side is a failure."""
 import json
+import math
 import os
 import re
 import subprocess
@@ -138,12 +141,30 @@ def simulate(rec, ours_sp, fingers, work):
     return -val["ik"] * vdd * per * 1e12, -val["io"] * vdd * per * 1e12, bad
 
 
+def finite(x):
+    return isinstance(x, (int, float)) and math.isfinite(x)
+
+
+def pj(x):
+    return f"{x:.4f}" if isinstance(x, (int, float)) else repr(x)
+
+
 def compare(rec, kit_pj, ours_pj):
     why = []
-    for name, got, want in (("kit", kit_pj, rec["kit_pj"]), ("ours", ours_pj, rec["ours_pj"])):
-        if abs(got - want) > TOL_REL * abs(got):
-            why.append(f"{name} {want:.4f} pJ in the record vs {got:.4f} pJ here")
+    for name, got, want in (("kit", kit_pj, rec.get("kit_pj")), ("ours", ours_pj, rec.get("ours_pj"))):
+        # passes only on a positive simulated figure and a finite record within TOL_REL of it: every comparison with
+        # a NaN is false, so a test for failure ('> TOL_REL') would let a NaN through
+        if not (finite(got) and got > 0 and finite(want) and abs(got - want) <= TOL_REL * got):
+            why.append(f"{name} {pj(want)} pJ in the record vs {pj(got)} pJ here")
     return why
+
+
+def swap_damages(rec):
+    """A swap of the record's two energies, d apart, moves a figure past TOL_REL: on a record equal to the simulated
+    figures compare() catches it when |d| > TOL_REL x the kit's figure or TOL_REL x ours, i.e. past TOL_REL x the
+    smaller one. A NaN or a non-positive figure always counts (compare() fails it), so it is never left unplanted."""
+    d, small = abs(rec["ours_pj"] - rec["kit_pj"]), min(rec["ours_pj"], rec["kit_pj"])
+    return not (small > 0 and d <= TOL_REL * small)
 
 
 def main():
@@ -168,9 +189,9 @@ def main():
                                                                  ours_pj=ours_pj), False)):
         r = dict(rec)
         change(r)
-        if name == "energies swapped" and abs(rec["ours_pj"] - rec["kit_pj"]) <= 2 * TOL_REL * max(rec["ours_pj"], rec["kit_pj"]):
-            print(f"NOTE planted {name}: not planted, the two energies are within 2 x {TOL_REL} of each other "
-                  f"({rec['ours_pj']:.4f}, {rec['kit_pj']:.4f} pJ), so a swap damages no figure")
+        if name == "energies swapped" and not swap_damages(rec):
+            print(f"NOTE planted {name}: not planted, the two energies differ by at most {TOL_REL} x the smaller "
+                  f"({rec['ours_pj']:.4f}, {rec['kit_pj']:.4f} pJ), so a swap damages no figure past the tolerance")
             continue
         caught = bool(compare(r, kit_pj, ours_pj))
         good = caught == must_fail

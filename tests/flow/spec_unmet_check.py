@@ -4,6 +4,8 @@
     key given twice, an unknown key asked for), with no value printed;
   * every target kind just inside its limit is not listed and just past it is, on each side (max and min), the Monte
     Carlo sample count just short of its minimum is listed; a record that is missing is listed as not built;
+  * a record of a ratio's kit or our value, or of a clk->Y delay, that is negative, zero, NaN or "n/a" (a bench
+    summary line of flow/arch_report.py with no delay or a table not all correct) is listed as invalid, never met;
   * an owed cell absent, present but not signed off, and signed off; a corner where one cell of two is not worst
     case (its CLK->Y tables, or its setup/hold) names that cell only; a corner checked independently for CLK->Y
     only is listed; a planted fault whose test is missing is listed.
@@ -19,6 +21,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 sys.path.insert(0, os.path.join(ROOT, "flow"))
 import spec  # noqa: E402
 import unmet  # noqa: E402
+import arch_report  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "spec")
 fails = 0
@@ -54,7 +57,8 @@ TT = S["corners"]["typ"]
 EPS = 1e-4
 
 
-def tree(area=0.45, delay=0.40, energy=0.90, mc=(1000, 1000), make_s=3600, cells=("a", "b"), drc=(0, 0),
+def tree(area=0.45, delay=0.40, energy=0.90, area_kit=1.0, delay_kit=1.0, energy_kit=1.0, mc=(1000, 1000),
+         make_s=3600, cells=("a", "b"), drc=(0, 0),
          worst=("typ", "slow"), arcs=("typ", "slow"), indep=("typ", "slow"), arc_indep=(), demo=True, sweep=117,
          planted=True,
          ctx=("alone", "alone"), deep=("match", "match"), kit_types="80/80", arch=(48, 199, 200, 350.0),
@@ -63,11 +67,11 @@ def tree(area=0.45, delay=0.40, energy=0.90, mc=(1000, 1000), make_s=3600, cells
     os.makedirs(os.path.join(d, "reports"))
     os.makedirs(os.path.join(d, "lib", "char"))
     os.makedirs(os.path.join(d, "tests", "flow"))
-    json.dump({"scv_tlff5_a_1": {"typ": {"area": [1.0, area], "total_delay": [1.0, 0.3]},
-                                 "slow": {"area": [1.0, area], "total_delay": [1.0, delay]}}},
+    json.dump({"scv_tlff5_a_1": {"typ": {"area": [area_kit, area], "total_delay": [1.0, 0.3]},
+                                 "slow": {"area": [1.0, area], "total_delay": [delay_kit, delay]}}},
               open(os.path.join(d, "reports", "ppa.json"), "w"))
     if energy is not None:
-        json.dump({"scv_tlff5_a_1": {"typ": {"kit_pj": 1.0, "ours_pj": energy}}},
+        json.dump({"scv_tlff5_a_1": {"typ": {"kit_pj": energy_kit, "ours_pj": energy}}},
                   open(os.path.join(d, "reports", "energy_bench.json"), "w"))
     if mc is not None:
         open(os.path.join(d, "reports", "postlayout.md"), "w").write(
@@ -108,10 +112,10 @@ def tree(area=0.45, delay=0.40, energy=0.90, mc=(1000, 1000), make_s=3600, cells
     return d
 
 
-def rows(**kw):
+def rows(run=None, **kw):
     d = tree(**kw)
     try:
-        return unmet.unmet(S, d, os.path.join(d, "build"))
+        return unmet.unmet(S, d, os.path.join(d, "build"), run)
     finally:
         shutil.rmtree(d)
 
@@ -156,10 +160,63 @@ for name, kw, key in (
     # a missing record lists each of its targets and the owed benches; every other case exactly one row
     want = 5 if name == "arch_not_built" else 1
     check(f"unmet_{name}_listed", len(r) == want and r[0].startswith(key), "; ".join(r) or "nothing listed")
+# a value of the wrong sign, zero or NaN on either side of a ratio (each of which met the one-sided bound before:
+# ours -0.1 / kit 0.25 = -0.4 <= 0.90, NaN > max is False), both sides negative (a positive ratio), and a clk->Y
+# delay <= 0, NaN or n/a: one row saying the record is invalid
+NAN = float("nan")
+for fig, ours, kit in (("area", "area", "area_kit"), ("delay", "delay", "delay_kit"),
+                       ("energy", "energy", "energy_kit")):
+    key = {"area": "area_ratio", "delay": "total_delay_ratio", "energy": "energy_ratio_same_bench"}[fig]
+    for tag, kw in (("ours_negative", {ours: -0.1}), ("ours_zero", {ours: 0.0}), ("ours_nan", {ours: NAN}),
+                    ("kit_negative", {kit: -0.25}), ("kit_zero", {kit: 0.0}), ("kit_nan", {kit: NAN}),
+                    ("both_negative", {ours: -0.1, kit: -1.0})):
+        r = rows(**kw)
+        check(f"unmet_{fig}_{tag}_invalid_listed", len(r) == 1 and r[0].startswith(key) and "record invalid" in r[0],
+              "; ".join(r) or "nothing listed")
+for tag, v in (("negative", -5.0), ("zero", 0.0), ("nan", NAN), ("na", "n/a")):
+    r = rows(arch=(48, 199, 200, v))
+    check(f"unmet_arch_delay_{tag}_invalid_listed", len(r) == 1 and r[0].startswith("arch_clk_to_y_load_ps")
+          and "record invalid" in r[0], "; ".join(r) or "nothing listed")
+# the backstop of every upper bound: a finger count or a test time of zero or below is invalid too
+for tag, kw in (("arch_fingers_zero", {"arch": (0, 199, 200, 350.0)}), ("make_test_zero", {"make_s": 0})):
+    r = rows(**kw)
+    check(f"unmet_{tag}_invalid_listed", len(r) == 1 and "record invalid" in r[0], "; ".join(r) or "nothing listed")
+# flow/arch_report.py on bench summary lines: the delay of `scint-vote bench` is n/a when a minterm has none; an older
+# line's number stands only when all 32 are correct and it is > 0; each n/a delay is then listed, a good one is not
+_tt = spec.load()["corners"]["typ"]
+HEAD = f"# tt ({_tt['model']} {_tt['vdd']} V {_tt['temp']} C): "   # the bench's summary head, from the spec
+for tag, line, want in (("no_delay", "32/32 correct, max clk->Y n/a (3 minterm(s) without a delay)", "n/a"),
+                        ("wrong_table", "31/32 correct, max clk->Y n/a", "n/a"),
+                        ("wrong_table_old_number", "31/32 correct, max clk->Y 250.0 ps", "n/a"),
+                        ("zero_old_number", "32/32 correct, max clk->Y 0.0 ps", "n/a"),
+                        ("good", "32/32 correct, max clk->Y 320.1 ps", 320.1)):
+    got = arch_report.table_figures(HEAD + line + "\n").get("tt", (None, None))[1]
+    r = rows(arch=(48, 199, 200, got)) if got is not None else ["not read"]
+    ok = got == want and (r == [] if want != "n/a" else len(r) == 1 and "record invalid" in r[0])
+    check(f"arch_report_table_{tag}_{'listed' if want == 'n/a' else 'not_listed'}", ok,
+          f"clk->Y {got!r}; unmet: {'; '.join(r) or 'nothing'}")
 for name, kw in (("area_just_inside", {"area": 0.45 - EPS}), ("delay_just_inside", {"delay": 0.40 - EPS}),
                  ("energy_just_inside", {"energy": 0.90 - EPS}), ("make_test_just_inside", {"make_s": 3599}),
                  ("arch_delay_just_inside", {"arch": (48, 199, 200, 350.0 - EPS)}),
                  ("arch_mc_all_right", {"arch": (47, 200, 200, 300.0)})):
     r = rows(**kw)
     check(f"unmet_{name}_not_listed", r == [], "; ".join(r))
+# make test's own time (tests/run.py --this-run CORES:WALL_S:CORE_S) beside the record (durations.txt, 3000 s here):
+# the larger stands; on 2 cores the wall time, on any other count core-seconds / 2; a record of a faster run must not
+# hide a slow one, and an unreadable time is a row, never met
+for name, run, listed in (("this_run_2core_just_past", "2:3601:7000", True),
+                          ("this_run_2core_just_inside", "2:3599:7000", False),
+                          ("this_run_8core_just_past", "8:900:7202", True),
+                          ("this_run_8core_just_inside", "8:900:7198", False),
+                          ("this_run_1core_just_past", "1:9000:7202", True),
+                          ("this_run_faster_record_slow", "2:1000:2000", False),   # the record (3000 s) stands
+                          ("this_run_subset", "subset", False),
+                          ("this_run_garbled", "2:abc:7000", True), ("this_run_no_cores", "0:100:200", True),
+                          ("this_run_missing_field", "2:3601", True)):
+    r = rows(run=run, make_s=3000)
+    hit = [x for x in r if x.startswith("make_test_s_2core")]
+    check(f"unmet_{name}_{'listed' if listed else 'not_listed'}", bool(hit) == listed and len(r) == len(hit),
+          "; ".join(r) or "nothing listed")
+r = rows(run="2:1000:2000", make_s=3601)
+check("unmet_this_run_fast_record_slow_listed", any("measured 3601" in x for x in r), "; ".join(r) or "nothing")
 sys.exit(1 if fails else 0)

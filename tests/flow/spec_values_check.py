@@ -8,8 +8,12 @@
 The artefacts are parsed here with their own patterns (not through the writers). Planted copies, each must fail and
 name what is wrong: the clock period one unit off in its last digit; one corner's temperature wrong while the other
 corners are right; two corners' RC pairs swapped (on a specification with two RC corners, tests/cases/spec/
-two_rc.yaml) while the third is right; each derate just past its value on each side.
+two_rc.yaml) while the third is right; each derate just past its value on each side; the clock period and one
+corner's temperature and one index of a table template written as nan, and the period as a word or of the wrong sign.
+A value agrees only if it reads as a finite number within the tolerance of the specification's (the test for
+agreement: a NaN fails every comparison).
 usage: spec_values_check.py WORKDIR      Prints PASS/FAIL lines; exit 1 on any failure."""
+import math
 import os
 import re
 import subprocess
@@ -29,7 +33,19 @@ def check(name, ok, why=""):
 
 
 def num(x):
-    return float(x)
+    """x as a finite number, or None (a word, nan, inf)."""
+    try:
+        v = float(x)
+    except ValueError:
+        return None
+    return v if math.isfinite(v) else None
+
+
+def near(x, want, tol):
+    """The text x reads as a finite number within tol of want; written as the test for agreement, since every
+    comparison with a NaN is false and a test for failure ('> tol') would pass it."""
+    v = num(x)
+    return v is not None and abs(v - want) <= tol
 
 
 def sdc_values(text):
@@ -66,7 +82,7 @@ def sdc_wrong(text, S):
         elif isinstance(w, str):
             if g != w:
                 bad.append(f"{k} {g} (spec {w})")
-        elif abs(num(g) - w) > 1e-9 * max(1.0, abs(w)):
+        elif not near(g, w, 1e-9 * max(1.0, abs(w))):
             bad.append(f"{k} {g} (spec {w})")
     return bad
 
@@ -94,7 +110,7 @@ def lib_wrong(text, corner, S):
         m = re.findall(rf"^\s*{attr}\s*:\s*([^;]+);", text, re.M)
         if not m:
             bad.append(f"{attr} missing")
-        elif any(abs(num(x) - want) > 1e-9 for x in m):
+        elif not all(near(x, want, 1e-9) for x in m):
             bad.append(f"{attr} {', '.join(sorted(set(m)))} (spec {want})")
 
     scalar("nom_voltage", c["vdd"])
@@ -117,8 +133,8 @@ def lib_wrong(text, corner, S):
             if w is None:
                 continue
             i = re.search(rf'{k}\s*\("([^"]*)"\)', m.group(2))
-            got = [num(x) for x in i.group(1).split(",")] if i else None
-            if got is None or len(got) != len(w) or any(abs(a - b) > 1e-9 for a, b in zip(got, w)):
+            got = i.group(1).split(",") if i else None
+            if got is None or len(got) != len(w) or not all(near(a, b, 1e-9) for a, b in zip(got, w)):
                 bad.append(f"{name} {k} {i.group(1) if i else 'missing'} (spec {w})")
         return True
 
@@ -168,6 +184,10 @@ def main():
         v = f"{p + sign * step:.{last}f}"
         planted(f"clock_period_last_digit_{tag}", sdc_wrong(sdc_text.replace(f"-period {m}", f"-period {v}"), S),
                 "clock_period_ns")
+    # values no comparison can pass: not a number, of the wrong sign
+    for tag, v in (("nan", "nan"), ("word", "N/A"), ("negative", f"-{m}")):
+        planted(f"clock_period_{tag}", sdc_wrong(sdc_text.replace(f"-period {m}", f"-period {v}"), S),
+                "clock_period_ns")
     for kind in ("late", "early"):
         d = S["derates"][kind]
         cur = re.search(rf"-{kind}\s+(\S+)", sdc_text).group(1)
@@ -185,6 +205,13 @@ def main():
     flagged = [k for k in libs if lib_wrong(bad_lib if k == k0 else libs[k], k, S)]
     check(f"planted_one_corner_temperature_caught", flagged == [k0],
           f"corners flagged {flagged} (planted {k0} nom_temperature {t0 + 1})")
+    nan_lib = re.sub(r"(nom_temperature\s*:\s*)[^;]+;", r"\g<1>nan;", libs[k0])
+    flagged = [k for k in libs if lib_wrong(nan_lib if k == k0 else libs[k], k, S)]
+    check(f"planted_one_corner_temperature_nan_caught", flagged == [k0],
+          f"corners flagged {flagged} (planted {k0} nom_temperature nan)")
+    idx = re.search(r'(delay_template_7x7\s*\)\s*\{[^}]*?index_1\s*\(")([^,"]+)', libs[k0])
+    bad = lib_wrong(libs[k0][:idx.start(2)] + "nan" + libs[k0][idx.end(2):], k0, S)
+    planted("template_index_nan", bad, "delay_template_7x7 index_1")
     # two corners' RC pairs swapped, the third right (a specification with two RC corners)
     S2 = spec.load(os.path.join(ROOT, "tests", "cases", "spec", "two_rc.yaml"))
     r = subprocess.run([sys.executable, "flow/openroad/block_sdc.py", sdc + ".2", cor + ".2", "--spec",

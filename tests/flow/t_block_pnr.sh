@@ -20,6 +20,14 @@ echo "block run: $(( $(date +%s) - start )) s (make exit $rc)"
 R=$B/result.txt
 [ $rc -eq 0 ] && [ -f $R ] || bad run "make exit $rc, no result.txt"
 v() { awk -v k="$1" '$1 == k {print $2}' $R 2>/dev/null; }
+# FILE KEY...: each KEY given once in FILE, with a number >= 0. The value must read as a number: awk takes a word
+# (nan, -nan, N/A, missing) as 0, which '< 0' and '>= 0' tests would both pass; a key absent or given twice fails.
+nonneg() {
+  local f=$1; shift
+  awk -v keys="$*" 'BEGIN { n = split(keys, k, " "); for (i = 1; i <= n; i++) want[k[i]] = 1 }
+    $1 in want { seen[$1]++; if ($2 !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/ || $2 + 0 < 0) bad = 1 }
+    END { for (i = 1; i <= n; i++) if (seen[k[i]] != 1) bad = 1; exit bad }' "$f"
+}
 # router: its own report file and the last iteration's count in the log
 n=-1; [ -f $B/pnr/drt.rpt ] && n=$(grep -c '^violation type' $B/pnr/drt.rpt)
 last=$(grep -o 'Number of violations = [0-9]*' $B/pnr/pnr.log | tail -1 | awk '{print $NF}')
@@ -34,10 +42,10 @@ for c in $(ls cells | grep '^scv_'); do
   grep -q "^ *$c " $B/pnr/block.v || bad cells_used "$c not placed"
 done
 grep -q "count:master:scv_tapdbl_1" $B/pnr/block_pnr.rpt && ok cells_used
-awk '$1 ~ /^sta_w[nh]s_ns$/ { if ($2 + 0 < 0 || $2 == "missing") exit 1 }' $R && ok sta_no_negative_slack || bad sta_no_negative_slack "$(grep sta_ $R)"
+nonneg $R sta_wns_ns sta_whs_ns && ok sta_no_negative_slack || bad sta_no_negative_slack "$(grep sta_ $R)"
 # with our Liberty, every threshold flop is timed (none a black box) and the paths they launch meet timing
 [ "$(v sta_scv_liberty)" = lib/scv_$(python3 flow/spec.py get corners.$(python3 flow/spec.py get block_sdc.corner).liberty).lib ] && [ "$(v sta_untimed_scv_instances)" = 0 ] \
-  && awk '$1 == "sta_scv_launch_slack_ns" { exit !($2 + 0 >= 0 && $2 != "missing") }' $R \
+  && nonneg $R sta_scv_launch_slack_ns \
   && ok sta_scv_timed || bad sta_scv_timed "$(grep 'sta_scv\|untimed' $R | tr '\n' ' ')"
 # negative control: exchange hit[0] (pixel 0) and hit[5] (pixel 1) in the reference
 sed -e 's/^\(Xp0\) hit\[0\] /\1 hit[5] /' -e 's/^\(Xp1\) hit\[5\] /\1 hit[0] /' $B/block.cdl > $B/swapped.cdl

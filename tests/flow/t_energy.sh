@@ -20,8 +20,8 @@ for kind in compact library; do
   python3 tests/flow/energy_indep.py $w/$kind.json $sp $f $w/indep_$kind | sed "s/^\(PASS\|FAIL\) /\1 ${kind}_/" \
     | tee $w/indep_$kind.txt || rc=1
 done
-# the swap is planted at least in the library record (energy_indep.py leaves it out where the two energies are
-# within twice its tolerance of each other, as the compact maj3's are)
+# the swap is planted at least in the library record (energy_indep.py leaves it out where the two energies differ by
+# at most its tolerance x the smaller one, as the compact maj3's do)
 grep -q "^PASS library_planted energies swapped caught" $w/indep_library.txt && echo "PASS swap_planted_in_library" ||
   { echo "FAIL swap_planted_in_library: the library record's swap was not planted or not caught"; rc=1; }
 python3 - $w $cell <<'PY' || rc=1

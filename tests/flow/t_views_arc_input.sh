@@ -22,7 +22,7 @@ refused() {
 }
 refused missing_cell_rise_fixture tests/fixtures/c-arc-missing-table/scv_typ_no_maj3_cell_rise.lib "scv_tlff5_maj3_1 has no cell_rise table"
 refused negative_entry_fixture tests/fixtures/c-arc-negative-entry/scv_typ_maj3_rise11_negative.lib \
-  "cell_rise of scv_tlff5_maj3_1 pin Y: entry -0.63051 at slew 0.0966, load 0.0234 is no delay"
+  "cell_rise of scv_tlff5_maj3_1 pin Y: entry -0.63051 at slew [0-9.]+, load [0-9.]+ is no delay"
 # cut NAME PYTHON: a copy of the typ Liberty with maj3's part edited by the expression (on s, the text; m, the offset of
 # maj3's cell group)
 cut() {

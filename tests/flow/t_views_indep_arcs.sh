@@ -21,12 +21,28 @@ for c in $cells; do
   fi
   args="$args $c:$PWD/$net"
 done
+# corner_check CORNER OUT CMD...: runs CMD, prints its PASS/FAIL lines with the corner in their names (a copy in
+# OUT); status 1 if CMD failed. CMD's own exit status is read from PIPESTATUS right after the pipe (after a `|| x`
+# it would hold x's): a non-zero exit without a FAIL line (a crash, a kill) and an exit 0 without a PASS line are
+# FAIL lines here. tests/flow/t_indep_verdicts.sh runs this function on stub commands.
+corner_check() {
+  local k=$1 out=$2
+  shift 2
+  "$@" | sed "s/^\(PASS\|FAIL\) indep_/\1 indep_${k}_/" | tee $out
+  local st=("${PIPESTATUS[@]}")
+  if [[ ${st[0]} != 0 ]]; then
+    grep -q "^FAIL " $out || echo "FAIL indep_${k}_check: exit status ${st[0]} without a FAIL line"
+    return 1
+  fi
+  if [[ ${st[1]} != 0 || ${st[2]} != 0 ]]; then
+    echo "FAIL indep_${k}_check: its output was not passed on (sed ${st[1]}, tee ${st[2]})"; return 1
+  fi
+  grep -q "^PASS " $out || { echo "FAIL indep_${k}_check: exit status 0 without a PASS line"; return 1; }
+}
 rc=0
 for k in $arc_corners; do
   lib=lib/scv_$(python3 flow/spec.py get corners.$k.liberty).lib || exit 1
-  INDEP_CORNER=$k python3 tests/flow/indep/check.py --arcs-only $lib $d/$k $args | sed "s/^\(PASS\|FAIL\) indep_/\1 indep_${k}_/" \
-    || true
-  [[ ${PIPESTATUS[0]} == 0 ]] || rc=1
+  corner_check $k $d/$k.out env INDEP_CORNER=$k python3 tests/flow/indep/check.py --arcs-only $lib $d/$k $args || rc=1
 done
 # the typ Liberty is not a Liberty of the slow corner; a missing file cannot be checked
 typ=lib/scv_$(python3 flow/spec.py get corners.typ.liberty).lib

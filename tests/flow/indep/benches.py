@@ -4,6 +4,8 @@ and the reading of each from the waveforms.
 
 Minterm convention: an integer m whose bit (4 - i) is the value of input i (A = most significant bit).
 """
+import math
+
 from spice import Bench, PINS, SPEC, TIMING_SCALE, CORNER, VDD, full_ramp
 
 FAST = SPEC["liberty"]["delay_slew_ns"][0]   # the smallest slew index (ns): where a slew is not what is measured
@@ -414,9 +416,10 @@ def read_far(cell, wf, meta):
 
 
 def read_constraints(cell, wf, meta, far, push=1.10):
-    """Per case: whether Y had the intended previous value, the criterion (switch: clk->Y <= push x far and the
+    """Per case: whether Y had the intended previous value, the criterion (switch: 0 < clk->Y <= push x far and the
     right final value; hold: Y within 10 % of VDD of its rail from the edge to the end of the cycle), its margin
-    (>= 0 passes; 0 at the limit), and the numbers behind it. far(m, p) -> clk->Y with the data far from the edge."""
+    (>= 0 passes; 0 at the limit), and the numbers behind it. far(m, p) -> clk->Y with the data far from the edge
+    (ValueError if it is not > 0)."""
     y = wf.y[0]
     out = []
     for c in meta:
@@ -438,12 +441,20 @@ def read_constraints(cell, wf, meta, far, push=1.10):
                 if tc is None:
                     break
                 t50, t = tc, tc
-            ref = far(case.m_new if case.kind == "setup" else case.m_old, case.p)
+            m_ref = case.m_new if case.kind == "setup" else case.m_old
+            ref = far(m_ref, case.p)
+            # the push-out bound means something only for a far-field clk->Y > 0: from zero, a negative or a
+            # non-finite reference it fails every case (a must-fail side would read that as the limit found) or,
+            # with the delay unchecked, passes ones that switched before the edge; so it is a bench error
+            if not (ref > 0 and math.isfinite(ref)):
+                raise ValueError(f"far-field clk->Y of minterm {mstr(m_ref)} from Y = {case.p} is {ref}: not a delay")
             r["far"] = ref
             r["delay"] = None if t50 is None else t50 - c["T"]
-            ok = r["delay"] is not None and r["got"] == case.cap and r["delay"] <= push * ref
-            r["margin"] = -1.0 if r["delay"] is None or r["got"] != case.cap else \
-                1.0 - (r["delay"] / ref - 1.0) / (push - 1.0)
+            # Y crossing 50 % at or before the CLK 50 % point (or at no finite time) was not caused by this edge:
+            # not captured here, whatever the bound
+            capt = r["delay"] is not None and math.isfinite(r["delay"]) and r["delay"] > 0 and r["got"] == case.cap
+            ok = capt and r["delay"] <= push * ref
+            r["margin"] = 1.0 - (r["delay"] / ref - 1.0) / (push - 1.0) if capt else -1.0
         else:
             mn, mx = wf.extreme(y, c["T"], c["end"])
             dev = max(abs(mn - VDD * case.p), abs(mx - VDD * case.p))
@@ -550,14 +561,22 @@ def cap_deck(cell, settle=0.4):
 
 
 def read_caps(wf, wins):
-    """Charge delivered by the pin's source over each swing / VDD (pF)."""
-    out = {}
+    """Charge delivered by the pin's source over each swing / VDD (pF), and the swings whose charge is not of the
+    swing's sign (a rise charges the pin: the source delivers charge, > 0; a fall takes it back, < 0) or not
+    finite, as messages: those have no value."""
+    out, wrong = {}, []
     for x in wins:
-        i = -wf.raw[f"i(v{x['pin'].lower()}_0)"]
+        i = -wf.raw[f"i(v{x['pin'].lower()}_0)"]   # out of the source's + terminal into the pin
         q = wf.integral(i, x["t0"], x["t1"])  # A*ns = nC
-        out[(x["pin"], x["dir"], x["state"])] = abs(q) * 1e3 / VDD  # nC -> pC; pC / V = pF
+        c = (q if x["dir"] == "rise" else -q) * 1e3 / VDD  # nC -> pC; pC / V = pF
+        # abs(q) would read a charge against its swing (a bench or sign fault) as a capacitance
+        if c > 0 and math.isfinite(c):
+            out[(x["pin"], x["dir"], x["state"])] = c
+        else:
+            wrong.append(f"pin {x['pin']} {x['dir']}{' with ' + x['state'] if x['state'] else ''}: charge "
+                         f"{q * 1e3:.4g} pC, not of the swing's sign")
     ydev = max(abs(v) for v in wf.extreme(wf.y[0], wins[0]["t0"], wins[-1]["t1"]))
-    return out, ydev
+    return out, ydev, wrong
 
 
 # ------------------------------------------------------------------------------------------------ leakage

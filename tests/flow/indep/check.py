@@ -435,12 +435,16 @@ class CellCheck:
                                                    TOL["data_power"], "pJ"))
 
     def _caps(self):
-        (caps, ydev), _ = self.records("cap")
+        (caps, ydev, wrong), _ = self.records("cap")
         gr = self.groups["capacitance"]
         if ydev > Y_RAIL * S.VDD:
             gr.errors.append(f"Y moved {ydev:.3f} V while pins swung")
+        gr.errors += wrong
         for p in B.PINS + sorted(self.cell.trims) + ["CLK"]:
             vals = [v for (pp, d, st), v in caps.items() if pp == p]
+            if not vals:
+                gr.errors.append(f"pin {p}: no swing with a charge of its sign")
+                continue
             gr.entries.append(Lo.Entry("capacitance", f"pin {p}", Lo.capacitance(self.name, p), min(vals), max(vals),
                                        TOL["capacitance"], "pF", f"{len(vals)} swings"))
 
@@ -593,6 +597,8 @@ class CellCheck:
         if "delay" in r:
             if r["delay"] is None or r["got"] != r["case"].cap:
                 return f"captured {r['got']}, expected {r['case'].cap}"
+            if not r["delay"] > 0:
+                return f"Y crossed 50 % {r['delay']:.4f} ns from the CLK 50 % point: not captured at this edge"
             return f"clk->Y {r['delay']:.4f} > {PUSH} x {r['far']:.4f}"
         return f"Y moved {r['dev']:.3f} V from its rail" if r["got"] == r["case"].cap else \
             f"captured {r['got']}, expected {r['case'].cap}"
@@ -881,9 +887,14 @@ def corner_mismatch(lib):
     got = {}
     for k in ("nom_voltage", "nom_temperature"):
         a = lib.attr(k)
-        got[k] = float(a.value) if a is not None else None
+        try:
+            got[k] = float(a.value) if a is not None else None
+        except ValueError:
+            got[k] = a.value    # not a number: named as it reads
     want = {"nom_voltage": float(S.TYP["vdd"]), "nom_temperature": float(S.TYP["temp"])}
-    bad = [f"{k} {got[k]} (corner {S.CORNER}: {want[k]})" for k in want if got[k] is None or abs(got[k] - want[k]) > 1e-9]
+    # written as "not within": nan compares false both ways, so "differs by more than" would accept it
+    bad = [f"{k} {got[k]} (corner {S.CORNER}: {want[k]})" for k in want
+           if not (isinstance(got[k], float) and abs(got[k] - want[k]) <= 1e-9)]
     return "; ".join(bad) or None
 
 
