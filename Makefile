@@ -35,8 +35,10 @@ include $(sort $(wildcard mk/*.mk))
 summary: $(ALL_TARGETS)
 	@$(PYTHON_EXE) flow/summary.py $(BUILD); rc=$$?; $(PYTHON_EXE) flow/unmet.py --build $(BUILD); exit $$rc
 
+# the runner times make test from here, before the binaries are built (the make_test_s_2core figure)
+test: TEST_T0 := $(shell date +%s)
 test: $(SV)
-	@python3 tests/run.py
+	@SV_TEST_T0=$(TEST_T0) python3 tests/run.py
 
 clean:
 	rm -rf $(BUILD)

@@ -109,9 +109,10 @@ def mc_figure(S, root, t):
 
 
 def recorded_total(path):
-    """The 'N s in all' of a committed time record (tests/flow/durations.txt, reports/make_time.txt), or None."""
-    m = re.search(r"(\d+) s in all", open(path).read()) if os.path.exists(path) else None
-    return float(m.group(1)) if m else None
+    """The largest 'N s in all' of a committed time record (tests/flow/durations.txt, reports/make_time.txt: each
+    run it records), or None: the bound must hold on the slowest run recorded, not on the one that suits it."""
+    found = re.findall(r"(\d+) s in all", open(path).read()) if os.path.exists(path) else []
+    return max(float(x) for x in found) if found else None
 
 
 def this_run_time(run):

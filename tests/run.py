@@ -107,13 +107,18 @@ def main():
         if r[0] == "unit" and not r[2]:
             print(f"FAIL unit {r[1]}: {r[3]}")
     print("stage times (s, summed over tests): " + ", ".join(f"{k} {v:.1f}" for k, v in stage_time.items()))
+    # make test's start (the Makefile's SV_TEST_T0, before the binaries are built), else the runner's
+    t_start = float(os.environ.get("SV_TEST_T0") or T0)
+    wall = time.time() - t_start
     print(f"core-seconds: setup {setup_core_s:.0f}, flow tests {flow_core_s:.0f} on {NCPU} cores, "
-          f"{time.time() - T0:.0f} s since the runner started")
+          f"{time.time() - T0:.0f} s since the runner started, {wall:.0f} s since make test started")
     passed = sum(1 for r in results if r[2])
     failed = len(results) - passed
-    # the one list of unmet targets and owed items (flow/unmet.py): printed, never a failure by itself
+    # the one list of unmet targets and owed items (flow/unmet.py): printed, never a failure by itself. This run's
+    # own time is given to it (make_test_s_2core): a committed record of a faster machine must not hide a slow run
     sys.stdout.flush()
-    subprocess.call([sys.executable, os.path.join(ROOT, "flow", "unmet.py")], cwd=ROOT)
+    run = f"{NCPU}:{wall:.0f}:{setup_core_s + flow_core_s:.0f}" if not filt else "subset"
+    subprocess.call([sys.executable, os.path.join(ROOT, "flow", "unmet.py"), "--this-run", run], cwd=ROOT)
     print(f"{passed} passed, {failed} failed")
     return 0 if failed == 0 and passed > 0 else 1
 

@@ -23,5 +23,5 @@ CLAIMS = [
     ("README.md", "supply pins on `Metal1.pin` ({}) and signal pins on `Metal2.pin` ({}), labels on `Metal1.text` ({})",
      lambda s: [s.layer("Metal1.pin"), s.layer("Metal2.pin"), s.layer("Metal1.text")]),
     ("README.md", "its Metal2 shapes are drawn again on `Metal2.pin` ({})", lambda s: [s.layer("Metal2.pin")]),
-    ("README.md", "565 passed in {} s on 2 cores", lambda s: [s.total_s("tests/flow/durations.txt")]),
+    ("README.md", "565 passed in {} s on 2 cores", lambda s: [s.total_s("tests/flow/durations.txt")]),  # the largest
 ]

@@ -17,6 +17,8 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, os.path.join(ROOT, "flow"))
+import unmet  # noqa: E402  (recorded_total: the 'N s in all' of a timing record)
 
 
 class Sources:
@@ -68,10 +70,10 @@ class Sources:
         p = os.path.join(self.root, rel)
         if not os.path.exists(p):
             raise KeyError(f"{rel} missing")
-        m = re.search(r"(\d+) s in all", open(p).read())
-        if not m:
+        v = unmet.recorded_total(p)   # the unmet list's reader of the same record, so both read one figure
+        if v is None:
             raise KeyError(f"{rel}: no 'N s in all'")
-        return int(m.group(1))
+        return int(v)
 
 
 def flat(text):

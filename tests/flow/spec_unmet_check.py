@@ -217,6 +217,16 @@ for name, run, listed in (("this_run_2core_just_past", "2:3601:7000", True),
     hit = [x for x in r if x.startswith("make_test_s_2core")]
     check(f"unmet_{name}_{'listed' if listed else 'not_listed'}", bool(hit) == listed and len(r) == len(hit),
           "; ".join(r) or "nothing listed")
+# a record of two runs: the larger total stands, in either order
+for name, text in (("record_slow_run_second", "# 2000 s in all, then 3601 s in all\n"),
+                   ("record_slow_run_first", "# 3601 s in all, then 2000 s in all\n")):
+    d = tree()
+    open(os.path.join(d, "tests", "flow", "durations.txt"), "w").write(text)
+    try:
+        r = unmet.unmet(S, d, os.path.join(d, "build"))
+    finally:
+        shutil.rmtree(d)
+    check(f"unmet_{name}_listed", len(r) == 1 and "measured 3601" in r[0], "; ".join(r) or "nothing listed")
 r = rows(run="2:1000:2000", make_s=3601)
 check("unmet_this_run_fast_record_slow_listed", any("measured 3601" in x for x in r), "; ".join(r) or "nothing")
 sys.exit(1 if fails else 0)

@@ -50,12 +50,12 @@ json.dump(d, open(p, "w"))
 EOF
 expect energy_moved "does not say"
 
-# the 2-core test time of the timing record moved by 1 s (the README's figure stays)
+# the 2-core test times of the timing record (the README quotes the largest) each moved by 1 s (the README stays)
 fresh
 python3 - $w/tests/flow/durations.txt <<'EOF'
 import re, sys
 p = sys.argv[1]; s = open(p).read()
-open(p, "w").write(re.sub(r"(\d+) s in all", lambda m: f"{int(m.group(1)) + 1} s in all", s, count=1))
+open(p, "w").write(re.sub(r"(\d+) s in all", lambda m: f"{int(m.group(1)) + 1} s in all", s))
 EOF
 expect time_moved "does not say"
 

@@ -90,20 +90,21 @@ on 2 cores: DRC/LVS of every cell and of the abutment array, GDS round trip, com
 `FAIL` line for each failing unit test (parser, router, trainer, spec readers), the time per stage, the unmet list, and
 `N passed, N failed`, counted over the unit cases and every result a flow script reports. `.ci/run`, run in a clean
 clone, checks the image's tools, installs `requirements.txt` into a venv and runs `make test` (`HOME=$(mktemp -d)
-taskset -c 0,1 bash .ci/run`). At f9fab69 on an idle machine (2026-12-19, 00:17) 565 passed in 2527 s on 2 cores, within
-the specification's 60 minutes (`make_test_s_2core`). The same evening, one run after the other, the same command took
-2210 s at 6f6f1ae (the same tests but three planted cases), 2594 s at 6015e59 (before the changes below) and 2897 s at
-cf61665, the input of issue 40, which took 3617 s in that issue's run: at that run's speed the current tests would take
-about 2760-3160 s (an estimate scaled by cf61665's two runs, not a measurement). The margin is the machine's to keep:
-its speed drifts (t_views_indep, the same decks at 6f6f1ae and f9fab69, took 965 and 1175 core-s three hours apart) and
-was about half this evening's on the afternoon of 2026-12-18 (34dfe53, the tests of 6015e59: 5174 s); at that speed the
-current tests would not end within 60 minutes. Since 6015e59 t_post_mc runs make's Monte Carlo path (two samples
-per-minterm and chained: 367 and 451 core-s in the runs of 6f6f1ae and f9fab69 against 702 in that of 6015e59) and the
-independent check's constraint decks step at 10 ps where the data ramp is fast (docs/liberty.md: 2102 against 2626
-ngspice core-s, the two runs of that comparison; in the CI runs above the drift hides it). The runner prints each test's
-core-seconds beside its wall time; the largest costs are the independent check's constraint decks and the compact
-circuit's, the table and the training benches; no cheaper setting of them is proven equivalent. Per test:
-`tests/flow/durations.txt`.
+taskset -c 0,1 bash .ci/run`). **`make test` does not end within the specification's 60 minutes on 2 cores
+(`make_test_s_2core`) on every machine of this kind: it needs 4,800 to 10,000 core-seconds, depending on the machine's
+speed per core, which has differed about twofold between runs of the same tests on the same machine kind.** The
+slowest 2-core run on record: bf52315, 565 passed in 5238 s on 2 cores (2026-12-19; nothing else ran for its first
+hour, other work later; its core-seconds alone, 277 for the set-up and 9977 for the flow tests, need about 5100 s);
+34dfe53 took 5174 s on an idle machine (2026-12-18). Faster runs: f9fab69 2527 s (2026-12-19, idle machine), 50d7cac
+2942 s (2026-12-20, 5577 flow-test core-seconds, other work on the other six cores). The unmet list therefore holds a
+`make_test_s_2core` row: its figure is the largest total of `tests/flow/durations.txt` and, in `make test`, this run's
+own time (the wall time on 2 cores, else core-seconds / 2, which a 2-core run at this speed cannot beat), so a run on
+a slower machine than the record's lists the row too. The largest costs are the independent check's constraint decks
+and the compact circuit's, the table and the training benches (per test: `tests/flow/durations.txt`; the runner
+prints each test's core-seconds beside its wall time). Every ngspice run of one `make test` was logged (50d7cac,
+2026-12-20, a wrapper on PATH: 1871 decks): the 70 decks run a second time (the fault tests' undamaged bench, a
+second arc re-simulation) cost about 3 % of the logged core-seconds, and no cheaper setting of the large benches is
+proven equivalent, so the bound is not met by cuts that keep every check.
 
 ## Specification and the unmet list
 
