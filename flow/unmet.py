@@ -3,12 +3,14 @@
 owed cell, block, corner, sweep and planted fault the spec names that is not built yet. `make test` prints it just
 before its closing line and `make` after its summary. It is empty only when all are met.
 
-usage: unmet.py [--spec FILE] [--root DIR] [--build DIR] [--this-run CORES:WALL_S:CORE_S | subset]
+usage: unmet.py [--spec FILE] [--root DIR] [--build DIR] [--this-run CORES:WALL_S:CORE_S | subset] [--misses FILE]
   --root     where the records are read (reports/, lib/, cells/, tests/): the repository by default
   --build    where the sign-off results are read (BUILD/check/<cell>/result.txt): ROOT/build by default
   --this-run make test's own cores, wall seconds and core-seconds (tests/run.py; 'subset' when it ran some tests):
              make_test_s_2core is the larger of the record and this run's 2-core time (wall on 2 cores, else
              core-seconds / 2), so a run on a slower machine than the record's lists the row
+  --misses   the listed misses of make test (tests/run.py: a test's 'MISS name: why' lines, one a line): each is a
+             row (a case that fails where this list already owes the thing it checks)
 Always exits 0 (the list does not fail a run); a record that cannot be read is itself a row.
 
 Where each figure comes from (the command that measures it):
@@ -289,6 +291,9 @@ def corner_rows(S, root):
     arcs = os.path.join(root, "tests", "flow", "t_views_indep_arcs.sh")
     m = re.search(r'^arc_corners="([^"]*)"', open(arcs).read(), re.M) if os.path.exists(arcs) else None
     arc_checked = m.group(1).split() if m else []
+    # the corners whose setup/hold it covers at the first constraint point: its line cons_corners="..."
+    m = re.search(r'^cons_corners="([^"]*)"', open(arcs).read(), re.M) if os.path.exists(arcs) else None
+    cons_checked = m.group(1).split() if m else []
     for k in S["liberty"]["independently_checked"]:
         lib = f"lib/scv_{S['corners'][k]['liberty']}.lib"
         if not os.path.exists(os.path.join(root, lib)):
@@ -309,8 +314,10 @@ def corner_rows(S, root):
             rows.append(f"corner {k}: Liberty setup/hold not worst case for {', '.join(old_cons)} (scalar, the first "
                         f"sensitising minterm: lib/char/*_{k}.json from the earlier characteriser; make char-all)")
         if k in arc_checked and k not in checked:
-            rows.append(f"corner {k}: {lib} checked by the independent simulation for CLK->Y delays and transitions "
-                        f"only (tests/flow/t_views_indep_arcs.sh), not its other entry types (t_views_indep.sh)")
+            cons = " and setup/hold at the first constraint point" if k in cons_checked else ""
+            rows.append(f"corner {k}: {lib} checked by the independent simulation for CLK->Y delays and transitions"
+                        f"{cons} only (tests/flow/t_views_indep_arcs.sh), not its other entry types or points "
+                        f"(t_views_indep.sh)")
         elif k not in checked:
             rows.append(f"corner {k}: {lib} not checked by the independent simulation (tests/flow/t_views_indep.sh)")
     return rows
@@ -362,7 +369,7 @@ def unmet(S, root, build, run=None):
 
 
 def main(argv):
-    args = {"--spec": None, "--root": specmod.ROOT, "--build": None, "--this-run": None}
+    args = {"--spec": None, "--root": specmod.ROOT, "--build": None, "--this-run": None, "--misses": None}
     it = iter(argv)
     for a in it:
         if a not in args:
@@ -376,6 +383,11 @@ def main(argv):
         rows = unmet(S, root, build, args["--this-run"])
     except specmod.SpecError as e:
         rows = [f"the specification cannot be read: {e}"]
+    if args["--misses"] is not None:
+        try:
+            rows += [f"test miss {m}" for m in open(args["--misses"]).read().splitlines() if m.strip()]
+        except OSError as e:
+            rows.append(f"the listed misses of make test cannot be read: {e}")
     print(f"\nunmet targets and owed items (spec/scint.yaml): {len(rows)}")
     for r in rows:
         print(f"  UNMET {r}")

@@ -65,13 +65,15 @@ reports/energy_bench.json: $(foreach c,$(TLFF_CELLS),$(BUILD)/energy/$(c)/librar
 	@$(PYTHON_EXE) flow/ppa/energy_bench.py merge $@ $^
 ALL_TARGETS += reports/energy_bench.json
 
-# re-make only the setup/hold tables of the committed typ records (char.py --cons-only; CHAR_CELLS to pick cells)
+# re-make only the setup/hold tables of the committed records of one corner (char.py --cons-only, worst case over
+# every sensitising minterm and previous output): make char-cons-typ, char-cons-slow, char-cons-fast; CHAR_CELLS picks
+# cells (each record is rewritten when its cell is done, so a cut run resumes with the cells not yet done)
 CHAR_CELLS ?= $(TLFF_CELLS)
-char-cons-typ: $(foreach c,$(TLFF_CELLS),$(call CHAR_NETLIST,$(c)))
+$(foreach k,$(LIB_CORNERS),char-cons-$(k)): char-cons-%: $(foreach c,$(TLFF_CELLS),$(call CHAR_NETLIST,$(c)))
 	@mkdir -p $(BUILD)/char
 	@for c in $(CHAR_CELLS); do \
-	  $(PYTHON_EXE) flow/liberty/char.py $$c $(call CHAR_NETLIST,$$c) typ lib/char/$${c}_typ.json --cons-only --jobs $(NPROC) || exit 1; done
-.PHONY: char-cons-typ
+	  $(PYTHON_EXE) flow/liberty/char.py $$c $(call CHAR_NETLIST,$$c) $* lib/char/$${c}_$*.json --cons-only --jobs $(NPROC) || exit 1; done
+.PHONY: $(foreach k,$(LIB_CORNERS),char-cons-$(k))
 
 # re-measure only the leakage entries of the committed characterisation (char.py --leakage-only, about 5 s a file)
 .PHONY: char-leakage

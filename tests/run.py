@@ -50,10 +50,12 @@ def run_flow(path):
     dt = time.time() - t0
     with open(log) as f:
         lines = f.readlines()
-    # a flow test may report several results itself, as lines 'PASS name' / 'FAIL name: why'
+    # a flow test may report several results itself, as lines 'PASS name' / 'FAIL name: why', and listed misses,
+    # 'MISS name: why': a case that fails where the unmet list already owes it (printed there, not a failure)
     subs = [(m.group(2), m.group(1) == "PASS") for m in (re.match(r"(PASS|FAIL) (\S+)", l) for l in lines) if m]
+    misses = [l.rstrip()[5:] for l in lines if l.startswith("MISS ")]
     tail = "" if rc == 0 else "".join(lines[-15:])
-    return stage, name, rc == 0, tail, dt, core, subs
+    return stage, name, rc == 0, tail, dt, core, subs, misses
 
 
 T0 = time.time()
@@ -62,7 +64,7 @@ T0 = time.time()
 def main():
     filt = sys.argv[1] if len(sys.argv) > 1 else ""
     os.makedirs(LOGS, exist_ok=True)
-    results, stage_time, flow_core_s = [], {}, 0.0
+    results, stage_time, flow_core_s, misses = [], {}, 0.0, []
     # Every cell is rebuilt from source and checked once, before the flow tests run in parallel: they read
     # build/gds and build/check, and two makes writing the same files at once would race. The extracted netlists
     # behind lib/char (read by check_arc.py in two Liberty tests) are made here for the same reason. The abutment
@@ -91,7 +93,8 @@ def main():
     flows.sort(key=lambda p: -est.get(os.path.basename(p)[2:-3], 60.0))
     workers = NCPU
     with cf.ThreadPoolExecutor(workers) as ex:
-        for stage, name, ok, tail, dt, core, subs in ex.map(run_flow, flows):
+        for stage, name, ok, tail, dt, core, subs, miss in ex.map(run_flow, flows):
+            misses += [f"{name}/{m}" for m in miss]
             if subs:  # counted per reported result; the script's exit status must agree with them
                 results += [(stage, f"{name}/{s}", sok, "") for s, sok in subs]
                 if not ok and all(sok for _, sok in subs):
@@ -118,7 +121,11 @@ def main():
     # own time is given to it (make_test_s_2core): a committed record of a faster machine must not hide a slow run
     sys.stdout.flush()
     run = f"{NCPU}:{wall:.0f}:{setup_core_s + flow_core_s:.0f}" if not filt else "subset"
-    subprocess.call([sys.executable, os.path.join(ROOT, "flow", "unmet.py"), "--this-run", run], cwd=ROOT)
+    miss_file = os.path.join(LOGS, "misses.txt")
+    with open(miss_file, "w") as f:
+        f.write("".join(m + "\n" for m in misses))
+    subprocess.call([sys.executable, os.path.join(ROOT, "flow", "unmet.py"), "--this-run", run, "--misses", miss_file],
+                    cwd=ROOT)
     print(f"{passed} passed, {failed} failed")
     return 0 if failed == 0 and passed > 0 else 1
 

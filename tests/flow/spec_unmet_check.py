@@ -59,7 +59,7 @@ EPS = 1e-4
 
 def tree(area=0.45, delay=0.40, energy=0.90, area_kit=1.0, delay_kit=1.0, energy_kit=1.0, mc=(1000, 1000),
          make_s=3600, cells=("a", "b"), drc=(0, 0),
-         worst=("typ", "slow"), arcs=("typ", "slow"), indep=("typ", "slow"), arc_indep=(), demo=True, sweep=117,
+         worst=("typ", "slow"), arcs=("typ", "slow"), indep=("typ", "slow"), arc_indep=(), cons_indep=(), demo=True, sweep=117,
          planted=True,
          ctx=("alone", "alone"), deep=("match", "match"), kit_types="80/80", arch=(48, 199, 200, 350.0),
          ideal=32, setup=("typ",)):
@@ -102,7 +102,8 @@ def tree(area=0.45, delay=0.40, energy=0.90, area_kit=1.0, delay_kit=1.0, energy
     open(os.path.join(d, "build", "check", "array", "result.txt"), "w").write(
         "drc 0\nlvs n/a\n" + (f"kit_types {kit_types}\n" if kit_types else ""))
     open(os.path.join(d, "tests", "flow", "t_views_indep.sh"), "w").write(f'corners="{" ".join(indep)}"\n')
-    open(os.path.join(d, "tests", "flow", "t_views_indep_arcs.sh"), "w").write(f'arc_corners="{" ".join(arc_indep)}"\n')
+    open(os.path.join(d, "tests", "flow", "t_views_indep_arcs.sh"), "w").write(
+        f'arc_corners="{" ".join(arc_indep)}"\n' + (f'cons_corners="{" ".join(cons_indep)}"\n' if cons_indep else ""))
     if demo:
         open(os.path.join(d, "reports", "demo.md"), "w").write("demo\n")
     if sweep is not None:
@@ -141,6 +142,9 @@ for name, kw, key in (
         ("corner_arcs_only_checked", {"indep": ("typ",), "arc_indep": ("slow",)},
          "corner slow: lib/scv_slow_1p08V_125C.lib checked by the independent simulation for CLK->Y delays and "
          "transitions only"),
+        ("corner_arcs_and_first_cons_checked", {"indep": ("typ",), "arc_indep": ("slow",), "cons_indep": ("slow",)},
+         "corner slow: lib/scv_slow_1p08V_125C.lib checked by the independent simulation for CLK->Y delays and "
+         "transitions and setup/hold at the first constraint point only"),
         ("block_not_built", {"demo": False}, "owed block demo"),
         ("sweep_one_short", {"sweep": 116}, "function sweep: 116 of 117"),
         ("planted_test_missing", {"planted": False}, "planted fault drc_damage"),
@@ -227,6 +231,18 @@ for name, text in (("record_slow_run_second", "# 2000 s in all, then 3601 s in a
     finally:
         shutil.rmtree(d)
     check(f"unmet_{name}_listed", len(r) == 1 and "measured 3601" in r[0], "; ".join(r) or "nothing listed")
+# make test's listed misses (tests/run.py --misses FILE: a test's MISS lines): each one a row; an unreadable file a row
+for name, content, want in (("misses_two_listed", "views_indep_arcs/x: why\nviews_indep_arcs/y: why\n", 2),
+                            ("misses_none", "", 0), ("misses_file_missing", None, 1)):
+    d = tree()
+    mf = os.path.join(d, "misses.txt")
+    if content is not None:
+        open(mf, "w").write(content)
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "flow", "unmet.py"), "--root", d, "--build",
+                        os.path.join(d, "build"), "--misses", mf], capture_output=True, text=True)
+    shutil.rmtree(d)
+    got = [x for x in p.stdout.splitlines() if "UNMET test miss" in x or "listed misses" in x]
+    check(f"unmet_{name}", p.returncode == 0 and len(got) == want, p.stdout[-300:] + p.stderr[-300:])
 r = rows(run="2:1000:2000", make_s=3601)
 check("unmet_this_run_fast_record_slow_listed", any("measured 3601" in x for x in r), "; ".join(r) or "nothing")
 sys.exit(1 if fails else 0)

@@ -7,6 +7,8 @@
 #  - the corner of the Liberty (check.corner_mismatch): nom_voltage or nom_temperature nan or not a number;
 #  - the pin capacitance (benches.read_caps, check.CellCheck._caps): a swing whose charge is against its sign (the
 #    source delivers charge on a rise and takes it back on a fall), zero or nan;
+#  - the setup/hold lines of the slow and fast check in t_views_indep_arcs.sh (its function listed): a listed miss
+#    only for a cell's setup/hold verdict where the corner's records are not worst case, never for anything else;
 #  - the exit status of check.py in t_views_indep_arcs.sh (its function corner_check, run here on stub commands):
 #    a non-zero exit without a FAIL line, an exit 0 without a PASS line.
 # The good case beside each must still pass.
@@ -174,4 +176,36 @@ arcs_status pass 0 "^PASS indep_x_a$" bash -c 'echo PASS indep_a; exit 0'
 if grep -q "^FAIL indep_x_check" $d/fail_line_kept.log $d/pass.log; then
   echo "FAIL arcs_status_no_extra_line: a FAIL line added where check.py's own lines decide"; rc=1
 else echo "PASS arcs_status_no_extra_line"; fi
+
+# ---- t_views_indep_arcs.sh: the slow/fast setup/hold lines as verdicts (listed, taken from there): a group verdict
+# is a listed miss only where the corner's records are not worst case; a planted copy's FAIL, a crash's FAIL and any
+# FAIL of worst-case records stand
+fn=$(sed -n '/^listed() {$/,/^}$/p' tests/flow/t_views_indep_arcs.sh)
+if [[ -z $fn ]]; then
+  echo "FAIL cons_listed_function: no listed() in tests/flow/t_views_indep_arcs.sh"; exit 1
+fi
+eval "$fn"
+group="FAIL indep_cons_slow_scv_tlff5_maj3_1_hold_rising: A rise_constraint: stated 0.1 too optimistic"
+planted="FAIL indep_cons_slow_indep_planted_scv_tlff5_seed4_1_hold_B_above_tol: gave PASS"
+crash="FAIL indep_cons_slow_check: exit status 1 without a FAIL line"
+# cons_listed NAME WORST STATUS WANT_STATUS WANT_PATTERN NOT_PATTERN LINES...
+cons_listed() {
+  local name=$1 w=$2 st=$3 want=$4 pat=$5 notpat=$6
+  shift 6
+  printf '%s\n' "$@" | listed slow $w $st > $d/cons_$name.log; local s=$?
+  if [[ $s == "$want" ]] && grep -qE "$pat" $d/cons_$name.log && ! grep -qE "$notpat" $d/cons_$name.log; then
+    echo "PASS cons_listed_$name"
+  else echo "FAIL cons_listed_$name: status $s (want $want), printed: $(tr '\n' '|' < $d/cons_$name.log)"; rc=1; fi
+}
+cons_listed not_worst_group_miss no 1 0 "^MISS indep_cons_slow_scv_tlff5_maj3_1_hold_rising: records not worst" \
+  "^FAIL" "$group" "PASS indep_cons_slow_scv_tlff5_maj3_1_setup_rising"
+cons_listed not_worst_planted_fails no 1 1 "^FAIL indep_cons_slow_indep_planted" "^FAIL indep_cons_slow_scv" \
+  "$group" "$planted"
+cons_listed not_worst_crash_fails no 1 1 "^FAIL indep_cons_slow_check" "^MISS indep_cons_slow_check" "$crash"
+cons_listed worst_group_fails yes 1 1 "^FAIL indep_cons_slow_scv_tlff5_maj3_1_hold_rising" "^MISS" "$group"
+cons_listed worst_silent_status_fails yes 1 1 "^PASS" "^MISS" "PASS indep_cons_slow_scv_tlff5_maj3_1_hold_rising"
+cons_listed worst_pass yes 0 0 "^PASS indep_cons_slow_scv" "^(FAIL|MISS)" \
+  "PASS indep_cons_slow_scv_tlff5_maj3_1_hold_rising"
+cons_listed other_corner_not_miss no 1 1 "^FAIL indep_cons_fast_scv" "^MISS" \
+  "FAIL indep_cons_fast_scv_tlff5_maj3_1_hold_rising: x"
 exit $rc

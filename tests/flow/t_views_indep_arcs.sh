@@ -6,6 +6,14 @@
 # must fail: each group just outside its tolerance on either side, each table at half its values, the delays of the
 # fastest switching case (what the earlier slow and fast Liberty stated: tests/fixtures/c-liberty-slow-worst); just
 # inside passes. A typ Liberty checked at another corner and a missing Liberty must fail too.
+# The setup and hold entries of the slow and fast Liberty (check.py --cons-first): at the first point of the
+# constraint index, every pin, edge and kind bracketed over every sensitising case and previous output (the data
+# edge 10 ps inside the stated value passes every case, 10 ps outside fails one), so a value of the wrong sign, a
+# factor of 2 and the first case stated for the worst fail (tests/fixtures/c-slow-constraints: the relation and the
+# worst cases of an independent search); planted copies of one seed4 pin's hold just past and just inside the
+# bracket and at half. Where a corner's records are not worst case yet (lib/char/*_CORNER.json without
+# cons_worst: the unmet list's row "Liberty setup/hold not worst case"), the two verdict lines are listed misses
+# (MISS: printed in the unmet list, not failures of CI); a record that claims the worst case and fails is a FAIL.
 set -uo pipefail
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 d=build/test/indep_arcs
@@ -13,6 +21,8 @@ rm -rf $d; mkdir -p $d
 cells="scv_tlff5_maj3_1 scv_tlff5_seed4_1"
 # the corners this check covers for CLK->Y (flow/unmet.py reads this line)
 arc_corners="slow fast"
+# the corners whose setup/hold this check covers at the first constraint point (flow/unmet.py reads this line)
+cons_corners="slow fast"
 args=""
 for c in $cells; do
   net=build/post/$c/robust/x/sim.spice
@@ -43,6 +53,35 @@ rc=0
 for k in $arc_corners; do
   lib=lib/scv_$(python3 flow/spec.py get corners.$k.liberty).lib || exit 1
   corner_check $k $d/$k.out env INDEP_CORNER=$k python3 tests/flow/indep/check.py --arcs-only $lib $d/$k $args || rc=1
+done
+# listed K WORST STATUS < LINES: the --cons-first lines of corner K as verdicts. Where the corner's records are not
+# worst case (WORST no: an unmet row owes them), the setup/hold group verdicts of a cell are listed misses (MISS);
+# every other line stands (planted copies, crashes). Status 1 if a FAIL remains, or if the check failed (STATUS) on
+# records that claim the worst case. tests/flow/t_indep_verdicts.sh runs this function on crafted lines.
+listed() {
+  local k=$1 w=$2 st=$3 bad=0 line
+  while IFS= read -r line; do
+    if [[ $w == no && $line =~ ^FAIL\ (indep_cons_${k}_scv_[a-z0-9_]+_(setup|hold)_rising):\ (.*)$ ]]; then
+      echo "MISS ${BASH_REMATCH[1]}: records not worst case: ${BASH_REMATCH[3]}"
+    else
+      echo "$line"; [[ $line == FAIL\ * ]] && bad=1
+    fi
+  done
+  [[ $w == yes && $st != 0 ]] && bad=1
+  return $bad
+}
+# worst KIND: every record of the corner holds worst-case setup/hold tables (char.py: cons_worst)
+worst() {
+  python3 -c "
+import json, sys
+sys.exit(0 if all('cons_worst' in json.load(open(f'lib/char/{c}_$1.json')) for c in '$cells'.split()) else 1)"
+}
+for k in $cons_corners; do
+  lib=lib/scv_$(python3 flow/spec.py get corners.$k.liberty).lib || exit 1
+  corner_check cons_$k $d/cons_$k.out env INDEP_CORNER=$k python3 tests/flow/indep/check.py --cons-first $lib \
+    $d/cons_$k $args > $d/cons_$k.lines
+  st=$?
+  if worst $k; then listed $k yes $st < $d/cons_$k.lines || rc=1; else listed $k no $st < $d/cons_$k.lines || rc=1; fi
 done
 # the typ Liberty is not a Liberty of the slow corner; a missing file cannot be checked
 typ=lib/scv_$(python3 flow/spec.py get corners.typ.liberty).lib

@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
 """Independent check of a Liberty of the threshold flip-flops against ngspice on the re-extracted cells.
 
-usage: [INDEP_CORNER=typ|slow|fast] check.py [--arcs-only] LIB OUTDIR CELL:NETLIST [CELL:NETLIST ...]
+usage: [INDEP_CORNER=typ|slow|fast] check.py [--arcs-only | --cons-first] LIB OUTDIR CELL:NETLIST [CELL:NETLIST ...]
   INDEP_CORNER  the corner of spec/scint.yaml simulated (default typ); LIB must be that corner's (nom_voltage,
                 nom_temperature)
   --arcs-only   only the CLK->Y delays and transitions, worst over every switching case, at the first point and the
                 far corner of the 7x7 index (ARC_ONLY_POINTS), with planted copies: each group just outside and just
                 inside its tolerance, a table at half its values, and the delays of the fastest switching case
+  --cons-first  only the setup and hold entries, every pin, edge and kind at the first point of the constraint index
+                (CON_POINTS[0]), bracketed over every sensitising case and previous output, with the planted copies
+                of plant_constraint (one pin's hold just past and just inside the bracket on each side, at half)
 
 Decks, stimuli and measurement are this folder's own (no code of flow/liberty or src/train). Prints one line
 'PASS name' / 'FAIL name: why' per comparison group and per planted case, writes OUTDIR/<cell>.txt (stated vs
@@ -83,11 +86,17 @@ PLANTED_CON_CELL = "scv_tlff5_seed4_1"   # one pin, one point: its pins B..E hav
 # corner, where the load dominates
 ARC_ONLY_POINTS = [(0, 0), (6, 6)]
 ARC_GROUPS = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
-MODE = {"arcs_only": False}
+CON_GROUPS = ["setup_rising", "hold_rising"]
+MODE = {"arcs_only": False, "cons_first": False}
 
 
 def active_groups():
-    return ARC_GROUPS if MODE["arcs_only"] else GROUPS
+    return ARC_GROUPS if MODE["arcs_only"] else CON_GROUPS if MODE["cons_first"] else GROUPS
+
+
+def con_points():
+    """The constraint points this run brackets: the first only with --cons-first."""
+    return CON_POINTS[:1] if MODE["cons_first"] else CON_POINTS
 
 
 GROUPS = ["next_state", "cell_rise", "cell_fall", "rise_transition", "fall_transition", "y_rise_power",
@@ -135,11 +144,28 @@ class CellCheck:
         c = self.cell
         allm = B.alternate(c, list(range(32)))
         self.decks = {}
-        em4, em2 = self.em, self.cell.energy_minterms(1)
         if MODE["arcs_only"]:  # every switching case, one cycle each, at the two points
             for (si, li) in ARC_ONLY_POINTS:
                 self._submit_arc(si, li, [(m, 1, False) for m in allm])
             return
+        if not MODE["cons_first"]:
+            self._submit_others(allm)
+        # far-field references of the constraint cases, per CLK slew of the constraint points: the constraint
+        # deck's own timing (CLK low time, maximum step), the data edge far after the CLK edge
+        fc = list(B.far_cases(c).values())
+        for sc, step in sorted({(CON_INDEX[ci], self.con_step(CON_INDEX[di])) for di, ci in con_points()}):
+            b, meta = B.constraint_deck(c, B.chain_cases(fc), B.FAST, sc, step)
+            self.decks[("far", sc, step)] = (self.pool.submit(f"{self.name}_far_{sc}_{step}", b,
+                                                              lambda wf, m=meta: B.read_far(c, wf, m)), None)
+        # constraint pass decks (the Liberty's stated values, data edge CON_TOL inside)
+        self.con_pass = {}
+        for pt in con_points():
+            self.con_pass[pt] = self._submit_con_pass(pt)
+
+    def _submit_others(self, allm):
+        """Every entry type but the constraints: the arcs, energies, capacitance, leakage."""
+        c = self.cell
+        em4, em2 = self.em, self.cell.energy_minterms(1)
         # blocks (minterm, cycles, energy): 2-cycle blocks give the minterm after both previous outputs (the
         # function); 1-cycle blocks every switching case; energy blocks switch, hold, hold (data unchanged in the
         # first two windows). The smallest point reads the energy of two minterms per output value, the others one.
@@ -168,17 +194,6 @@ class CellCheck:
         b, last = B.leak_deck(c)
         self.decks["leak"] = (self.pool.submit(f"{self.name}_leak", b,
                                                lambda wf, la=last: B.read_leak(wf, la, c)), None)
-        # far-field references of the constraint cases, per CLK slew of the constraint points: the constraint
-        # deck's own timing (CLK low time, maximum step), the data edge far after the CLK edge
-        fc = list(B.far_cases(c).values())
-        for sc, step in sorted({(CON_INDEX[ci], self.con_step(CON_INDEX[di])) for di, ci in CON_POINTS}):
-            b, meta = B.constraint_deck(c, B.chain_cases(fc), B.FAST, sc, step)
-            self.decks[("far", sc, step)] = (self.pool.submit(f"{self.name}_far_{sc}_{step}", b,
-                                                              lambda wf, m=meta: B.read_far(c, wf, m)), None)
-        # constraint pass decks (the Liberty's stated values, data edge CON_TOL inside)
-        self.con_pass = {}
-        for pt in CON_POINTS:
-            self.con_pass[pt] = self._submit_con_pass(pt)
 
     def _submit_arc(self, si, li, blocks):
         c = self.cell
@@ -246,6 +261,9 @@ class CellCheck:
     def analyse(self):
         c = self.cell
         g = self.groups
+        if MODE["cons_first"]:
+            self._analyse_constraints()
+            return
         if not MODE["arcs_only"]:
             # ---- function (next_state) at the smallest CLK slew, every minterm after both previous outputs
             self._function(g["next_state"])
@@ -273,12 +291,15 @@ class CellCheck:
             except Exception as e:
                 g[gn].errors.append(f"bench error: {e}")
                 log(traceback.format_exc())
-        for pt in CON_POINTS:
+        self._analyse_constraints()
+
+    def _analyse_constraints(self):
+        for pt in con_points():
             try:
                 self._constraints(pt)
             except Exception as e:
-                for gn in ("setup_rising", "hold_rising"):
-                    g[gn].errors.append(f"point {pt}: bench error: {e}")
+                for gn in CON_GROUPS:
+                    self.groups[gn].errors.append(f"point {pt}: bench error: {e}")
                 log(traceback.format_exc())
 
     def _function(self, gr):
@@ -609,7 +630,7 @@ class CellCheck:
         for gn in active_groups():
             gr = self.groups[gn]
             ok, bad = gr.verdict(lib)
-            if gn in ("setup_rising", "hold_rising") and not CON_POINTS:
+            if gn in CON_GROUPS and not con_points():
                 ok, bad = False, ["no constraint point checked"]
             name = f"indep_{self.name}_{gn}"
             lines.append(f"PASS {name}" if ok else f"FAIL {name}: " + "; ".join(bad[:4]) +
@@ -900,9 +921,13 @@ def corner_mismatch(lib):
 
 def main(argv):
     argv = list(argv)
-    if "--arcs-only" in argv:
-        argv.remove("--arcs-only")
-        MODE["arcs_only"] = True
+    for flag in ("--arcs-only", "--cons-first"):
+        if flag in argv:
+            argv.remove(flag)
+            MODE[flag[2:].replace("-", "_")] = True
+    if MODE["arcs_only"] and MODE["cons_first"]:
+        print(__doc__, file=sys.stderr)
+        return 2
     if len(argv) < 4:
         print(__doc__, file=sys.stderr)
         return 2
@@ -937,9 +962,13 @@ def main(argv):
                 f.write("# group | entry | stated | measured | accepted | verdict | note\n")
                 for row in table:
                     f.write(" | ".join(row) + "\n")
-            lines += plant_numeric(cc, pdir, text, lib)
-            lines += plant_arc_bounds(cc, pdir, text, lib)
-            if not MODE["arcs_only"]:
+            if not MODE["cons_first"]:
+                lines += plant_numeric(cc, pdir, text, lib)
+                lines += plant_arc_bounds(cc, pdir, text, lib)
+            if MODE["cons_first"]:
+                if cc.name == PLANTED_CON_CELL:
+                    lines += plant_constraint(cc, pdir, text, lib)
+            elif not MODE["arcs_only"]:
                 lines += plant_logic(cc, pdir, text, lib)
                 if cc.name == PLANTED_CON_CELL:
                     lines += plant_constraint(cc, pdir, text, lib)
