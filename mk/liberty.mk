@@ -8,7 +8,8 @@
 #                      three Liberty files
 #   make char-typ      re-characterise both cells at typ
 #   make char-all      re-characterise everything
-#   make char-cons-typ re-make only the setup/hold tables of the typ records
+#   make char-cons-typ, char-cons-slow, char-cons-fast
+#                      re-make only the setup/hold tables of that corner's records
 # A committed JSON is a record, not a build product: it is made only when missing (the netlist is an order-only
 # prerequisite), so a fresh clone, whose files all carry the checkout time, never re-characterises by itself.
 # After a layout change run `make char-all`; t_views_liberty re-simulates one arc per cell and fails a stale table.

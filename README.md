@@ -292,10 +292,19 @@ of `lib/scv_slow_1p08V_125C.lib` and `lib/scv_fast_1p32V_m40C.lib` come from thi
 the fastest, 11-19 % below the slowest). Their setup/hold are still the earlier characteriser's scalars of the first
 sensitising minterm, not worst case, and their other entries (capacitance, leakage, data-pin energy, CLK
 max_transition) the earlier runs': each cell's comment in the Liberty says which, and the unmet list carries both
-corners until `make char-all` re-makes them (its setup/hold searches cost about 2.4 hours a corner on 4 cores). The
-independent check simulates the slow and fast CLK->Y tables at the first point and the far corner
-(`tests/flow/t_views_indep_arcs.sh`: every switching case; a table at half its values or at the fastest case must
-fail); their other entry types are not checked independently.
+corners until `make char-cons-slow char-cons-fast` re-makes them (the setup/hold searches: about 2.4 hours a corner on
+4 cores). They are far off: the independent check at the first constraint point (`python3 tests/run.py
+views_indep_arcs` at eb04bc3, 2026-12-20) finds 39 of the 40 setup and hold entries of the slow corner
+and 27 of the 40 of the fast one too optimistic or not decidable (e.g. seed4 A hold rise: stated -0.039 ns at slow and
+-0.031 ns at fast, where an independent search of every case finds 0.281 and 0.115 ns,
+`tests/fixtures/c-slow-constraints`; a value of the wrong sign). The independent check simulates the slow and fast
+CLK->Y tables at the first point and the far corner (`tests/flow/t_views_indep_arcs.sh`: every switching case; a
+table at half its values or at the fastest case must fail) and brackets every setup and hold entry at the first
+constraint point (`check.py --cons-first`: 10 ps inside the stated value every sensitising case and previous output
+must pass, 10 ps outside one must fail; planted copies of one seed4 hold just past and just inside on each side and at
+half). While a corner's records are not worst case, those verdicts are listed misses in the unmet list (MISS lines,
+not CI failures); once the records claim the worst case, a failure is a FAIL. Their other entry types are not checked
+independently.
 
 The committed JSON files in `lib/char/` are the record the Liberty is written from; they are made only when missing
 (`make liberty`, one cell at a time with all `NPROC` workers). `make char-typ` re-characterises both cells at typ
