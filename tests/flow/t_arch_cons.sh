@@ -10,7 +10,7 @@
 #  - planted copies of seed4's typ record (pin B: one sensitising minterm, so its four tables bracket cheaply):
 #    setup_B_rise 20 ps later and 20 ps earlier, hold_B_fall 20 ps later and earlier, must each fail that table's
 #    kind while the other kind passes; both moved 5 ps (inside the bracket) must pass; a record without one table,
-#    an unreadable record and one of another corner must fail;
+#    one with a NaN value, an unreadable record and one of another corner must fail;
 #  - flow/arch_report.py takes the largest setup and hold of a record (unequal values in both orders).
 set -uo pipefail
 PYTHON_EXE=${PYTHON_EXE:-/opt/eda/bin/python3}
@@ -55,6 +55,8 @@ if t == "drop":
     del r["cons_first"]["hold_B_rise"]
 elif t == "corner":
     r["corner"] = "slow"
+elif t == "nan":
+    r["cons_first"]["hold_B_rise"] = float("nan")   # json writes NaN, and reads it back
 else:
     r["cons_first"][t] += d
 json.dump(r, open(sys.argv[2], "w"))
@@ -74,7 +76,7 @@ plant setup_inside setup_B_rise 0.005 && check setup_inside PASS setup
 plant hold_later hold_B_fall 0.020 && check hold_later FAIL hold
 plant hold_earlier hold_B_fall -0.020 && check hold_earlier FAIL hold
 plant hold_inside hold_B_fall -0.005 && check hold_inside PASS hold
-for bad in drop corner; do
+for bad in drop corner nan; do
   plant $bad $bad 0
   out=$(python3 tests/flow/indep/cons_point.py $c cells/$c/compact/fingers.txt $net $w/planted_$bad.json $w/planted 2>&1)
   if [[ $? == 2 ]] && grep -q "^FAIL indep_cons_" <<<"$out"; then echo "PASS planted_record_$bad"; else

@@ -13,6 +13,7 @@ record or argument. --tables brackets only the named tables (e.g. setup_B_rise; 
 t_arch_cons.sh), each of which the record must hold.
 """
 import json
+import math
 import os
 import sys
 import traceback
@@ -79,7 +80,9 @@ def main(argv):
         stated = rec["cons_first"]
         corner = rec["corner"]
         want = only or {f"{k}_{p}_{e}" for k in ("setup", "hold") for p in S.PINS for e in ("rise", "fall")}
-        bad = [t for t in want if not isinstance(stated.get(t), (int, float))]
+        # a value that is no finite number (NaN, inf: json reads both) cannot be bracketed
+        bad = [t for t in want if not isinstance(stated.get(t), (int, float)) or isinstance(stated.get(t), bool)
+               or not math.isfinite(stated[t])]
         if bad:
             raise KeyError(f"the record has no value for {', '.join(sorted(bad))}")
     except (OSError, ValueError, KeyError, TypeError) as e:
