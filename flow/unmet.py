@@ -104,8 +104,9 @@ def mc_figure(S, root, t):
             y = re.match(r"(\d+)/(\d+)", cols[3])
             if not y:
                 return None, f"not run: Monte Carlo at {model} for {t['cell']}"
-            if int(y.group(2)) == 0:
-                return None, f"record invalid: Monte Carlo at {model} for {t['cell']} of 0 samples ({how})"
+            if int(y.group(2)) == 0 or int(y.group(1)) > int(y.group(2)):
+                return None, (f"record invalid: Monte Carlo at {model} for {t['cell']}: {y.group(0)} right (0 samples or "
+                              f"more right than run; {how})")
             return (int(y.group(1)) / int(y.group(2)), int(y.group(2))), how
     return None, f"no robust row for {t['cell']} in the {model} Monte Carlo table"
 
@@ -113,19 +114,21 @@ def mc_figure(S, root, t):
 def recorded_total(path):
     """The largest 'N s in all' of a committed time record (tests/flow/durations.txt, reports/make_time.txt: each
     run it records), or None: the bound must hold on the slowest run recorded, not on the one that suits it."""
-    found = re.findall(r"(\d+) s in all", open(path).read()) if os.path.exists(path) else []
+    # a whole number of seconds standing alone: '2942.6 s in all' or '12,345 s in all' is no total (it would read 6, 345)
+    found = re.findall(r"(?<![\w.,])(\d+) s in all", open(path).read()) if os.path.exists(path) else []
     return max(float(x) for x in found) if found else None
 
 
 def this_run_time(run):
-    """make test's own time from tests/run.py's --this-run CORES:WALL_S:CORE_S: (seconds on 2 cores, how). On 2
-    cores the wall time; on any other count the core-seconds / 2, which a 2-core run at this run's speed cannot beat
-    (both cores busy throughout). None with the reason when it is unreadable (never taken as met)."""
+    """make test's own time from tests/run.py's --this-run CORES:WALL_S:CORE_S: (seconds on 2 cores, how). The
+    core-seconds / 2, which a 2-core run at this run's speed cannot beat (both cores busy throughout), or on 2 cores
+    the wall time if that is longer. WALL_S counts from make test's start; on another core count tests/run.py adds
+    the time before it started (the build) to CORE_S. None with the reason when it is unreadable (never met)."""
     m = re.fullmatch(r"(\d+):(\d+(?:\.\d+)?):(\d+(?:\.\d+)?)", run)
     if not m or int(m.group(1)) < 1:
         return None, f"this run's time unreadable: --this-run {run!r}"
     cores, wall, core = int(m.group(1)), float(m.group(2)), float(m.group(3))
-    if cores == 2:
+    if cores == 2 and wall >= core / 2:
         return wall, f"this make test on 2 cores: {wall:.0f} s"
     return core / 2, f"this make test on {cores} cores: {core:.0f} core-seconds / 2 = {core / 2:.0f} s"
 
@@ -185,7 +188,7 @@ def arch_figure(S, root, t):
         m = c.get(f"mc_{model[4:]}")
         if not m:
             return None, f"not run: Monte Carlo of the compact circuit at {model} ({how})"
-        if not (_number(m.get("right")) and positive(m.get("samples"))):
+        if not (_number(m.get("right")) and positive(m.get("samples")) and 0 <= m["right"] <= m["samples"]):
             return None, invalid(f"mc_{model[4:]} right {m.get('right')!r} of {m.get('samples')!r} samples",
                                  "reports/arch.json", how)
         return (m["right"] / m["samples"], m["samples"]), how
@@ -213,7 +216,7 @@ def target_rows(S, root, run=None):
             continue
         if t["figure"] in ("mc_yield_design_code", "arch_mc_yield"):
             y, n = v
-            if not (_number(y) and positive(n)):
+            if not (_number(y) and positive(n) and 0 <= y <= 1):
                 rows.append(f"{name}: record invalid: yield {y!r} of {n!r} samples ({how})")
                 continue
             need = t.get("min_samples", 0)
@@ -312,7 +315,7 @@ def corner_rows(S, root):
                         f"from the earlier characteriser; make char-all)")
         if old_cons:
             rows.append(f"corner {k}: Liberty setup/hold not worst case for {', '.join(old_cons)} (scalar, the first "
-                        f"sensitising minterm: lib/char/*_{k}.json from the earlier characteriser; make char-all)")
+                        f"sensitising minterm: lib/char/*_{k}.json from the earlier characteriser; make char-cons-{k})")
         if k in arc_checked and k not in checked:
             cons = " and setup/hold at the first constraint point" if k in cons_checked else ""
             rows.append(f"corner {k}: {lib} checked by the independent simulation for CLK->Y delays and transitions"

@@ -73,7 +73,8 @@ CHAR_CELLS ?= $(TLFF_CELLS)
 $(foreach k,$(LIB_CORNERS),char-cons-$(k)): char-cons-%: $(foreach c,$(TLFF_CELLS),$(call CHAR_NETLIST,$(c)))
 	@mkdir -p $(BUILD)/char
 	@for c in $(CHAR_CELLS); do \
-	  $(PYTHON_EXE) flow/liberty/char.py $$c $(call CHAR_NETLIST,$$c) $* lib/char/$${c}_$*.json --cons-only --jobs $(NPROC) || exit 1; done
+	  $(PYTHON_EXE) flow/liberty/char.py $$c $(call CHAR_NETLIST,$$c) $* lib/char/$${c}_$*.json --cons-only \
+	    --jobs $(NPROC) || exit 1; done
 .PHONY: $(foreach k,$(LIB_CORNERS),char-cons-$(k))
 
 # re-measure only the leakage entries of the committed characterisation (char.py --leakage-only, about 5 s a file)

@@ -77,6 +77,7 @@ def main():
                                   os.path.join(LOGS, "cells_make.log"))
     stage_time["setup"] = time.time() - t0
     unit, dt = run_unit(filt)
+    unit_core_s = dt   # one process, one thread
     results += unit
     stage_time["unit"] = dt
     flows = sorted(os.path.join(ROOT, "tests", "flow", f) for f in os.listdir(os.path.join(ROOT, "tests", "flow"))
@@ -113,19 +114,28 @@ def main():
     # make test's start (the Makefile's SV_TEST_T0, before the binaries are built), else the runner's
     t_start = float(os.environ.get("SV_TEST_T0") or T0)
     wall = time.time() - t_start
+    # the time before the runner (the build) is not in its core-seconds: on a core count other than 2 it is added
+    # as it took here, which a 2-core build cannot beat
+    pre = max(0.0, T0 - t_start)
     print(f"core-seconds: setup {setup_core_s:.0f}, flow tests {flow_core_s:.0f} on {NCPU} cores, "
           f"{time.time() - T0:.0f} s since the runner started, {wall:.0f} s since make test started")
-    passed = sum(1 for r in results if r[2])
-    failed = len(results) - passed
     # the one list of unmet targets and owed items (flow/unmet.py): printed, never a failure by itself. This run's
     # own time is given to it (make_test_s_2core): a committed record of a faster machine must not hide a slow run
-    sys.stdout.flush()
-    run = f"{NCPU}:{wall:.0f}:{setup_core_s + flow_core_s:.0f}" if not filt else "subset"
+    core_s = setup_core_s + flow_core_s + unit_core_s + (0.0 if NCPU == 2 else 2 * pre)
+    run = f"{NCPU}:{wall:.0f}:{core_s:.0f}" if not filt else "subset"
+    for m in misses:   # the listed misses also stand in the run's own output
+        print(f"MISS {m}")
     miss_file = os.path.join(LOGS, "misses.txt")
     with open(miss_file, "w") as f:
         f.write("".join(m + "\n" for m in misses))
-    subprocess.call([sys.executable, os.path.join(ROOT, "flow", "unmet.py"), "--this-run", run, "--misses", miss_file],
-                    cwd=ROOT)
+    sys.stdout.flush()
+    urc = subprocess.call([sys.executable, os.path.join(ROOT, "flow", "unmet.py"), "--this-run", run, "--misses",
+                           miss_file], cwd=ROOT)
+    if urc != 0:   # a list that could not be made is a failure, not an empty list
+        results.append(("unmet", "unmet_list", False, f"flow/unmet.py exit {urc}"))
+        print(f"FAIL unmet_list: flow/unmet.py exit {urc}")
+    passed = sum(1 for r in results if r[2])
+    failed = len(results) - passed
     print(f"{passed} passed, {failed} failed")
     return 0 if failed == 0 and passed > 0 else 1
 

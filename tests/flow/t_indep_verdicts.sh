@@ -186,26 +186,37 @@ if [[ -z $fn ]]; then
 fi
 eval "$fn"
 group="FAIL indep_cons_slow_scv_tlff5_maj3_1_hold_rising: A rise_constraint: stated 0.1 too optimistic"
-planted="FAIL indep_cons_slow_indep_planted_scv_tlff5_seed4_1_hold_B_above_tol: gave PASS"
+group4="FAIL indep_cons_slow_scv_tlff5_seed4_1_setup_rising: A rise_constraint: stated 0.1 too optimistic"
+bench="FAIL indep_cons_slow_scv_tlff5_maj3_1_hold_rising_bench: point (0, 0): bench error: far-field not a delay"
+planted="FAIL indep_cons_slow_planted_scv_tlff5_seed4_1_hold_B_above_tol: gave PASS"
+abort="FAIL indep_cons_slow_scv_tlff5_maj3_1: check aborted: KeyError"
 crash="FAIL indep_cons_slow_check: exit status 1 without a FAIL line"
-# cons_listed NAME WORST STATUS WANT_STATUS WANT_PATTERN NOT_PATTERN LINES...
+# cons_listed NAME STATUS "WORST CELLS" WANT_STATUS WANT_PATTERN NOT_PATTERN LINES...
 cons_listed() {
-  local name=$1 w=$2 st=$3 want=$4 pat=$5 notpat=$6
+  local name=$1 st=$2 w=$3 want=$4 pat=$5 notpat=$6
   shift 6
-  printf '%s\n' "$@" | listed slow $w $st > $d/cons_$name.log; local s=$?
+  printf '%s\n' "$@" | listed slow $st "$w" > $d/cons_$name.log; local s=$?
   if [[ $s == "$want" ]] && grep -qE "$pat" $d/cons_$name.log && ! grep -qE "$notpat" $d/cons_$name.log; then
     echo "PASS cons_listed_$name"
   else echo "FAIL cons_listed_$name: status $s (want $want), printed: $(tr '\n' '|' < $d/cons_$name.log)"; rc=1; fi
 }
-cons_listed not_worst_group_miss no 1 0 "^MISS indep_cons_slow_scv_tlff5_maj3_1_hold_rising: records not worst" \
-  "^FAIL" "$group" "PASS indep_cons_slow_scv_tlff5_maj3_1_setup_rising"
-cons_listed not_worst_planted_fails no 1 1 "^FAIL indep_cons_slow_indep_planted" "^FAIL indep_cons_slow_scv" \
+m3=scv_tlff5_maj3_1; s4=scv_tlff5_seed4_1
+cons_listed not_worst_group_miss 1 "" 0 "^MISS indep_cons_slow_${m3}_hold_rising: records not worst" \
+  "^FAIL" "$group" "PASS indep_cons_slow_${m3}_setup_rising"
+cons_listed not_worst_planted_fails 1 "" 1 "^FAIL indep_cons_slow_planted" "^FAIL indep_cons_slow_scv" \
   "$group" "$planted"
-cons_listed not_worst_crash_fails no 1 1 "^FAIL indep_cons_slow_check" "^MISS indep_cons_slow_check" "$crash"
-cons_listed worst_group_fails yes 1 1 "^FAIL indep_cons_slow_scv_tlff5_maj3_1_hold_rising" "^MISS" "$group"
-cons_listed worst_silent_status_fails yes 1 1 "^PASS" "^MISS" "PASS indep_cons_slow_scv_tlff5_maj3_1_hold_rising"
-cons_listed worst_pass yes 0 0 "^PASS indep_cons_slow_scv" "^(FAIL|MISS)" \
-  "PASS indep_cons_slow_scv_tlff5_maj3_1_hold_rising"
-cons_listed other_corner_not_miss no 1 1 "^FAIL indep_cons_fast_scv" "^MISS" \
-  "FAIL indep_cons_fast_scv_tlff5_maj3_1_hold_rising: x"
+cons_listed not_worst_bench_fails 1 "" 1 "^FAIL indep_cons_slow_${m3}_hold_rising_bench" "^MISS.*bench" \
+  "$bench" "$group"
+cons_listed not_worst_abort_fails 1 "" 1 "^FAIL indep_cons_slow_${m3}: check aborted" "^MISS" "$abort"
+cons_listed not_worst_crash_line_fails 1 "" 1 "^FAIL indep_cons_slow_check" "^MISS" "$crash"
+cons_listed not_worst_crash_status_fails 3 "" 1 "^FAIL indep_cons_slow_check: check.py exit status 3" \
+  "^FAIL indep_cons_slow_scv" "$group"
+cons_listed worst_group_fails 1 "$m3 $s4" 1 "^FAIL indep_cons_slow_${m3}_hold_rising" "^MISS" "$group"
+cons_listed one_cell_worst_its_fail_stands 1 "$m3" 1 "^FAIL indep_cons_slow_${m3}_hold_rising" \
+  "^MISS indep_cons_slow_${m3}" "$group" "$group4"
+cons_listed one_cell_worst_other_miss 1 "$m3" 1 "^MISS indep_cons_slow_${s4}_setup_rising" \
+  "^FAIL indep_cons_slow_${s4}" "$group" "$group4"
+cons_listed worst_pass 0 "$m3 $s4" 0 "^PASS indep_cons_slow_scv" "^(FAIL|MISS)" \
+  "PASS indep_cons_slow_${m3}_hold_rising"
+cons_listed other_corner_not_miss 1 "" 1 "^FAIL indep_cons_fast_scv" "^MISS" "FAIL indep_cons_fast_${m3}_hold_rising: x"
 exit $rc

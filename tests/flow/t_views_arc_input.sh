@@ -45,7 +45,8 @@ cut garbled_value "i = s.index('values', s.index('cell_rise', m)); j = s.index('
 refused garbled_value $d/garbled_value.lib "cell_rise of scv_tlff5_maj3_1 pin Y"
 cut dropped_row "i = s.index('values', s.index('cell_rise', m)); j = s.index('\"', i); k = s.index('\"', s.index('\"', j + 1) + 1); s = s[:j] + s[k:]"
 refused dropped_row $d/dropped_row.lib "values are not 7 x 7"
-cut zero_entry "i = s.index('values', s.index('cell_fall', m)); j = s.index('\"', i) + 1; k = s.index(',', j); s = s[:j] + '0.00000' + s[k:]"
+cut zero_entry "i = s.index('values', s.index('cell_fall', m)); j = s.index('\"', i) + 1; k = s.index(',', j)
+s = s[:j] + '0.00000' + s[k:]"
 refused zero_entry $d/zero_entry.lib "cell_fall of scv_tlff5_maj3_1 pin Y: entry 0.0 at slew .* is no delay"
 sed 's/^library (scv_[^)]*)/library (scv_nokit_1p20V_25C)/' $typ > $d/unknown_corner.lib
 refused unknown_corner $d/unknown_corner.lib "is not a corner of spec/scint.yaml"

@@ -11,9 +11,10 @@
 # edge 10 ps inside the stated value passes every case, 10 ps outside fails one), so a value of the wrong sign, a
 # factor of 2 and the first case stated for the worst fail (tests/fixtures/c-slow-constraints: the relation and the
 # worst cases of an independent search); planted copies of one seed4 pin's hold just past and just inside the
-# bracket and at half. Where a corner's records are not worst case yet (lib/char/*_CORNER.json without
-# cons_worst: the unmet list's row "Liberty setup/hold not worst case"), the two verdict lines are listed misses
-# (MISS: printed in the unmet list, not failures of CI); a record that claims the worst case and fails is a FAIL.
+# bracket and at half. Where a cell's records of a corner are not worst case yet (lib/char/CELL_CORNER.json without
+# cons_worst: the unmet list's row "Liberty setup/hold not worst case" names the cell), its two verdict lines are
+# listed misses (MISS: printed in the unmet list, not failures of CI); a record that claims the worst case and fails
+# is a FAIL, as are a broken bench and a crash.
 set -uo pipefail
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 d=build/test/indep_arcs
@@ -54,34 +55,37 @@ for k in $arc_corners; do
   lib=lib/scv_$(python3 flow/spec.py get corners.$k.liberty).lib || exit 1
   corner_check $k $d/$k.out env INDEP_CORNER=$k python3 tests/flow/indep/check.py --arcs-only $lib $d/$k $args || rc=1
 done
-# listed K WORST STATUS < LINES: the --cons-first lines of corner K as verdicts. Where the corner's records are not
-# worst case (WORST no: an unmet row owes them), the setup/hold group verdicts of a cell are listed misses (MISS);
-# every other line stands (planted copies, crashes). Status 1 if a FAIL remains, or if the check failed (STATUS) on
-# records that claim the worst case. tests/flow/t_indep_verdicts.sh runs this function on crafted lines.
+# listed K STATUS "CELLS" < LINES: the --cons-first lines of corner K as verdicts. A cell's setup/hold verdict
+# where its own records of the corner are not worst case (not among CELLS, the cells whose records are: the unmet
+# list owes the others) is a listed miss (MISS); every other line stands: a bench error or an empty check (its own
+# "_bench" line), a planted copy, an abort. Status 1 if a FAIL remains or check.py ended otherwise than by its verdict
+# lines (exit status 0 or 1; a crash is 3). tests/flow/t_indep_verdicts.sh runs this function on crafted lines.
 listed() {
-  local k=$1 w=$2 st=$3 bad=0 line
+  local k=$1 st=$2 worst=" $3 " bad=0 line
+  local re="^FAIL (indep_cons_${k}_(scv_[a-z0-9_]+)_(setup|hold)_rising): (.*)$"
   while IFS= read -r line; do
-    if [[ $w == no && $line =~ ^FAIL\ (indep_cons_${k}_scv_[a-z0-9_]+_(setup|hold)_rising):\ (.*)$ ]]; then
-      echo "MISS ${BASH_REMATCH[1]}: records not worst case: ${BASH_REMATCH[3]}"
+    if [[ $line =~ $re && $worst != *" ${BASH_REMATCH[2]} "* ]]; then
+      echo "MISS ${BASH_REMATCH[1]}: records not worst case: ${BASH_REMATCH[4]}"
     else
       echo "$line"; [[ $line == FAIL\ * ]] && bad=1
     fi
   done
-  [[ $w == yes && $st != 0 ]] && bad=1
+  if [[ $st != 0 && $st != 1 ]]; then echo "FAIL indep_cons_${k}_check: check.py exit status $st"; bad=1; fi
   return $bad
 }
-# worst KIND: every record of the corner holds worst-case setup/hold tables (char.py: cons_worst)
-worst() {
+# worst_cells K: the cells whose records of corner K hold worst-case setup/hold tables (char.py: cons_worst)
+worst_cells() {
   python3 -c "
-import json, sys
-sys.exit(0 if all('cons_worst' in json.load(open(f'lib/char/{c}_$1.json')) for c in '$cells'.split()) else 1)"
+import json
+print(' '.join(c for c in '$cells'.split() if 'cons_worst' in json.load(open(f'lib/char/{c}_$1.json'))))"
 }
 for k in $cons_corners; do
   lib=lib/scv_$(python3 flow/spec.py get corners.$k.liberty).lib || exit 1
-  corner_check cons_$k $d/cons_$k.out env INDEP_CORNER=$k python3 tests/flow/indep/check.py --cons-first $lib \
-    $d/cons_$k $args > $d/cons_$k.lines
+  corner_check cons_$k $d/cons_$k.out env INDEP_CORNER=$k python3 tests/flow/indep/check.py --cons-first \
+    $lib $d/cons_$k $args > $d/cons_$k.lines
   st=$?
-  if worst $k; then listed $k yes $st < $d/cons_$k.lines || rc=1; else listed $k no $st < $d/cons_$k.lines || rc=1; fi
+  wc=$(worst_cells $k) || { echo "FAIL indep_cons_${k}_records: lib/char/*_$k.json unreadable"; rc=1; continue; }
+  listed $k $st "$wc" < $d/cons_$k.lines || rc=1
 done
 # the typ Liberty is not a Liberty of the slow corner; a missing file cannot be checked
 typ=lib/scv_$(python3 flow/spec.py get corners.typ.liberty).lib

@@ -633,6 +633,12 @@ class CellCheck:
             if gn in CON_GROUPS and not con_points():
                 ok, bad = False, ["no constraint point checked"]
             name = f"indep_{self.name}_{gn}"
+            # a bench that failed (or checked nothing) is named on a line of its own, apart from the entries'
+            # verdicts: t_views_indep_arcs lists a corner's setup/hold verdicts as misses while its records are not
+            # worst case, never a broken bench
+            broken = [b for b in bad if ": bench error: " in b or b == "nothing was checked"]
+            if broken:
+                lines.append(f"FAIL {name}_bench: " + "; ".join(broken[:4]))
             lines.append(f"PASS {name}" if ok else f"FAIL {name}: " + "; ".join(bad[:4]) +
                          (f" (+{len(bad) - 4} more)" if len(bad) > 4 else ""))
             for e in gr.entries:
@@ -1004,4 +1010,8 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    try:
+        sys.exit(main(sys.argv))
+    except Exception:   # a crash is exit status 3, apart from the 1 of a FAIL line (t_views_indep_arcs reads it)
+        traceback.print_exc()
+        sys.exit(3)

@@ -91,8 +91,9 @@ on 2 cores: DRC/LVS of every cell and of the abutment array, GDS round trip, com
 `N passed, N failed`, counted over the unit cases and every result a flow script reports. `.ci/run`, run in a clean
 clone, checks the image's tools, installs `requirements.txt` into a venv and runs `make test` (`HOME=$(mktemp -d)
 taskset -c 0,1 bash .ci/run`). **`make test` does not end within the specification's 60 minutes on 2 cores
-(`make_test_s_2core`) on every machine of this kind: it needs 4,800 to 10,000 core-seconds, depending on the machine's
-speed per core, which has differed about twofold between runs of the same tests on the same machine kind.** The
+(`make_test_s_2core`) on every machine of this kind: its flow tests took 4,813 core-seconds in the run of f9fab69 and
+9,977 in that of bf52315 (the runner's own counts), as the machine's speed per core differed about twofold between
+runs of nearly the same tests on the same machine kind.** The
 slowest 2-core run on record: bf52315, 565 passed in 5238 s on 2 cores (2026-12-19; nothing else ran for its first
 hour, other work later; its core-seconds alone, 277 for the set-up and 9977 for the flow tests, need about 5100 s);
 34dfe53 took 5174 s on an idle machine (2026-12-18). Faster runs: f9fab69 2527 s (2026-12-19, idle machine), 50d7cac
@@ -102,9 +103,11 @@ own time (the wall time on 2 cores, else core-seconds / 2, which a 2-core run at
 a slower machine than the record's lists the row too. The largest costs are the independent check's constraint decks
 and the compact circuit's, the table and the training benches (per test: `tests/flow/durations.txt`; the runner
 prints each test's core-seconds beside its wall time). Every ngspice run of one `make test` was logged (50d7cac,
-2026-12-20, a wrapper on PATH: 1871 decks): the 70 decks run a second time (the fault tests' undamaged bench, a
-second arc re-simulation) cost about 3 % of the logged core-seconds, and no cheaper setting of the large benches is
-proven equivalent, so the bound is not met by cuts that keep every check.
+2026-12-20, on 6 cores, by the wrapper `flow/profile/bin/ngspice` first on PATH, summed by
+`flow/profile/deck_repeats.py`): of 1871 decks, 70 ran again with the same inputs (the fault tests' undamaged bench,
+a second arc re-simulation), 199 core-seconds, 3 % of the run's 6,584 (its first 325 decks were logged without their
+times); no cheaper setting of the large benches is proven equivalent, so the bound is not met by cuts that keep
+every check.
 
 ## Specification and the unmet list
 
