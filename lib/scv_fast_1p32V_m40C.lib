@@ -53,6 +53,12 @@ library (scv_fast_1p32V_m40C) {
     bit_to : 0;
     downto : true;
   }
+  lu_table_template (constraint_template_4x4) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
   power_lut_template (passive_power_template_7x1) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
@@ -104,7 +110,7 @@ library (scv_fast_1p32V_m40C) {
   cell (scv_tlff5_maj3_1) {
     /* characterised by flow/liberty/char.py on build/post/scv_tlff5_maj3_1/robust/x/sim.spice (the extracted cell) at mos_ff, 1.32 V, -40 C.
      * CLK->Y: the slowest switching case at every point (survey of every on-set minterm after Y = 0 and off-set minterm after Y = 1; candidates rise 01101, 10110, 11100, fall 01000, 10010, 10100, 11000);
-     * setup/hold: scalar, the first sensitising minterm only, NOT the worst case. */
+     * setup/hold: the worst over every sensitising minterm and previous output. */
     area : 293.9328;
     cell_leakage_power : 3414.054;
     leakage_power () {
@@ -137,14 +143,46 @@ library (scv_fast_1p32V_m40C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.10938"); }
-        fall_constraint (scalar) { values ("-0.07422"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.05705, -0.15038, -0.22171, -0.30705", \
+          "0.04641, -0.05140, -0.18797, -0.27937", \
+          "0.11386, 0.01521, -0.15797, -0.25968", \
+          "0.18732, 0.08389, -0.13135, -0.24800");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.05937, -0.15279, -0.21821, -0.28863", \
+          "0.06067, -0.03664, -0.10195, -0.17326", \
+          "0.14071, 0.04251, -0.02370, -0.09590", \
+          "0.22276, 0.12279, 0.05456, -0.01454");
+        }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.11328"); }
-        fall_constraint (scalar) { values ("0.07812"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.10273, 0.18969, 0.25315, 0.32460", \
+          "0.09285, 0.17310, 0.23383, 0.30846", \
+          "0.10623, 0.17892, 0.23860, 0.31396", \
+          "0.14185, 0.20156, 0.25733, 0.33586");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.07937, 0.16933, 0.23129, 0.30125", \
+          "-0.00909, 0.07672, 0.14084, 0.20647", \
+          "-0.05473, 0.03210, 0.08540, 0.13269", \
+          "-0.08947, -0.01001, 0.01245, 0.05741");
+        }
       }
     }
     pin (B) {
@@ -155,14 +193,46 @@ library (scv_fast_1p32V_m40C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.05469"); }
-        fall_constraint (scalar) { values ("-0.07422"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.04640, -0.14155, -0.21085, -0.29104", \
+          "0.05098, -0.04526, -0.11550, -0.27324", \
+          "0.11436, 0.01777, -0.05663, -0.25444", \
+          "0.18574, 0.08498, 0.00849, -0.24514");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.05625, -0.15086, -0.21499, -0.28750", \
+          "0.05951, -0.03415, -0.10381, -0.17347", \
+          "0.13527, 0.03903, -0.02521, -0.09745", \
+          "0.21903, 0.11776, 0.05140, -0.01742");
+        }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.05859"); }
-        fall_constraint (scalar) { values ("0.07812"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.09921, 0.18667, 0.24913, 0.32109", \
+          "0.09301, 0.17497, 0.23800, 0.31063", \
+          "0.11247, 0.18495, 0.24467, 0.31962", \
+          "0.15453, 0.21227, 0.26799, 0.34576");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.07937, 0.16933, 0.23129, 0.30125", \
+          "-0.00829, 0.07799, 0.13845, 0.20749", \
+          "-0.05307, 0.03066, 0.08570, 0.13487", \
+          "-0.08527, -0.00841, 0.01590, 0.06048");
+        }
       }
     }
     pin (C) {
@@ -173,14 +243,46 @@ library (scv_fast_1p32V_m40C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.10547"); }
-        fall_constraint (scalar) { values ("-0.07422"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.06223, -0.16059, -0.23333, -0.30988", \
+          "0.04411, -0.05496, -0.18603, -0.27558", \
+          "0.11445, 0.01086, -0.15478, -0.25432", \
+          "0.19079, 0.08335, -0.12690, -0.24154");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.05937, -0.15346, -0.21844, -0.29063", \
+          "0.06482, -0.03096, -0.09873, -0.16851", \
+          "0.14902, 0.05055, -0.01592, -0.08639", \
+          "0.23521, 0.13528, 0.06689, -0.00227");
+        }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.10938"); }
-        fall_constraint (scalar) { values ("0.07812"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.10367, 0.19175, 0.25359, 0.32555", \
+          "0.09253, 0.17372, 0.23492, 0.30838", \
+          "0.10810, 0.17989, 0.23868, 0.31455", \
+          "0.14671, 0.20311, 0.26065, 0.33991");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.07937, 0.16733, 0.23129, 0.30125", \
+          "-0.01265, 0.07453, 0.13422, 0.20322", \
+          "-0.05949, 0.02373, 0.08005, 0.12836", \
+          "-0.09456, -0.01763, 0.00442, 0.04791");
+        }
       }
     }
     pin (D) {
@@ -191,14 +293,46 @@ library (scv_fast_1p32V_m40C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.05859"); }
-        fall_constraint (scalar) { values ("-0.07031"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.05717, -0.15303, -0.22171, -0.30414", \
+          "0.05209, -0.04451, -0.18079, -0.27020", \
+          "0.12135, 0.02360, -0.14729, -0.24825", \
+          "0.19861, 0.09573, -0.11751, -0.23231");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.05625, -0.15043, -0.21577, -0.28750", \
+          "0.06776, -0.02809, -0.09393, -0.16555", \
+          "0.15327, 0.05316, -0.01345, -0.08406", \
+          "0.23778, 0.13703, 0.06903, -0.00034");
+        }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.06250"); }
-        fall_constraint (scalar) { values ("0.07422"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.10437, 0.19408, 0.25637, 0.32937", \
+          "0.09150, 0.17396, 0.23482, 0.30702", \
+          "0.10483, 0.17803, 0.23770, 0.31268", \
+          "0.14040, 0.20057, 0.25642, 0.33431");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.08250, 0.17046, 0.23442, 0.30438", \
+          "-0.01476, 0.07214, 0.13054, 0.19369", \
+          "-0.06326, 0.01582, 0.05886, 0.11190", \
+          "-0.10009, -0.05548, -0.01692, 0.03666");
+        }
       }
     }
     pin (E) {
@@ -209,14 +343,46 @@ library (scv_fast_1p32V_m40C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.03906"); }
-        fall_constraint (scalar) { values ("-0.05859"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.03737, -0.13202, -0.20086, -0.28081", \
+          "0.08099, -0.01436, -0.08397, -0.26447", \
+          "0.16136, 0.06446, -0.14206, -0.24063", \
+          "0.24572, 0.14571, -0.11231, -0.22833");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.03092, -0.12905, -0.19517, -0.26530", \
+          "0.10105, 0.00828, -0.05785, -0.12873", \
+          "0.19322, 0.09360, 0.02747, -0.03865", \
+          "0.28505, 0.18411, 0.12080, 0.05067");
+        }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.04297"); }
-        fall_constraint (scalar) { values ("0.06250"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.10324, 0.19358, 0.25524, 0.32824", \
+          "0.08528, 0.16594, 0.22712, 0.30406", \
+          "0.10083, 0.16981, 0.22840, 0.30435", \
+          "0.13702, 0.19085, 0.24738, 0.32853");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.07224, 0.15916, 0.22208, 0.29099", \
+          "-0.04194, 0.04170, 0.09514, 0.15739", \
+          "-0.12788, -0.04976, 0.00421, 0.06618", \
+          "-0.20372, -0.12922, -0.07472, -0.01622");
+        }
       }
     }
     pin (CLK) {

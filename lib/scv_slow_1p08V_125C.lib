@@ -53,6 +53,12 @@ library (scv_slow_1p08V_125C) {
     bit_to : 0;
     downto : true;
   }
+  lu_table_template (constraint_template_4x4) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
   power_lut_template (passive_power_template_7x1) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
@@ -104,7 +110,7 @@ library (scv_slow_1p08V_125C) {
   cell (scv_tlff5_maj3_1) {
     /* characterised by flow/liberty/char.py on build/post/scv_tlff5_maj3_1/robust/x/sim.spice (the extracted cell) at mos_ss, 1.08 V, 125 C.
      * CLK->Y: the slowest switching case at every point (survey of every on-set minterm after Y = 0 and off-set minterm after Y = 1; candidates rise 01101, fall 10010);
-     * setup/hold: scalar, the first sensitising minterm only, NOT the worst case. */
+     * setup/hold: the worst over every sensitising minterm and previous output. */
     area : 293.9328;
     cell_leakage_power : 7483.843;
     leakage_power () {
@@ -137,14 +143,46 @@ library (scv_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.22656"); }
-        fall_constraint (scalar) { values ("-0.18750"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.12574, -0.29633, -0.42777, -0.57594", \
+          "0.05337, -0.11747, -0.24807, -0.39452", \
+          "0.20351, 0.03154, -0.10073, -0.24835", \
+          "0.36361, 0.18922, 0.05484, -0.09355");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.14141, -0.31083, -0.44108, -0.58712", \
+          "0.05970, -0.11567, -0.24824, -0.39719", \
+          "0.23766, 0.06230, -0.07047, -0.21746", \
+          "0.42592, 0.24761, 0.11442, -0.03533");
+        }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.23047"); }
-        fall_constraint (scalar) { values ("0.19141"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.25672, 0.41438, 0.53697, 0.67722", \
+          "0.21248, 0.36657, 0.48619, 0.62432", \
+          "0.21766, 0.35972, 0.47732, 0.61074", \
+          "0.26113, 0.38266, 0.48745, 0.61561");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.20334, 0.36369, 0.48899, 0.62834", \
+          "0.03134, 0.19062, 0.31483, 0.45420", \
+          "-0.08725, 0.06894, 0.19099, 0.32891", \
+          "-0.19266, -0.04109, 0.07647, 0.21403");
+        }
       }
     }
     pin (B) {
@@ -155,14 +193,46 @@ library (scv_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.18359"); }
-        fall_constraint (scalar) { values ("-0.18750"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.10830, -0.27731, -0.40901, -0.55630", \
+          "0.06485, -0.10529, -0.23594, -0.38161", \
+          "0.20825, 0.03753, -0.09615, -0.24335", \
+          "0.36352, 0.19069, 0.05526, -0.09287");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.13326, -0.30677, -0.44003, -0.58526", \
+          "0.06207, -0.11154, -0.24714, -0.39125", \
+          "0.23443, 0.05901, -0.07370, -0.22225", \
+          "0.41673, 0.23847, 0.10574, -0.04375");
+        }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.18750"); }
-        fall_constraint (scalar) { values ("0.19141"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.25146, 0.40839, 0.53298, 0.67052", \
+          "0.21875, 0.37073, 0.49305, 0.62770", \
+          "0.22803, 0.36999, 0.48709, 0.62053", \
+          "0.27932, 0.40057, 0.50478, 0.63252");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.20314, 0.36345, 0.48865, 0.62814", \
+          "0.03265, 0.19187, 0.31611, 0.45543", \
+          "-0.08380, 0.07181, 0.19438, 0.33208", \
+          "-0.18833, -0.03469, 0.08294, 0.21858");
+        }
       }
     }
     pin (C) {
@@ -173,14 +243,46 @@ library (scv_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.22656"); }
-        fall_constraint (scalar) { values ("-0.18750"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.13841, -0.30957, -0.44351, -0.59565", \
+          "0.04703, -0.12380, -0.25570, -0.40457", \
+          "0.20689, 0.03475, -0.10003, -0.24985", \
+          "0.37591, 0.20225, 0.06457, -0.08511");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.14294, -0.31241, -0.44252, -0.58841", \
+          "0.06237, -0.11187, -0.24591, -0.39146", \
+          "0.25010, 0.07560, -0.05790, -0.20569", \
+          "0.44899, 0.27056, 0.13613, -0.01133");
+        }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.23047"); }
-        fall_constraint (scalar) { values ("0.19141"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.25678, 0.41867, 0.54004, 0.68178", \
+          "0.21249, 0.36404, 0.48585, 0.62208", \
+          "0.21573, 0.36105, 0.47585, 0.60673", \
+          "0.26299, 0.38340, 0.48933, 0.61449");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.20279, 0.36260, 0.48794, 0.62779", \
+          "0.02708, 0.18491, 0.30981, 0.44899", \
+          "-0.09711, 0.05826, 0.18108, 0.31863", \
+          "-0.20435, -0.05384, 0.06466, 0.19916");
+        }
       }
     }
     pin (D) {
@@ -191,14 +293,46 @@ library (scv_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.20703"); }
-        fall_constraint (scalar) { values ("-0.17969"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.12844, -0.29715, -0.42859, -0.57716", \
+          "0.06092, -0.10816, -0.24031, -0.38668", \
+          "0.22082, 0.04875, -0.08366, -0.22901", \
+          "0.38980, 0.21642, 0.08131, -0.06694");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.13286, -0.30539, -0.43564, -0.58286", \
+          "0.07204, -0.10259, -0.23617, -0.38327", \
+          "0.26159, 0.08494, -0.04748, -0.19768", \
+          "0.45783, 0.27994, 0.14521, -0.00209");
+        }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.21094"); }
-        fall_constraint (scalar) { values ("0.18359"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.26146, 0.42059, 0.54581, 0.68646", \
+          "0.21223, 0.36381, 0.48570, 0.62205", \
+          "0.21247, 0.35649, 0.47204, 0.60272", \
+          "0.25098, 0.37437, 0.47951, 0.60578");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.21330, 0.37149, 0.49622, 0.63517", \
+          "0.03097, 0.18810, 0.31152, 0.45020", \
+          "-0.09983, 0.05606, 0.17878, 0.31506", \
+          "-0.21369, -0.06087, 0.05196, 0.18478");
+        }
       }
     }
     pin (E) {
@@ -209,14 +343,46 @@ library (scv_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.13281"); }
-        fall_constraint (scalar) { values ("-0.14844"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.07600, -0.24703, -0.37938, -0.52851", \
+          "0.11762, -0.05184, -0.18250, -0.33155", \
+          "0.29734, 0.12486, -0.00732, -0.15660", \
+          "0.48687, 0.31399, 0.17986, 0.03236");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.06572, -0.24488, -0.38032, -0.52862", \
+          "0.14317, -0.03349, -0.16866, -0.31478", \
+          "0.35078, 0.17308, 0.04101, -0.10652", \
+          "0.56695, 0.38878, 0.25537, 0.10753");
+        }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.13672"); }
-        fall_constraint (scalar) { values ("0.15234"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.25806, 0.41755, 0.54266, 0.68306", \
+          "0.20140, 0.35446, 0.47714, 0.61177", \
+          "0.20064, 0.34073, 0.45689, 0.58798", \
+          "0.24555, 0.36016, 0.46396, 0.58918");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.18982, 0.34635, 0.47082, 0.61156", \
+          "-0.01096, 0.14797, 0.26993, 0.40805", \
+          "-0.16066, -0.01045, 0.10905, 0.24255", \
+          "-0.29884, -0.15642, -0.05492, 0.03704");
+        }
       }
     }
     pin (CLK) {
@@ -376,7 +542,7 @@ library (scv_slow_1p08V_125C) {
   cell (scv_tlff5_seed4_1) {
     /* characterised by flow/liberty/char.py on build/post/scv_tlff5_seed4_1/robust/x/sim.spice (the extracted cell) at mos_ss, 1.08 V, 125 C.
      * CLK->Y: the slowest switching case at every point (survey of every on-set minterm after Y = 0 and off-set minterm after Y = 1; candidates rise 10001, 11000, fall 10000);
-     * setup/hold: scalar, the first sensitising minterm only, NOT the worst case. */
+     * setup/hold: the worst over every sensitising minterm and previous output. */
     area : 337.4784;
     cell_leakage_power : 7500.604;
     leakage_power () {
@@ -409,14 +575,46 @@ library (scv_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("0.04297"); }
-        fall_constraint (scalar) { values ("-0.19531"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.07367, -0.09693, -0.22731, -0.37180", \
+          "0.28444, 0.11057, -0.02130, -0.16702", \
+          "0.48245, 0.31141, 0.17859, 0.02995", \
+          "0.71102, 0.53623, 0.40399, 0.25455");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.04737, -0.22686, -0.36352, -0.51367", \
+          "0.16502, -0.01086, -0.14502, -0.29507", \
+          "0.41816, 0.24032, 0.10890, -0.04020", \
+          "0.68713, 0.50881, 0.37254, 0.22418");
+        }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("-0.03906"); }
-        fall_constraint (scalar) { values ("0.19922"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.28001, 0.44385, 0.57168, 0.71751", \
+          "0.28370, 0.44148, 0.56782, 0.70830", \
+          "0.35950, 0.50662, 0.62854, 0.76733", \
+          "0.52730, 0.63684, 0.75007, 0.88592");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.20438, 0.36821, 0.49604, 0.64187", \
+          "0.03577, 0.19756, 0.32725, 0.46697", \
+          "-0.04129, 0.11291, 0.23610, 0.37439", \
+          "-0.07344, 0.06826, 0.17996, 0.30967");
+        }
       }
     }
     pin (B) {
@@ -427,14 +625,46 @@ library (scv_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.17188"); }
-        fall_constraint (scalar) { values ("-0.17969"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.11809, -0.29036, -0.42804, -0.58115", \
+          "0.06182, -0.10845, -0.24534, -0.39902", \
+          "0.21939, 0.04284, -0.09467, -0.24826", \
+          "0.39166, 0.21083, 0.06940, -0.08873");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.13943, -0.31061, -0.44535, -0.58943", \
+          "0.06135, -0.11083, -0.24534, -0.39100", \
+          "0.26213, 0.08369, -0.05119, -0.19793", \
+          "0.47491, 0.29534, 0.15685, 0.01282");
+        }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.17578"); }
-        fall_constraint (scalar) { values ("0.18359"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.24931, 0.40880, 0.53459, 0.67798", \
+          "0.23252, 0.38485, 0.50905, 0.64947", \
+          "0.25118, 0.39443, 0.51354, 0.65519", \
+          "0.32510, 0.44224, 0.55064, 0.68609");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.19188, 0.35404, 0.48119, 0.62232", \
+          "0.01191, 0.17364, 0.29868, 0.43972", \
+          "-0.12287, 0.03566, 0.15797, 0.29521", \
+          "-0.23638, -0.08818, 0.02801, 0.14820");
+        }
       }
     }
     pin (C) {
@@ -445,14 +675,46 @@ library (scv_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.22656"); }
-        fall_constraint (scalar) { values ("-0.17188"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.12500, -0.29835, -0.43449, -0.59152", \
+          "0.06734, -0.10347, -0.24058, -0.39569", \
+          "0.23767, 0.06184, -0.07453, -0.23062", \
+          "0.42200, 0.24298, 0.10322, -0.05618");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.12007, -0.29616, -0.42919, -0.57675", \
+          "0.09326, -0.08481, -0.21907, -0.36453", \
+          "0.30658, 0.12785, -0.00502, -0.15373", \
+          "0.53190, 0.35200, 0.21382, 0.06678");
+        }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.23047"); }
-        fall_constraint (scalar) { values ("0.17578"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.25767, 0.42150, 0.54751, 0.68912", \
+          "0.21868, 0.37342, 0.49660, 0.64040", \
+          "0.23092, 0.37590, 0.49343, 0.63443", \
+          "0.29339, 0.41113, 0.51953, 0.65513");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.18753, 0.34768, 0.47458, 0.61565", \
+          "-0.00450, 0.15814, 0.28222, 0.42265", \
+          "-0.14646, 0.00604, 0.12960, 0.26305", \
+          "-0.27641, -0.13006, -0.01571, 0.08465");
+        }
       }
     }
     pin (D) {
@@ -463,14 +725,46 @@ library (scv_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.25000"); }
-        fall_constraint (scalar) { values ("-0.19141"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.19204, -0.37600, -0.51319, -0.66494", \
+          "0.03552, -0.15769, -0.40308, -0.56571", \
+          "0.21085, 0.01630, -0.32045, -0.49710", \
+          "0.40330, 0.21256, -0.23594, -0.42819");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.16159, -0.33306, -0.46572, -0.60959", \
+          "0.03919, -0.13185, -0.26486, -0.41276", \
+          "0.23780, 0.05904, -0.07810, -0.22385", \
+          "0.47074, 0.28565, 0.14592, -0.00150");
+        }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.25391"); }
-        fall_constraint (scalar) { values ("0.19531"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.26800, 0.43010, 0.55619, 0.70117", \
+          "0.22077, 0.37546, 0.50194, 0.64190", \
+          "0.22314, 0.37224, 0.48909, 0.62956", \
+          "0.26800, 0.39550, 0.50708, 0.64338");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.20901, 0.36979, 0.49703, 0.63827", \
+          "0.02540, 0.18664, 0.31153, 0.45309", \
+          "-0.11120, 0.04503, 0.16768, 0.30491", \
+          "-0.23357, -0.08450, 0.03057, 0.15964");
+        }
       }
     }
     pin (E) {
@@ -481,14 +775,46 @@ library (scv_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.09375"); }
-        fall_constraint (scalar) { values ("-0.14062"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.00419, -0.17857, -0.31429, -0.46857", \
+          "0.18698, 0.00914, -0.12920, -0.28554", \
+          "0.35105, 0.16791, 0.03138, -0.12432", \
+          "0.52883, 0.34710, 0.20663, 0.05053");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.03210, -0.14287, -0.27643, -0.41511", \
+          "0.21854, 0.04333, -0.09063, -0.23221", \
+          "0.38955, 0.21079, 0.08087, -0.06131", \
+          "0.57342, 0.39875, 0.26420, 0.12159");
+        }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.09766"); }
-        fall_constraint (scalar) { values ("0.14453"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.25640, 0.41689, 0.54377, 0.68425", \
+          "0.21145, 0.36934, 0.49181, 0.63543", \
+          "0.21440, 0.36174, 0.47983, 0.62162", \
+          "0.25640, 0.38192, 0.49320, 0.62855");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.16509, 0.32677, 0.45163, 0.58831", \
+          "-0.03596, 0.12366, 0.24582, 0.37936", \
+          "-0.23052, -0.08284, 0.03533, 0.16549", \
+          "-0.43205, -0.28386, -0.16741, -0.03991");
+        }
       }
     }
     pin (CLK) {

@@ -588,6 +588,7 @@ def main():
         elif a.cons_only:
             res = json.load(open(a.out))
             res["constraints"], res["cons_worst"], res["cons_sweep"] = constraint_tables(cell, pool, ex)
+            res["cons_index"] = CONS   # the index of the new tables (write_lib.py's template)
             res["method"] = method()
         elif a.cons_first:
             res = {"cell": a.cell, "corner": a.corner, "lib": cell.lib, "vdd": cell.vdd, "temp": cell.temp,

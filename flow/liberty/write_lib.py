@@ -69,8 +69,13 @@ def main():
     res = [json.load(open(f)) for f in sys.argv[5:]]
     name, vdd, temp = CORNERS[corner]
     slew, load = res[0]["slew"], res[0]["load"]
-    # the kit's CONSTRAINT_4x4 index; older characterisation records (scalar constraints) do not carry it
-    cons_idx = res[0].get("cons_index", SPEC["liberty"]["constraint_slew_ns"])
+    # the kit's CONSTRAINT_4x4 index, as the records state it (char.py; older records and those whose tables were
+    # re-made by --cons-only before it wrote the index do not, and were made on the spec's); one template serves all
+    idx = {tuple(r["cons_index"]) for r in res if "cons_index" in r}
+    if len(idx) > 1:
+        sys.exit(f"write_lib.py: the records state different constraint indexes {sorted(idx)}: one table template "
+                 f"cannot serve them")
+    cons_idx = list(idx.pop()) if idx else SPEC["liberty"]["constraint_slew_ns"]
     o = [f"/* scint-vote library, corner {corner}: written by flow/liberty/write_lib.py from ngspice runs of",
          " * flow/liberty/char.py on the netlists named per cell below, with how each kind of entry was chosen;",
          " * do not edit. */",
@@ -94,7 +99,9 @@ def main():
          f'    index_1 ("{", ".join(map(str, slew))}");', f'    index_2 ("{", ".join(map(str, load))}");', '  }',
          '  type (bus3) {', '    base_type : array;', '    data_type : bit;', '    bit_width : 3;', '    bit_from : 2;',
          '    bit_to : 0;', '    downto : true;', '  }']
-    if any("cons_index" in r for r in res):  # the template of the worst-case setup/hold tables (kit conventions)
+    # the template of the worst-case setup/hold tables (kit conventions), wherever a record holds one: a record whose
+    # tables were re-made alone (char.py --cons-only) may lack the index the full characterisation writes
+    if any(isinstance(v, list) for r in res for v in r.get("constraints", {}).values()):
         o += ['  lu_table_template (constraint_template_4x4) {', '    variable_1 : constrained_pin_transition;',
               '    variable_2 : related_pin_transition;',
               f'    index_1 ("{", ".join(map(str, cons_idx))}");', f'    index_2 ("{", ".join(map(str, cons_idx))}");',

@@ -289,25 +289,29 @@ node settles for microseconds), and the CLK pin's max_transition (the largest CL
 both previous outputs is right). Trim pins are static configuration bits without arcs; tap and fill cells carry area
 and zero leakage (no transistors).
 
-**Slow and fast: CLK->Y worst case, setup/hold not.** The CLK->Y tables (delays, transitions, Y and CLK energies)
-of `lib/scv_slow_1p08V_125C.lib` and `lib/scv_fast_1p32V_m40C.lib` come from this method (`char.py ... slow|fast
---arcs-only`, 2026-12-18: the slowest switching case; the earlier tables held the all-0 / all-1 minterms, which are
-the fastest, 11-19 % below the slowest). Their setup/hold are still the earlier characteriser's scalars of the first
-sensitising minterm, not worst case, and their other entries (capacitance, leakage, data-pin energy, CLK
-max_transition) the earlier runs': each cell's comment in the Liberty says which, and the unmet list carries both
-corners until `make char-cons-slow char-cons-fast` re-makes them (the setup/hold searches: about 2.4 hours a corner on
-4 cores). They are far off: the independent check at the first constraint point (`python3 tests/run.py
-views_indep_arcs` at eb04bc3, 2026-12-20) finds 39 of the 40 setup and hold entries of the slow corner
-and 27 of the 40 of the fast one too optimistic or not decidable (e.g. seed4 A hold rise: stated -0.039 ns at slow and
--0.031 ns at fast, where an independent search of every case finds 0.281 and 0.115 ns,
-`tests/fixtures/c-slow-constraints`; a value of the wrong sign). The independent check simulates the slow and fast
+**Slow and fast: CLK->Y worst case; setup/hold worst case but for seed4 at fast.** The CLK->Y tables (delays,
+transitions, Y and CLK energies) of `lib/scv_slow_1p08V_125C.lib` and `lib/scv_fast_1p32V_m40C.lib` come from this
+method (`char.py ... slow|fast --arcs-only`, 2026-12-18: the slowest switching case; the earlier tables held the
+all-0 / all-1 minterms, which are the fastest, 11-19 % below the slowest). Their setup/hold tables (4x4, the worst
+over every sensitising minterm and previous output, as at typ) come from `make char-cons-slow` and `make
+char-cons-fast CHAR_CELLS=scv_tlff5_maj3_1` (char.py --cons-only on the committed records, with the characteriser of
+58d8353, 2026-12-20: maj3 slow about 3,900 s and seed4 slow about 2,800 s on 3 workers each, maj3 fast 3,315 s on 4,
+on a fully loaded 8-core machine); seed4's fast record still holds the earlier characteriser's scalars of the first
+sensitising minterm (its run was not finished in that session: an unmet row). The other entries of the slow and fast
+records (capacitance, leakage, data-pin energy, CLK max_transition) are the earlier runs': each cell's comment in the
+Liberty says how its entries were chosen. The earlier scalars were far off: the independent check at the first
+constraint point (`python3 tests/run.py views_indep_arcs` at eb04bc3, 2026-12-20) found 39 of the 40 setup and hold
+entries of the slow corner and 27 of the 40 of the fast one too optimistic or not decidable (e.g. seed4 A hold rise:
+stated -0.039 ns at slow, a value of the wrong sign, where the worst case is now 0.280 ns; an independent search of
+every case, `tests/fixtures/c-slow-constraints`, gives 0.281 ns). The independent check simulates the slow and fast
 CLK->Y tables at the first point and the far corner (`tests/flow/t_views_indep_arcs.sh`: every switching case; a
 table at half its values or at the fastest case must fail) and brackets every setup and hold entry at the first
 constraint point (`check.py --cons-first`: 10 ps inside the stated value every sensitising case and previous output
 must pass, 10 ps outside one must fail; planted copies of one seed4 hold just past and just inside on each side and at
-half). While a corner's records are not worst case, those verdicts are listed misses in the unmet list (MISS lines,
-not CI failures); once the records claim the worst case, a failure is a FAIL. Their other entry types are not checked
-independently.
+half): every slow entry and maj3's fast entries pass (`bash tests/flow/t_views_indep_arcs.sh` on the records above,
+2026-12-20). While a cell's records of a corner are not worst case, its verdicts are listed misses in the unmet list
+(MISS lines, not CI failures: seed4 at fast today); a record that claims the worst case and fails is a FAIL. The
+other constraint points and entry types of the slow and fast files are not checked independently.
 
 The committed JSON files in `lib/char/` are the record the Liberty is written from; they are made only when missing
 (`make liberty`, one cell at a time with all `NPROC` workers). `make char-typ` re-characterises both cells at typ
@@ -329,7 +333,7 @@ against an independent simulation (`tests/flow/t_views_indep.sh`, own decks and 
 by Yosys (`synth -flatten; abc -liberty`, the default ABC script) on the kit's typ Liberty and registered in
 `sg13g2_dfrbp_1`, beside our cell: area, total delay (logic + setup + clock-to-Q) at typ and slow, energy per cycle
 at 20 % input activity (OpenSTA's power report), leakage. Today maj3 is 2.25x the kit's area and 0.73x its total delay
-at typ (0.67x at slow), seed4 4.65x and 1.19x (1.12x) (`reports/ppa.json`, made by `make reports/ppa.md`; the figures
+at typ (0.75x at slow), seed4 4.65x and 1.19x (1.19x) (`reports/ppa.json`, made by `make reports/ppa.md`; the figures
 are checked against it by `tests/flow/t_docs_claims.sh`): the area and delay targets of the specification are not
 met.
 

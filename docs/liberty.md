@@ -11,10 +11,12 @@ here and are checked by an independent simulation (`tests/flow/t_views_indep.sh`
 this method's CLK->Y survey and tables (`char.py CELL NETLIST slow|fast OUT.json --arcs-only` on the committed
 records, 2026-12-18; 298-464 s a record on 2 workers), checked independently at the first point and the far corner
 (`tests/flow/t_views_indep_arcs.sh`); they replaced tables of the all-0/all-1 minterms, which are the fastest
-switching cases (11-19 % below the slowest at the first point). The rest of those records is older: scalar setup/hold
-of the first sensitising minterm (not worst case), data inputs' energy inside the Y arcs' window, capacitance,
-leakage and CLK max_transition of the earlier runs. `make char-all` re-makes every entry; until then the slow and fast
-setup/hold are not worst case (an unmet row), and `write_lib.py` says so in each cell's comment.
+switching cases (11-19 % below the slowest at the first point). Their setup/hold tables come from this method too
+(`make char-cons-slow`, `make char-cons-fast`: `char.py ... --cons-only`, 2026-12-20), but for seed4 at fast,
+whose record still holds the earlier scalars of the first sensitising minterm (not worst case: an unmet row, and
+`write_lib.py` says so in the cell's comment); they are bracketed independently at the first constraint point
+(`check.py --cons-first`). The rest of the slow and fast records is older: data inputs' energy inside the Y arcs'
+window, capacitance, leakage and CLK max_transition of the earlier runs; `make char-all` re-makes every entry.
 
 ## Benches (`flow/liberty/benches.py`)
 
