@@ -542,7 +542,7 @@ library (scv_fast_1p32V_m40C) {
   cell (scv_tlff5_seed4_1) {
     /* characterised by flow/liberty/char.py on build/post/scv_tlff5_seed4_1/robust/x/sim.spice (the extracted cell) at mos_ff, 1.32 V, -40 C.
      * CLK->Y: the slowest switching case at every point (survey of every on-set minterm after Y = 0 and off-set minterm after Y = 1; candidates rise 10100, 11000, fall 00100, 10000);
-     * setup/hold: scalar, the first sensitising minterm only, NOT the worst case. */
+     * setup/hold: the worst over every sensitising minterm and previous output. */
     area : 337.4784;
     cell_leakage_power : 3602.173;
     leakage_power () {
@@ -575,14 +575,46 @@ library (scv_fast_1p32V_m40C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("0.03516"); }
-        fall_constraint (scalar) { values ("-0.07812"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.03334, -0.06078, -0.12691, -0.20103", \
+          "0.16835, 0.07249, 0.00863, -0.07123", \
+          "0.27189, 0.17627, 0.10617, 0.03057", \
+          "0.39037, 0.29104, 0.21924, 0.14037");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.01598, -0.11434, -0.18097, -0.25704", \
+          "0.13568, 0.03952, -0.02752, -0.10057", \
+          "0.25303, 0.15252, 0.08564, 0.01190", \
+          "0.38768, 0.28268, 0.21280, 0.14037");
+        }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("-0.03125"); }
-        fall_constraint (scalar) { values ("0.08203"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.11375, 0.20483, 0.26992, 0.34500", \
+          "0.14187, 0.22771, 0.28871, 0.36221", \
+          "0.21929, 0.29171, 0.35142, 0.42386", \
+          "0.36563, 0.41146, 0.46651, 0.53312");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.08250, 0.17254, 0.23658, 0.31062", \
+          "-0.00385, 0.08502, 0.14589, 0.21476", \
+          "-0.01819, 0.06608, 0.11956, 0.18227", \
+          "0.00346, 0.07198, 0.11650, 0.16702");
+        }
       }
     }
     pin (B) {
@@ -593,14 +625,46 @@ library (scv_fast_1p32V_m40C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.04688"); }
-        fall_constraint (scalar) { values ("-0.07422"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.04352, -0.14035, -0.20918, -0.29352", \
+          "0.06244, -0.03456, -0.10683, -0.19307", \
+          "0.13440, 0.03787, -0.03604, -0.25791", \
+          "0.21436, 0.11388, 0.03738, -0.25510");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.06250, -0.15658, -0.22267, -0.29375", \
+          "0.06083, -0.04047, -0.10578, -0.17308", \
+          "0.14617, 0.04684, -0.01889, -0.08642", \
+          "0.23550, 0.13254, 0.06622, 0.00225");
+        }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.05078"); }
-        fall_constraint (scalar) { values ("0.07812"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.08832, 0.17132, 0.23410, 0.31332", \
+          "0.08579, 0.16306, 0.22942, 0.31092", \
+          "0.09426, 0.16312, 0.22769, 0.32038", \
+          "0.12365, 0.17926, 0.24508, 0.34665");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.07937, 0.16733, 0.23129, 0.30125", \
+          "-0.01700, 0.07163, 0.13112, 0.19184", \
+          "-0.06376, 0.02192, 0.07694, 0.11196", \
+          "-0.09833, -0.01619, 0.03333, 0.02932");
+        }
       }
     }
     pin (C) {
@@ -611,14 +675,46 @@ library (scv_fast_1p32V_m40C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.04688"); }
-        fall_constraint (scalar) { values ("-0.07031"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.04611, -0.14257, -0.21667, -0.30549", \
+          "0.06995, -0.03046, -0.10067, -0.27258", \
+          "0.14602, 0.04772, -0.02735, -0.25675", \
+          "0.23009, 0.12693, 0.04989, -0.24738");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.05625, -0.15224, -0.21842, -0.28750", \
+          "0.07719, -0.02389, -0.08897, -0.15606", \
+          "0.16909, 0.06756, 0.00447, -0.06461", \
+          "0.26008, 0.15681, 0.09295, 0.02883");
+        }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.05078"); }
-        fall_constraint (scalar) { values ("0.07422"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.09960, 0.18460, 0.24915, 0.32460", \
+          "0.07875, 0.15848, 0.22313, 0.30702", \
+          "0.08430, 0.15637, 0.22030, 0.31098", \
+          "0.10982, 0.16578, 0.23162, 0.33282");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.07477, 0.16577, 0.22877, 0.29977", \
+          "-0.02631, 0.06180, 0.12134, 0.17689", \
+          "-0.07632, 0.00784, 0.05192, 0.08801", \
+          "-0.11875, -0.03562, -0.03350, 0.00312");
+        }
       }
     }
     pin (D) {
@@ -629,14 +725,46 @@ library (scv_fast_1p32V_m40C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.08203"); }
-        fall_constraint (scalar) { values ("-0.07812"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.06829, -0.17384, -0.24512, -0.32454", \
+          "0.05584, -0.04894, -0.19383, -0.28833", \
+          "0.13997, 0.03392, -0.16196, -0.27146", \
+          "0.22610, 0.11765, -0.13248, -0.26725");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.06935, -0.16343, -0.22951, -0.30060", \
+          "0.04974, -0.05157, -0.11687, -0.18561", \
+          "0.14215, 0.03699, -0.02823, -0.09176", \
+          "0.23991, 0.13470, 0.07100, 0.00666");
+        }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.08594"); }
-        fall_constraint (scalar) { values ("0.08203"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.10281, 0.19272, 0.25864, 0.33356", \
+          "0.08366, 0.16444, 0.22936, 0.31100", \
+          "0.08720, 0.16164, 0.22587, 0.31203", \
+          "0.10818, 0.17205, 0.23597, 0.33187");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.08562, 0.17358, 0.23754, 0.30750", \
+          "-0.01253, 0.07584, 0.13762, 0.20141", \
+          "-0.06059, 0.02409, 0.08170, 0.12532", \
+          "-0.09910, -0.01905, 0.02313, 0.03123");
+        }
       }
     }
     pin (E) {
@@ -647,14 +775,46 @@ library (scv_fast_1p32V_m40C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.00391"); }
-        fall_constraint (scalar) { values ("-0.06250"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.00000, -0.09942, -0.16883, -0.25625", \
+          "0.11020, 0.01279, -0.05663, -0.14205", \
+          "0.18841, 0.09099, 0.01758, -0.06584", \
+          "0.27061, 0.17170, 0.09978, 0.01436");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "-0.00499, -0.10852, -0.17032, -0.23270", \
+          "0.10980, 0.01032, -0.05317, -0.11666", \
+          "0.18860, 0.08953, 0.02645, -0.03862", \
+          "0.26740, 0.17045, 0.10608, 0.04342");
+        }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.00781"); }
-        fall_constraint (scalar) { values ("0.06641"); }
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.09447, 0.13868, 0.20359, 0.28058", \
+          "0.07932, 0.16199, 0.22694, 0.30532", \
+          "0.08157, 0.15529, 0.22076, 0.30814", \
+          "0.10220, 0.16480, 0.22867, 0.32479");
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+          "0.06375, 0.15397, 0.21451, 0.26842", \
+          "-0.06728, 0.02010, 0.07670, 0.13516", \
+          "-0.14861, -0.06377, -0.00494, 0.05389", \
+          "-0.22178, -0.13792, -0.08351, -0.02337");
+        }
       }
     }
     pin (CLK) {

@@ -3,8 +3,8 @@
 # (docs/liberty.md). Results are small JSON files, committed in lib/char/ as the record the Liberty is written from;
 # flow/liberty/write_lib.py turns them (plus the areas of the regenerated layouts) into lib/scv_<corner>.lib.
 # The typ records come from the worst-case characteriser; the slow and fast records hold its CLK->Y tables
-# (char.py --arcs-only) and setup/hold tables (char.py --cons-only; seed4 at fast still the older scalars) and older
-# other entries until every corner is characterised again (make char-all).
+# (char.py --arcs-only) and setup/hold tables (char.py --cons-only) and older other entries until every corner is
+# characterised again (make char-all).
 #   make liberty       characterise what is missing (one cell-corner at a time, all NPROC workers) and rewrite the
 #                      three Liberty files
 #   make char-typ      re-characterise both cells at typ

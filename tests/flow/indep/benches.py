@@ -37,16 +37,20 @@ CON_TMAX = "5p"
 # at 10 ps in all but one table; the criterion's 1.10 x far-field clk->Y spans 1.00 of margin), and the bisected
 # limit of seed4 pin B hold rise at (0.0186, 0.0186) in the same bracket, 0.14313-0.14438 ns; ngspice 2102 against
 # 2626 core-seconds in those two runs (CI runs on different days do not show it: the machine's speed drifts more).
+# That comparison was at typ only, so the 10 ps step is taken at typ only: at fast (clk->Y 0.35 ns) a 10 ps deck read
+# seed4 D setup rise at (0.0186, 0.0186) 0.9 ps of clk->Y past its criterion where the 5 ps decks pass every setup
+# and hold entry of both cells (check.py --cons-first on the fast Liberty, 2026-12-20).
 CON_FAST_DATA = 0.6
 CON_TMAX_FAST = "10p"
+CON_FAST_CORNERS = ("typ",)
 
 
 def con_tmax(sd):
-    """Maximum step of a Liberty check's constraint deck whose cases have data slew sd (ns); a far-field reference
-    deck takes the step of the decks it is the reference of. Compared on the extracted cells only: cons_point.py (the
-    compact schematic, clk->Y 0.17 ns at typ) keeps CON_TMAX (at 10 ps one seed4 setup case at typ read 0.3 ps past
-    its criterion)."""
-    return CON_TMAX_FAST if sd <= CON_FAST_DATA else CON_TMAX
+    """Maximum step of a Liberty check's constraint deck whose cases have data slew sd (ns) at this corner; a
+    far-field reference deck takes the step of the decks it is the reference of. Compared on the extracted cells at
+    typ only: cons_point.py (the compact schematic, clk->Y 0.17 ns at typ) keeps CON_TMAX (at 10 ps one seed4 setup
+    case at typ read 0.3 ps past its criterion)."""
+    return CON_TMAX_FAST if sd <= CON_FAST_DATA and CORNER in CON_FAST_CORNERS else CON_TMAX
 
 
 # the far-field reference of a constraint case: the same case with the data edge this long after the CLK edge

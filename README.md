@@ -289,29 +289,29 @@ node settles for microseconds), and the CLK pin's max_transition (the largest CL
 both previous outputs is right). Trim pins are static configuration bits without arcs; tap and fill cells carry area
 and zero leakage (no transistors).
 
-**Slow and fast: CLK->Y worst case; setup/hold worst case but for seed4 at fast.** The CLK->Y tables (delays,
+**Slow and fast: CLK->Y and setup/hold worst case.** The CLK->Y tables (delays,
 transitions, Y and CLK energies) of `lib/scv_slow_1p08V_125C.lib` and `lib/scv_fast_1p32V_m40C.lib` come from this
 method (`char.py ... slow|fast --arcs-only`, 2026-12-18: the slowest switching case; the earlier tables held the
 all-0 / all-1 minterms, which are the fastest, 11-19 % below the slowest). Their setup/hold tables (4x4, the worst
 over every sensitising minterm and previous output, as at typ) come from `make char-cons-slow` and `make
-char-cons-fast CHAR_CELLS=scv_tlff5_maj3_1` (char.py --cons-only on the committed records, with the characteriser of
-58d8353, 2026-12-20: maj3 slow about 3,900 s and seed4 slow about 2,800 s on 3 workers each, maj3 fast 3,315 s on 4,
-on a fully loaded 8-core machine); seed4's fast record still holds the earlier characteriser's scalars of the first
-sensitising minterm (its run was not finished in that session: an unmet row). The other entries of the slow and fast
+char-cons-fast` (char.py --cons-only on the committed records, with the characteriser of 58d8353, 2026-12-20, one
+make per cell: maj3 slow about 3,900 s and seed4 slow about 2,800 s on 3 workers each, maj3 fast 3,315 s on 4,
+seed4 fast 5,121 s on 2, on a fully loaded 8-core machine). The other entries of the slow and fast
 records (capacitance, leakage, data-pin energy, CLK max_transition) are the earlier runs': each cell's comment in the
 Liberty says how its entries were chosen. The earlier scalars were far off: the independent check at the first
 constraint point (`python3 tests/run.py views_indep_arcs` at eb04bc3, 2026-12-20) found 39 of the 40 setup and hold
 entries of the slow corner and 27 of the 40 of the fast one too optimistic or not decidable (e.g. seed4 A hold rise:
-stated -0.039 ns at slow, a value of the wrong sign, where the worst case is now 0.280 ns; an independent search of
-every case, `tests/fixtures/c-slow-constraints`, gives 0.281 ns). The independent check simulates the slow and fast
+stated -0.039 ns at slow and -0.031 ns at fast, values of the wrong sign, where the worst case is now 0.280 and
+0.114 ns; an independent search of every case, `tests/fixtures/c-slow-constraints`, gives 0.281 and 0.115 ns). The
+independent check simulates the slow and fast
 CLK->Y tables at the first point and the far corner (`tests/flow/t_views_indep_arcs.sh`: every switching case; a
 table at half its values or at the fastest case must fail) and brackets every setup and hold entry at the first
 constraint point (`check.py --cons-first`: 10 ps inside the stated value every sensitising case and previous output
 must pass, 10 ps outside one must fail; planted copies of one seed4 hold just past and just inside on each side and at
-half): every slow entry and maj3's fast entries pass (`bash tests/flow/t_views_indep_arcs.sh` on the records above,
-2026-12-20). While a cell's records of a corner are not worst case, its verdicts are listed misses in the unmet list
-(MISS lines, not CI failures: seed4 at fast today); a record that claims the worst case and fails is a FAIL. The
-other constraint points and entry types of the slow and fast files are not checked independently.
+half): every entry of both corners passes (`bash tests/flow/t_views_indep_arcs.sh` on the records above,
+2026-12-20). Were a cell's records of a corner not worst case (no `cons_worst`), its verdicts would be listed misses
+in the unmet list (MISS lines, not CI failures); a record that claims the worst case and fails is a FAIL. The other
+constraint points and entry types of the slow and fast files are not checked independently.
 
 The committed JSON files in `lib/char/` are the record the Liberty is written from; they are made only when missing
 (`make liberty`, one cell at a time with all `NPROC` workers). `make char-typ` re-characterises both cells at typ

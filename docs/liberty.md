@@ -12,10 +12,8 @@ this method's CLK->Y survey and tables (`char.py CELL NETLIST slow|fast OUT.json
 records, 2026-12-18; 298-464 s a record on 2 workers), checked independently at the first point and the far corner
 (`tests/flow/t_views_indep_arcs.sh`); they replaced tables of the all-0/all-1 minterms, which are the fastest
 switching cases (11-19 % below the slowest at the first point). Their setup/hold tables come from this method too
-(`make char-cons-slow`, `make char-cons-fast`: `char.py ... --cons-only`, 2026-12-20), but for seed4 at fast,
-whose record still holds the earlier scalars of the first sensitising minterm (not worst case: an unmet row, and
-`write_lib.py` says so in the cell's comment); they are bracketed independently at the first constraint point
-(`check.py --cons-first`). The rest of the slow and fast records is older: data inputs' energy inside the Y arcs'
+(`make char-cons-slow`, `make char-cons-fast`: `char.py ... --cons-only`, 2026-12-20; before, scalars of the first
+sensitising minterm), bracketed independently at the first constraint point (`check.py --cons-first`). The rest of the slow and fast records is older: data inputs' energy inside the Y arcs'
 window, capacitance, leakage and CLK max_transition of the earlier runs; `make char-all` re-makes every entry.
 
 ## Benches (`flow/liberty/benches.py`)
@@ -132,7 +130,10 @@ slower ones; compared with 5 ps throughout on both cells (`tests/flow/indep/chec
 all tables but one, +0.01 there; 1.00 = the whole 10 % push-out criterion), and seed4 pin B hold rise at (0.0186,
 0.0186) bisected into the same bracket, 0.14313-0.14438 ns. In those two runs check.py reported 2626 ngspice
 core-seconds at 5 ps throughout and 2102 with 10 ps at the fast-data points. `cons_point.py` (the compact schematic,
-`t_arch_cons`) keeps 5 ps: there one seed4 setup case at typ read 0.3 ps past its criterion at 10 ps.
+`t_arch_cons`) keeps 5 ps: there one seed4 setup case at typ read 0.3 ps past its criterion at 10 ps. The slow and
+fast checks (`check.py --cons-first`, t_views_indep_arcs) keep 5 ps too, the comparison having been made at typ only:
+at fast a 10 ps deck read seed4 D setup rise at (0.0186, 0.0186) 0.9 ps of clk->Y past its criterion, where at 5 ps
+every entry of both cells passes (2026-12-20).
 
 ## Cost
 
