@@ -342,7 +342,10 @@ by Yosys (`synth -flatten; abc -liberty`, the default ABC script) on the kit's t
 at 20 % input activity (OpenSTA's power report), leakage. Today maj3 is 2.25x the kit's area and 0.73x its total delay
 at typ (0.75x at slow), seed4 4.65x and 1.19x (1.19x) (`reports/ppa.json`, made by `make reports/ppa.md`; the figures
 are checked against it by `tests/flow/t_docs_claims.sh`): the area and delay targets of the specification are not
-met.
+met. Our side of the area ratio, and every cell's area in the three Liberty files, equal W x H of the cell's LEF
+SIZE, which equals its GDS prBoundary read with KLayout (`tests/flow/t_views_area.sh`, `area_check.py`; planted: an
+area from the bounding box of all layers, one halved, one just past the rounding tolerance each way, a record with
+ours halved); the kit side (Yosys `stat -liberty` on the kit's typ Liberty) is not checked independently.
 
 **Energy in one bench** (`flow/ppa/energy_bench.py`, `make reports/energy_bench.json`): the kit's cone +
 `sg13g2_dfrbp_1` (the same Yosys mapping, simulated from the kit's own SPICE netlists) and our cell (its extracted
