@@ -222,30 +222,34 @@ for name, run, listed in (("this_run_2core_just_past", "2:3601:7000", True),
     hit = [x for x in r if x.startswith("make_test_s_2core")]
     check(f"unmet_{name}_{'listed' if listed else 'not_listed'}", bool(hit) == listed and len(r) == len(hit),
           "; ".join(r) or "nothing listed")
-# a total that is no whole number of seconds standing alone is no total (the list says so; it is never met)
-for name, text in (("record_decimal_total", "# 2942.6 s in all\n"), ("record_thousands_total", "# 12,345 s in all\n")):
+
+
+def record_rows(text):
+    """The unmet rows of a tree whose tests/flow/durations.txt holds text."""
     d = tree()
     open(os.path.join(d, "tests", "flow", "durations.txt"), "w").write(text)
     try:
-        r = unmet.unmet(S, d, os.path.join(d, "build"))
+        return unmet.unmet(S, d, os.path.join(d, "build"))
     finally:
         shutil.rmtree(d)
+
+
+# a total that is no whole number of seconds standing alone is no total (the list says so; it is never met)
+for name, text in (("record_decimal_total", "# 2942.6 s in all\n"), ("record_thousands_total", "# 12,345 s in all\n")):
+    r = record_rows(text)
     check(f"unmet_{name}_not_measured", len(r) == 1 and "not measured" in r[0], "; ".join(r) or "nothing listed")
 # a run whose core-seconds need more than its wall time on 2 cores: the core-seconds stand
 r = rows(run="2:100:7202", make_s=3000)
-check("unmet_this_run_2core_core_seconds_listed", len(r) == 1 and "7202 core-seconds" in r[0], "; ".join(r) or "nothing")
+check("unmet_this_run_2core_core_seconds_listed", len(r) == 1 and "7202 core-seconds" in r[0],
+      "; ".join(r) or "nothing")
 # a Monte Carlo record with more right than samples is invalid, never a yield above the bound
 r = rows(arch=(48, 201, 200, 350.0))
-check("unmet_arch_mc_more_right_than_samples_invalid", len(r) == 1 and "record invalid" in r[0], "; ".join(r) or "nothing")
+check("unmet_arch_mc_more_right_than_samples_invalid", len(r) == 1 and "record invalid" in r[0],
+      "; ".join(r) or "nothing")
 # a record of two runs: the larger total stands, in either order
 for name, text in (("record_slow_run_second", "# 2000 s in all, then 3601 s in all\n"),
                    ("record_slow_run_first", "# 3601 s in all, then 2000 s in all\n")):
-    d = tree()
-    open(os.path.join(d, "tests", "flow", "durations.txt"), "w").write(text)
-    try:
-        r = unmet.unmet(S, d, os.path.join(d, "build"))
-    finally:
-        shutil.rmtree(d)
+    r = record_rows(text)
     check(f"unmet_{name}_listed", len(r) == 1 and "measured 3601" in r[0], "; ".join(r) or "nothing listed")
 # make test's listed misses (tests/run.py --misses FILE: a test's MISS lines): each one a row; an unreadable file a row
 for name, content, want in (("misses_two_listed", "views_indep_arcs/x: why\nviews_indep_arcs/y: why\n", 2),
