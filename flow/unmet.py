@@ -29,6 +29,7 @@ Where each figure comes from (the command that measures it):
   arch_energy_ratio, arch_ideal_right
   compact_owed setup_hold            reports/arch.json              make arch-cons arch-report-commit
 """
+import functools
 import json
 import math
 import os
@@ -208,9 +209,11 @@ FIGURE = {"area_ratio": ppa_figure, "total_delay_ratio": ppa_figure, "energy_rat
 
 def target_rows(S, root, run=None):
     rows = []
+    # this run's own time (tests/run.py --this-run) enters the time figures; the others read records only
+    figure = dict(FIGURE, make_test_s_2core=functools.partial(time_figure, run=run))
     for t in S["targets"]:
         name = " ".join(x for x in (t["figure"], t.get("cell"), t.get("corner")) if x)
-        v, how = time_figure(S, root, t, run) if FIGURE[t["figure"]] is time_figure else FIGURE[t["figure"]](S, root, t)
+        v, how = figure[t["figure"]](S, root, t)
         if v is None:
             rows.append(f"{name}: {how}")
             continue
@@ -282,21 +285,22 @@ def compact_rows(S, root):
     return rows
 
 
+def corners_line(root, script, key):
+    """The corners a test script names on its line KEY="..." (none when the script or the line is missing)."""
+    p = os.path.join(root, "tests", "flow", script)
+    m = re.search(r'^' + key + r'="([^"]*)"', open(p).read(), re.M) if os.path.exists(p) else None
+    return m.group(1).split() if m else []
+
+
 def corner_rows(S, root):
     rows = []
     tlffs = sorted(c["name"] for c in S["owed_cells"] if c["name"].startswith("scv_tlff")
                    and os.path.isdir(os.path.join(root, "cells", c["name"])))
-    # the corners the independent check covers: its line corners="..."
-    indep = os.path.join(root, "tests", "flow", "t_views_indep.sh")
-    m = re.search(r'^corners="([^"]*)"', open(indep).read(), re.M) if os.path.exists(indep) else None
-    checked = m.group(1).split() if m else []
-    # the corners whose CLK->Y tables alone the independent check covers: its line arc_corners="..."
-    arcs = os.path.join(root, "tests", "flow", "t_views_indep_arcs.sh")
-    m = re.search(r'^arc_corners="([^"]*)"', open(arcs).read(), re.M) if os.path.exists(arcs) else None
-    arc_checked = m.group(1).split() if m else []
-    # the corners whose setup/hold it covers at the first constraint point: its line cons_corners="..."
-    m = re.search(r'^cons_corners="([^"]*)"', open(arcs).read(), re.M) if os.path.exists(arcs) else None
-    cons_checked = m.group(1).split() if m else []
+    # the corners the independent check covers in full, those whose CLK->Y tables it covers, and those whose setup/hold
+    # it covers at the first constraint point
+    checked = corners_line(root, "t_views_indep.sh", "corners")
+    arc_checked = corners_line(root, "t_views_indep_arcs.sh", "arc_corners")
+    cons_checked = corners_line(root, "t_views_indep_arcs.sh", "cons_corners")
     for k in S["liberty"]["independently_checked"]:
         lib = f"lib/scv_{S['corners'][k]['liberty']}.lib"
         if not os.path.exists(os.path.join(root, lib)):
